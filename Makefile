@@ -1,0 +1,59 @@
+PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK PYTHON_EXE
+
+ALLPIN = $(PYTHON) -m allpin.cli
+SIZES = design/negative_sensor/first_pass.toml
+CELLS = negative_sensor_core negative_sensor
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
+NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
+
+.PHONY: all setup schematics netlist views layout signoff test clean
+
+all: netlist layout signoff
+
+# PYTHON PACKAGES
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
+
+# SCHEMATICS
+schematics: $(SCHEMATICS)
+
+$(SCHEMATICS) &: $(SIZES) $(wildcard allpin/*.py) build/.setup
+	$(ALLPIN) schematic --sizes $(SIZES) --out build/xschem
+
+# xschem exits 1 without a user folder, and runs started together need undo in memory.
+build/netlist/%.spice: build/xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem" \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $@"; rm -f $@; exit 1; }
+
+netlist: $(NETLISTS)
+
+# Committed copies of the generated schematics
+views: schematics
+	cp $(SCHEMATICS) xschem/
+
+# LAYOUT
+include layout/layout.mk
+
+# SIGN-OFF
+signoff: netlist layout
+	signoff run signoff/negative_sensor.toml
+
+test: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+# CELL PORTS
+CORE_PORTS = ["PAD", "VDDIO", "VSS", "SENSE", "RESET_N", "TRIM0", "TRIM1", "TRIM2"]
+TOP_PORTS = list(CORE_PORTS)
+
+# Nets probed by the benches, labelled in the top cell.
+PROBED_NETS = ["C", "X", "PW", "Y"]
+
+# CORE DEVICES
+# MOS terminals are drain, gate, source, body. D1 is a diode-connected PMOS
+# whose body sits at its source C, so its drop carries no body effect.
+CORE_TERMINALS = {
+    "M1": ("X", "VSS", "PAD", "PW"),
+    "MB1": ("PW", "PAD", "VSS", "PW"),
+    "MB2": ("PW", "VSS", "PAD", "PW"),
+    "M2": ("X", "X", "VDDIO", "VDDIO"),
+    "D1": ("X", "X", "C", "C"),
+    "M6": ("VDDIO", "C", "VDDIO", "VDDIO"),
+    "M7": ("C", "RESET_N", "VDDIO", "VDDIO"),
+    "M3": ("Y", "C", "VDDIO", "VDDIO"),
+    "M4": ("Y", "Y", "VSS", "VSS"),
+    "M5": ("SENSE", "Y", "VSS", "VSS"),
+    "ML0": ("SENSE", "Y", "T0", "VSS"),
+    "ML1": ("SENSE", "Y", "T1", "VSS"),
+    "ML2": ("SENSE", "Y", "T2", "VSS"),
+    "MS0": ("T0", "TRIM0", "VSS", "VSS"),
+    "MS1": ("T1", "TRIM1", "VSS", "VSS"),
+    "MS2": ("T2", "TRIM2", "VSS", "VSS"),
+}
+
+# TOP-CELL DEVICES
+# Diode terminals are anode, cathode.
+TOP_TERMINALS = {
+    "DB": ("VSS", "PAD"),
+    "DA": ("PAD", "VDDIO"),
+}
+
+# Devices whose terminals can see the pad voltage. They are drawn without the
+# generator's guard ring and get the rings of the placement script.
+PAD_FACING = ["M1", "MB1", "MB2", "DA", "DB"]

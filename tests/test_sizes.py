@@ -1,0 +1,99 @@
+import re
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from allpin import schematic, sizes, topology
+
+ROOT = Path(__file__).parents[1]
+FIRST_PASS = ROOT / "design" / "negative_sensor" / "first_pass.toml"
+
+
+def edited(tmp_path, old, new):
+    text = FIRST_PASS.read_text()
+    assert old in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_first_pass_loads_every_device():
+    devices = sizes.load(FIRST_PASS)
+    assert set(devices) == set(topology.CORE_TERMINALS) | set(topology.TOP_TERMINALS)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="cannot read"):
+        sizes.load(tmp_path / "none.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("kit = 'sky130'\n[device.M1\n")
+    with pytest.raises(sizes.SizesError, match="cannot parse"):
+        sizes.load(path)
+
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="kit"):
+        sizes.load(edited(tmp_path, 'kit = "sky130"', 'kit = "nokit"'))
+
+
+def test_unknown_model_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"device\.M2\.model"):
+        sizes.load(edited(tmp_path, 'model = "pfet_g5v0d10v5"', 'model = "pfet_g5v0d99v9"'))
+
+
+def test_missing_device_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"device\.M7: missing"):
+        sizes.load(edited(tmp_path, "[device.M7]", "[device.M7x]"))
+
+
+def test_width_just_below_minimum_fails(tmp_path):
+    text = FIRST_PASS.read_text()
+    text = re.sub(r"(\[device\.M7\]\n(?:.*\n){2})w = \S+", r"\1w = 0.419", text)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(sizes.SizesError, match=r"device\.M7\.w: 0.419 is below the minimum 0.42"):
+        sizes.load(path)
+
+
+def test_negative_length_fails(tmp_path):
+    text = re.sub(r"(\[device\.M1\]\n(?:.*\n){3})l = \S+", r"\1l = -1.0", FIRST_PASS.read_text())
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(sizes.SizesError, match=r"device\.M1\.l"):
+        sizes.load(path)
+
+
+def test_diode_units_in_schematic():
+    devices = sizes.load(FIRST_PASS)
+    text = schematic.device_properties("DB", devices["DB"])
+    area = devices["DB"]["w"] * devices["DB"]["l"]
+    assert f"area={area * 1e12:.6g}" in text
+    assert f"perim={2 * (devices['DB']['w'] + devices['DB']['l']) * 1e6:.6g}" in text
+
+
+def test_netlist_sizes_equal_the_sizes_file(tmp_path):
+    devices = sizes.load(FIRST_PASS)
+    schematic.write_schematics(devices, tmp_path / "xschem", str(FIRST_PASS))
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    rc = schematic.kit_symbol_dir() / "xschemrc"
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
+               f"set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; "
+               f"append XSCHEM_LIBRARY_PATH :{tmp_path / 'xschem'}",
+               "-o", str(tmp_path), "-N", "top.spice", str(tmp_path / "xschem" / "negative_sensor.sch")]
+    subprocess.run(command, check=True, env={**os.environ, "HOME": str(home)})
+    netlist = (tmp_path / "top.spice").read_text()
+    for name, device in devices.items():
+        line = re.search(rf"(?m)^X{name} (.*)$", netlist)
+        assert line, name
+        if device["model"].startswith("diode"):
+            assert f"area={device['w'] * device['l'] * 1e12:.6g}" in line.group(1)
+            continue
+        nets = line.group(1).split()[:4]
+        assert tuple(nets) == topology.CORE_TERMINALS[name], name
+        assert f"L={device['l']:.6g} " in line.group(1) and f"W={device['w']:.6g} " in line.group(1), name

@@ -1,0 +1,53 @@
+# Allpin-Sizer
+
+Allpin-Sizer sizes, draws and characterises an on-die ESD peak-level sensor for a SKY130 I/O spacer cell. The first block is the negative level sensor of "On-die transient event sensors and system-level ESD testing", Paper III, section 2. It stores the peak voltage across the pad's ESD diode B during a negative event and reads it out later as a current on the shared sense rail.
+
+The block is two cells. `negative_sensor_core` holds the sensor, and `negative_sensor` adds the pad's ESD diodes A and B with their guard rings.
+
+| Port | Kind | Level | Function |
+|---|---|---|---|
+| PAD | inout | -1 V to 3.3 V | I/O pad |
+| VDDIO | supply | 3.3 V | I/O supply |
+| VSS | ground | 0 V | I/O ground |
+| SENSE | current output | held at 1.0 V | negative sense rail, the cell sinks the readout current |
+| RESET_N | input | 0 or 3.3 V | low clears the stored level |
+| TRIM0, TRIM1, TRIM2 | input | 0 or 1.8 V | binary trim code of the M5 mirror |
+
+## Use
+
+On a fresh machine of the `chip` kind, two commands do all the set-up and work:
+
+```
+make test    # installs the Python package and runs the pytest tests
+make         # schematics, netlists, layouts, then signoff run
+```
+
+`make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF and every bench at every corner of the specification |
+| xschem | netlists the generated schematics with the PDK's xschemrc |
+| ngspice 45 | every simulation, with the PDK's combined/sky130.lib.spice |
+| Magic | draws every device with the PDK's generators |
+| KLayout (klayout.db in $PYTHON_EXE) | placement, rings, routing and labels |
+| Python 3.11 with pytest | the `allpin` package and its tests |
+
+The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repository.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| allpin/ | the sizing and trim tool (`allpin` command) |
+| design/negative_sensor/ | sizing input and hand-calculation decks |
+| xschem/ | generated schematics and symbols, committed copies of build/xschem |
+| benches/ | testbench decks for `signoff run` |
+| layout/ | Magic device script, KLayout placement script |
+| signoff/ | locked limits, configuration, pending list |
+| docs/ | design notes and reports |
+| tests/ | pytest tests, cases, fixtures and fault patches |
+
+Generated schematics are refreshed with `make views` and committed.
