@@ -12,7 +12,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup schematics netlist views layout signoff test clean
+.PHONY: all setup schematics netlist views layout signoff standin test clean
 
 all: netlist layout signoff
 
@@ -51,6 +51,13 @@ include layout/layout.mk
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/negative_sensor.toml
+
+# Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for the rows
+# whose pending reason starts with 'tool:'.
+STANDIN_ROWS = droop
+
+standin: build/.setup
+	@for row in $(STANDIN_ROWS); do $(PYTHON) -m allpin.standin $$row || exit 1; done
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -6,6 +6,11 @@
 .param rise=200p
 .param width=30n
 .param flat={width - rise}
+.param rline=50
+
+* The pulse source is a TLP line in its Norton form, a current source across the
+* line's 50 ohm. The 50 ohm also holds the pad after the pulse, because a floating
+* pad creeps through diode B's sidewall knee at 0.1 V and ngspice voids the run there.
 
 * 1 A PULSE
 vddio1 vddio1 0 {vdd}
@@ -15,6 +20,7 @@ vtrim01 trim01 0 0
 vtrim11 trim11 0 {vtrim}
 vtrim21 trim21 0 0
 ipad1 pad1 0 pulse(0 1 100n {rise} {rise} {flat} 10u)
+rline1 pad1 0 {rline}
 xdut1 pad1 vddio1 0 sense1 reset1 trim01 trim11 trim21 negative_sensor
 
 * 5 A PULSE
@@ -25,6 +31,7 @@ vtrim05 trim05 0 0
 vtrim15 trim15 0 {vtrim}
 vtrim25 trim25 0 0
 ipad5 pad5 0 pulse(0 5 100n {rise} {rise} {flat} 10u)
+rline5 pad5 0 {rline}
 xdut5 pad5 vddio5 0 sense5 reset5 trim05 trim15 trim25 negative_sensor
 
 .tran 0.1n 2.12u

@@ -1,0 +1,61 @@
+set sizes_file design/negative_sensor/first_pass.toml
+if {[info exists ::env(LAYOUT_SIZES)]} {
+    set sizes_file $::env(LAYOUT_SIZES)
+}
+set output build/devices
+
+# READ SIZES
+# The sizing input is flat TOML: one [device.NAME] table with model, w and l each.
+set devices [dict create]
+set handle [open $sizes_file]
+foreach line [split [read $handle] "\n"] {
+    if {[regexp {^\s*\[device\.([A-Za-z0-9_]+)\]} $line -> name]} {
+        dict set devices $name {}
+    } elseif {[info exists name] && [regexp {^\s*(model|w|l)\s*=\s*"?([^"#\s]+)"?} $line -> key value]} {
+        dict set devices $name $key $value
+    } elseif {[regexp {^\s*\[} $line]} {
+        unset -nocomplain name
+    }
+}
+close $handle
+
+# Pad-facing devices get their rings in the placement script.
+set handle [open allpin/topology.py]
+regexp {PAD_FACING\s*=\s*\[([^\]]*)\]} [read $handle] -> pad_facing
+close $handle
+set pad_facing [regsub -all {[",]} $pad_facing " "]
+
+# DRAW
+# The MOS generators switch snap to internal units and leave the units changed. The
+# diode generators do not, and would write a doubled boundary box when drawn first.
+units internal
+snap internal
+file mkdir $output
+dict for {name device} $devices {
+    set model [dict get $device model]
+    set generator sky130::sky130_fd_pr__${model}
+    set guard [expr {[lsearch -exact $pad_facing $name] < 0}]
+    set w [dict get $device w]
+    set l [dict get $device l]
+
+    load $name -silent
+    box values 0 0 0 0
+
+    set values [dict create w $w l $l guard $guard]
+    if {[string match "diode_*" $model]} {
+        dict set values nx 1
+        dict set values ny 1
+        dict set values area [expr {$w * $l}]
+        dict set values peri [expr {2.0 * ($w + $l)}]
+    } else {
+        dict set values nf 1
+        dict set values m 1
+        dict set values botc 0
+    }
+    ${generator}_draw [dict merge [${generator}_defaults] $values]
+
+    select top cell
+    gds write $output/$name.gds
+}
+
+quit -noprompt

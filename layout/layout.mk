@@ -1,0 +1,20 @@
+# LAYOUT
+LAYOUT_SIZES ?= design/negative_sensor/first_pass.toml
+LAYOUT_DEVICES := $(shell sed -n 's/^\[device\.\(.*\)\]/\1/p' $(LAYOUT_SIZES))
+LAYOUT_DEVICE_GDS := $(LAYOUT_DEVICES:%=build/devices/%.gds)
+LAYOUT_CELLS := build/gds/negative_sensor_core.gds build/gds/negative_sensor.gds
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS)
+
+build/devices/.stamp: $(LAYOUT_SIZES) allpin/topology.py layout/devices.tcl
+	@mkdir -p build/devices
+	LAYOUT_SIZES=$(LAYOUT_SIZES) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/devices/magic.log 2>&1
+	@touch $@
+
+$(LAYOUT_DEVICE_GDS): build/devices/.stamp ;
+
+$(LAYOUT_CELLS) &: build/devices/.stamp layout/place.py $(LAYOUT_SIZES) allpin/topology.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/place.py $(LAYOUT_SIZES)

@@ -1,0 +1,73 @@
+# Layout of the negative level sensor
+
+The layout is rebuilt from the sizing input on every run. `layout/devices.tcl` calls the kit's Magic generators for every device in `design/negative_sensor/first_pass.toml` and writes one GDS per device to `build/devices/`. `layout/place.py` (klayout.db) then places those cells, draws the wells, rings, routing and labels, and writes `build/gds/negative_sensor_core.gds` and `build/gds/negative_sensor.gds`. The placement works from each device's bounding box and terminal shapes as generated, so a new size needs no edit of either script.
+
+```
+make layout
+```
+
+A second `make layout` does nothing. Magic reruns only when the sizing input, `allpin/topology.py` or the device script changes.
+
+## Devices and rings
+
+Every device that is not pad-facing keeps the generator's guard ring, which is its body tap. The body net reaches that ring through one contact stack at the ring's lower left corner. M1, MB1, MB2, DA and DB are drawn without it and get the rings below.
+
+| Ring | Around | Type | Net | Cell |
+|---|---|---|---|---|
+| Body ring in the isolated P-well | M1, MB1, MB2, one each | P+ tap | PW | guard_M1, guard_MB1, guard_MB2 |
+| Deep N-well tap ring | the island | N+ tap in the nwell ring | VDDIO | negative_sensor_core |
+| Anode ring (generator) | DB | P+ tap | VSS | DB |
+| Outer ring | DB | P+ tap | VSS | guard_DB |
+| Cathode ring (generator) | DA, in its nwell | N+ tap | VDDIO | DA |
+| Outer ring | DA, outside its nwell | P+ tap | VSS | guard_DA |
+
+Each drawn ring is a closed tap loop 0.29 um wide, with licon contacts on all four sides and li along the loop.
+
+The island is a deep N-well whose nwell ring reaches 1.1 um inside and 0.6 um outside the deep N-well edge, with the N+ ring in the middle of the nwell. The whole island is covered by hvi. The P+ rings sit 0.8 um inside the nwell ring. Only VSS taps the substrate, through the NMOS guard rings and the diode rings.
+
+## Core floorplan
+
+The core has three rows, from the bottom:
+
+- the PMOS row (M2, D1, M7, M3, M6), with 2.05 um between nwells because HV nwells need 2.0 um
+- the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2 and switches MS0 to MS2)
+- the deep N-well island with M1, MB1 and MB2.
+
+The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes. The script adds space if a larger PMOS row ever needs it.
+
+Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. A terminal drops straight into its channel on a met2 line and lands on its net's met3 track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks.
+
+With the first-pass sizes the core is 40.49 um by 46.12 um, or 1868 um2, against the 3000 um2 limit.
+
+D1's source and its guard ring (both node C) meet on a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
+
+## Top cell
+
+DB and DA sit side by side. Three met3 straps run above them (PAD, VSS, then VDDIO from the bottom), and the core sits above the straps. Each diode's plate (DB's cathode, DA's anode) reaches the PAD strap through a via array and a 6 um met4 drop. The diode rings reach their straps through contact stacks and 0.6 um met4 drops. The core's PAD, VSS and VDDIO columns continue down to their straps on met4.
+
+The port labels of PAD, VSS and VDDIO are at the left end of their straps. The other ports, and the probed nets C, X, PW and Y, are labelled again in the top cell on the core's met3 tracks, so they keep their names after extraction.
+
+## Where M1's source and gate connect
+
+M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column. That column meets the PAD strap at x = 34.1 um. DB's cathode drop meets the same strap between x = 21.0 um and 27.0 um.
+
+M1's gate (VSS) goes up to the VSS track above the island and reaches the VSS strap through the core's VSS column at x = 36.5 um. DB's anode drops meet the VSS strap between x = -0.2 um and 6.4 um.
+
+The PAD and VSS ports are at x = 0 on their straps. The event current therefore flows in the strap only between the port and DB's drops. Both of M1's taps lie beyond DB's drops, on strap sections that carry only the sensor's own current, so M1 sees DB's terminal voltages plus the drops in DB's own contacts and via stacks. Where the pad metal lands must keep this order, with M1's taps beyond the diode. The diode drops are sized for connectivity and sensing, not for 5 A. The pad's own metal must land on the diode plates and rings.
+
+## Status
+
+Sign-off of DRC and LVS, run from the project root with the netlists from `make netlist`:
+
+```
+signoff run signoff/negative_sensor.toml --only drc,lvs -v
+```
+
+| Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
+|---|---|---|---|
+| negative_sensor_core | 0 violations | 16 devices and 8 ports match | 1868 um2 |
+| negative_sensor | 0 violations | 18 devices and 8 ports match | 10221 um2 |
+
+The same command also passed DRC and LVS on two sets of changed sizes, each with a matching hand-edited netlist. The larger set (M1 8/0.5, MB2 10/0.5, M6 12/12, DB 30 by 60 um) gave a core of 2557 um2. The smaller set (M1 0.42/0.5, M6 1/1, DB 5 by 5 um, DA 3 by 8 um) gave 1423 um2.
+
+With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and D1's own source and well net.
