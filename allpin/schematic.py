@@ -62,7 +62,7 @@ def device_properties(name, device):
         perimeter = 2 * (device["w"] + device["l"])
         return (f"name={name}\nmodel={model}\narea={number(area * 1e12)}\n"
                 f"perim={number(perimeter * 1e6)}\n")
-    return (f"name={name}\nW={number(device['w'])}\nL={number(device['l'])}\nnf=1\nmult=1\n"
+    return (f"name={name}\nW={number(device['w'])}\nL={number(device['l'])}\nnf={device.get('nf', 1)}\nmult=1\n"
             f"model={model}\nspiceprefix=X\n")
 
 

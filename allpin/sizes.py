@@ -21,6 +21,9 @@ MINIMUM = {
 }
 
 
+MOS_MODELS = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8"}
+
+
 class SizesError(Exception):
     pass
 
@@ -60,4 +63,12 @@ def load(path):
                 raise SizesError(f"{path}: device.{name}.{key}: not a number")
             if value < least:
                 raise SizesError(f"{path}: device.{name}.{key}: {value} is below the minimum {least}")
+        fingers = device.setdefault("nf", 1)
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise SizesError(f"{path}: device.{name}.nf: not a whole number of fingers")
+        if fingers > 1 and model not in MOS_MODELS:
+            raise SizesError(f"{path}: device.{name}.nf: only a MOS device has fingers")
+        if device["w"] / fingers < MINIMUM[model][0]:
+            raise SizesError(f"{path}: device.{name}.nf: {fingers} fingers leave each below "
+                             f"the minimum width {MINIMUM[model][0]}")
     return devices

@@ -35,26 +35,16 @@ def with_zero_rs(netlist):
     return "\n".join(lines) + "\n", changed
 
 
-def row_of(limits_path, row_name):
+def entry(path, table, name):
+    """The [[table]] entry of a TOML file whose name is given."""
     try:
-        limits = tomllib.loads(Path(limits_path).read_text())
+        data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StandinError(f"{limits_path}: {error}") from None
-    for row in limits.get("spec", []):
-        if row.get("name") == row_name:
-            return row
-    raise StandinError(f"{limits_path}: no row {row_name}")
-
-
-def bench_of(config_path, bench_name):
-    try:
-        config = tomllib.loads(Path(config_path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StandinError(f"{config_path}: {error}") from None
-    for bench in config.get("bench", []):
-        if bench.get("name") == bench_name:
-            return bench
-    raise StandinError(f"{config_path}: no bench {bench_name}")
+        raise StandinError(f"{path}: {error}") from None
+    for item in data.get(table, []):
+        if item.get("name") == name:
+            return item
+    raise StandinError(f"{path}: no {table} {name}")
 
 
 def figures_in(text):
@@ -119,9 +109,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        row = row_of(arguments.limits, arguments.row)
+        row = entry(arguments.limits, "spec", arguments.row)
         bench_name, figure = row["figure"].split(".", 1)
-        bench = bench_of(arguments.config, bench_name)
+        bench = entry(arguments.config, "bench", bench_name)
         corners = row.get("corners")
         if not corners:
             raise StandinError(f"row {arguments.row} names no corners")

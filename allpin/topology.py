@@ -7,13 +7,14 @@ PROBED_NETS = ["C", "X", "PW", "Y"]
 
 # CORE DEVICES
 # MOS terminals are drain, gate, source, body. D1 is a diode-connected PMOS
-# whose body sits at its source C, so its drop carries no body effect.
+# with its well at X. A well at C would forward bias D1's drain junction once X
+# recovers above C after the event, and C would leak back towards VDDIO.
 CORE_TERMINALS = {
     "M1": ("X", "VSS", "PAD", "PW"),
     "MB1": ("PW", "PAD", "VSS", "PW"),
     "MB2": ("PW", "VSS", "PAD", "PW"),
     "M2": ("X", "X", "VDDIO", "VDDIO"),
-    "D1": ("X", "X", "C", "C"),
+    "D1": ("X", "X", "C", "X"),
     "M6": ("VDDIO", "C", "VDDIO", "VDDIO"),
     "M7": ("C", "RESET_N", "VDDIO", "VDDIO"),
     "M3": ("Y", "C", "VDDIO", "VDDIO"),

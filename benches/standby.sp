@@ -35,9 +35,6 @@ meas tran idd_pad0 avg i(vddio0) from=1130.2n to=1230.2n
 meas tran idd_pad3 avg i(vddio3) from=1130.2n to=1230.2n
 meas tran rail_pad0 avg i(vsense0) from=1130.2n to=1230.2n
 meas tran rail_pad3 avg i(vsense3) from=1130.2n to=1230.2n
-meas tran pad_pad3 avg i(vpad3) from=1130.2n to=1230.2n
-let pad_ua = -1e6 * pad_pad3
-print pad_ua
 let idd_ua = -1e6 * idd_pad0
 print idd_ua
 let idd_ua = -1e6 * idd_pad3

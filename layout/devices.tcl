@@ -5,13 +5,14 @@ if {[info exists ::env(LAYOUT_SIZES)]} {
 set output build/devices
 
 # READ SIZES
-# The sizing input is flat TOML: one [device.NAME] table with model, w and l each.
+# The sizing input is flat TOML: one [device.NAME] table with model, w and l each,
+# and nf for a MOS device with more than one finger. Its w is the total width.
 set devices [dict create]
 set handle [open $sizes_file]
 foreach line [split [read $handle] "\n"] {
     if {[regexp {^\s*\[device\.([A-Za-z0-9_]+)\]} $line -> name]} {
         dict set devices $name {}
-    } elseif {[info exists name] && [regexp {^\s*(model|w|l)\s*=\s*"?([^"#\s]+)"?} $line -> key value]} {
+    } elseif {[info exists name] && [regexp {^\s*(model|w|l|nf)\s*=\s*"?([^"#\s]+)"?} $line -> key value]} {
         dict set devices $name $key $value
     } elseif {[regexp {^\s*\[} $line]} {
         unset -nocomplain name
@@ -48,7 +49,20 @@ dict for {name device} $devices {
         dict set values area [expr {$w * $l}]
         dict set values peri [expr {2.0 * ($w + $l)}]
     } else {
-        dict set values nf 1
+        # the generator's w is the width of one finger
+        set fingers 1
+        if {[dict exists $device nf]} {
+            set fingers [dict get $device nf]
+        }
+        # The finger is drawn about its centre, so an odd number of 5 nm steps would
+        # put both diffusion edges off the grid.
+        set finger [expr {double($w) / $fingers}]
+        if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
+            puts stderr "devices.tcl: $name: w/nf = $finger um is not a multiple of 0.01 um"
+            exit 1
+        }
+        dict set values w $finger
+        dict set values nf $fingers
         dict set values m 1
         dict set values botc 0
     }

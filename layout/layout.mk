@@ -10,7 +10,8 @@ layout: $(LAYOUT_CELLS)
 
 build/devices/.stamp: $(LAYOUT_SIZES) allpin/topology.py layout/devices.tcl
 	@mkdir -p build/devices
-	LAYOUT_SIZES=$(LAYOUT_SIZES) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/devices/magic.log 2>&1
+	LAYOUT_SIZES=$(LAYOUT_SIZES) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/devices/magic.log 2>&1 \
+		|| { tail -n 3 build/devices/magic.log; exit 1; }
 	@touch $@
 
 $(LAYOUT_DEVICE_GDS): build/devices/.stamp ;

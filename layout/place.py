@@ -38,8 +38,8 @@ CONTACT_PITCH = 0.51
 WIRE2 = 0.28                 # met2 verticals, wide enough for via2 with 0.04 side enclosure
 TRACK = 0.4                  # met3 tracks
 TRACK_PITCH = 0.8
-COLUMN = 0.6                 # met4 columns
-COLUMN_PITCH = 1.2
+COLUMN = 0.4                 # met4 columns
+COLUMN_PITCH = 0.8
 RING_CLEARANCE = 0.4         # device outline to the inner edge of a drawn tap ring
 RING_GAP = 0.7                # keeps the psdm of neighbouring rings 0.38 apart
 PWELL_TO_NWELL = 0.8         # P+ ring to the nwell ring of the island
@@ -205,22 +205,23 @@ class Device:
             self.plate = max(self.met1, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
             return
 
+        # Fingers alternate their diffusion strips, and every finger has its own gate contact on top.
         diff = union(shapes("diff"))
-        poly = union(shapes("poly"))
-        gate_x = centre(poly)[0]
-        strips = [b for b in self.met1 if b[1] >= diff[1] - 0.05 and b[3] <= diff[3] + 0.05]
-        source = min(strips, key=lambda b: centre(b)[0])
-        drain = max(strips, key=lambda b: centre(b)[0])
-        gate = min((b for b in self.met1 if b[1] >= diff[3]), key=lambda b: b[1])
-        self.points = {
-            "source": (centre(source)[0], centre(diff)[1]),
-            "drain": (centre(drain)[0], centre(diff)[1]),
-            "gate": (gate_x, centre(gate)[1]),
-        }
+        strips = sorted((b for b in self.met1 if b[1] >= diff[1] - 0.05 and b[3] <= diff[3] + 0.05),
+                        key=lambda b: centre(b)[0])
+        ends = [(centre(b)[0], centre(diff)[1]) for b in strips]
+        pads = [b for b in self.met1 if b[1] >= diff[3]]
+        # Below 0.26 um the generator puts every other gate contact under the device.
+        if any(b[3] <= diff[1] for b in self.met1):
+            raise SystemExit(f"place.py: {name} has gate contacts below its fingers, "
+                             f"which are not routed; draw it with nf = 1")
+        lowest = min(b[1] for b in pads)
+        gates = sorted(centre(b) for b in pads if b[1] < lowest + 0.01)
+        self.points = {"source": ends[0::2], "drain": ends[1::2], "gate": gates}
         if self.taps:
             left = min(self.taps, key=lambda b: centre(b)[0])
             bottom = min(self.taps, key=lambda b: centre(b)[1])
-            self.points["body"] = (centre(left)[0], centre(bottom)[1])
+            self.points["body"] = [(centre(left)[0], centre(bottom)[1])]
 
 
 def dbox_of(b):
@@ -250,22 +251,19 @@ def mos_block(device, terminals):
     def draw(canvas, dx, dy):
         dx, dy = grid(dx), grid(dy)
         canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(dx, dy)))
+        nets = {"source": source, "drain": drain, "gate": gate, "body": body}
         result = []
-        sx, sy = device.points["source"]
-        tx, ty = device.points["drain"]
-        gx, gy = device.points["gate"]
-        canvas.via1(sx + dx, sy + dy)
-        canvas.via1(tx + dx, ty + dy)
-        canvas.via1(gx + dx, gy + dy, wide_x=True)
-        group = "D1" if device.name == "D1" else None
-        result.append(Terminal(source, sx + dx, sy + dy, "down", group))
-        result.append(Terminal(drain, tx + dx, ty + dy, "down"))
-        result.append(Terminal(gate, gx + dx, gy + dy, "up"))
-        if "body" in device.points:
-            bx, by = device.points["body"]
-            canvas.mcon(bx + dx, by + dy)
-            canvas.square("via1", bx + dx, by + dy, 0.15)
-            result.append(Terminal(body, bx + dx, by + dy, "down", group))
+        for kind, points in device.points.items():
+            net = nets[kind]
+            group = "D1" if device.name == "D1" and net == source else None
+            for x, y in points:
+                x, y = x + dx, y + dy
+                if kind == "body":
+                    canvas.mcon(x, y)
+                    canvas.square("via1", x, y, 0.15)
+                else:
+                    canvas.via1(x, y, wide_x=kind == "gate")
+                result.append(Terminal(net, x, y, "up" if kind == "gate" else "down", group))
         return result
 
     return Block(device.outline, draw)
@@ -376,7 +374,7 @@ def route_channel(canvas, channel, direction, link_canvas):
         canvas.box("met2", t.x - WIRE2 / 2, t.y - direction * 0.16, t.x + WIRE2 / 2, end)
         canvas.square("via2", t.x, y, 0.2)
     for group, members in joined.items():
-        # the source and the body meet on one bar, and one wire in the link cell leaves it
+        # D1's terminals on C meet on one bar, and one wire in the link cell leaves it
         join_y = channel.join_y
         for t in members:
             canvas.box("met2", t.x - WIRE2 / 2, t.y + 0.16, t.x + WIRE2 / 2, join_y - WIRE2 / 2)

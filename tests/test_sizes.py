@@ -97,3 +97,22 @@ def test_netlist_sizes_equal_the_sizes_file(tmp_path):
         nets = line.group(1).split()[:4]
         assert tuple(nets) == topology.CORE_TERMINALS[name], name
         assert f"L={device['l']:.6g} " in line.group(1) and f"W={device['w']:.6g} " in line.group(1), name
+        assert f"nf={device['nf']} " in line.group(1), name
+
+
+def test_fingers_below_minimum_width_fail(tmp_path):
+    path = edited(tmp_path, "[device.M7]\n", "[device.M7]\nnf = 2\n")
+    with pytest.raises(sizes.SizesError, match=r"device\.M7\.nf: 2 fingers"):
+        sizes.load(path)
+
+
+def test_fingers_on_a_diode_fail(tmp_path):
+    path = edited(tmp_path, "[device.DB]\n", "[device.DB]\nnf = 2\n")
+    with pytest.raises(sizes.SizesError, match=r"device\.DB\.nf: only a MOS"):
+        sizes.load(path)
+
+
+def test_fraction_of_a_finger_fails(tmp_path):
+    path = edited(tmp_path, "nf = 10", "nf = 2.5")
+    with pytest.raises(sizes.SizesError, match=r"device\.M1\.nf: not a whole number"):
+        sizes.load(path)

@@ -57,5 +57,5 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 def test_droop_row_is_read_from_the_limits():
-    row = standin.row_of(ROOT / "signoff/negative_sensor.limits.toml", "droop")
+    row = standin.entry(ROOT / "signoff/negative_sensor.limits.toml", "spec", "droop")
     assert row["figure"] == "droop.droop_pct" and row["max"] == 10 and row["corners"] == ["ff_hot"]

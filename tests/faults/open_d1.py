@@ -1,5 +1,5 @@
 # Deliberate test bug: a fault build step (open_d1) that opens the D1-to-C wire.
-# It deletes the cell d1_c_link, the only path from D1's source and body to node C,
+# It deletes the cell d1_c_link, the only path from D1's source to node C,
 # from the built GDS of both cells in place. Run it from the project root.
 
 import sys

@@ -8,6 +8,22 @@ make layout
 
 A second `make layout` does nothing. Magic reruns only when the sizing input, `allpin/topology.py` or the device script changes.
 
+## Fingers
+
+A MOS device may have an `nf` key in the sizing input, and its `w` is then the total width. The kit's generator takes the width of one finger, so `devices.tcl` passes w/nf, which must be a multiple of 0.01 um to keep the diffusion edges on the grid. The script stops with a message otherwise. The generator draws the fingers side by side with alternating diffusion strips and one gate contact above each finger, and leaves them unconnected. The placement joins them on the met3 tracks (see below). The extracted fingers are parallel devices, which netgen merges before it compares them with the schematic's single device of width w.
+
+| Device | W (um) | L (um) | nf | Finger width (um) |
+|---|---|---|---|---|
+| M1 | 40 | 1 | 10 | 4 |
+| MB2 | 20 | 0.5 | 5 | 4 |
+| M5 | 6 | 1 | 2 | 3 |
+| ML1 | 6 | 1 | 2 | 3 |
+| ML2 | 12 | 1 | 4 | 3 |
+
+Every other MOS device has one finger. M1 and MB2 are folded to the same 4 um height so that the island is short and both rings line up. M5 and the trim legs share a 3 um finger with ML0, so the legs are exactly 1, 2 and 4 copies of one finger and M5 is 2 of them.
+
+A device with L below 0.26 um must keep one finger. For shorter gates the generator alternates the gate contacts between the top and the bottom of the fingers, and the placement does not route contacts below a device. `place.py` stops with a message if it finds one.
+
 ## Devices and rings
 
 Every device that is not pad-facing keeps the generator's guard ring, which is its body tap. The body net reaches that ring through one contact stack at the ring's lower left corner. M1, MB1, MB2, DA and DB are drawn without it and get the rings below.
@@ -31,15 +47,17 @@ The core has three rows, from the bottom:
 
 - the PMOS row (M2, D1, M7, M3, M6), with 2.05 um between nwells because HV nwells need 2.0 um
 - the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2 and switches MS0 to MS2)
-- the deep N-well island with M1, MB1 and MB2.
+- the deep N-well island with M1, MB1 and MB2 side by side.
 
-The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes. The script adds space if a larger PMOS row ever needs it.
+The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes (the gap is 21.5 um). The script adds space if a larger PMOS row ever needs it.
 
-Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. A terminal drops straight into its channel on a met2 line and lands on its net's met3 track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks.
+The island is sized from its devices. Each of M1, MB1 and MB2 sits 0.4 um inside its own P+ ring, the rings are 0.7 um apart and centred on the tallest one, and the nwell ring follows 0.8 um outside them. With the present sizes the island's nwell ring is 30.16 um by 11.03 um, and M6 in the PMOS row sets the width of the core.
 
-With the first-pass sizes the core is 40.49 um by 46.12 um, or 1868 um2, against the 3000 um2 limit.
+Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks. The columns are 0.4 um wide at a 0.8 um pitch.
 
-D1's source and its guard ring (both node C) meet on a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
+With the first-pass sizes and the finger counts above, the core is 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island.
+
+D1's source (node C) reaches a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. D1's well is at X and goes to the X track on its own. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
 
 ## Top cell
 
@@ -49,25 +67,27 @@ The port labels of PAD, VSS and VDDIO are at the left end of their straps. The o
 
 ## Where M1's source and gate connect
 
-M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column. That column meets the PAD strap at x = 34.1 um. DB's cathode drop meets the same strap between x = 21.0 um and 27.0 um.
+M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column. That column meets the PAD strap at x = 33.1 um. DB's cathode drop meets the same strap between x = 21.0 um and 27.0 um.
 
-M1's gate (VSS) goes up to the VSS track above the island and reaches the VSS strap through the core's VSS column at x = 36.5 um. DB's anode drops meet the VSS strap between x = -0.2 um and 6.4 um.
+M1's gate (VSS) goes up to the VSS track above the island and reaches the VSS strap through the core's VSS column at x = 34.7 um. DB's anode drops meet the VSS strap between x = -0.2 um and 6.4 um.
 
 The PAD and VSS ports are at x = 0 on their straps. The event current therefore flows in the strap only between the port and DB's drops. Both of M1's taps lie beyond DB's drops, on strap sections that carry only the sensor's own current, so M1 sees DB's terminal voltages plus the drops in DB's own contacts and via stacks. Where the pad metal lands must keep this order, with M1's taps beyond the diode. The diode drops are sized for connectivity and sensing, not for 5 A. The pad's own metal must land on the diode plates and rings.
 
 ## Status
 
-Sign-off of DRC and LVS, run from the project root with the netlists from `make netlist`:
+Sign-off of DRC, LVS and the specification, run from the project root after `make netlist layout`:
 
 ```
-signoff run signoff/negative_sensor.toml --only drc,lvs -v
+signoff run signoff/negative_sensor.toml --only drc,lvs,spec -v --out build/signoff_layout
 ```
 
 | Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
 |---|---|---|---|
-| negative_sensor_core | 0 violations | 16 devices and 8 ports match | 1868 um2 |
-| negative_sensor | 0 violations | 18 devices and 8 ports match | 10221 um2 |
+| negative_sensor_core | 0 violations | 16 devices and 8 ports match | 1767 um2 |
+| negative_sensor | 0 violations | 18 devices and 8 ports match | 10319 um2 |
 
-The same command also passed DRC and LVS on two sets of changed sizes, each with a matching hand-edited netlist. The larger set (M1 8/0.5, MB2 10/0.5, M6 12/12, DB 30 by 60 um) gave a core of 2557 um2. The smaller set (M1 0.42/0.5, M6 1/1, DB 5 by 5 um, DA 3 by 8 um) gave 1423 um2.
+The device counts take the parallel fingers of a device as one. The spec row core_area passed at 1766.7 um2 in the same run.
 
-With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and D1's own source and well net.
+The same command also passed DRC and LVS with other finger counts (M1 5 fingers of 8 um, MB2 4 of 5 um, ML2 2 of 6 um, the rest one finger), which gave a core of 1992 um2.
+
+With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and a net that holds only D1's source.
