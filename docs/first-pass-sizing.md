@@ -130,3 +130,21 @@ standby.sp resets C, then averages the VDDIO current from 1.0 to 1.1 us with PAD
 | ff_hot | 1.45 | 0.50 | 4.38 | 0.54 |
 
 The standby current is three orders of magnitude below the 2 uA limit.
+
+## Droop on the extracted cell
+
+`make standin` reruns signoff's droop run at ff_hot on the extracted netlist, with rs_int = 0 on the pad diodes (docs/design-review.md, R14). It gives droop_pct = 0.56 % for the 1 A level of 1.889 V, which falls by 10.6 mV between 230 ns and 2.1 us, and 0.40 % for the 5 A level. The level moves fifty times more than the leakage of c_node.sp predicts, because X recovers by 191 mV over the same window and couples into C.
+
+We checked the figure by hand with the capacitances of the extracted netlist.
+
+| Term | Value | Source |
+|---|---|---|
+| M6 | 136.3 fF | c_node.sp, ff_hot |
+| Rest of C, devices | 5.9 fF | c_node.sp, ff_hot |
+| Wiring on C | 19.5 fF | extracted netlist, sum of the Cw on xcore_c |
+| Total on C | 161.7 fF | |
+| C to X, wiring | 7.3 fF | extracted netlist, Cw xcore_c xcore_x |
+| C to X, D1's source junction and overlap | about 1 fF | as = 0.58 um2, ps = 4.58 um at 1.4 V reverse |
+| Rise of X, 230 ns to 2.1 us | 191 mV | stand-in run |
+
+The coupling gives 8.3 fF / 161.7 fF x 191 mV = 9.8 mV, and 17.5 pA of leakage over 1.87 us adds 0.2 mV. The sum of 10.0 mV, or 0.53 % of the level, lies 6 % below the simulated 10.6 mV. With half of M6 the same sum gives about 18 mV, or 1 %, so the half_capacitor fault cannot be caught by the droop row either. Moving the X track away from C would cut most of the droop.
