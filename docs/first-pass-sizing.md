@@ -135,7 +135,7 @@ The standby current is three orders of magnitude below the 2 uA limit.
 
 `make standin` reruns signoff's droop run at ff_hot on the extracted netlist, with rs_int = 0 on the pad diodes (docs/design-review.md, R14). It gives droop_pct = 0.56 % for the 1 A level of 1.889 V, which falls by 10.6 mV between 230 ns and 2.1 us, and 0.40 % for the 5 A level. The level moves fifty times more than the leakage of c_node.sp predicts, because X recovers by 191 mV over the same window and couples into C.
 
-We checked the figure by hand with the capacitances of the extracted netlist.
+A hand calculation from the capacitances of the extracted netlist gives nearly the same figure.
 
 | Term | Value | Source |
 |---|---|---|
