@@ -24,6 +24,8 @@ make         # schematics, netlists, layouts, then signoff run
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
+Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folder. The droop row is such a case, because the PDK's pad-diode models stop ngspice at the pulse edges (docs/design-review.md, R14). CI runs `.ci/run`, which installs the Python package, runs the tests, builds the netlists and layouts, runs `signoff run` and `make standin`, and prints signoff/pending and the time of each step.
+
 ## Tools
 
 | Tool | Use |
