@@ -27,7 +27,7 @@ build/.setup: pyproject.toml
 # SCHEMATICS
 schematics: $(SCHEMATICS)
 
-$(SCHEMATICS) &: $(SIZES) $(wildcard allpin/*.py) build/.setup
+$(SCHEMATICS) &: $(SIZES) allpin/cli.py allpin/schematic.py allpin/sizes.py allpin/topology.py build/.setup
 	$(ALLPIN) schematic --sizes $(SIZES) --out build/xschem
 
 # xschem exits 1 without a user folder, and runs started together need undo in memory.

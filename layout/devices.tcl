@@ -1,30 +1,7 @@
-set sizes_file design/negative_sensor/first_pass.toml
-if {[info exists ::env(LAYOUT_SIZES)]} {
-    set sizes_file $::env(LAYOUT_SIZES)
-}
 set output build/devices
 
-# READ SIZES
-# The sizing input is flat TOML: one [device.NAME] table with model, w and l each,
-# and nf for a MOS device with more than one finger. Its w is the total width.
-set devices [dict create]
-set handle [open $sizes_file]
-foreach line [split [read $handle] "\n"] {
-    if {[regexp {^\s*\[device\.([A-Za-z0-9_]+)\]} $line -> name]} {
-        dict set devices $name {}
-    } elseif {[info exists name] && [regexp {^\s*(model|w|l|nf)\s*=\s*"?([^"#\s]+)"?} $line -> key value]} {
-        dict set devices $name $key $value
-    } elseif {[regexp {^\s*\[} $line]} {
-        unset -nocomplain name
-    }
-}
-close $handle
-
-# Pad-facing devices get their rings in the placement script.
-set handle [open allpin/topology.py]
-regexp {PAD_FACING\s*=\s*\[([^\]]*)\]} [read $handle] -> pad_facing
-close $handle
-set pad_facing [regsub -all {[",]} $pad_facing " "]
+# Device list and pad-facing devices, written from the checked sizes by allpin devices
+source $output/sizes.tcl
 
 # DRAW
 # The MOS generators switch snap to internal units and leave the units changed. The
@@ -50,10 +27,7 @@ dict for {name device} $devices {
         dict set values peri [expr {2.0 * ($w + $l)}]
     } else {
         # the generator's w is the width of one finger
-        set fingers 1
-        if {[dict exists $device nf]} {
-            set fingers [dict get $device nf]
-        }
+        set fingers [dict get $device nf]
         # The finger is drawn about its centre, so an odd number of 5 nm steps would
         # put both diffusion edges off the grid.
         set finger [expr {double($w) / $fingers}]

@@ -8,14 +8,16 @@ MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: $(LAYOUT_CELLS)
 
-build/devices/.stamp: $(LAYOUT_SIZES) allpin/topology.py layout/devices.tcl
-	@mkdir -p build/devices
-	LAYOUT_SIZES=$(LAYOUT_SIZES) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/devices/magic.log 2>&1 \
+build/devices/sizes.tcl: $(LAYOUT_SIZES) allpin/cli.py allpin/sizes.py allpin/topology.py build/.setup
+	$(PYTHON) -m allpin.cli devices --sizes $(LAYOUT_SIZES) --out $@
+
+build/devices/.stamp: build/devices/sizes.tcl layout/devices.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > build/devices/magic.log 2>&1 \
 		|| { tail -n 3 build/devices/magic.log; exit 1; }
 	@touch $@
 
 $(LAYOUT_DEVICE_GDS): build/devices/.stamp ;
 
-$(LAYOUT_CELLS) &: build/devices/.stamp layout/place.py $(LAYOUT_SIZES) allpin/topology.py
+$(LAYOUT_CELLS) &: build/devices/.stamp layout/place.py $(LAYOUT_SIZES) allpin/sizes.py allpin/topology.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/place.py $(LAYOUT_SIZES)

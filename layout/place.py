@@ -1,12 +1,12 @@
-import importlib.util
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from allpin import sizes as sizing, topology as connectivity  # noqa: E402
+
 SIZES = Path("design/negative_sensor/first_pass.toml")
-TOPOLOGY = Path("allpin/topology.py")
 DEVICE_DIR = Path("build/devices")
 GDS_DIR = Path("build/gds")
 
@@ -52,18 +52,6 @@ DNWELL_TO_NWELL = 4.6        # rule 4.5
 
 def grid(value):
     return round(value / 0.005) * 0.005
-
-
-def load_topology():
-    spec = importlib.util.spec_from_file_location("topology", TOPOLOGY)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def load_sizes():
-    with SIZES.open("rb") as handle:
-        return tomllib.load(handle)["device"]
 
 
 # DRAWING HELPERS
@@ -638,8 +626,8 @@ def main():
     global SIZES
     if len(sys.argv) > 1:
         SIZES = Path(sys.argv[1])
-    topology = load_topology()
-    sizes = load_sizes()
+    topology = connectivity
+    sizes = sizing.load(SIZES)
     layout = db.Layout()
     layout.dbu = 0.001
     for name in sizes:

@@ -116,3 +116,23 @@ def test_fraction_of_a_finger_fails(tmp_path):
     path = edited(tmp_path, "nf = 10", "nf = 2.5")
     with pytest.raises(sizes.SizesError, match=r"device\.M1\.nf: not a whole number"):
         sizes.load(path)
+
+
+def test_device_list_for_magic(tmp_path):
+    from allpin import cli
+
+    out = tmp_path / "sizes.tcl"
+    assert cli.main(["devices", "--sizes", str(FIRST_PASS), "--out", str(out)]) == 0
+    text = out.read_text()
+    devices = sizes.load(FIRST_PASS)
+    assert f"M1 {{model nfet_g5v0d10v5 w {devices['M1']['w']} l {devices['M1']['l']} nf {devices['M1']['nf']}}}" in text
+    assert "set pad_facing {" + " ".join(topology.PAD_FACING) + "}" in text
+
+
+def test_device_list_refuses_bad_sizes(tmp_path):
+    from allpin import cli
+
+    out = tmp_path / "sizes.tcl"
+    bad = edited(tmp_path, 'kit = "sky130"', 'kit = "nokit"')
+    assert cli.main(["devices", "--sizes", str(bad), "--out", str(out)]) == 1
+    assert not out.exists()

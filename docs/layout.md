@@ -1,12 +1,12 @@
 # Layout of the negative level sensor
 
-The layout is rebuilt from the sizing input on every run. `layout/devices.tcl` calls the kit's Magic generators for every device in `design/negative_sensor/first_pass.toml` and writes one GDS per device to `build/devices/`. `layout/place.py` (klayout.db) then places those cells, draws the wells, rings, routing and labels, and writes `build/gds/negative_sensor_core.gds` and `build/gds/negative_sensor.gds`. The placement works from each device's bounding box and terminal shapes as generated, so a new size needs no edit of either script.
+The layout is rebuilt from the sizing input on every run. `allpin devices` checks the sizes with the same loader as the schematic and writes them, with the list of pad-facing devices, to `build/devices/sizes.tcl`. `layout/devices.tcl` sources that file and calls the kit's Magic generators for every device in `design/negative_sensor/first_pass.toml` and writes one GDS per device to `build/devices/`. `layout/place.py` (klayout.db) reads the sizes and the connectivity through the `allpin` package, then places those cells, draws the wells, rings, routing and labels, and writes `build/gds/negative_sensor_core.gds` and `build/gds/negative_sensor.gds`. The placement works from each device's bounding box and terminal shapes as generated, so a new size needs no edit of either script.
 
 ```
 make layout
 ```
 
-A second `make layout` does nothing. Magic reruns only when the sizing input, `allpin/topology.py` or the device script changes.
+A second `make layout` does nothing. Magic reruns only when the sizing input, the sizes loader, `allpin/topology.py` or the device script changes.
 
 ## Fingers
 
