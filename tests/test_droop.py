@@ -43,6 +43,14 @@ def test_larger_of_two_in_either_order():
     assert "droop_pct = 5\n" in second.stdout
 
 
+def test_larger_droop_in_the_second_column():
+    result = run("second_larger.txt")
+    assert result.returncode == 0, result.stderr
+    assert "droop_1a_pct = 2\n" in result.stdout
+    assert "droop_5a_pct = 6\n" in result.stdout
+    assert result.stdout.endswith("droop_pct = 6\n")
+
+
 def test_just_past_limit():
     result = figures("past_limit.txt")
     assert result["level_5a"] == pytest.approx(10.1, rel=1e-6)

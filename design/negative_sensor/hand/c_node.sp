@@ -1,7 +1,7 @@
 capacitance and leakage on the storage node C
 * C is driven by vc with M6 split off onto vcm, so the two capacitances read apart.
 * X sits at its rest level after the pulse, Y at M4's diode voltage.
-* D1's body is at X, the change proposed in docs/review-cases.md.
+* D1's body is at X, the change proposed in doc/review-cases.md.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 

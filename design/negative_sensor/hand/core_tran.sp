@@ -1,5 +1,5 @@
 negative sensor core, 5 A pulse, stored level, readout and droop
-* D1's body is tied to X here, the change proposed in docs/review-cases.md.
+* D1's body is tied to X here, the change proposed in doc/review-cases.md.
 * With the body at C as drawn in topology.py, D1's drain junction forward biases
 * during the hold (see d1_hold.sp).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,5 +1,5 @@
 VDDIO standby current with the pad held at 0 V and at 3.3 V
-* D1's body is at X, the change proposed in docs/review-cases.md.
+* D1's body is at X, the change proposed in doc/review-cases.md.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
@@ -9,7 +9,7 @@ vdd VDDIO 0 3.3
 vss VSS 0 0
 vsense SENSE 0 1.0
 vtrim1 TRIM1 0 1.8
-vreset RESET_N 0 pwl(0 3.3 10n 3.3 10.1n 0 50n 0 50.1n 3.3)
+vreset RESET_N 0 pwl(0 0 49n 0 50n 3.3)
 vpad PAD 0 0
 xm1 X VSS PAD PW sky130_fd_pr__nfet_g5v0d10v5 w={w1} l={l1} as={w1*sd} ad={w1*sd} ps={2*(w1+sd)} pd={2*(w1+sd)}
 xmb1 PW PAD VSS PW sky130_fd_pr__nfet_g5v0d10v5 w={wb1} l={lb1} as={wb1*sd} ad={wb1*sd} ps={2*(wb1+sd)} pd={2*(wb1+sd)}

@@ -1,7 +1,7 @@
 P-well excursion under 0 to 3.3 V pad swings, with and without the pad-to-well capacitor
 * The pad is driven by a voltage source with 1 ns edges at 25 MHz. cdnw stands
 * for the P-well's capacitance to the deep N-well, which the schematic does not
-* contain. Well PWC has the MIM capacitor from PAD proposed in docs/review-cases.md.
+* contain. Well PWC has the MIM capacitor from PAD proposed in doc/review-cases.md.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 

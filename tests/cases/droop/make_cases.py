@@ -22,6 +22,9 @@ write("falling.txt", [(t, 1.0 - ramp(t, 0.05), 2.0) for t in TIMES])
 # 1 A level creeps up 3 %, 5 A level falls 2 %
 write("rising.txt", [(t, 1.0 + ramp(t, 0.03), 2.0 - ramp(t, 0.04)) for t in TIMES])
 
+# 1 A level falls 2 %, 5 A level falls 6 %, so the second column droops more
+write("second_larger.txt", [(t, 1.0 - ramp(t, 0.02), 2.0 - ramp(t, 0.12)) for t in TIMES])
+
 # 5 A level falls 10.1 %, just past the droop limit
 write("past_limit.txt", [(t, 1.0, 2.0 - ramp(t, 0.202)) for t in TIMES])
 

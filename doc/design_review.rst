@@ -1,0 +1,199 @@
+Design review of the negative level sensor
+==========================================
+
+The plan's design review raised R1 to R13. A second review of the plan raised
+cases 1 and 2, and the first pass of the block found R14 and the D1 well
+fault. Every finding stays in the table below with the test or recorded run
+that covers it, or the issue that will build that test.
+
+Severity is graded by what the fault would do if it reached sign-off:
+
+- high: a binding row, DRC or LVS would be wrong or would fail, or silicon
+  would behave in a way that no simulation shows
+- medium: a planted fault or a budget would fail, while every binding row
+  stays correct
+- low: the plan or its schedule is affected, not the block
+- none: checked and found not to be a fault
+
+The hand decks named below are in design/negative_sensor/hand/ and run with
+``run.sh`` there. Their figures are in first-pass-sizing.md and
+review-cases.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The N-wells of M2, M3, M6 and M7 and the substrate under the mirror
+       have no tap, so netgen finds floating bulk nets and LVS fails on both
+       cells.
+     - high
+     - The generator's guard ring stays on as the body tap of every device
+       that is not pad-facing. Pad-facing devices get the rings of
+       layout/place.py.
+     - ``signoff run``, check lvs: both cells match (16 and 18 devices,
+       8 ports each).
+   * - R2
+     - ``allpin trim`` picks a base ratio and unit leg that never reach the
+       drawn mirror, because the schematic and layout read only the sizing.
+     - high
+     - The trim study runs on an untrimmed netlist and writes the base ratio
+       and unit leg into sizing.json before the final schematic and layout
+       are written.
+     - Not built yet (issue 4): a pytest that the leg widths in the netlist
+       equal trim.json. ML0 to ML2 are drawn at first-pass widths until then.
+   * - R3
+     - A landing before layout needs a NAME:spec:ROW/schematic pending row,
+       which the locked list seemed to refuse.
+     - none
+     - signoff's lock admits ROW/schematic wherever NAME:spec:ROW is locked.
+     - ``signoff run``, check lock, passes with the narrowed signoff/pending.
+   * - R4
+     - shrunk_m1 is mostly a gain change that trim and calibration remove,
+       and a large shrink puts r(1 A) and r(5 A) at leakage, so the bench
+       prints nan.
+     - medium
+     - The fault keeps the committed trim and nominal curve, the tool
+       predicts cal_error_a against M1's width, and an undefined calibration
+       prints 4 A.
+     - Not built yet (issue 11): calibration pytests at and above the leakage
+       floor, and the recorded fault run.
+   * - R5
+     - Halving M6 moves droop at ff_hot from about 0.1 % to 0.2 %, far below
+       10 %, so half_capacitor is not caught.
+     - medium
+     - M6 is sized on its own merits, and droop is predicted for M6 and half
+       of it. The margin is not reduced to catch the fault, and a miss is
+       listed.
+     - Hand sum on the extracted cell: 0.53 % for M6 and about 1 % for half
+       of it, against 0.56 % from ``make standin`` (first-pass-sizing.md,
+       "Droop on the extracted cell"). The fault run is not built yet.
+   * - R6
+     - The droop bench reads V(C), and under a layout fault signoff keeps
+       only nets labelled in the top cell, so the run voids.
+     - medium
+     - C, X, PW and Y carry labels on the core's metal in the top cell.
+     - ``make standin`` probes v(xdut5.xcore.c) on the extracted netlist. No
+       layout fault runs a bench yet (open_d1 fails LVS).
+   * - R7
+     - A 20 ns rise leaves a 10 ns plateau, so D1's log tail stores about
+       40 mV less, and at 0.8 V of M3 overdrive the readout moves 9 to 12 %.
+     - high
+     - The sizing keeps M3's overdrive at 5 A at 1 V or more and predicts the
+       shift. The first pass misses this at ss and tt_cold (case 2).
+     - core_tran and core_rise20 at five corners. The risetime bench and the
+       predicted shift beside it are not built yet (issues 9 and 3).
+   * - R8
+     - On a 200 ps edge at 5 A the isolated P-well lags PAD, M1's source
+       junction forward biases, and the lateral NPN that the model lacks
+       turns on.
+     - high
+     - MB1 and MB2 are sized from the well's charge at 4.5 V/ns at ss and
+       -40 C, and the risetime bench prints well_lag_v.
+     - well_lag at tt and ss_cold, pw_cap for the well's capacitance. MB2
+       alone cannot hold 0.3 V (case 1). well_lag_v in the risetime bench is
+       not built yet (issue 9).
+   * - R9
+     - Each patched fault rebuilt the whole tool chain, 47 to 55 minutes of
+       CI on 2 cores.
+     - medium
+     - Fault builds redo only the schematic, netlist and layout.
+       swapped_worst_case is a pytest on committed gains.
+     - .ci/run prints the time of each step. open_d1 rebuilds the layout
+       only.
+   * - R10
+     - Placement, wiring and rings of two cells are far more than one issue.
+     - low
+     - The layout was split by region in the plan.
+     - Both cells clean in DRC (kit deck and Magic's full rules) and LVS in
+       ``signoff run``, built in one pass.
+   * - R11
+     - With the length list in the sizing input, every patch resweeps the
+       device tables, up to 17 minutes a build.
+     - medium
+     - The tables depend only on the kit and a fixed device and length list.
+     - Not built yet (issue 3): a pytest that a changed sizing input leaves
+       the tables up to date in Make.
+   * - R12
+     - A stored level that creeps up gives a negative droop, which signoff
+       fails against a lone maximum.
+     - medium
+     - droop_pct is the largest change in either direction.
+     - tests/test_droop.py, a rising level gives a positive figure.
+   * - R13
+     - A diode area given as Magic writes it (1e12 per um²) makes diode B a
+       near short in the tool's own decks.
+     - high
+     - The tool's decks give area in um² and perimeter in um.
+     - tests/test_sizes.py for the schematic units. The diode sweep pytest
+       against an operating point waits for ``allpin diode`` (issue 3).
+   * - R14
+     - The kit's pad-diode models give about 3e-13 ohm of series resistance,
+       so ngspice shows 1.39 mA of phantom pad current at rest and voids
+       every 5 A run.
+     - high
+     - Each pulse row stays pending with a 'tool:' reason, and
+       ``make standin`` reruns signoff's run folders with rs_int = 0 on the
+       pad diodes. The benches drive the pad in Norton form (see below).
+     - tests/test_pad_diode.py, and ``make standin`` for the droop row.
+   * - Case 1
+     - MB2 cannot hold the P-well lag near 0.3 V: 0.88 V at ss and -40 C and
+       0.64 V at tt. A MIM from PAD to PW of 20 x 20 um holds 0.25 V but
+       lifts the well to 1.17 V on normal 1 ns pad swings.
+     - high
+     - Open. No capacitor was added. The well-bias scheme is part of the
+       rise-time study (issue 10).
+     - well_lag, well_lag_mim20, well_lag_mb2w4/64/256, well_swing and
+       well_swing_mim20. Listed under the rise_time row of signoff/pending.
+   * - Case 2
+     - With X above VSS at ff, M3 keeps only 0.62 V of overdrive at ss and
+       0.42 V at tt_cold, and a 20 ns rise moves the 5 A readout by 13.4 %
+       and 18.2 %.
+     - high
+     - Open. M5's trim scales the output only, so the architecture changes
+       (issue 10).
+     - core_tran and core_rise20 at tt, ss, ff, tt_cold and tt_hot. Listed
+       under the rise_time row of signoff/pending.
+   * - D1 well
+     - With D1's well at C its drain junction forward biases once X recovers
+       above C, and the stored level falls by 1.08 V by readout at tt_hot.
+     - high
+     - Fixed. D1's body is tied to X in allpin/topology.py, and the schematic
+       and layout follow.
+     - d1_hold at tt and tt_hot: 6 mV of loss with the well at X. LVS of both
+       cells in ``signoff run``.
+
+R14 in detail
+-------------
+
+The kit's diode_pd2nw_05v5 and diode_pw2nd_05v5 carry rs_int = 600e-12 and
+981e-12 over the instance area, and ngspice reads that area in um² (2025 for
+a 45 um square). The series resistance is then near 3e-13 ohm, a
+conductance of about 3e12 S inside the diode, and the solver's rounding
+shows as milliamps.
+
+- At rest with PAD and VDDIO at 3.3 V the PAD source reads 1.39 mA while
+  every device carries pA (standby bench, tt). With rs_int = 0 it reads
+  20 pA.
+- Every 5 A run of the droop bench stops with "Timestep too small" at the
+  pulse edge, on the schematic and on the extracted netlist.
+- gmin, reltol, abstol, vntol, trtol, gear integration, KLU and ad/as on the
+  MOS devices changed neither symptom.
+
+The kit's own ESD wrappers (diode_pd2nw_05v5_esd and diode_pw2nd_05v5_esd)
+pass rs_int = 0 to the same diodes, which is what ``make standin`` does. The
+standby figures are read at VDDIO and SENSE, where the artefact does not
+reach (equal to six digits with rs_int = 0).
+
+A floating pad caused a second failure. After the pulse an ideal current
+source leaves PAD at high impedance, and the pad creeps back through
+-0.1 V, the knee of diode B's sidewall capacitance (php = 0.2 V, fc = 0.5),
+where ngspice also stops. The benches therefore drive the pad with a TLP
+line in Norton form, the pulse current source across 50 ohm, which also
+holds the pad after the pulse as a real line does. The 50 ohm takes
+V(PAD)/50 from the pulse, 17 mA at 0.87 V.

@@ -24,7 +24,7 @@ make         # schematics, netlists, layouts, then signoff run
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
-Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folder. The droop row is such a case, because the PDK's pad-diode models stop ngspice at the pulse edges (docs/design-review.md, R14). CI runs `.ci/run`, which installs the Python package, runs the tests, builds the netlists and layouts, runs `signoff run` and `make standin`, and prints signoff/pending and the time of each step.
+Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folder. The droop row is such a case, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). CI runs `.ci/run`, which installs the Python package, runs the tests, builds the netlists and layouts, runs `signoff run` and `make standin`, and prints signoff/pending and the time of each step.
 
 ## Tools
 
@@ -49,7 +49,7 @@ The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repos
 | benches/ | testbench decks for `signoff run` |
 | layout/ | Magic device script, KLayout placement script |
 | signoff/ | locked limits, configuration, pending list |
-| docs/ | design notes and reports |
+| doc/ | design notes, reports and the review table design_review.rst |
 | tests/ | pytest tests, cases, fixtures and fault patches |
 
 Generated schematics are refreshed with `make views` and committed.

@@ -122,18 +122,44 @@ All from core_tran.sp and core_rise20 (the same deck with a 20 ns rise).
 
 ## Standby current
 
-standby.sp resets C, then averages the VDDIO current from 1.0 to 1.1 us with PAD held at 0 V and at 3.3 V.
+standby.sp holds RESET_N low from the start and releases it at 50 ns, as the standby bench does, then averages the VDDIO current from 1.0 to 1.1 us with PAD held at 0 V and at 3.3 V. The deck has no diode A.
 
 | Corner | PAD at 0 V (nA) | PAD at 3.3 V (nA) | SENSE at 0 V (nA) | SENSE at 3.3 V (nA) |
 |---|---|---|---|---|
-| tt | 0.40 | 0.31 | 0.02 | 0.02 |
-| ff_hot | 1.45 | 0.50 | 4.38 | 0.54 |
+| tt | 0.022 | 0.008 | 0.015 | 0.015 |
+| ff_hot | 1.30 | 0.12 | 0.20 | 0.20 |
 
-The standby current is three orders of magnitude below the 2 uA limit.
+All from standby.sp (run.sh, standby_tt and standby_ff_hot). The standby current is three orders of magnitude below the 2 uA limit.
+
+### Why the first hand figure was 0.40 nA
+
+The first version of standby.sp started with RESET_N high and pulled it low from 10 to 50 ns. It gave 0.40 nA at tt with PAD at 0 V and 1.45 nA at ff_hot, while signoff's standby bench gave 0.071 nA at tt on the extracted cell. The cause is the deck's reset, not the netlist and not the averaging window. `standby_reset.sh` in the hand folder runs each deck with both resets over the same window (1.0 to 1.1 us), the bench on signoff's extracted netlist of the tt run.
+
+| Run | Netlist | RESET_N at 0 s | VDDIO current at PAD 0 V (nA) | V(C) at 1 ns (V) | V(X) at 1 ns (V) | X in the window (mV) | C in the window (mV) |
+|---|---|---|---|---|---|---|---|
+| hand_low | hand deck | low | 0.022 | | | | |
+| hand_high | hand deck | high | 0.397 | | | | |
+| bench_low | extracted | low | 0.071 | 3.300 | 2.958 | +0.006 | -0.087 |
+| bench_high | extracted | high | 0.766 | 2.875 | 2.706 | +2.01 | -1.29 |
+
+With RESET_N high at 0 s, the operating point leaves C floating, and the leakage balance puts it at 2.88 V and X at 2.71 V. The reset then lifts C to VDDIO, and X, which only subthreshold currents feed, is still rising by 2 mV per 100 ns at the readout time. The VDDIO current in the window is mostly that settling, so it is no standby current. With RESET_N low at 0 s the operating point already has C at VDDIO, and X moves by 6 uV over the window. The extracted cell gives the same factor of ten between the two resets as the hand deck, and the bench alone had the right reset, so only the hand deck was mended. The bench's own window (1130 to 1230 ns) gives 0.0712 nA against 0.0714 nA over 1.0 to 1.1 us.
+
+core_tran.sp and d1_hold.sp start with the same reset, and their figures were not rerun. The pulse drives X far below its resting level, so we expect little effect on the stored level, but the small droop figures of core_tran.sp may hold some of this settling.
+
+The mended deck still reads less than the bench at tt. Diode A accounts for little of it, and M1's fingers for most.
+
+| Run | What differs from hand_low | VDDIO current at PAD 0 V (nA) |
+|---|---|---|
+| hand_diode_a | diode A added | 0.025 |
+| `signoff sim ... standby --corner tt --schematic` | the schematic netlist, M1 at W = 40 um with nf = 10 | 0.025 |
+| hand_diode_a_fingers | diode A, and M1 as ten devices of 4 um | 0.138 |
+| bench_low | the extracted netlist | 0.071 |
+
+The extracted netlist holds M1 as ten 4 um devices, as drawn, and the kit's model leaks about five times more from ten 4 um devices than from one of 40 um. The schematic netlist gives W = 40 um with nf = 10 and leaks like the single device. At ff_hot diode A's reverse current dominates, and the mended deck with diode A (hand_diode_a_ff_hot) gives 10.18 nA against the bench's 10.2 nA.
 
 ## Droop on the extracted cell
 
-`make standin` reruns signoff's droop run at ff_hot on the extracted netlist, with rs_int = 0 on the pad diodes (docs/design-review.md, R14). It gives droop_pct = 0.56 % for the 1 A level of 1.889 V, which falls by 10.6 mV between 230 ns and 2.1 us, and 0.40 % for the 5 A level. The level moves fifty times more than the leakage of c_node.sp predicts, because X recovers by 191 mV over the same window and couples into C.
+`make standin` reruns signoff's droop run at ff_hot on the extracted netlist, with rs_int = 0 on the pad diodes (doc/design_review.rst, R14). It gives droop_pct = 0.56 % for the 1 A level of 1.889 V, which falls by 10.6 mV between 230 ns and 2.1 us, and 0.40 % for the 5 A level. The level moves fifty times more than the leakage of c_node.sp predicts, because X recovers by 191 mV over the same window and couples into C.
 
 A hand calculation from the capacitances of the extracted netlist gives nearly the same figure.
 
