@@ -12,7 +12,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup schematics netlist views layout signoff standin test clean
+.PHONY: all setup schematics netlist views layout signoff standin crossings test clean
 
 all: netlist layout signoff
 
@@ -52,12 +52,25 @@ include layout/layout.mk
 signoff: netlist layout
 	signoff run signoff/negative_sensor.toml
 
-# Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for the rows
+# Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for every row
 # whose pending reason starts with 'tool:'.
-STANDIN_ROWS = droop
-
 standin: build/.setup
-	@for row in $(STANDIN_ROWS); do $(PYTHON) -m allpin.standin $$row || exit 1; done
+	$(PYTHON) -m allpin.standin
+
+# CORNER CROSSINGS
+# Outside CI. signoff sim exits 1 where the pad-diode models void the pulse
+# runs, and the stand-in then measures those run folders, failing on any that
+# is missing.
+CROSSINGS = tt,ss_cold,ff_hot_3v0,ff_rc_high,ss_rc_low
+
+crossings: netlist layout build/.setup
+	signoff sim signoff/crossings.toml standby
+	-signoff sim signoff/crossings.toml droop
+	-signoff sim signoff/crossings.toml risetime
+	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.droop/spec --out build/crossings \
+	  --corners $(CROSSINGS) droop
+	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.risetime/spec --out build/crossings \
+	  --corners $(CROSSINGS) rise_time
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -1,54 +1,13 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
+from allpin.waves import WaveError, read_columns, value_at
 
-class DroopError(Exception):
+
+class DroopError(WaveError):
     pass
-
-
-def read_levels(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DroopError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 3:
-        raise DroopError(f"{path}: no waveform")
-
-    names = lines[0].split()
-    if len(names) < 2 or names[0].lower() != "time":
-        raise DroopError(f"{path}: first line is not a header of time and levels")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise DroopError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DroopError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DroopError(f"{path}:{number}: not a finite number")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns.pop(names[0])
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise DroopError(f"{path}: time does not increase")
-    return time, columns
-
-
-def value_at(time, level, when):
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            share = (when - time[index - 1]) / (time[index] - time[index - 1])
-            return level[index - 1] + share * (level[index] - level[index - 1])
-    raise DroopError(f"the waveform ends before {when:g} s")
 
 
 def droop_pct(time, level, start, stop):
@@ -77,11 +36,11 @@ def main(argv=None):
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.levels
     try:
-        time, columns = read_levels(path)
+        time, columns = read_columns(path)
         start = arguments.pulse_end + arguments.settle
         stop = arguments.pulse_start + arguments.hold
         figures = {name: droop_pct(time, level, start, stop) for name, level in columns.items()}
-    except DroopError as error:
+    except WaveError as error:
         print(f"allpin.droop: {error}", file=sys.stderr)
         return 1
 

@@ -6,12 +6,16 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # The kit's pad-diode models carry a per-area series resistance that comes out
 # near 3e-13 ohm with the area in um2, and ngspice then voids pulse runs. The
 # kit's own ESD diode wrappers pass rs_int = 0, so the stand-in does the same.
 PAD_DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
+
+# A pending reason that holds this phrase lists the row as measured and missed.
+UNMET = "unmet in the stand-in"
 
 FAILURES = re.compile(r"(?im)^.*(timestep too small|error[: ]|simulation interrupted|no simulations run).*$")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -58,17 +62,36 @@ def figures_in(text):
 
 
 def verdict(values, row):
-    """Worst value against the row, and whether it holds."""
+    """Worst (corner, value) pair against the row, and whether it holds."""
     if not values:
         raise StandinError(f"no value of {row['figure']}")
     worst = values[0]
-    for value in values:
-        if "max" in row and value > worst:
-            worst = value
-        if "min" in row and "max" not in row and value < worst:
-            worst = value
-    held = ("max" not in row or worst <= row["max"]) and ("min" not in row or worst >= row["min"])
+    for corner, value in values:
+        if "max" in row and value > worst[1]:
+            worst = (corner, value)
+        if "min" in row and "max" not in row and value < worst[1]:
+            worst = (corner, value)
+    held = ("max" not in row or worst[1] <= row["max"]) and ("min" not in row or worst[1] >= row["min"])
     return worst, held
+
+
+def tool_rows(pending, name):
+    """Rows NAME:spec:ROW of the pending list whose reason starts with 'tool:', with their reasons."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as error:
+        raise StandinError(f"{pending}: cannot read ({error.strerror})") from None
+    rows = {}
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) < 2:
+            raise StandinError(f"{pending}: row {fields[0]} has no reason")
+        parts = fields[0].split(":")
+        if len(parts) == 3 and parts[:2] == [name, "spec"] and fields[1].startswith("tool:"):
+            rows[parts[2]] = fields[1]
+    return rows
 
 
 def run_one(source, folder, post):
@@ -95,45 +118,105 @@ def run_one(source, folder, post):
         if result.returncode != 0:
             raise StandinError(f"post failed in {folder}: {result.stderr.strip()}")
         text = result.stdout
-    return figures_in(text), count
+        (folder / "post.log").write_text(text)
+    notes = [line.strip() for line in text.splitlines() if post and line.strip() and "=" not in line]
+    return figures_in(text), count, notes
+
+
+def corners_of(row, limits):
+    if row.get("corners"):
+        return list(row["corners"])
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StandinError(f"{limits}: {error}") from None
+    names = [corner["name"] for corner in data.get("corner", [])]
+    if not names:
+        raise StandinError(f"{limits}: no corners")
+    return names
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin.standin",
-                                     description="rerun a sign-off bench run with rs_int = 0 on the pad diodes")
+                                     description="rerun sign-off bench runs with rs_int = 0 on the pad diodes")
     parser.add_argument("--config", default="signoff/negative_sensor.toml")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--runs", default="build/signoff/negative_sensor/spec", help="signoff's bench run folders")
     parser.add_argument("--out", default="build/standin")
-    parser.add_argument("row")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--corners", help="comma-separated corners in place of the row's, for runs outside sign-off")
+    parser.add_argument("rows", nargs="*", help="default: every row of the pending list whose reason starts with 'tool:'")
     arguments = parser.parse_args(argv)
 
+    # ROWS AND RUNS
     try:
-        row = entry(arguments.limits, "spec", arguments.row)
-        bench_name, figure = row["figure"].split(".", 1)
-        bench = entry(arguments.config, "bench", bench_name)
-        corners = row.get("corners")
-        if not corners:
-            raise StandinError(f"row {arguments.row} names no corners")
-        values = []
-        for corner in corners:
-            source = Path(arguments.runs) / bench_name / corner
-            found, count = run_one(source, Path(arguments.out) / bench_name / corner, bench.get("post"))
-            corner_values = found.get(figure.lower(), [])
-            if not corner_values:
-                raise StandinError(f"{bench_name} at {corner} printed no {figure}")
-            for value in corner_values:
-                print(f"{bench_name} {corner}: {figure} = {value:.6g} ({count} pad diodes with rs_int = 0)")
-            values += corner_values
-        worst, held = verdict(values, row)
+        name = Path(arguments.config).stem
+        reasons = tool_rows(arguments.pending, name)
+        names = arguments.rows or list(reasons)
+        if not names:
+            print(f"allpin.standin: no row of {arguments.pending} starts with 'tool:'")
+            return 0
+        rows, jobs = {}, []
+        for row_name in names:
+            row = entry(arguments.limits, "spec", row_name)
+            bench_name, figure = row["figure"].split(".", 1)
+            bench = entry(arguments.config, "bench", bench_name)
+            rows[row_name] = (row, bench_name, figure.lower())
+            corners = arguments.corners.split(",") if arguments.corners else corners_of(row, arguments.limits)
+            for corner in corners:
+                jobs.append((row_name, bench_name, corner, bench.get("post")))
     except StandinError as error:
         print(f"allpin.standin: {error}", file=sys.stderr)
         return 1
 
-    bounds = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
-    print(f"stand-in {arguments.row}: {figure} = {worst:.6g} {row.get('unit', '')} ({bounds}), "
-          f"{'met' if held else 'UNMET'}")
-    return 0 if held else 1
+    # One ngspice run a worker, each in its own folder
+    def one(job):
+        row_name, bench_name, corner, post = job
+        source = Path(arguments.runs) / bench_name / corner
+        return run_one(source, Path(arguments.out) / bench_name / corner, post)
+
+    failed = False
+    values = {row_name: [] for row_name in rows}
+    with ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, len(jobs)))) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+        for job, future in zip(jobs, futures):
+            row_name, bench_name, corner, _ = job
+            figure = rows[row_name][2]
+            try:
+                found, count, notes = future.result()
+            except StandinError as error:
+                print(f"allpin.standin: {error}", file=sys.stderr)
+                failed = True
+                continue
+            if not found.get(figure):
+                print(f"allpin.standin: {bench_name} at {corner} printed no {figure}", file=sys.stderr)
+                failed = True
+                continue
+            for value in found[figure]:
+                print(f"{bench_name} {corner}: {figure} = {value:.6g} ({count} pad diodes with rs_int = 0)")
+                values[row_name].append((corner, value))
+            for note in notes:
+                print(f"{bench_name} {corner}: {note}")
+    if failed:
+        return 1
+
+    # VERDICTS
+    for row_name, (row, _, figure) in rows.items():
+        (corner, worst), held = verdict(values[row_name], row)
+        bounds = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
+        unit = f" {row['unit']}" if row.get("unit") not in (None, "", "1") else ""
+        print(f"stand-in {row_name}: {figure} = {worst:.6g}{unit} at {corner} ({bounds}), "
+              f"{'met' if held else 'UNMET'}")
+        listed_unmet = UNMET in reasons.get(row_name, "")
+        if held and listed_unmet:
+            print(f"allpin.standin: {row_name} is met, but its pending reason says '{UNMET}'", file=sys.stderr)
+            failed = True
+        if not held and not listed_unmet:
+            print(f"allpin.standin: {row_name} is unmet, and its pending reason does not say '{UNMET}'",
+                  file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

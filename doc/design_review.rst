@@ -2,8 +2,8 @@ Design review of the negative level sensor
 ==========================================
 
 The plan's design review raised R1 to R13. A second review of the plan raised
-cases 1 and 2, and the first pass of the block found R14 and the D1 well
-fault. Every finding stays in the table below with the test or recorded run
+cases 1 and 2, the first pass of the block found R14 and the D1 well fault,
+and the rise-time and swing benches found the last three rows. Every finding stays in the table below with the test or recorded run
 that covers it, or the issue that will build that test.
 
 Severity is graded by what the fault would do if it reached sign-off:
@@ -86,8 +86,9 @@ review-cases.md.
      - high
      - The sizing keeps M3's overdrive at 5 A at 1 V or more and predicts the
        shift. The first pass misses this at ss and tt_cold (case 2).
-     - core_tran and core_rise20 at five corners. The risetime bench and the
-       predicted shift beside it are not built yet (issues 9 and 3).
+     - risetime bench in ``make standin`` at five corners, with the hand
+       check m3_vov (doc/benches.md). The predicted shift beside it waits
+       for the sizing tool (issue 3).
    * - R8
      - On a 200 ps edge at 5 A the isolated P-well lags PAD, M1's source
        junction forward biases, and the lateral NPN that the model lacks
@@ -95,9 +96,10 @@ review-cases.md.
      - high
      - MB1 and MB2 are sized from the well's charge at 4.5 V/ns at ss and
        -40 C, and the risetime bench prints well_lag_v.
-     - well_lag at tt and ss_cold, pw_cap for the well's capacitance. MB2
-       alone cannot hold 0.3 V (case 1). well_lag_v in the risetime bench is
-       not built yet (issue 9).
+     - well_lag_v and lag_time_ns of the risetime bench in ``make standin``
+       at five corners, well_lag at tt and ss_cold, pw_cap for the well's
+       capacitance. MB2 alone cannot hold 0.3 V (case 1). The hand
+       calculation of the well's capacitance against the layout is not done.
    * - R9
      - Each patched fault rebuilt the whole tool chain, 47 to 55 minutes of
        CI on 2 cores.
@@ -140,7 +142,8 @@ review-cases.md.
      - Each pulse row stays pending with a 'tool:' reason, and
        ``make standin`` reruns signoff's run folders with rs_int = 0 on the
        pad diodes. The benches drive the pad in Norton form (see below).
-     - tests/test_pad_diode.py, and ``make standin`` for the droop row.
+     - tests/test_pad_diode.py, and ``make standin`` for the droop,
+       rise_time and normal_swing rows.
    * - Case 1
      - MB2 cannot hold the P-well lag near 0.3 V: 0.88 V at ss and -40 C and
        0.64 V at tt. A MIM from PAD to PW of 20 x 20 um holds 0.25 V but
@@ -149,7 +152,8 @@ review-cases.md.
      - Open. No capacitor was added. The well-bias scheme is part of the
        rise-time study (issue 10).
      - well_lag, well_lag_mim20, well_lag_mb2w4/64/256, well_swing and
-       well_swing_mim20. Listed under the rise_time row of signoff/pending.
+       well_swing_mim20. well_lag_v of the risetime bench is 0.46 to 0.88 V
+       over five corners. Listed under the rise_time row of signoff/pending.
    * - Case 2
      - With X above VSS at ff, M3 keeps only 0.62 V of overdrive at ss and
        0.42 V at tt_cold, and a 20 ns rise moves the 5 A readout by 13.4 %
@@ -157,8 +161,9 @@ review-cases.md.
      - high
      - Open. M5's trim scales the output only, so the architecture changes
        (issue 10).
-     - core_tran and core_rise20 at tt, ss, ff, tt_cold and tt_hot. Listed
-       under the rise_time row of signoff/pending.
+     - core_tran and core_rise20 at tt, ss, ff, tt_cold and tt_hot, and the
+       risetime bench in ``make standin``: 11.8 % at ss and 18.2 % at
+       tt_cold. Listed under the rise_time row of signoff/pending.
    * - D1 well
      - With D1's well at C its drain junction forward biases once X recovers
        above C, and the stored level falls by 1.08 V by readout at tt_hot.
@@ -167,6 +172,32 @@ review-cases.md.
        and layout follow.
      - d1_hold at tt and tt_hot: 6 mV of loss with the well at X. LVS of both
        cells in ``signoff run``.
+   * - ss_cold
+     - At ss and -40 C a 5 A pulse stores only 1.06 V, M3 sits at its
+       threshold and the 5 A readout falls to 0.043 uA, so the sensor stops
+       working.
+     - high
+     - Open. It is case 2 at its worst crossing, and the architecture change
+       for the rise-time row must cover it (issue 10).
+     - ``make crossings``, risetime at ss_cold (doc/benches.md). Listed under
+       the rise_time row of signoff/pending.
+   * - X at 3.0 V
+     - At ff, 125 C and VDDIO 3.0 V node X falls to -0.28 V at 5 A and
+       forward biases D1's N-well into the substrate.
+     - high
+     - Open. The sizing must hold X above VSS at the lowest VDDIO as well
+       (issues 10 and 3).
+     - ``make crossings``, x_min_v of risetime at ff_hot_3v0. Listed under
+       the sizing row of signoff/pending.
+   * - 0.5 A at ss
+     - At ss and tt_cold a 0.5 A pulse stores 0.88 V, below M3's threshold,
+       so the 0.5 A readout lies at the leakage floor and the normal_swing
+       ratio is undefined.
+     - high
+     - Open. The swing bench prints 10 there with its reason, and the
+       architecture change must give M3 headroom at 0.5 A (issue 10).
+     - swing bench in ``make standin``. Listed under the normal_swing row of
+       signoff/pending.
 
 R14 in detail
 -------------

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 REVIEW = Path(__file__).parents[1] / "doc" / "design_review.rst"
-FINDINGS = [f"R{number}" for number in range(1, 15)] + ["Case 1", "Case 2", "D1 well"]
+FINDINGS = ([f"R{number}" for number in range(1, 15)] + ["Case 1", "Case 2", "D1 well"]
+            + ["ss_cold", "X at 3.0 V", "0.5 A at ss"])
 SEVERITIES = {"high", "medium", "low", "none"}
 
 

@@ -4,14 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from allpin import droop
+from allpin import droop, waves
 
 CASES = Path(__file__).parent / "cases" / "droop"
 START, STOP = 230.2e-9, 2.1e-6
 
 
 def figures(name):
-    time, columns = droop.read_levels(CASES / name)
+    time, columns = waves.read_columns(CASES / name)
     return {key: droop.droop_pct(time, level, START, STOP) for key, level in columns.items()}
 
 

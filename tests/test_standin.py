@@ -23,25 +23,47 @@ def test_netlist_without_pad_diode_fails():
         standin.with_zero_rs("XM1 X VSS PAD PW sky130_fd_pr__nfet_g5v0d10v5 l=1 w=4\n")
 
 
-@pytest.mark.parametrize("values", [[4.0, 10.2, 7.0], [10.2, 4.0, 7.0]])
+@pytest.mark.parametrize("values", [[("tt", 4.0), ("ss", 10.2), ("ff", 7.0)],
+                                    [("ss", 10.2), ("tt", 4.0), ("ff", 7.0)]])
 def test_worst_of_max_row_in_either_order(values):
     worst, held = standin.verdict(values, {"figure": "droop.droop_pct", "max": 10})
-    assert worst == 10.2 and not held
+    assert worst == ("ss", 10.2) and not held
 
 
-@pytest.mark.parametrize("values", [[0.9, 0.4], [0.4, 0.9]])
+@pytest.mark.parametrize("values", [[("tt", 0.9), ("ss", 0.4)], [("ss", 0.4), ("tt", 0.9)]])
 def test_worst_of_min_row_in_either_order(values):
     worst, held = standin.verdict(values, {"figure": "b.gain", "min": 0.5})
-    assert worst == 0.4 and not held
+    assert worst == ("ss", 0.4) and not held
 
 
 def test_just_inside_limit_holds():
-    assert standin.verdict([9.99], {"figure": "droop.droop_pct", "max": 10}) == (9.99, True)
+    assert standin.verdict([("ff_hot", 9.99)], {"figure": "droop.droop_pct", "max": 10}) == (("ff_hot", 9.99), True)
 
 
 def test_no_value_fails():
     with pytest.raises(standin.StandinError):
         standin.verdict([], {"figure": "droop.droop_pct", "max": 10})
+
+
+def test_tool_rows_of_the_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("negative_sensor:spec:droop   tool: voids\n"
+                       "negative_sensor:spec:normal_swing   no bench yet\n"
+                       "other:spec:droop   tool: another design\n\n"
+                       "plan:tool:sizing   tool: not a spec row\n")
+    assert standin.tool_rows(pending, "negative_sensor") == {"droop": "tool: voids"}
+
+
+def test_pending_row_without_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("negative_sensor:spec:droop\n")
+    with pytest.raises(standin.StandinError, match="no reason"):
+        standin.tool_rows(pending, "negative_sensor")
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="cannot read"):
+        standin.tool_rows(tmp_path / "pending", "negative_sensor")
 
 
 def test_garbled_figure_fails():
@@ -52,8 +74,44 @@ def test_garbled_figure_fails():
 def test_missing_run_folder_fails(tmp_path):
     code = standin.main(["--runs", str(tmp_path), "--out", str(tmp_path / "out"),
                          "--config", str(ROOT / "signoff/negative_sensor.toml"),
-                         "--limits", str(ROOT / "signoff/negative_sensor.limits.toml"), "droop"])
+                         "--limits", str(ROOT / "signoff/negative_sensor.limits.toml"),
+                         "--pending", str(ROOT / "signoff/pending"), "droop"])
     assert code == 1
+
+
+def fake_project(tmp_path, figures, reason):
+    """A limits file, a configuration, a pending list and one ngspice run a corner that echoes its figure."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "limits.toml").write_text(
+        '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n'
+        '[[spec]]\nname = "droop"\nfigure = "droop.droop_pct"\nmax = 10\n')
+    (tmp_path / "negative_sensor.toml").write_text('[[bench]]\nname = "droop"\ndeck = "droop.sp"\n')
+    (tmp_path / "pending").write_text(f"negative_sensor:spec:droop   {reason}\n")
+    for corner, value in figures:
+        folder = tmp_path / "runs" / "droop" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("XDB VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n")
+        (folder / "run.sp").write_text(f"* fake run\nv1 a 0 1\nr1 a 0 1\n.control\nop\necho droop_pct = {value}\n.endc\n.end\n")
+    return ["--config", str(tmp_path / "negative_sensor.toml"), "--limits", str(tmp_path / "limits.toml"),
+            "--pending", str(tmp_path / "pending"), "--runs", str(tmp_path / "runs"),
+            "--out", str(tmp_path / "out")]
+
+
+@pytest.mark.parametrize("figures", [[("tt", 12), ("ss", 3)], [("tt", 3), ("ss", 12)]])
+def test_unmet_row_fails_unless_listed_as_unmet(tmp_path, figures, capsys):
+    listed = fake_project(tmp_path / "listed", figures, f"tool: voids, {standin.UNMET} at 12 %")
+    assert standin.main(listed) == 0
+    worst = dict(figures)
+    corner = "tt" if worst["tt"] == 12 else "ss"
+    assert f"stand-in droop: droop_pct = 12 at {corner} (max 10), UNMET" in capsys.readouterr().out
+
+    silent = fake_project(tmp_path / "silent", figures, "tool: voids")
+    assert standin.main(silent) == 1
+
+
+def test_met_row_listed_as_unmet_fails(tmp_path):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 4)], f"tool: voids, {standin.UNMET}")
+    assert standin.main(arguments) == 1
 
 
 def test_droop_row_is_read_from_the_limits():

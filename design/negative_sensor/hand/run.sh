@@ -32,6 +32,7 @@ runs() {
     echo "standby ff_hot ff 125"
     echo "d1_hold tt tt 27"
     echo "d1_hold tt_hot tt 125"
+    echo "m3_vov tt tt 27"
     echo "pw_cap tt tt 27"
     echo "pw_cap ss_cold ss -40"
     echo "well_lag tt tt 27"

@@ -24,7 +24,9 @@ make         # schematics, netlists, layouts, then signoff run
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
-Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folder. The droop row is such a case, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). CI runs `.ci/run`, which installs the Python package, runs the tests, builds the netlists and layouts, runs `signoff run` and `make standin`, and prints signoff/pending and the time of each step.
+Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with rs_int = 0 on the pad diodes. The droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, runs the tests, builds the netlists and layouts, runs `signoff run` and `make standin`, and prints signoff/pending and the time of each step.
+
+`make crossings` runs the standby, droop and risetime benches outside CI at the corner crossings of signoff/crossings.toml, with the stand-in for the pulse benches (doc/benches.md).
 
 ## Tools
 
