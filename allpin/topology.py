@@ -6,14 +6,16 @@ TOP_PORTS = list(CORE_PORTS)
 PROBED_NETS = ["C", "X", "PW", "Y"]
 
 # CORE DEVICES
-# MOS terminals are drain, gate, source, body. D1 is a diode-connected PMOS
+# MOS terminals are drain, gate, source, body. M2A and M2B are the stacked
+# load of M1, each with its body at its own source. D1 is a diode-connected PMOS
 # with its well at X. A well at C would forward bias D1's drain junction once X
 # recovers above C after the event, and C would leak back towards VDDIO.
 CORE_TERMINALS = {
     "M1": ("X", "VSS", "PAD", "PW"),
     "MB1": ("PW", "PAD", "VSS", "PW"),
     "MB2": ("PW", "VSS", "PAD", "PW"),
-    "M2": ("X", "X", "VDDIO", "VDDIO"),
+    "M2A": ("K", "K", "VDDIO", "VDDIO"),
+    "M2B": ("X", "X", "K", "K"),
     "D1": ("X", "X", "C", "X"),
     "M6": ("VDDIO", "C", "VDDIO", "VDDIO"),
     "M7": ("C", "RESET_N", "VDDIO", "VDDIO"),

@@ -84,11 +84,13 @@ review-cases.md.
      - A 20 ns rise leaves a 10 ns plateau, so D1's log tail stores about
        40 mV less, and at 0.8 V of M3 overdrive the readout moves 9 to 12 %.
      - high
-     - The sizing keeps M3's overdrive at 5 A at 1 V or more and predicts the
-       shift. The first pass misses this at ss and tt_cold (case 2).
-     - risetime bench in ``make standin`` at five corners, with the hand
-       check m3_vov (doc/benches.md). The predicted shift beside it waits
-       for the sizing tool (issue 3).
+     - The stacked load (stacked-load.md) cancels the thresholds in M3's
+       overdrive and flattens X against pad current near 5 A, so a slow
+       edge keeps charging C. Its model of the shift replaces the rule of
+       1 V of M3 overdrive.
+     - risetime bench in ``make standin`` at five corners beside the shift
+       that ``shift_model.sh --built`` predicts (doc/benches.md), and the
+       hand check m3_vov on the first pass.
    * - R8
      - On a 200 ps edge at 5 A the isolated P-well lags PAD, M1's source
        junction forward biases, and the lateral NPN that the model lacks
@@ -159,11 +161,11 @@ review-cases.md.
        0.42 V at tt_cold, and a 20 ns rise moves the 5 A readout by 13.4 %
        and 18.2 %.
      - high
-     - Open. M5's trim scales the output only, so the architecture changes
-       (issue 10).
-     - core_tran and core_rise20 at tt, ss, ff, tt_cold and tt_hot, and the
-       risetime bench in ``make standin``: 11.8 % at ss and 18.2 % at
-       tt_cold. Listed under the rise_time row of signoff/pending.
+     - Fixed by the stacked load, chosen among the candidates of
+       rise-time-candidates.md. M3 keeps 0.50 to 0.76 V of overdrive, and
+       the shift no longer follows it (R7).
+     - risetime bench in ``make standin``: at most 2.4 % (tt_cold), against
+       11.8 % at ss and 18.2 % at tt_cold for the first pass.
    * - D1 well
      - With D1's well at C its drain junction forward biases once X recovers
        above C, and the stored level falls by 1.08 V by readout at tt_hot.
@@ -177,27 +179,26 @@ review-cases.md.
        threshold and the 5 A readout falls to 0.043 uA, so the sensor stops
        working.
      - high
-     - Open. It is case 2 at its worst crossing, and the architecture change
-       for the rise-time row must cover it (issue 10).
-     - ``make crossings``, risetime at ss_cold (doc/benches.md). Listed under
-       the rise_time row of signoff/pending.
+     - Fixed by the stacked load. The crossing now stores 1.53 V and shifts
+       the readout by 7.45 %, the largest shift measured anywhere.
+     - ``make crossings``, risetime at ss_cold (doc/benches.md).
    * - X at 3.0 V
      - At ff, 125 C and VDDIO 3.0 V node X falls to -0.28 V at 5 A and
        forward biases D1's N-well into the substrate.
      - high
-     - Open. The sizing must hold X above VSS at the lowest VDDIO as well
-       (issues 10 and 3).
-     - ``make crossings``, x_min_v of risetime at ff_hot_3v0. Listed under
-       the sizing row of signoff/pending.
+     - Fixed by the stacked load, whose X moves little over corners. The
+       sizing equations of stacked-load.md check X at the lowest VDDIO.
+     - ``make crossings``, x_min_v of risetime at ff_hot_3v0: 0.89 V.
    * - 0.5 A at ss
      - At ss and tt_cold a 0.5 A pulse stores 0.88 V, below M3's threshold,
        so the 0.5 A readout lies at the leakage floor and the normal_swing
        ratio is undefined.
      - high
-     - Open. The swing bench prints 10 there with its reason, and the
-       architecture change must give M3 headroom at 0.5 A (issue 10).
-     - swing bench in ``make standin``. Listed under the normal_swing row of
-       signoff/pending.
+     - Fixed by the stacked load, which stores 1.30 V at ss and 1.40 V at
+       tt_cold after 0.5 A. The bench keeps printing 10 with its reason
+       wherever the 0.5 A readout lies within the floor.
+     - swing bench in ``make standin``: ratio at most 1.5e-5, 0.5 A readout
+       at least 11.9 uA.
 
 R14 in detail
 -------------

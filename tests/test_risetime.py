@@ -1,8 +1,7 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from measure import run_measure
 
 from allpin import risetime
 
@@ -10,14 +9,7 @@ CASES = Path(__file__).parent / "cases" / "risetime"
 
 
 def run(name):
-    command = [sys.executable, "-m", "allpin.risetime", str(CASES / name),
-               "--pulse-start", "100e-9", "--width", "30e-9"]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).parents[1])
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_measure("allpin.risetime", CASES / name, "--pulse-start", "100e-9", "--width", "30e-9")
 
 
 @pytest.mark.parametrize("case", ["larger_at_2n.txt", "larger_at_20n.txt"])

@@ -42,7 +42,7 @@ def test_wrong_kit_fails(tmp_path):
 
 
 def test_unknown_model_fails(tmp_path):
-    with pytest.raises(sizes.SizesError, match=r"device\.M2\.model"):
+    with pytest.raises(sizes.SizesError, match=r"device\.M2A\.model"):
         sizes.load(edited(tmp_path, 'model = "pfet_g5v0d10v5"', 'model = "pfet_g5v0d99v9"'))
 
 

@@ -1,8 +1,7 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from measure import run_measure
 
 from allpin import swing
 
@@ -10,15 +9,7 @@ CASES = Path(__file__).parent / "cases" / "swing"
 
 
 def run(name):
-    command = [sys.executable, "-m", "allpin.swing", str(CASES / name),
-               "--swing-readout", "1881e-9", "--pulse-readout", "1130.2e-9"]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).parents[1])
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result, figures
+    return run_measure("allpin.swing", CASES / name, "--swing-readout", "1881e-9", "--pulse-readout", "1130.2e-9")
 
 
 def test_idle_swings_give_a_small_ratio():

@@ -46,7 +46,7 @@ The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repos
 | Path | Contents |
 |---|---|
 | allpin/ | the sizing and trim tool (`allpin` command) |
-| design/negative_sensor/ | sizing input and hand-calculation decks |
+| design/negative_sensor/ | sizing input, hand-calculation decks and the rise-time candidate study |
 | xschem/ | generated schematics and symbols, committed copies of build/xschem |
 | benches/ | testbench decks for `signoff run` |
 | layout/ | Magic device script, KLayout placement script |

@@ -30,31 +30,31 @@ Both benches void in signoff's own runs at every corner ("Timestep too small" at
 
 ## Results
 
-All figures below are from `make standin` after `make signoff` on the extracted top cell, in the run folders build/standin/risetime/CORNER and build/standin/swing/CORNER. The first-pass hand shift is that of core_tran.sp and core_rise20 (first-pass-sizing.md), on a flat schematic-level deck without extraction.
+All figures below are from `make standin` after `make signoff` on the extracted top cell with the stacked load (stacked-load.md), in the run folders build/standin/risetime/CORNER and build/standin/swing/CORNER. The first-pass columns are the same runs on the build of commit b13edd0, before the load was stacked. The predicted shift is printed by `design/negative_sensor/candidates/shift_model.sh --built` from the same runs' stored levels.
 
-| Corner | 200 ps readout (uA) | shift_2n_pct | shift_20n_pct | shift_pct | First-pass hand shift (%) | well_lag_v | lag_time_ns | x_min_v |
-|---|---|---|---|---|---|---|---|---|
-| tt | 71.75 | 0.13 | 7.07 | 7.07 | 8.5 | 0.655 | 0.12 | 0.693 |
-| ss | 23.41 | 0.96 | 11.80 | 11.80 | 13.4 | 0.684 | 0.16 | 0.986 |
-| ff | 150.19 | 0.00 | 4.95 | 4.95 | 5.5 | 0.601 | 0.07 | 0.347 |
-| tt_cold | 14.33 | 1.49 | 18.16 | 18.16 | 18.2 | 0.876 | 0.16 | 1.060 |
-| tt_hot | 142.14 | 0.00 | 3.39 | 3.39 | 4.2 | 0.458 | 0 | 0.296 |
+| Corner | 200 ps readout (uA) | shift_2n_pct | shift_20n_pct | shift_pct | Predicted shift (%) | First-pass shift_pct | well_lag_v | lag_time_ns | x_min_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 42.77 | 0.33 | 0.40 | 0.40 | 1.4 | 7.07 | 0.654 | 0.12 | 0.989 |
+| ss | 30.92 | 0.78 | 1.11 | 1.11 | 1.0 | 11.80 | 0.683 | 0.17 | 0.972 |
+| ff | 57.53 | 0.16 | 0.60 | 0.60 | 1.5 | 4.95 | 0.600 | 0.07 | 0.990 |
+| tt_cold | 40.57 | 0.91 | 2.41 | 2.41 | 1.5 | 18.16 | 0.876 | 0.16 | 0.880 |
+| tt_hot | 43.87 | 0.13 | 1.19 | 1.19 | 0.9 | 3.39 | 0.457 | 0 | 1.173 |
 
-The rise_time row is met at tt, ff and tt_hot and missed at ss and tt_cold, as case 2 of the second review predicted. The 2 ns rise moves the readout by at most 1.5 %, so the 20 ns rise sets the figure at every corner. The peak well lag is 0.46 to 0.88 V against the plan's 0.3 V, but it stays above 0.5 V for at most 0.16 ns. The extracted readouts lie below the first-pass hand readouts (71.75 against 99.5 uA at tt), and the cause was not investigated.
+The rise_time row is met at every corner it names. The model of stacked-load.md predicts the shift within 1.0 point at the five corners. The peak well lag is 0.46 to 0.88 V against the plan's 0.3 V, but it stays above 0.5 V for at most 0.17 ns.
 
-| Corner | readout_swing_ua | readout_pulse_ua | floor_ua | level_pulse_v | ratio |
-|---|---|---|---|---|---|
-| tt | 1.70e-5 | 2.287 | 1.99e-5 | 1.064 | 7.4e-6 |
-| ss | 1.63e-5 | -1.35e-3 | 1.94e-5 | 0.881 | 10, undefined |
-| ff | 1.83e-5 | 25.98 | 2.07e-5 | 1.342 | 7.0e-7 |
-| tt_cold | 1.67e-5 | -1.18e-4 | 1.92e-5 | 0.889 | 10, undefined |
-| tt_hot | 2.95e-4 | 27.49 | 3.04e-4 | 1.323 | 1.1e-5 |
+| Corner | readout_swing_ua | readout_pulse_ua | floor_ua | level_pulse_v | ratio | First-pass ratio |
+|---|---|---|---|---|---|---|
+| tt | 1.75e-5 | 19.00 | 1.99e-5 | 1.328 | 9.2e-7 | 7.4e-6 |
+| ss | 1.68e-5 | 11.92 | 1.94e-5 | 1.297 | 1.4e-6 | 10, undefined |
+| ff | 1.86e-5 | 28.68 | 2.06e-5 | 1.367 | 6.5e-7 | 7.0e-7 |
+| tt_cold | 1.73e-5 | 18.77 | 1.92e-5 | 1.401 | 9.2e-7 | 10, undefined |
+| tt_hot | 2.91e-4 | 19.26 | 2.99e-4 | 1.221 | 1.5e-5 | 1.1e-5 |
 
-The swings leave the readout at the leakage floor at every corner. At ss and tt_cold a 0.5 A pulse stores 0.88 V, below M3's threshold (0.99 V at ss and 1.08 V at tt_cold in core_tran.sp), so the 0.5 A level cannot be read there and the row is missed at those two corners. The small negative 0.5 A readouts at ss and tt_cold were not investigated.
+The swings leave the readout at the leakage floor at every corner, and the 0.5 A readout lies nearly six orders of magnitude above it. In the first pass a 0.5 A pulse stored only 0.88 V at ss and tt_cold, below M3's threshold, and the bench printed its failing value there.
 
 ## Hand check of shift_pct
 
-M3 converts the stored level to a current. In saturation a drop ΔV of the stored level moves the readout by about 2·ΔV/Vov. design/negative_sensor/hand/m3_vov.sp biases M3 and M4 at the stored levels of the tt stand-in run (1.77047 V at 200 ps and 1.73521 V at 20 ns) and reads M3's threshold from the model (run m3_vov_tt of run.sh).
+M3 converts the stored level to a current. In saturation a drop ΔV of the stored level moves the readout by about 2·ΔV/Vov. design/negative_sensor/hand/m3_vov.sp biases M3 and M4 at the stored levels of the first pass's tt stand-in run (1.77047 V at 200 ps and 1.73521 V at 20 ns) and reads M3's threshold from the model (run m3_vov_tt of run.sh). The check was made on the first pass, whose shift is large enough to separate the cases below.
 
 | Figure | Value |
 |---|---|
@@ -79,17 +79,21 @@ The linear estimate lies 20 % above the simulated shift, and M3 with its mirror 
 | ff_rc_high | ff | 27 | 3.3 | high |
 | ss_rc_low | ss | 27 | 3.3 | low |
 
+The figures with the stacked load:
+
 | Corner | idd_ua, larger pad | droop_pct | shift_pct | 200 ps readout (uA) | level_200p_v | well_lag_v | x_min_v |
 |---|---|---|---|---|---|---|---|
-| tt (reference) | 7.1e-5 | 0.83 | 7.07 | 71.75 | 1.770 | 0.655 | 0.693 |
-| ss_cold | 3.6e-5 | 1.82 | 229.8 | 0.043 | 1.059 | 0.879 | 1.256 |
-| ff_hot_3v0 | 1.02e-2 | 0.57 | 2.54 | 202.5 | 2.577 | 0.459 | -0.282 |
-| ff_rc_high | 6.8e-5 | 0.57 | 4.95 | 150.19 | 2.151 | 0.601 | 0.347 |
-| ss_rc_low | 6.5e-5 | 1.76 | 11.80 | 23.41 | 1.435 | 0.684 | 0.986 |
+| tt (reference) | 7.3e-5 | 1.13 | 0.40 | 42.77 | 1.553 | 0.654 | 0.989 |
+| ss_cold | 3.7e-5 | 0.93 | 7.45 | 26.09 | 1.526 | 0.879 | 0.860 |
+| ff_hot_3v0 | 1.03e-2 | 1.46 | 1.24 | 52.73 | 1.519 | 0.458 | 0.886 |
+| ff_rc_high | 6.9e-5 | 1.05 | 0.60 | 57.53 | 1.600 | 0.600 | 0.990 |
+| ss_rc_low | 6.7e-5 | 1.22 | 1.11 | 30.92 | 1.512 | 0.683 | 0.972 |
 
-Standby and droop hold at every crossing. Two crossings show faults of the present sizing.
+Every row holds at every crossing. The first pass failed two of them, which is why the load was stacked (rise-time-candidates.md):
 
-- At ss and -40 C the sensor stops working. A 5 A pulse stores only 1.06 V, which leaves M3 at its threshold, and the 5 A readout falls to 0.043 uA. The shift figure of 230 % is the ratio of two leakage-level readouts. This is case 2 of the second review at its worst crossing, and the mend is the architecture change for the rise-time row. The case is listed under the rise_time row of signoff/pending.
-- At ff, 125 C and VDDIO 3.0 V node X falls to -0.28 V at 5 A, which forward biases D1's N-well into the substrate. The plan requires X above VSS at 5 A. The case is listed under the sizing row of signoff/pending.
+- At ss and -40 C a 5 A pulse stored only 1.06 V, M3 sat at its threshold and the 5 A readout fell to 0.043 uA (shift 230 %).
+- At ff, 125 C and VDDIO 3.0 V node X fell to -0.28 V at 5 A, which forward biased D1's N-well into the substrate.
+
+With the stacked load the crossing of ss and -40 C shifts the readout by 7.45 %, the largest shift measured anywhere, and X at 5 A stays at 0.89 V at ff, 125 C and 3.0 V.
 
 ff_rc_high and ss_rc_low give the standby and risetime figures of ff and ss to six digits. The cell has no resistor or capacitor of the kit (M6 is a MOS capacitor), and the extracted wiring capacitance does not follow the corner's resistor and capacitor setting, so the crossing of passives against transistors does not reach this cell as drawn.

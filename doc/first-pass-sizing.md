@@ -1,5 +1,7 @@
 # First-pass sizing of the negative level sensor
 
+The first pass loaded M1 with a single diode-connected PMOS M2. That load was later replaced by two stacked devices (stacked-load.md), and the figures below are those of the first pass.
+
 The first-pass sizes come from a hand calculation in short ngspice decks, not from the sizing tool. The decks are in design/negative_sensor/hand/. Each runs the kit's combined models with one thread and prints its figures as "name = value", and `run.sh` there runs every deck at its corners, each in its own folder under build/hand/DECK_CORNER/ with a summary in build/hand/summary.txt. The sizes are written to design/negative_sensor/first_pass.toml.
 
 We made these assumptions in every deck:

@@ -45,7 +45,7 @@ The island is a deep N-well whose nwell ring reaches 1.1 um inside and 0.6 um ou
 
 The core has three rows, from the bottom:
 
-- the PMOS row (M2, D1, M7, M3, M6), with 2.05 um between nwells because HV nwells need 2.0 um
+- the PMOS row (M2A, M2B, D1, M7, M3, M6), with 2.05 um between nwells because HV nwells need 2.0 um. M2B's nwell is at K and D1's at X, the others at VDDIO.
 - the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2 and switches MS0 to MS2)
 - the deep N-well island with M1, MB1 and MB2 side by side.
 
@@ -55,7 +55,7 @@ The island is sized from its devices. Each of M1, MB1 and MB2 sits 0.4 um inside
 
 Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks. The columns are 0.4 um wide at a 0.8 um pitch.
 
-With the first-pass sizes and the finger counts above, the core is 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island.
+With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core is now 47.66 um by 48.73 um (2322 um2).
 
 D1's source (node C) reaches a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. D1's well is at X and goes to the X track on its own. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
 
@@ -67,27 +67,21 @@ The port labels of PAD, VSS and VDDIO are at the left end of their straps. The o
 
 ## Where M1's source and gate connect
 
-M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column. That column meets the PAD strap at x = 33.1 um. DB's cathode drop meets the same strap between x = 21.0 um and 27.0 um.
+M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column. That column meets the PAD strap at x = 42.47 um. DB's cathode drop meets the same strap between x = 21.0 um and 27.0 um.
 
-M1's gate (VSS) goes up to the VSS track above the island and reaches the VSS strap through the core's VSS column at x = 34.7 um. DB's anode drops meet the VSS strap between x = -0.2 um and 6.4 um.
+M1's gate (VSS) goes up to the VSS track above the island and reaches the VSS strap through the core's VSS column at x = 44.07 um. DB's anode drops meet the VSS strap between x = -0.2 um and 6.4 um.
 
 The PAD and VSS ports are at x = 0 on their straps. The event current therefore flows in the strap only between the port and DB's drops. Both of M1's taps lie beyond DB's drops, on strap sections that carry only the sensor's own current, so M1 sees DB's terminal voltages plus the drops in DB's own contacts and via stacks. Where the pad metal lands must keep this order, with M1's taps beyond the diode. The diode drops are sized for connectivity and sensing, not for 5 A. The pad's own metal must land on the diode plates and rings.
 
 ## Status
 
-Sign-off of DRC, LVS and the specification, run from the project root after `make netlist layout`:
-
-```
-signoff run signoff/negative_sensor.toml --only drc,lvs,spec -v --out build/signoff_layout
-```
+Sign-off of DRC and LVS from `make signoff` (`signoff run signoff/negative_sensor.toml`) with the stacked load:
 
 | Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
 |---|---|---|---|
-| negative_sensor_core | 0 violations | 16 devices and 8 ports match | 1767 um2 |
-| negative_sensor | 0 violations | 18 devices and 8 ports match | 10319 um2 |
+| negative_sensor_core | 0 violations | 17 devices and 8 ports match | 2322 um2 |
+| negative_sensor | 0 violations | 19 devices and 8 ports match | 10477 um2 |
 
-The device counts take the parallel fingers of a device as one. The spec row core_area passed at 1766.7 um2 in the same run.
+The device counts take the parallel fingers of a device as one. The spec row core_area passed at 2322.2 um2 in the same run. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
 
-The same command also passed DRC and LVS with other finger counts (M1 5 fingers of 8 um, MB2 4 of 5 um, ML2 2 of 6 um, the rest one finger), which gave a core of 1992 um2.
-
-With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and a net that holds only D1's source.
+With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and a net that holds only D1's source. The faults check of the same run caught it.
