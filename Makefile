@@ -12,7 +12,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup schematics netlist views layout signoff standin crossings test clean
+.PHONY: all setup tables schematics netlist views layout signoff standin crossings test clean
 
 all: netlist layout signoff
 
@@ -23,6 +23,19 @@ build/.setup: pyproject.toml
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	@touch $@
+
+# DEVICE TABLES
+# They depend on the kit and the fixed device list only, never on the sizing input.
+TABLES = build/tables/.stamp
+
+tables: $(TABLES) build/tables/diode_b.csv
+
+$(TABLES): allpin/tables.py signoff/negative_sensor.limits.toml build/.setup
+	$(ALLPIN) tables --out build/tables
+	@touch $@
+
+build/tables/diode_b.csv: $(SIZES) allpin/diode.py allpin/tables.py allpin/sizes.py signoff/negative_sensor.limits.toml build/.setup
+	$(ALLPIN) diode --sizes $(SIZES) --out build/tables
 
 # SCHEMATICS
 schematics: $(SCHEMATICS)

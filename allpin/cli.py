@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from allpin import schematic, sizes, topology
+from allpin import diode, schematic, sizes, tables, topology
 
 
 def command_schematic(arguments):
@@ -28,6 +28,11 @@ def command_devices(arguments):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    steps = {"tables": tables.main, "diode": diode.main}
+    if argv[:1] and argv[0] in steps:
+        return steps[argv[0]](argv[1:])
+
     parser = argparse.ArgumentParser(prog="allpin", description="Sizing and trim of the ESD peak-level sensor")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -35,6 +40,9 @@ def main(argv=None):
     step.add_argument("--sizes", default="design/negative_sensor/first_pass.toml")
     step.add_argument("--out", default="build/xschem")
     step.set_defaults(run=command_schematic)
+
+    commands.add_parser("tables", help="sweep the gm/ID tables of the kit devices in ngspice", add_help=False)
+    commands.add_parser("diode", help="sweep diode B's drop against pad current in ngspice", add_help=False)
 
     step = commands.add_parser("devices", help="write the device list of the Magic layout script")
     step.add_argument("--sizes", default="design/negative_sensor/first_pass.toml")

@@ -1,0 +1,97 @@
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from allpin import sizes
+from allpin.tables import TablesError, corners
+
+CURRENTS = [0.1, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
+POINT = re.compile(r"^v_(\d+) = (\S+)$", re.MULTILINE)
+
+
+class DiodeError(Exception):
+    pass
+
+
+def geometry(sizes_path):
+    """Area in um2 and perimeter in um of diode B as drawn."""
+    try:
+        device = sizes.load(sizes_path)["DB"]
+    except sizes.SizesError as error:
+        raise DiodeError(str(error)) from None
+    return device["w"] * device["l"], 2 * (device["w"] + device["l"])
+
+
+def deck(area, perimeter, process, temp, pdk_root):
+    # ngspice takes the area in um2 and the perimeter in um here, unlike the
+    # 1e12 per um2 that Magic and xschem write.
+    lines = [f"diode B, {area:g} um2",
+             f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+             f".temp {temp}",
+             "ipad PAD 0 0",
+             f"xdb 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area={area:g} perim={perimeter:g}",
+             ".control", "set num_threads=1"]
+    for index, current in enumerate(CURRENTS):
+        lines += [f"alter ipad dc = {current}", "op", f"let v_{index} = -v(PAD)", f'echo "v_{index} = $&v_{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(job):
+    corner, process, temp, area, perimeter, out, pdk_root = job
+    folder = Path(out) / f"diode_b_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "diode.sp").write_text(deck(area, perimeter, process, temp, pdk_root))
+    spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
+    (folder / ".spiceinit").write_text(spinit.read_text())
+    result = subprocess.run(["ngspice", "-b", "diode.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    points = {int(index): value for index, value in POINT.findall(result.stdout)}
+    if result.returncode != 0 or sorted(points) != list(range(len(CURRENTS))):
+        raise DiodeError(f"ngspice failed in {folder}, see run.log")
+    try:
+        voltages = [float(points[index]) for index in range(len(CURRENTS))]
+    except ValueError:
+        raise DiodeError(f"{folder}: a voltage is not a number") from None
+    if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
+        raise DiodeError(f"{folder}: the drop does not rise with the current")
+    return corner, voltages
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allpin diode", description="diode B's drop against pad current")
+    parser.add_argument("--sizes", default="design/negative_sensor/first_pass.toml")
+    parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    parser.add_argument("--out", default="build/tables")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    try:
+        area, perimeter = geometry(arguments.sizes)
+        jobs = [(name, process, temp, area, perimeter, arguments.out, pdk_root)
+                for name, process, temp in corners(arguments.limits)]
+        with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            results = list(pool.map(sweep, jobs))
+    except (DiodeError, TablesError) as error:
+        print(f"allpin diode: {error}", file=sys.stderr)
+        return 1
+
+    path = Path(arguments.out) / "diode_b.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "current_a", "drop_v"])
+        for corner, voltages in results:
+            for current, voltage in zip(CURRENTS, voltages):
+                writer.writerow([corner, current, f"{voltage:.6f}"])
+    print(f"wrote {path} (diode B of {area:g} um2 and {perimeter:g} um)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from allpin import tables
+
+ROOT = Path(__file__).parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def test_sizing_input_does_not_resweep_the_tables(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "layout.mk", tmp_path / "layout")
+    for name in ("allpin/tables.py", "signoff/negative_sensor.limits.toml", "build/.setup",
+                 "design/negative_sensor/first_pass.toml", "pyproject.toml"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("")
+    past = time.time() - 100
+    for path in tmp_path.rglob("*"):
+        os.utime(path, (past, past))
+    (tmp_path / "build/tables").mkdir()
+    (tmp_path / "build/tables/.stamp").write_text("")
+
+    def up_to_date():
+        return subprocess.run(["make", "-q", "build/tables/.stamp"], cwd=tmp_path,
+                              capture_output=True).returncode == 0
+
+    (tmp_path / "design/negative_sensor/first_pass.toml").write_text("# changed\n")
+    assert up_to_date()
+    os.utime(tmp_path / "allpin/tables.py")
+    assert not up_to_date()
+
+
+def write_table(path, rows, names="vgs vds id0 gm0 gds0 vth0 cgg0 id1 gm1 gds1 vth1 cgg1 id2 gm2 gds2 vth2 cgg2 "
+                                  "id3 gm3 gds3 vth3 cgg3"):
+    path.write_text(" v-sweep " + names + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def grid_rows(current="1e-6"):
+    rows = []
+    for vds in ("0.1", "0.3"):
+        for vgs in ("0", "0.025", "0.05"):
+            rows.append([vgs, vgs, vds] + [current, "1e-5", "1e-7", "0.8", "1e-15"] * 4)
+    return rows
+
+
+def test_table_shape_and_ratios(tmp_path):
+    write_table(tmp_path / "table.txt", grid_rows())
+    result = tables.parse(tmp_path / "table.txt", "nfet_g5v0d10v5")
+    assert result["id_w"].shape == (4, 2, 3)
+    assert result["gm_id"][0, 0, 0] == pytest.approx(10.0)
+    assert result["gds_id"][0, 0, 0] == pytest.approx(0.1)
+    assert result["id_w"][0, 0, 0] == pytest.approx(1e-6 / 4.0)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TablesError, match="cannot read"):
+        tables.parse(tmp_path / "table.txt", "nfet_g5v0d10v5")
+
+
+def test_garbled_table_fails(tmp_path):
+    rows = grid_rows()
+    rows[2][5] = "1e-5x"
+    write_table(tmp_path / "table.txt", rows)
+    with pytest.raises(tables.TablesError, match="not a number"):
+        tables.parse(tmp_path / "table.txt", "nfet_g5v0d10v5")
+
+
+def test_missing_rows_fail(tmp_path):
+    write_table(tmp_path / "table.txt", grid_rows()[:-1])
+    with pytest.raises(tables.TablesError, match="rows"):
+        tables.parse(tmp_path / "table.txt", "nfet_g5v0d10v5")
+
+
+def test_current_of_the_wrong_sign_fails(tmp_path):
+    write_table(tmp_path / "table.txt", grid_rows(current="-1e-6"))
+    with pytest.raises(tables.TablesError, match="not positive"):
+        tables.parse(tmp_path / "table.txt", "nfet_g5v0d10v5")
+
+
+def test_no_corner_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "analog"\n')
+    with pytest.raises(tables.TablesError, match="corner"):
+        tables.corners(tmp_path / "limits.toml")
+
+
+def test_gm_id_of_m1_against_an_operating_point(tmp_path):
+    # M1's bias at 5 A at tt: VGS is diode B's drop and VDS reaches X, both on the grid
+    vgs, vds, length = 0.925, 1.9, 1.0
+    tables.sweep(("nfet_g5v0d10v5", "tt", "tt", 27, str(tmp_path), PDK_ROOT))
+    table = np.load(tmp_path / "nfet_g5v0d10v5_tt.npz")
+    row = list(table["lengths"]).index(length)
+    column = int(np.argmin(abs(table["vds"] - vds)))
+    point = int(np.argmin(abs(table["vgs"] - vgs)))
+    from_table = table["gm_id"][row, column, point]
+
+    folder = tmp_path / "op"
+    folder.mkdir()
+    shutil.copy(Path(PDK_ROOT) / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit")
+    (folder / "op.sp").write_text(
+        f"op\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+        f"vg g 0 {vgs}\nvd d 0 {vds}\nx1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l={length}\n"
+        ".control\nset num_threads=1\nop\n"
+        "let ratio = @m.x1.msky130_fd_pr__nfet_g5v0d10v5[gm] / (-i(vd))\n"
+        'echo "gm_id = $&ratio"\n.endc\n.end\n')
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    direct = float(re.search(r"gm_id = (\S+)", result.stdout).group(1))
+    assert from_table == pytest.approx(direct, rel=0.01)
+    assert 5 < direct < 20

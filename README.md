@@ -19,6 +19,7 @@ On a fresh machine of the `chip` kind, two commands do all the set-up and work:
 
 ```
 make test    # installs the Python package and runs the pytest tests
+make tables  # gm/ID tables of the kit devices and diode B's sweep
 make         # schematics, netlists, layouts, then signoff run
 ```
 
@@ -37,7 +38,7 @@ Where a pending row starts with 'tool:', signoff's own run cannot measure the ro
 | ngspice 45 | every simulation, with the PDK's combined/sky130.lib.spice |
 | Magic | draws every device with the PDK's generators |
 | KLayout (klayout.db in $PYTHON_EXE) | placement, rings, routing and labels |
-| Python 3.11 with pytest | the `allpin` package and its tests |
+| Python 3.11 with pytest and numpy | the `allpin` package and its tests |
 
 The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repository.
 
