@@ -3,7 +3,10 @@ Design review of the negative level sensor
 
 The plan's design review raised R1 to R13. A second review of the plan raised
 cases 1 and 2, the first pass of the block found R14 and the D1 well fault,
-and the rise-time and swing benches found the last three rows. Every finding stays in the table below with the test or recorded run
+the rise-time and swing benches found ss_cold, X at 3.0 V and 0.5 A at ss,
+and a review of the stacked load (stacked-load.md) raised S1 to S7. That
+review was made by one reviewer given only the specification and the note,
+with its own decks, which are kept in design/negative_sensor/review/. Every finding stays in the table below with the test or recorded run
 that covers it, or the issue that will build that test.
 
 Severity is graded by what the fault would do if it reached sign-off:
@@ -199,6 +202,84 @@ review-cases.md.
        wherever the 0.5 A readout lies within the floor.
      - swing bench in ``make standin``: ratio at most 1.5e-5, 0.5 A readout
        at least 11.9 uA.
+   * - S1
+     - X carries two thresholds, so it is lowest at -40 C and VDDIO 3.0 V
+       (0.57 V at 5 A at tt and ss), not at the fast corner that the note's
+       headroom step named. The series resistance that keeps X above VSS is
+       33 mohm there against 57 mohm at ff.
+     - medium
+     - Fixed in the note: steps 3 and 7 take the corner where X is lowest,
+       and the expected figures give 33 mohm. X stays above the 0.5 V that
+       step 3 asks for.
+     - rs_tolerance.sp on the built cell at ss and tt, -40 C, 3.0 V (33.9 and
+       33.3 mohm, X 0.57 V), and the review's r02_dc and r11_rsb.
+   * - S2
+     - D1's source junction (p+ at C in the N-well at X) is forward biased on
+       every event, up to 1.19 V peak at tt_cold, and at -40 C it sets the
+       end of the charge. It is also the emitter of a vertical PNP into the
+       substrate for a fraction of a nanosecond, which the model lacks.
+     - medium
+     - The junction is in the extracted netlist with its drawn area, so the
+       benches include its effect on the stored level. Step 4 of the note
+       now includes it. The vertical PNP is not modelled and is listed with
+       R8's lateral NPN as a silicon risk, not fixed.
+     - risetime in ``make standin`` at tt_cold (2.4 %), the review's
+       r28_d1junction_capwells and r18_d1iv.
+   * - S3
+     - The P-well has no DC path while PAD sits at 0 V. It stays near -0.4 V
+       for microseconds after a 5 A event at ss, and a second event then
+       reads 13.7 % lower at 0.5 A and 6.9 % lower at 1 A (about 0.27 A).
+       After power-up it sits at +0.35 to +0.54 V.
+     - high
+     - Open. We tried MB3, an always-on NMOS of 0.42 um from PW to VSS with
+       its gate at VDDIO. At 10 um long it returns the well to VSS, and the
+       second event then reads 1.7 % higher at 1 A and 2.4 % at 0.5 A
+       (review deck with MB3). But its current during the event raised the
+       shift at the crossing of ss and -40 C from 7.45 % to 11.1 % (10 um),
+       10.1 % (15 um) and 9.5 % (20 um, core 2966 um²), so it was taken out
+       again. The fix must act only while RESET_N is low, which needs an
+       inverted reset. Listed under the calibrated_error row of
+       signoff/pending, because the tlp bench will see it.
+     - The review's r24_sequence_capwells and r25_powerup_capwells, and
+       r24_sequence_mb3 with MB3 added. The MB3 crossings were made with
+       ``make crossings`` and the stand-in at ss_cold on builds of MB3 at 10,
+       15 and 20 um that were not committed. No project bench runs two
+       events yet.
+   * - S4
+     - Droop measured from the end of the pulse, not from 100 ns after it,
+       is 6.0 % at ff_hot with 7.3 fF between X and C, and the readout falls
+       15 %.
+     - low
+     - None in the circuit: the droop row starts 100 ns after the pulse, as
+       the plan defines it, and the built layout has 5.9 fF between X and C
+       against 7.3 fF in the first pass. The note keeps the rule that X and C
+       tracks must not run side by side.
+     - droop in ``make standin`` at ff_hot (1.45 %), the review's
+       r27_coupling_capwells.
+   * - S5
+     - The note's full-scale target of about 100 uA at tt does not match the
+       built mirror, which gives 42.8 uA at 5 A at code 2.
+     - low
+     - Fixed in the note: the trim study (issue 4) sets R0 for the target.
+     - risetime in ``make standin`` at tt, readout_200p_ua.
+   * - S6
+     - Without a reset after power-up C holds 0.55 to 0.87 V, and at rest D1
+       drains C towards X, to about 0.5 V after 1 ms at the hot corners.
+     - low
+     - Fixed in the note: RESET_N must be pulsed after power-up. The rest
+       drift reads 7.5 nA, far below any event, and the firmware resets
+       after every readout.
+     - The review's r25_powerup_capwells and r26_rest_capwells.
+   * - S7
+     - The kit's parasitic well-diode models (pw2dn, ps2dn) carry a false
+       constant current of tens of uA in transient runs, so a deck that puts
+       them on PW reads time-step dependent figures.
+     - low
+     - None needed in the benches: the extracted netlists of both cells hold
+       no well diode (only the two pad diodes), which was checked in
+       signoff's cells.spice. The review's own decks use capacitors instead.
+     - The review's r21_wellmodels/step_test.cir.
+
 
 R14 in detail
 -------------

@@ -1,0 +1,43 @@
+* power-up, ramp 10 us, reset pulse, tt
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param apw=300 ppw=74 awk=60 pwk=31 awx=20 pwx=18 cxc=0 rsb=1e-06
+.include ../common/sensor_capwells.spi
+VDD VDDIO 0 PWL(0 0 10n 0 10010n 3.3)
+VSS VSS 0 0
+VSN SENSE 0 1.0
+VT0 TRIM0 0 0
+VT1 TRIM1 0 1.8
+VT2 TRIM2 0 0
+RT PAD 0 50
+VRN RESET_N 0 PWL(0 0 11010n 0 11020n 3.3)
+IP PAD 0 0
+.control
+set num_threads=1
+option reltol=1e-5 abstol=1e-14 vntol=1e-7
+tran 0.1n 13010n 0 1.0n
+let dxk = v(X)-v(K)
+let dcx = v(C)-v(X)
+let dcv = v(C)-v(VDDIO)
+let dkv = v(K)-v(VDDIO)
+let dxv = v(X)-v(VDDIO)
+let rd = -i(VSN)
+meas tran dxkmax MAX dxk from=0 to=13010n
+meas tran dcxmax MAX dcx from=0 to=13010n
+meas tran dcvmax MAX dcv from=0 to=13010n
+meas tran dkvmax MAX dkv from=0 to=13010n
+meas tran dxvmax MAX dxv from=0 to=13010n
+meas tran pwmax MAX v(PW) from=0 to=13010n
+meas tran pwmin MIN v(PW) from=0 to=13010n
+meas tran xmin MIN v(X) from=0 to=13010n
+meas tran cend FIND v(C) AT=13005n
+meas tran xend FIND v(X) AT=13005n
+meas tran kend FIND v(K) AT=13005n
+meas tran pwend FIND v(PW) AT=13005n
+meas tran rdend FIND rd AT=13005n
+meas tran cpre FIND v(C) AT=10910n
+meas tran rdpre FIND rd AT=10910n
+echo "$&dxkmax $&dcxmax $&dcvmax $&dkvmax $&dxvmax $&pwmax $&pwmin $&xmin $&cend $&xend $&kend $&pwend $&rdend $&cpre $&rdpre" > pu_tt_r10_pulse.res
+wrdata pu_tt_r10_pulse.txt v(VDDIO) v(X) v(K) v(C) v(PW) rd
+.endc
+.end

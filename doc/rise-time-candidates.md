@@ -11,7 +11,7 @@ Every candidate is an edit of the extracted first-pass top cell, so each carries
 - benches/swing.sp at the five corners, benches/droop.sp and benches/standby.sp at ff_hot
 - rs_tolerance.sp at ff, a DC sweep of a resistor between diode B's junction and PAD at 5 A, which gives the largest resistance that keeps X above VSS
 
-The pad diodes carry rs_int = 0 (R14 in design_review.rst) and the trim is at code 2. The figures below were printed by `table.py build/candidates $(python3 netlists.py --list)` after `run.sh`, on the build of commit b13edd0, whose extracted netlist is the first pass. The calibration estimate maps r(1 A) and r(5 A) of each corner onto the tt curve with a gain and an offset and reads 2, 3 and 4 A back through that curve, which is what the tlp bench will do without its trim search. It is an estimate from five points a curve and no mismatch.
+The pad diodes carry rs_int = 0 (R14 in design_review.rst) and the trim is at code 2. The largest series resistance was checked once against the small-signal estimate of stacked-load.md (step 7 of its sizing equations): for the chosen stack at ff, rs_check.sp gives X = 0.989 V at 5 A, gm1 = 0.78 mS and gm2 = 0.49 mS, so the estimate is 62 mohm against 57 mohm from a DC sweep in the same deck, and 57 mohm from rs_tolerance.sp on the extracted candidate. The figures below were printed by `table.py build/candidates $(python3 netlists.py --list)` after `run.sh`, on the build of commit b13edd0, whose extracted netlist is the first pass. The calibration estimate maps r(1 A) and r(5 A) of each corner onto the tt curve with a gain and an offset and reads 2, 3 and 4 A back through that curve, which is what the tlp bench will do without its trim search. It is an estimate from five points a curve and no mismatch.
 
 ## Candidates
 
@@ -71,7 +71,7 @@ The built core grew from 1767 um² to 2322 um² with stack_w16_nf4, because the 
 - Every stacked load meets the row at all five corners, holds X at 5 A between 0.32 and 1.07 V at ff and keeps the calibration estimate within 0.06 A. The width buys series-resistance margin, from 8.8 mohm at 4 um to 80 mohm at 24 um, while the shift at the crossing of ss and -40 C grows from 2.2 % to 8.9 %.
 - Making M1 narrower also buys margin, but with M1 at 20 um or less the crossing of ss and -40 C misses (14.7 % to 59.3 %). With M1 at 32 um and an 8 um stack (37 mohm, 7.2 %) it does no better than stack_w10.
 
-Among the candidates that meet the row we prefer the one that tolerates the largest series resistance of diode B, as long as the crossing of ss and -40 C keeps a quarter of the limit in hand (7.5 %), because the new layout and mismatch will move it. That is the stack of two 16/0.5 um devices, drawn as 4 fingers of 4 um (stack_w16_nf4, 57 mohm and 7.3 %). stack_w8_m1w20 tolerates as much but misses the crossing. Every candidate is far from the 0.1 to 1 ohm that a diode carrying 5 A has in silicon, so the datasheet must state the range of series resistance over which the calibration holds.
+Among the candidates that meet the row we prefer the one that tolerates the largest series resistance of diode B, as long as the crossing of ss and -40 C keeps a quarter of the limit in hand (7.5 %), because the new layout and mismatch will move it. That is the stack of two 16/0.5 um devices, drawn as 4 fingers of 4 um (stack_w16_nf4, 57 mohm and 7.3 %). The review of the change showed that X is lowest at -40 C and VDDIO 3.0 V, not at ff, and there the built cell tolerates 33 mohm (S1 in design_review.rst). The table above takes every candidate at ff, so the ranking stands, but the figure that counts is the lower one. stack_w8_m1w20 tolerates as much but misses the crossing. Every candidate is far from the 0.1 to 1 ohm that a diode carrying 5 A has in silicon, so the datasheet must state the range of series resistance over which the calibration holds.
 
 ## Not measured
 

@@ -54,7 +54,7 @@ With two load devices the stored level is 2·VSG - V_D1, and
 
     Vov3 = 2·VSG - V_D1 - |Vth3| = 2·Vov2 + δ
 
-so the thresholds cancel to first order. X = VDDIO - 2·VSG falls with the threshold at fast and hot corners while M1's current rises, and the two effects offset, so X at 5 A stays between 0.88 V and 1.17 V over the five corners of the rise-time row. That margin is what lets the load be wide, and a wide load makes X nearly flat against pad current near 5 A (about 21 mV/A at tt against 78 mV/A in the first pass).
+so the thresholds cancel to first order. X = VDDIO - 2·VSG carries two thresholds, so it is lowest where they are highest, at -40 C and the slow corner, while M1's current is lowest there. The two effects partly offset, and X at 5 A stays between 0.88 V (tt_cold) and 1.17 V (tt_hot) over the five corners of the rise-time row. That margin is what lets the load be wide, and a wide load makes X nearly flat against pad current near 5 A (about 21 mV/A at tt against 78 mV/A in the first pass).
 
 ## Rise-time shift
 
@@ -78,11 +78,11 @@ These are the steps that the sizing tool will code, with the tables of each kit 
 
 1. M1's current at 5 A, I1, from the NMOS table at VGS = V_B(5 A) and VDS = X, at every corner. V_B comes from the DC sweep of diode B.
 2. The load's VSG at I1 from the PMOS table at the stack's W/L, with the body at the source and VDS = VSG.
-3. X(5 A) = VDDIO - 2·VSG(I1) at the fast corner and the lowest VDDIO. The sizing keeps X at 0.5 V or more there, so that a series resistance in diode B has room (step 7).
-4. The stored level L = 2·VSG(I1) - V_D1, with V_D1 from D1's table at the current C·n·Vt / T.
+3. X(5 A) = VDDIO - 2·VSG(I1) at every corner and at the lowest VDDIO. The lowest X is at -40 C and 3.0 V, not at the fast corner, because X carries two thresholds. The sizing keeps X at 0.5 V or more there, so that a series resistance in diode B has room (step 7).
+4. The stored level L = 2·VSG(I1) - V_D1, with V_D1 from D1's table at the current C·n·Vt / T. D1's source junction (p+ at C in the N-well at X) conducts beside its channel while C charges, and at -40 C it sets the end of the charge, so V_D1 must include it with the drawn source area.
 5. Vov3 = L - |Vth3| and the predicted shift 2·ΔV/Vov3 of the section above, with dX/dI from steps 1 to 3 at 4.75 A and 5 A and n·Vt from D1's subthreshold slope.
-6. The full-scale readout at 5 A is R0·I(M3), with R0 the untrimmed mirror ratio, and R0 is chosen for about 100 uA at tt.
-7. The largest series resistance of diode B that keeps X above VSS at 5 A at ff is about X(5 A)·gm2 / (2·gm1·5 A), with gm2 of one load device and gm1 of M1 at that point.
+6. The full-scale readout at 5 A is R0·I(M3), with R0 the untrimmed mirror ratio, and the trim study chooses R0 for about 100 uA at tt. Until then the first-pass mirror gives 42.8 uA at code 2 (ratio 3).
+7. The largest series resistance of diode B that keeps X above VSS at 5 A is about X(5 A)·gm2 / (2·gm1·5 A), with gm2 of one load device and gm1 of M1 at that point, taken at the corner of step 3 where X is lowest.
 8. The stack is made as wide as the predicted shift allows, because width buys series-resistance margin (step 7). The candidate study took the widest stack whose simulated shift, including the crossing of ss and -40 C, kept a quarter of the 10 % limit in hand.
 
 The earlier rule of 1 V or more of M3 overdrive at 5 A at every corner is replaced by steps 5 and 8. The stacked load holds the shift with 0.5 to 0.76 V of overdrive, because the edge term of step 5 is large.
@@ -99,11 +99,17 @@ These come from the candidate study (rise-time-candidates.md): the project's ben
 | stored level at 5 A (V) | 1.550 | 1.510 | 1.595 | 1.577 | 1.494 |
 | X at 5 A (V) | 0.99 | 0.97 | 0.99 | 0.88 | 1.17 |
 
-At the crossing of ss and -40 C the simulated shift is 7.3 % and the model predicts 1.0 %. The model misses that corner, and the cause was not found. At ff, 125 C and VDDIO 3.0 V, X at 5 A is 0.89 V. Droop at ff_hot is 1.56 %, standby at ff_hot 10.4 nA (diode A's reverse current), and the swing ratio at most 1.5e-5. The 0.5 A and 1 A readouts stay far above the leakage floor of about 20 pA at every corner. The largest series resistance of diode B for X above VSS at 5 A at ff is 57 mohm, against 5.4 mohm for the first pass.
+At the crossing of ss and -40 C the simulated shift is 7.3 % and the model predicts 1.0 %. The model misses that corner. The review found that D1's source junction sets the end of the charge at -40 C (S2 in design_review.rst), which the model leaves out. At ff, 125 C and VDDIO 3.0 V, X at 5 A is 0.89 V, but at -40 C and VDDIO 3.0 V it is 0.57 V at both tt and ss (DC, built cell). Droop at ff_hot is 1.56 %, standby at ff_hot 10.4 nA (diode A's reverse current), and the swing ratio at most 1.5e-5. The 0.5 A and 1 A readouts stay far above the leakage floor of about 20 pA at every corner. The largest series resistance of diode B for X above VSS at 5 A is 57 mohm at ff, against 5.4 mohm for the first pass, and 33 mohm at -40 C and VDDIO 3.0 V, the worst corner.
 
 ## Layout
 
 M2A and M2B keep the generator's guard ring as their body tap, M2A's at VDDIO and M2B's at K. The two N-wells are separate and at least 2.0 um apart (HV N-well spacing). The extracted first pass had 7.3 fF of wiring between X and C, and X's recovery after the pulse coupled most of the droop into C through it. Tracks of X and C should therefore not run side by side.
+
+## Power-up, reset and rest
+
+C is not defined at power-up. RESET_N must be pulsed low after VDDIO is up, because without a reset C holds a stored level of 0.55 to 0.87 V after the ramp. After a reset with no event, D1 slowly drains C towards X: the stored level reaches about 0.5 V after 1 ms at the hot corners, which reads 7.5 nA, far below the 0.5 A readout.
+
+The isolated P-well has no DC path while PAD sits at 0 V, because neither MB1 nor MB2 conducts then. It keeps the charge of the last event or of the power-up ramp (about -0.4 V for microseconds after a 5 A event at ss, +0.35 to +0.54 V after power-up), and M1's body effect then moves the next readout by 6.9 % at 1 A at ss. This is open (S3 in design_review.rst). An always-on weak NMOS from the well to VSS restores the well but raised the shift at the crossing of ss and -40 C to 9.5 to 11.1 %, so the fix must act only during the reset.
 
 ## Not changed
 
