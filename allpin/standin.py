@@ -170,34 +170,42 @@ def main(argv=None):
         print(f"allpin.standin: {error}", file=sys.stderr)
         return 1
 
-    # One ngspice run a worker, each in its own folder
-    def one(job):
-        row_name, bench_name, corner, post = job
+    # One ngspice run a worker, each in its own folder. Rows that share a
+    # bench share its runs, so no two workers write the same folder.
+    runs = {(bench_name, corner): post for _, bench_name, corner, post in jobs}
+
+    def one(run):
+        bench_name, corner = run
         source = Path(arguments.runs) / bench_name / corner
-        return run_one(source, Path(arguments.out) / bench_name / corner, post)
+        return run_one(source, Path(arguments.out) / bench_name / corner, runs[run])
 
     failed = False
-    values = {row_name: [] for row_name in rows}
-    with ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, len(jobs)))) as pool:
-        futures = [pool.submit(one, job) for job in jobs]
-        for job, future in zip(jobs, futures):
-            row_name, bench_name, corner, _ = job
-            figure = rows[row_name][2]
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, len(runs)))) as pool:
+        futures = {run: pool.submit(one, run) for run in runs}
+        for (bench_name, corner), future in futures.items():
             try:
-                found, count, notes = future.result()
+                results[bench_name, corner] = future.result()
             except StandinError as error:
                 print(f"allpin.standin: {error}", file=sys.stderr)
                 failed = True
                 continue
-            if not found.get(figure):
-                print(f"allpin.standin: {bench_name} at {corner} printed no {figure}", file=sys.stderr)
-                failed = True
-                continue
-            for value in found[figure]:
-                print(f"{bench_name} {corner}: {figure} = {value:.6g} ({count} pad diodes with rs_int = 0)")
-                values[row_name].append((corner, value))
-            for note in notes:
+            for note in results[bench_name, corner][2]:
                 print(f"{bench_name} {corner}: {note}")
+
+    values = {row_name: [] for row_name in rows}
+    for row_name, bench_name, corner, _ in jobs:
+        if (bench_name, corner) not in results:
+            continue
+        found, count, _ = results[bench_name, corner]
+        figure = rows[row_name][2]
+        if not found.get(figure):
+            print(f"allpin.standin: {bench_name} at {corner} printed no {figure}", file=sys.stderr)
+            failed = True
+            continue
+        for value in found[figure]:
+            print(f"{bench_name} {corner}: {figure} = {value:.6g} ({count} pad diodes with rs_int = 0)")
+            values[row_name].append((corner, value))
     if failed:
         return 1
 

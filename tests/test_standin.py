@@ -117,3 +117,16 @@ def test_met_row_listed_as_unmet_fails(tmp_path):
 def test_droop_row_is_read_from_the_limits():
     row = standin.entry(ROOT / "signoff/negative_sensor.limits.toml", "spec", "droop")
     assert row["figure"] == "droop.droop_pct" and row["max"] == 10 and row["corners"] == ["ff_hot"]
+
+
+def test_rows_on_one_bench_share_its_runs(tmp_path, capsys):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 4)], "tool: voids")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits.read_text() + '[[spec]]\nname = "droop_low"\nfigure = "droop.droop_pct"\nmin = 1\n')
+    (tmp_path / "pending").write_text("negative_sensor:spec:droop   tool: voids\n"
+                                      "negative_sensor:spec:droop_low   tool: voids\n")
+    assert standin.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert out.count("droop tt: droop_pct = 3 ") == 2
+    assert "stand-in droop_low: droop_pct = 3 at tt (min 1), met" in out
+    assert sorted(path.name for path in (tmp_path / "out" / "droop").iterdir()) == ["ss", "tt"]
