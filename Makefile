@@ -30,11 +30,11 @@ TABLES = build/tables/.stamp
 
 tables: $(TABLES) build/tables/diode_b.csv
 
-$(TABLES): allpin/tables.py signoff/negative_sensor.limits.toml build/.setup
+$(TABLES): allpin/tables.py allpin/spice.py signoff/negative_sensor.limits.toml build/.setup
 	$(ALLPIN) tables --out build/tables
 	@touch $@
 
-build/tables/diode_b.csv: $(SIZES) allpin/diode.py allpin/tables.py allpin/sizes.py signoff/negative_sensor.limits.toml build/.setup
+build/tables/diode_b.csv: $(SIZES) allpin/diode.py allpin/tables.py allpin/spice.py allpin/sizes.py signoff/negative_sensor.limits.toml build/.setup
 	$(ALLPIN) diode --sizes $(SIZES) --out build/tables
 
 # SCHEMATICS

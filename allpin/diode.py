@@ -2,12 +2,12 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from allpin import sizes
+from allpin.spice import run_deck
 from allpin.tables import TablesError, corners
 
 CURRENTS = [0.1, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
@@ -45,12 +45,7 @@ def deck(area, perimeter, process, temp, pdk_root):
 def sweep(job):
     corner, process, temp, area, perimeter, out, pdk_root = job
     folder = Path(out) / f"diode_b_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "diode.sp").write_text(deck(area, perimeter, process, temp, pdk_root))
-    spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
-    (folder / ".spiceinit").write_text(spinit.read_text())
-    result = subprocess.run(["ngspice", "-b", "diode.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    result = run_deck(folder, "diode.sp", deck(area, perimeter, process, temp, pdk_root), pdk_root)
     points = {int(index): value for index, value in POINT.findall(result.stdout)}
     if result.returncode != 0 or sorted(points) != list(range(len(CURRENTS))):
         raise DiodeError(f"ngspice failed in {folder}, see run.log")

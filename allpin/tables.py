@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 import time
 import tomllib
@@ -8,6 +7,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
+
+from allpin.spice import run_deck
 
 # One finger of the layout's width, and the lengths that the sizing may pick.
 # The list is fixed here, not in the sizing input, so a change of the design
@@ -114,12 +115,7 @@ def parse(path, model):
 def sweep(job):
     model, corner, process, temp, out, pdk_root = job
     folder = Path(out) / f"{model}_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "table.sp").write_text(deck(model, process, temp, pdk_root))
-    spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
-    (folder / ".spiceinit").write_text(spinit.read_text())
-    result = subprocess.run(["ngspice", "-b", "table.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    result = run_deck(folder, "table.sp", deck(model, process, temp, pdk_root), pdk_root)
     if result.returncode != 0 or not (folder / "table.txt").is_file():
         raise TablesError(f"ngspice failed in {folder}, see run.log")
     tables = parse(folder / "table.txt", model)

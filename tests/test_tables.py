@@ -18,7 +18,7 @@ def test_sizing_input_does_not_resweep_the_tables(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path)
     (tmp_path / "layout").mkdir()
     shutil.copy(ROOT / "layout" / "layout.mk", tmp_path / "layout")
-    for name in ("allpin/tables.py", "signoff/negative_sensor.limits.toml", "build/.setup",
+    for name in ("allpin/tables.py", "allpin/spice.py", "signoff/negative_sensor.limits.toml", "build/.setup",
                  "design/negative_sensor/first_pass.toml", "pyproject.toml"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("")

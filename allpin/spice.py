@@ -1,0 +1,14 @@
+import subprocess
+from pathlib import Path
+
+
+def run_deck(folder, name, text, pdk_root):
+    """Writes a deck into its own folder with the kit's spinit and runs ngspice there; returns the result."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
+    (folder / ".spiceinit").write_text(spinit.read_text())
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    return result
