@@ -5,14 +5,15 @@ PDK ?= sky130A
 export PDK_ROOT PDK PYTHON_EXE
 
 ALLPIN = $(PYTHON) -m allpin.cli
-SIZES = design/negative_sensor/first_pass.toml
+SIZING = design/negative_sensor/sizing.toml
+SIZES = build/sizing/sizing.json
 CELLS = negative_sensor_core negative_sensor
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables schematics netlist views layout signoff standin crossings test clean
+.PHONY: all setup tables size report schematics netlist views layout signoff standin crossings test clean
 
 all: netlist layout signoff
 
@@ -34,8 +35,14 @@ $(TABLES): allpin/tables.py allpin/spice.py signoff/negative_sensor.limits.toml 
 	$(ALLPIN) tables --out build/tables
 	@touch $@
 
-build/tables/diode_b.csv: $(SIZES) allpin/diode.py allpin/tables.py allpin/spice.py allpin/sizes.py signoff/negative_sensor.limits.toml build/.setup
-	$(ALLPIN) diode --sizes $(SIZES) --out build/tables
+build/tables/diode_b.csv: $(SIZING) allpin/diode.py allpin/size.py allpin/tables.py allpin/spice.py signoff/negative_sensor.limits.toml build/.setup
+	$(ALLPIN) diode --input $(SIZING) --out build/tables
+
+# SIZING
+size: $(SIZES)
+
+$(SIZES) build/sizing/predictions.csv &: $(SIZING) $(TABLES) build/tables/diode_b.csv allpin/size.py allpin/devices.py
+	$(ALLPIN) size --input $(SIZING) --tables build/tables --out build/sizing
 
 # SCHEMATICS
 schematics: $(SCHEMATICS)
@@ -54,9 +61,10 @@ build/netlist/%.spice: build/xschem/%.sch $(SCHEMATICS)
 
 netlist: $(NETLISTS)
 
-# Committed copies of the generated schematics
-views: schematics
+# Committed copies of the generated schematics and sizing
+views: schematics $(SIZES)
 	cp $(SCHEMATICS) xschem/
+	cp $(SIZES) build/sizing/predictions.csv design/negative_sensor/
 
 # LAYOUT
 include layout/layout.mk
@@ -84,6 +92,11 @@ crossings: netlist layout build/.setup
 	  --corners $(CROSSINGS) droop
 	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.risetime/spec --out build/crossings \
 	  --corners $(CROSSINGS) rise_time
+
+# PREDICTIONS BESIDE NGSPICE
+# Reads the stand-in's run folders, so it runs after make standin.
+report: $(SIZES) build/netlist/negative_sensor.spice build/.setup
+	$(ALLPIN) report --predictions build/sizing/predictions.csv --out build/report
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from allpin import diode, schematic, sizes, tables, topology
+from allpin import diode, report, schematic, size, sizes, tables, topology
 
 
 def command_schematic(arguments):
@@ -29,7 +29,7 @@ def command_devices(arguments):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    steps = {"tables": tables.main, "diode": diode.main}
+    steps = {"tables": tables.main, "diode": diode.main, "size": size.main, "report": report.main}
     if argv[:1] and argv[0] in steps:
         return steps[argv[0]](argv[1:])
 
@@ -37,15 +37,17 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("schematic", help="write xschem schematics and symbols from device sizes")
-    step.add_argument("--sizes", default="design/negative_sensor/first_pass.toml")
+    step.add_argument("--sizes", default="build/sizing/sizing.json")
     step.add_argument("--out", default="build/xschem")
     step.set_defaults(run=command_schematic)
 
     commands.add_parser("tables", help="sweep the gm/ID tables of the kit devices in ngspice", add_help=False)
     commands.add_parser("diode", help="sweep diode B's drop against pad current in ngspice", add_help=False)
+    commands.add_parser("size", help="size the devices from the targets and the tables", add_help=False)
+    commands.add_parser("report", help="print the predicted figures beside ngspice", add_help=False)
 
     step = commands.add_parser("devices", help="write the device list of the Magic layout script")
-    step.add_argument("--sizes", default="design/negative_sensor/first_pass.toml")
+    step.add_argument("--sizes", default="build/sizing/sizing.json")
     step.add_argument("--out", default="build/devices/sizes.tcl")
     step.set_defaults(run=command_devices)
 

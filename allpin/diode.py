@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from allpin import sizes
+from allpin import size
 from allpin.spice import run_deck
 from allpin.tables import TablesError, corners
 
@@ -18,13 +18,13 @@ class DiodeError(Exception):
     pass
 
 
-def geometry(sizes_path):
-    """Area in um2 and perimeter in um of diode B as drawn."""
+def geometry(input_path):
+    """Area in um2 and perimeter in um of diode B, as the sizing input gives it."""
     try:
-        device = sizes.load(sizes_path)["DB"]
-    except sizes.SizesError as error:
+        width, length = size.read_input(input_path)["pad"]["diode_b"]
+    except size.SizingError as error:
         raise DiodeError(str(error)) from None
-    return device["w"] * device["l"], 2 * (device["w"] + device["l"])
+    return width * length, 2 * (width + length)
 
 
 def deck(area, perimeter, process, temp, pdk_root):
@@ -60,7 +60,7 @@ def sweep(job):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin diode", description="diode B's drop against pad current")
-    parser.add_argument("--sizes", default="design/negative_sensor/first_pass.toml")
+    parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -68,7 +68,7 @@ def main(argv=None):
 
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
-        area, perimeter = geometry(arguments.sizes)
+        area, perimeter = geometry(arguments.input)
         jobs = [(name, process, temp, area, perimeter, arguments.out, pdk_root)
                 for name, process, temp in corners(arguments.limits)]
         with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:

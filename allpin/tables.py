@@ -19,6 +19,12 @@ DEVICES = {
     "nfet_01v8": {"polarity": 1, "width": 3.0, "lengths": [0.15, 0.5, 1.0, 2.0], "vmax": 1.8},
     "pfet_01v8": {"polarity": -1, "width": 3.0, "lengths": [0.15, 0.5, 1.0, 2.0], "vmax": 1.8},
 }
+# D1 is a PMOS with gate, drain and body at X, so its body sits below its
+# source C while it conducts. That lowers its drop by about 0.3 V against the
+# body-at-source tables, and it gets a sweep of its own in that connection.
+DIODE_CONNECTED = "pfet_g5v0d10v5"
+DIODE_STEP = 0.01
+DIODE_MAX = 1.8
 VGS_STEP = 0.025
 VDS_STEP = 0.2
 QUANTITIES = ("id", "gm", "gds", "vth", "cgg")
@@ -112,8 +118,55 @@ def parse(path, model):
     return tables
 
 
+def diode_deck(process, temp, pdk_root):
+    device = DEVICES[DIODE_CONNECTED]
+    name = f"sky130_fd_pr__{DIODE_CONNECTED}"
+    lines = [f"table {DIODE_CONNECTED} diode-connected with its body at the drain, {process} {temp}",
+             f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+             f".temp {temp}",
+             "vc c 0 0"]
+    columns = []
+    for index, length in enumerate(device["lengths"]):
+        lines.append(f"vm{index} c c{index} 0")
+        lines.append(f"x{index} 0 0 c{index} 0 {name} w={device['width']} l={length}")
+        columns.append(f"i(vm{index})")
+    lines += [".control", "set num_threads=1", f"dc vc {DIODE_STEP} {DIODE_MAX} {DIODE_STEP}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata diode.txt v(c) " + " ".join(columns),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_diode(path):
+    """The diode-connected sweep as ID/W over [length, VSD]."""
+    device = DEVICES[DIODE_CONNECTED]
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TablesError(f"{path}: cannot read ({error.strerror})") from None
+    count = len(device["lengths"])
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise TablesError(f"{path}: not a number") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != count + 2 or not np.all(np.isfinite(rows)):
+        raise TablesError(f"{path}: garbled table")
+    current = rows[:, 2:].T
+    if np.any(current <= 0) or np.any(np.diff(current, axis=1) <= 0):
+        raise TablesError(f"{path}: the current does not rise with the voltage")
+    return {"model": DIODE_CONNECTED, "width": device["width"], "lengths": np.array(device["lengths"]),
+            "vsd": rows[:, 1], "id_w": current / device["width"]}
+
+
 def sweep(job):
     model, corner, process, temp, out, pdk_root = job
+    if model == "diode":
+        folder = Path(out) / f"{DIODE_CONNECTED}_diode_{corner}"
+        result = run_deck(folder, "diode.sp", diode_deck(process, temp, pdk_root), pdk_root)
+        if result.returncode != 0 or not (folder / "diode.txt").is_file():
+            raise TablesError(f"ngspice failed in {folder}, see run.log")
+        np.savez(Path(out) / f"{DIODE_CONNECTED}_diode_{corner}.npz", corner=corner,
+                 **parse_diode(folder / "diode.txt"))
+        return f"{DIODE_CONNECTED}_diode_{corner}"
     folder = Path(out) / f"{model}_{corner}"
     result = run_deck(folder, "table.sp", deck(model, process, temp, pdk_root), pdk_root)
     if result.returncode != 0 or not (folder / "table.txt").is_file():
@@ -133,7 +186,7 @@ def main(argv=None):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         jobs = [(model, name, process, temp, arguments.out, pdk_root)
-                for model in DEVICES for name, process, temp in corners(arguments.limits)]
+                for model in list(DEVICES) + ["diode"] for name, process, temp in corners(arguments.limits)]
     except TablesError as error:
         print(f"allpin tables: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 # LAYOUT
-LAYOUT_SIZES ?= design/negative_sensor/first_pass.toml
-LAYOUT_DEVICES := $(shell sed -n 's/^\[device\.\(.*\)\]/\1/p' $(LAYOUT_SIZES))
+LAYOUT_SIZES ?= $(SIZES)
+LAYOUT_DEVICES := $(shell PYTHONPATH=. $(PYTHON) -c "from allpin import topology; print(*topology.CORE_TERMINALS, *topology.TOP_TERMINALS)")
 LAYOUT_DEVICE_GDS := $(LAYOUT_DEVICES:%=build/devices/%.gds)
 LAYOUT_CELLS := build/gds/negative_sensor_core.gds build/gds/negative_sensor.gds
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -6,7 +6,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from allpin import sizes as sizing, topology as connectivity  # noqa: E402
 
-SIZES = Path("design/negative_sensor/first_pass.toml")
+SIZES = Path("build/sizing/sizing.json")
 DEVICE_DIR = Path("build/devices")
 GDS_DIR = Path("build/gds")
 

@@ -24,7 +24,7 @@ def direct_drop(folder, area, perimeter, current):
 
 
 def test_sweep_at_1a_against_an_operating_point(tmp_path):
-    area, perimeter = diode.geometry(ROOT / "design/negative_sensor/first_pass.toml")
+    area, perimeter = diode.geometry(ROOT / "design/negative_sensor/sizing.toml")
     assert (area, perimeter) == (2025.0, 180.0)
     corner, voltages = diode.sweep(("tt", "tt", 27, area, perimeter, str(tmp_path), PDK_ROOT))
     from_sweep = voltages[diode.CURRENTS.index(1.0)]
@@ -43,12 +43,12 @@ def test_deck_gives_um2_and_um():
     assert "area=2025 perim=180" in text
 
 
-def test_missing_sizes_fail(tmp_path):
+def test_missing_input_fails(tmp_path):
     with pytest.raises(diode.DiodeError, match="cannot read"):
         diode.geometry(tmp_path / "sizes.toml")
 
 
-def test_garbled_sizes_fail(tmp_path):
+def test_garbled_input_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text("kit = [\n")
     with pytest.raises(diode.DiodeError, match="cannot parse"):

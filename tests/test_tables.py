@@ -114,3 +114,54 @@ def test_gm_id_of_m1_against_an_operating_point(tmp_path):
     direct = float(re.search(r"gm_id = (\S+)", result.stdout).group(1))
     assert from_table == pytest.approx(direct, rel=0.01)
     assert 5 < direct < 20
+
+
+# DIODE-CONNECTED D1
+def write_diode(path, rows):
+    path.write_text(" v-sweep v(c) i(vm0) i(vm1) i(vm2) i(vm3)\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def test_diode_table_shape(tmp_path):
+    write_diode(tmp_path / "diode.txt", [["0.01", "0.01"] + ["1e-14"] * 4, ["0.02", "0.02"] + ["3e-14"] * 4])
+    result = tables.parse_diode(tmp_path / "diode.txt")
+    assert result["id_w"].shape == (4, 2)
+    assert result["vsd"][1] == pytest.approx(0.02)
+
+
+def test_diode_table_garbled_fails(tmp_path):
+    write_diode(tmp_path / "diode.txt", [["0.01", "0.01", "1e-14"]])
+    with pytest.raises(tables.TablesError, match="garbled"):
+        tables.parse_diode(tmp_path / "diode.txt")
+
+
+def test_diode_current_that_falls_fails(tmp_path):
+    write_diode(tmp_path / "diode.txt", [["0.01", "0.01"] + ["3e-14"] * 4, ["0.02", "0.02"] + ["1e-14"] * 4])
+    with pytest.raises(tables.TablesError, match="does not rise"):
+        tables.parse_diode(tmp_path / "diode.txt")
+
+
+def test_missing_diode_table_fails(tmp_path):
+    with pytest.raises(tables.TablesError, match="cannot read"):
+        tables.parse_diode(tmp_path / "none.txt")
+
+
+# Needs make tables first; without them the load fails and so does the test.
+def test_d1_drop_against_an_operating_point(tmp_path):
+    from allpin.devices import DiodeConnected
+    table = DiodeConnected(ROOT / "build/tables/pfet_g5v0d10v5_diode_tt.npz")
+    drop, n_vt = table.drop(4e-7, 0.5, 4.0)
+    doubled, _ = table.drop(8e-7, 0.5, 4.0)
+
+    folder = tmp_path / "op"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text((Path(PDK_ROOT) / "sky130A/libs.tech/combined/spinit").read_text())
+    (folder / "op.sp").write_text(
+        "D1 with its body at X\n"
+        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+        "ic c 0 -4e-7\nxd1 0 0 c 0 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5\n"
+        ".control\nset num_threads=1\nop\necho \"drop = $&v(c)\"\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    direct = float(re.search(r"drop = (\S+)", result.stdout).group(1))
+    assert drop == pytest.approx(direct, abs=0.005)
+    assert doubled - drop > 0.01           # a factor of 2 in current is caught
+    assert 0.02 < n_vt < 0.08

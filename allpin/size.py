@@ -1,0 +1,668 @@
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+from allpin import tables as table_step
+from allpin.devices import DiodeCurve, Kit, TableError
+
+NMOS5, PMOS5, NMOS18 = "nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8"
+BOLTZMANN_OVER_Q = 8.617333e-5
+FINGER = {NMOS5: 4.0, PMOS5: 4.0, NMOS18: 3.0}  # widest finger, the table's width
+FIXED_POINT_PASSES = 20
+BISECTIONS = 40
+
+SCHEMA = {
+    "pad": {"diode_b": "pair", "diode_a": "pair", "current_min_a": "positive", "current_max_a": "positive"},
+    "supply": {"vddio_v": "positive", "vddio_min_v": "positive", "sense_v": "positive"},
+    "pulse": {"width_ns": "positive", "rise_fast_ns": "positive", "rise_slow_ns": "positive",
+              "plateau_ns": "positive", "edge_v_per_ns": "positive", "swing_v_per_ns": "positive",
+              "hold_us": "positive"},
+    "target": {"x_min_v": "positive", "shift_max_pct": "positive", "m3_overdrive_min_v": "positive",
+               "m3_current_ua": "positive", "readout_ua": "positive", "mirror_gm_id": "positive",
+               "charge_margin": "positive", "cap_parasitic_ratio": "positive", "cap_margin": "positive",
+               "droop_max_pct": "positive", "well_lag_max_v": "positive"},
+    "estimate": {"wiring_c_ff": "nonnegative", "pwell_c_ff": "positive"},
+    "length": {"M1": NMOS5, "MB1": NMOS5, "MB2": NMOS5, "load": PMOS5, "D1": PMOS5, "M6": PMOS5, "M7": PMOS5,
+               "M3": PMOS5, "mirror": NMOS18, "switch": NMOS18},
+    "choice": {"load_fingers": "counts", "mb2_max_fingers": "count", "d1_widths": "widths", "nominal_code": "code",
+               "base_share": "positive", "unit_share": "positive"},
+}
+
+ROLES = {
+    "DB": "diode B, pad protection to VSS, given by the I/O cell",
+    "DA": "diode A, pad protection to VDDIO, given by the I/O cell",
+    "M1": "sense NMOS, gate at VSS, source at PAD",
+    "MB1": "well bias, ties PW to VSS while PAD is high",
+    "MB2": "well bias, ties PW to PAD while PAD is below VSS",
+    "M2A": "upper half of the stacked load of M1, VDDIO to K",
+    "M2B": "lower half of the stacked load of M1, K to X, in its own well at K",
+    "D1": "charging diode from C to X, diode-connected PMOS",
+    "M6": "storage capacitor on C",
+    "M7": "reset switch, C to VDDIO",
+    "M3": "converts the stored level to a current",
+    "M4": "mirror input, diode-connected",
+    "M5": "mirror output to SENSE, base leg",
+    "ML0": "trim leg of 1 unit", "ML1": "trim leg of 2 units", "ML2": "trim leg of 4 units",
+    "MS0": "switch of the 1-unit leg", "MS1": "switch of the 2-unit leg", "MS2": "switch of the 4-unit leg",
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+# INPUT
+def read_input(path, tables_lengths=None):
+    """The sizing input, checked key by key; every fault names the file and the key."""
+    path = Path(path)
+    lengths = tables_lengths or {model: device["lengths"] for model, device in table_step.DEVICES.items()}
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: cannot parse ({error})") from None
+
+    if data.get("kit") != "sky130":
+        raise SizingError(f"{path}: kit: unknown kit {data.get('kit')!r}, the tables are of sky130")
+    for section in data:
+        if section != "kit" and section not in SCHEMA:
+            raise SizingError(f"{path}: {section}: unknown section")
+
+    for section, keys in SCHEMA.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: {section}: missing section")
+        for key in table:
+            if key not in keys:
+                what = "unknown device" if section == "length" else "unknown key"
+                raise SizingError(f"{path}: {section}.{key}: {what}")
+        for key, kind in keys.items():
+            name = f"{section}.{key}"
+            if key not in table:
+                raise SizingError(f"{path}: {name}: missing")
+            value = table[key]
+            if kind in lengths:
+                check_number(path, name, value)
+                if not any(math.isclose(value, held) for held in lengths[kind]):
+                    raise SizingError(f"{path}: {name}: the tables of {kind} hold no length {value} "
+                                      f"(held: {', '.join(f'{held:g}' for held in lengths[kind])})")
+            elif kind in ("positive", "nonnegative"):
+                check_number(path, name, value)
+                if value < 0 or (kind == "positive" and value == 0):
+                    raise SizingError(f"{path}: {name}: {value} must be {'above' if kind == 'positive' else 'at least'} 0")
+            elif kind == "pair":
+                if not isinstance(value, list) or len(value) != 2:
+                    raise SizingError(f"{path}: {name}: not a pair of width and length")
+                for item in value:
+                    check_number(path, name, item)
+                    if item <= 0:
+                        raise SizingError(f"{path}: {name}: {item} must be above 0")
+            elif kind in ("counts", "widths"):
+                if not isinstance(value, list) or not value:
+                    raise SizingError(f"{path}: {name}: not a list")
+                for item in value:
+                    check_number(path, name, item)
+                    if kind == "counts" and (not isinstance(item, int) or item < 1):
+                        raise SizingError(f"{path}: {name}: {item} is not a whole number of fingers")
+                    if kind == "widths" and item < 0.42:
+                        raise SizingError(f"{path}: {name}: {item} is below the minimum width 0.42")
+            elif kind == "count":
+                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                    raise SizingError(f"{path}: {name}: {value!r} is not a whole number of fingers")
+            elif kind == "code":
+                if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 7:
+                    raise SizingError(f"{path}: {name}: {value!r} is not a code from 0 to 7")
+
+    pad, supply, pulse = data["pad"], data["supply"], data["pulse"]
+    if pad["current_min_a"] >= pad["current_max_a"]:
+        raise SizingError(f"{path}: pad.current_min_a: {pad['current_min_a']} is not below pad.current_max_a")
+    if supply["vddio_min_v"] > supply["vddio_v"]:
+        raise SizingError(f"{path}: supply.vddio_min_v: {supply['vddio_min_v']} is above supply.vddio_v")
+    if pulse["rise_slow_ns"] >= pulse["width_ns"]:
+        raise SizingError(f"{path}: pulse.rise_slow_ns: {pulse['rise_slow_ns']} is not below pulse.width_ns")
+    return data
+
+
+def check_number(path, name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise SizingError(f"{path}: {name}: {value!r} is not a number")
+
+
+# ROUNDING
+def drawn(model, width):
+    """Drawn width and fingers: the fewest fingers up to the table's width, each in 0.5 um steps."""
+    if width <= 0.42:
+        return 0.42, 1
+    count = math.ceil(width / FINGER[model] - 1e-9)
+    finger = math.ceil(width / count / 0.5 - 1e-9) * 0.5
+    return round(count * finger, 6), count
+
+
+# SIZING
+class Sizing:
+    def __init__(self, data, kit, diode, corners):
+        self.data, self.kit, self.diode = data, kit, diode
+        self.corners = corners                    # name: temperature
+        self.length = data["length"]
+        self.unmet = []
+        self.notes = []
+
+    def thermal(self, corner):
+        return BOLTZMANN_OVER_Q * (self.corners[corner] + 273.15)
+
+    # M1 and the stacked load
+    def operating_point(self, corner, pad_current, vddio, m1_width, load_width):
+        """M1 and the stacked load at a pad current, by bisection on X."""
+        nmos, pmos = self.kit(NMOS5, corner), self.kit(PMOS5, corner)
+        v_b = self.diode.drop(corner, pad_current)
+
+        def balance(x):
+            i1 = nmos.current(self.length["M1"], m1_width, x + v_b, v_b)
+            vsg = pmos.vgs_for(i1, self.length["load"], load_width)
+            return vddio - 2 * vsg - x, i1, vsg
+
+        # M1's drain can fall to 0.1 V above PAD, the table's least VDS
+        low, high = 0.1 - v_b, vddio
+        if balance(low)[0] < 0:
+            _, i1, vsg = balance(low)
+            return {"v_b": v_b, "i1": i1, "vsg": vsg, "x": low, "clamped": True}
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            if balance(middle)[0] > 0:
+                low = middle
+            else:
+                high = middle
+        _, i1, vsg = balance(low)
+        return {"v_b": v_b, "i1": i1, "vsg": vsg, "x": low, "clamped": False}
+
+    # D1 at the end of the charge
+    def d1_drop(self, corner, d1_width, capacitance, time):
+        """D1's drop when its current has fallen to C·n·Vt/T, and n·Vt there."""
+        diode = self.kit.diodes[corner]
+        slope = 2.0 * self.thermal(corner)
+        for _ in range(FIXED_POINT_PASSES):
+            drop, new_slope = diode.drop(capacitance * slope / time, self.length["D1"], d1_width)
+            if abs(new_slope - slope) < 1e-7:
+                break
+            slope = new_slope
+        return drop, new_slope
+
+    def readout(self, corner, level, m3_width, m4_width, ratio):
+        """M3's current and the SENSE current at a stored level."""
+        pmos, nmos = self.kit(PMOS5, corner), self.kit(NMOS18, corner)
+        vddio, sense = self.data["supply"]["vddio_v"], self.data["supply"]["sense_v"]
+        vgs4 = 0.5
+        for _ in range(FIXED_POINT_PASSES):
+            i3 = pmos.current(self.length["M3"], m3_width, vddio - vgs4, level)
+            new_vgs4 = nmos.vgs_for(i3, self.length["mirror"], m4_width)
+            if abs(new_vgs4 - vgs4) < 1e-6:
+                break
+            vgs4 = new_vgs4
+        drain = (nmos.current(self.length["mirror"], 1.0, sense, vgs4)
+                 / nmos.current(self.length["mirror"], 1.0, vgs4, vgs4))
+        vth3 = pmos.lookup("vth", self.length["M3"], vddio - vgs4, level)
+        return {"i3": i3, "vgs4": vgs4, "sense": i3 * ratio * drain, "vov3": level - vth3}
+
+    # CAPACITANCE ON C
+    def gate_cap(self, model, corner, length, width, vds, vgs):
+        device = self.kit(model, corner)
+        return device.lookup("cgg", length, vds, vgs) * width / device.width
+
+    def node_c(self, corner, widths, level, vgs4, vddio):
+        """M6 and the rest of node C, in F. D1 and M7 count with half their gate."""
+        rest = (self.gate_cap(PMOS5, corner, self.length["M3"], widths["M3"], vddio - vgs4, level)
+                + 0.5 * self.gate_cap(PMOS5, corner, self.length["D1"], widths["D1"], 0.1, 0.0)
+                + 0.5 * self.gate_cap(PMOS5, corner, self.length["M7"], widths["M7"], level, 0.0)
+                + self.data["estimate"]["wiring_c_ff"] * 1e-15)
+        capacitor = self.gate_cap(PMOS5, corner, self.length["M6"], widths["M6"], 0.1, level)
+        return capacitor, rest
+
+    # LEAKAGE ON C
+    def leakage(self, corner, widths, level, x_rest, vddio):
+        """Current into C during the hold: D1 off with X above C, and M7 off."""
+        pmos = self.kit(PMOS5, corner)
+        reverse = max(x_rest - (vddio - level), 0.1)
+        d1 = pmos.current(self.length["D1"], widths["D1"], reverse, 0.0)
+        m7 = pmos.current(self.length["M7"], widths["M7"], level, 0.0)
+        return d1, m7
+
+    def rest_of_x(self, corner, m1_width, load_width, vddio):
+        """X with the pad at 0 V, where M1 carries only its off current."""
+        nmos, pmos = self.kit(NMOS5, corner), self.kit(PMOS5, corner)
+        off = nmos.current(self.length["M1"], m1_width, vddio / 2, 0.0)
+        return vddio - 2 * pmos.vgs_for(off, self.length["load"], load_width)
+
+    # STORED LEVEL
+    def stored(self, corner, widths, point, time, x_rest):
+        """Level at the end of the charge, and at readout after X's recovery has coupled into C."""
+        vddio = self.data["supply"]["vddio_v"]
+        level = 1.5
+        for _ in range(FIXED_POINT_PASSES):
+            capacitor, rest = self.node_c(corner, widths, level, 0.6, vddio)
+            drop, n_vt = self.d1_drop(corner, widths["D1"], capacitor + rest, time)
+            new_level = 2 * point["vsg"] - drop
+            if abs(new_level - level) < 1e-6:
+                break
+            level = new_level
+        coupling = self.data["estimate"]["wiring_c_ff"] * 1e-15 + 0.5 * self.gate_cap(
+            PMOS5, corner, self.length["D1"], widths["D1"], 0.1, 0.0)
+        kick = (x_rest - point["x"]) * coupling / (capacitor + rest)
+        return {"end": level, "read": level - kick, "kick": kick, "drop": drop, "n_vt": n_vt,
+                "capacitor": capacitor, "rest": rest}
+
+    # ONE DESIGN
+    def design(self, load_fingers, d1_width):
+        """Widths of M1, M3 and M6 for one load and one D1, iterated unrounded and then drawn."""
+        data, target = self.data, self.data["target"]
+        supply, pulse = data["supply"], data["pulse"]
+        vddio, top = supply["vddio_v"], data["pad"]["current_max_a"]
+        plateau = pulse["plateau_ns"] * 1e-9
+        fast = self.effective_time(pulse["rise_fast_ns"], 0.0, 1.0)
+        load_width = load_fingers * FINGER[PMOS5]
+        widths = {"M1": 40.0, "M3": 2.0, "M6": 7.0, "M7": 0.42, "D1": d1_width}
+        corners = list(self.corners)
+
+        for _ in range(FIXED_POINT_PASSES):
+            before = dict(widths)
+            points = {corner: self.operating_point(corner, top, vddio, widths["M1"], load_width)
+                      for corner in corners}
+            levels, ends = {}, {}
+            for corner in corners:
+                x_rest = self.rest_of_x(corner, widths["M1"], load_width, vddio)
+                level = self.stored(corner, widths, points[corner], fast, x_rest)
+                levels[corner], ends[corner] = level["read"], level["end"]
+
+            # M3 for its current at tt
+            per_um = self.kit(PMOS5, "tt").current(self.length["M3"], 1.0, vddio - 0.6, levels["tt"])
+            widths["M3"] = max(0.42, target["m3_current_ua"] * 1e-6 / per_um)
+
+            # C from its lower bounds
+            capacitor, rest = self.node_c("tt", widths, levels["tt"], 0.6, vddio)
+            x_rest = self.rest_of_x("ff_hot", widths["M1"], load_width, vddio)
+            leak = sum(self.leakage("ff_hot", widths, levels["ff_hot"], x_rest, vddio))
+            for_droop = leak * pulse["hold_us"] * 1e-6 / (target["droop_max_pct"] / 100 * levels["ff_hot"])
+            needed = target["cap_margin"] * max(target["cap_parasitic_ratio"] * rest, for_droop)
+            widths["M6"] = max(1.0, needed / (capacitor / widths["M6"]))
+
+            # M1 charges C within the plateau at its slowest corner
+            need = 0.0
+            for corner in corners:
+                capacitor, rest = self.node_c(corner, widths, ends[corner], 0.6, vddio)
+                charge = (capacitor + rest) * ends[corner] / plateau
+                need = max(need, target["charge_margin"] * charge / (points[corner]["i1"] / widths["M1"]))
+            widths["M1"] = need
+            if all(abs(widths[name] - before[name]) <= 1e-4 * before[name] for name in widths):
+                break
+        else:
+            raise SizingError(f"the sizing with {load_fingers} load fingers did not settle "
+                              f"in {FIXED_POINT_PASSES} passes")
+
+        drawn_widths = {"M1": drawn(NMOS5, widths["M1"]), "M3": drawn(PMOS5, widths["M3"]),
+                        "M6": (math.ceil(widths["M6"] / 0.5 - 1e-9) * 0.5, 1), "M7": (0.42, 1),
+                        "D1": (d1_width, 1), "load": (load_width, load_fingers)}
+        return drawn_widths
+
+    def effective_time(self, rise_ns, swing_v, n_vt):
+        """Time that D1 charges C on a pulse of the given rise, in s.
+
+        swing_v is |dX/dI| at the peak times the peak current.
+        """
+        pulse = self.data["pulse"]
+        rise = rise_ns * 1e-9
+        share = 1.0 if swing_v <= 0 else min(1.0, n_vt / swing_v)
+        return (pulse["width_ns"] * 1e-9 - rise) + 2 * rise * share
+
+    # MIRROR
+    def mirror(self, widths, level):
+        """M4 at its gm/ID target at tt, and the untrimmed ratio R0 for the full-scale readout."""
+        target, nmos = self.data["target"], self.kit(NMOS18, "tt")
+        vddio = self.data["supply"]["vddio_v"]
+        length = self.length["mirror"]
+        ratios = nmos.lookup("gm_id", length, nmos.vgs, nmos.vgs)
+        above = [index for index in range(1, len(ratios)) if ratios[index] <= target["mirror_gm_id"] < ratios[index - 1]]
+        if not above:
+            raise SizingError(f"M4 reaches no gm/ID of {target['mirror_gm_id']:g} /V at tt")
+        vgs4 = float(nmos.vgs[above[0]])
+        i3 = self.kit(PMOS5, "tt").current(self.length["M3"], widths["M3"][0], vddio - vgs4, level)
+        m4 = drawn(NMOS18, i3 / nmos.current(length, 1.0, vgs4, vgs4))
+        unit = self.readout("tt", level, widths["M3"][0], m4[0], 1.0)["sense"]
+        return m4, target["readout_ua"] * 1e-6 / unit
+
+    # PREDICTIONS
+    def evaluate(self, widths, m4_width, ratio):
+        """Figures at every corner for drawn widths."""
+        data, pulse = self.data, self.data["pulse"]
+        vddio, vddio_min = data["supply"]["vddio_v"], data["supply"]["vddio_min_v"]
+        low, top = data["pad"]["current_min_a"], data["pad"]["current_max_a"]
+        w = {name: value[0] for name, value in widths.items()}
+        figures = {}
+        for corner in self.corners:
+            point = self.operating_point(corner, top, vddio, w["M1"], w["load"])
+            lower = self.operating_point(corner, 0.95 * top, vddio, w["M1"], w["load"])
+            small = self.operating_point(corner, low, vddio, w["M1"], w["load"])
+            supply_low = self.operating_point(corner, top, vddio_min, w["M1"], w["load"])
+            swing = (lower["x"] - point["x"]) / 0.05       # |dX/dI| times the peak current
+
+            x_rest = self.rest_of_x(corner, w["M1"], w["load"], vddio)
+            first = self.stored(corner, w, point, 30e-9, x_rest)
+            fast = self.effective_time(pulse["rise_fast_ns"], swing, first["n_vt"])
+            slow = self.effective_time(pulse["rise_slow_ns"], swing, first["n_vt"])
+            state = self.stored(corner, w, point, fast, x_rest)
+            level, n_vt, drop = state["read"], state["n_vt"], state["drop"]
+            capacitor, rest = state["capacitor"], state["rest"]
+            lost = n_vt * math.log(fast / slow)
+            level_1a = self.stored(corner, w, small, fast, x_rest)["read"]
+
+            full = self.readout(corner, level, w["M3"], m4_width, ratio)
+            late = self.readout(corner, level - lost, w["M3"], m4_width, ratio)
+            one = self.readout(corner, level_1a, w["M3"], m4_width, ratio)
+
+            nmos, pmos = self.kit(NMOS5, corner), self.kit(PMOS5, corner)
+            gm_id1 = nmos.lookup("gm_id", self.length["M1"], point["x"] + point["v_b"], point["v_b"])
+            gm_id2 = pmos.lookup("gm_id", self.length["load"], point["vsg"], point["vsg"])
+            series = supply_low["x"] * gm_id2 / (2 * gm_id1 * top)
+
+            d1_leak, m7_leak = self.leakage(corner, w, level, x_rest, vddio)
+            hold = pulse["hold_us"] * 1e-6
+            total = capacitor + rest
+            figures[corner] = {
+                "v_b_5a_v": point["v_b"], "i_m1_1a_ua": small["i1"] * 1e6, "i_m1_5a_ua": point["i1"] * 1e6,
+                "vsg_load_5a_v": point["vsg"], "x_5a_v": point["x"], "x_5a_low_supply_v": supply_low["x"],
+                "x_1a_v": small["x"], "dx_di_mv_per_a": swing / top * 1e3,
+                "d1_drop_v": drop, "n_vt_mv": n_vt * 1e3, "level_5a_v": level, "level_1a_v": level_1a,
+                "lost_20n_mv": lost * 1e3, "vov3_5a_v": full["vov3"], "vov3_1a_v": one["vov3"],
+                "i_m3_5a_ua": full["i3"] * 1e6, "readout_5a_ua": full["sense"] * 1e6,
+                "readout_1a_ua": one["sense"] * 1e6,
+                "shift_pct": 100 * abs(1 - late["sense"] / full["sense"]),
+                "level_end_5a_v": state["end"], "kick_mv": state["kick"] * 1e3, "x_rest_v": x_rest,
+                "rs_max_mohm": series * 1e3,
+                "c_node_ff": total * 1e15, "c_rest_ff": rest * 1e15,
+                "leak_c_pa": (d1_leak + m7_leak) * 1e12,
+                "droop_pct": 100 * (d1_leak + m7_leak) * hold / total / level,
+                "droop_half_c_pct": 100 * (d1_leak + m7_leak) * hold / (rest + capacitor / 2) / level,
+                "clamped": point["clamped"] or supply_low["clamped"],
+            }
+        return figures
+
+    # WELL BIAS
+    def well_bias(self, pad_corners=("ss", "tt_cold")):
+        """MB2 from the P-well's charge on PAD's fastest fall, MB1 from a normal swing."""
+        data, target = self.data, self.data["target"]
+        charge = data["estimate"]["pwell_c_ff"] * 1e-15
+        edge = charge * data["pulse"]["edge_v_per_ns"] * 1e9
+        swing = charge * data["pulse"]["swing_v_per_ns"] * 1e9
+        lag = target["well_lag_max_v"]
+        top = data["pad"]["current_max_a"]
+        vddio = data["supply"]["vddio_v"]
+        need2 = max(edge / self.kit(NMOS5, corner).current(self.length["MB2"], 1.0, lag,
+                                                           self.diode.drop(corner, top))
+                    for corner in pad_corners)
+        need1 = max(swing / self.kit(NMOS5, corner).current(self.length["MB1"], 1.0, lag, vddio / 2)
+                    for corner in pad_corners)
+        return drawn(NMOS5, need1), drawn(NMOS5, need2), edge, swing
+
+    def lag(self, corner, width, length, current, vgs):
+        """VDS at which a bias device carries the well's charging current."""
+        nmos = self.kit(NMOS5, corner)
+        low, high = 0.0, float(nmos.vds[-1])
+        if nmos.current(length, width, high, vgs) < current:
+            return None
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            if nmos.current(length, width, middle, vgs) < current:
+                low = middle
+            else:
+                high = middle
+        return high
+
+    # CHOICES
+    def choose_d1(self, load_fingers):
+        """D1 candidates as (width, drop at the charging current, leakage on C in pA, droop at ff_hot in %)."""
+        pulse = self.data["pulse"]
+        rows = []
+        for width in self.data["choice"]["d1_widths"]:
+            figures = self.evaluate(self.design(load_fingers, width), 4.0, 1.0)
+            slowest = min(figures, key=lambda corner: figures[corner]["i_m1_5a_ua"])
+            charging = figures[slowest]["c_node_ff"] * 1e-15 * figures[slowest]["level_end_5a_v"] / (
+                pulse["plateau_ns"] * 1e-9)
+            drop = self.kit.diodes[slowest].drop(charging, self.length["D1"], width)[0]
+            rows.append((width, drop, figures["ff_hot"]["leak_c_pa"], figures["ff_hot"]["droop_pct"]))
+        return pick_d1(rows, self.data["target"]["droop_max_pct"]), rows
+
+    def load_holds(self, figures):
+        """Targets that one load misses, as text."""
+        target, missed = self.data["target"], []
+        for corner, figure in figures.items():
+            if figure["clamped"]:
+                missed.append(f"X at 5 A at {corner} lies below the swept range of M1")
+            if figure["x_5a_low_supply_v"] < target["x_min_v"]:
+                missed.append(f"X at 5 A at {corner} and the lowest VDDIO is "
+                              f"{figure['x_5a_low_supply_v']:.3f} V, target {target['x_min_v']:g} V or more")
+            if figure["shift_pct"] > target["shift_max_pct"]:
+                missed.append(f"rise-time shift at {corner} is {figure['shift_pct']:.2f} %, "
+                              f"target {target['shift_max_pct']:g} % or less")
+            if figure["vov3_5a_v"] < target["m3_overdrive_min_v"]:
+                missed.append(f"M3's overdrive at 5 A at {corner} is {figure['vov3_5a_v']:.3f} V, "
+                              f"target {target['m3_overdrive_min_v']:g} V or more")
+        return missed
+
+
+def pick_d1(rows, droop_max):
+    """The least forward drop among the candidates whose droop is within target, or None."""
+    best = None
+    for row in rows:
+        if row[3] <= droop_max and (best is None or row[1] < best[1]):
+            best = row
+    return best
+
+
+def pick_load(candidates):
+    """The widest load that misses nothing, else the one that misses the fewest targets.
+
+    Each candidate is (fingers, D1 row, D1 rows, missed targets); returns it and whether it holds.
+    """
+    holding = [candidate for candidate in candidates if not candidate[3]]
+    if holding:
+        return max(holding, key=lambda candidate: candidate[0]), True
+    return min(candidates, key=lambda candidate: (len(candidate[3]), -candidate[0])), False
+
+
+# THE WHOLE SIZING
+def size(data, kit, diode, corners):
+    sizing = Sizing(data, kit, diode, corners)
+    choice, target = data["choice"], data["target"]
+    notes, unmet = [], []
+
+    # Load and D1: the widest load that holds every target, each with its best D1
+    candidates = []
+    for fingers in sorted(choice["load_fingers"]):
+        best, rows = sizing.choose_d1(fingers)
+        if best is None:
+            candidates.append((fingers, None, rows, ["no D1 width keeps the droop within target"]))
+            continue
+        widths = sizing.design(fingers, best[0])
+        candidates.append((fingers, best, rows, sizing.load_holds(sizing.evaluate(widths, 4.0, 1.0))))
+    (fingers, best, rows, missed), holds = pick_load(candidates)
+    if holds:
+        held = ", ".join(str(candidate[0]) for candidate in candidates if not candidate[3])
+        notes.append(f"load: {fingers} fingers of {FINGER[PMOS5]:g} um in each half, the widest that holds "
+                     f"every target ({held} hold)")
+    else:
+        notes.append(f"load: no width holds every target; {fingers} fingers miss the fewest")
+        unmet.extend(missed)
+    if best is None:
+        best = min(rows, key=lambda row: row[3])
+        unmet.append(f"D1: no width keeps the droop at ff_hot within {target['droop_max_pct']:g} %")
+    for width, drop, leak, droop in rows:
+        mark = "chosen" if width == best[0] else "not chosen"
+        notes.append(f"D1 {width:g}/{sizing.length['D1']:g} um: {drop:.3f} V at the charging current, "
+                     f"{leak:.2f} pA on C and {droop:.4f} % droop at ff_hot, {mark}")
+    widths = sizing.design(fingers, best[0])
+
+    # Mirror, R0 and the provisional legs
+    level_tt = sizing.evaluate(widths, 4.0, 1.0)["tt"]["level_5a_v"]
+    m4, ratio = sizing.mirror(widths, level_tt)
+    code = choice["nominal_code"]
+    base = ratio * m4[0] * choice["base_share"]
+    unit = ratio * m4[0] * choice["unit_share"]
+    nominal = (base + code * unit) / m4[0]
+    figures = sizing.evaluate(widths, m4[0], nominal)
+
+    # Well bias
+    mb1, mb2, edge, swing = sizing.well_bias()
+    most = choice["mb2_max_fingers"]
+    if mb2[1] > most:
+        notes.append(f"MB2: {mb2[0]:g} um would hold the lag to {target['well_lag_max_v']:g} V in the model; "
+                     f"stopped at {most} fingers (mb2_max_fingers)")
+        mb2 = (most * FINGER[NMOS5], most)
+    lags = {corner: sizing.lag(corner, mb2[0], sizing.length["MB2"], edge, figures[corner]["v_b_5a_v"])
+            for corner in ("ss", "tt_cold")}
+    for corner, lag in lags.items():
+        if lag is None:
+            unmet.append(f"P-well lag at 5 A and 200 ps at {corner}: MB2 of {mb2[0]:g} um carries less than the "
+                         f"well's {edge * 1e3:.2f} mA at any VDS of the tables; the well's own junction to PAD, "
+                         f"which the model leaves out, then sets the lag")
+        else:
+            figures[corner]["well_lag_v"] = lag
+            if lag > target["well_lag_max_v"]:
+                unmet.append(f"P-well lag at 5 A and 200 ps at {corner} is {lag:.3f} V, "
+                             f"target {target['well_lag_max_v']:g} V or less")
+
+    # Capacitor bounds, D2 and the other targets
+    rest = max(figure["c_rest_ff"] for figure in figures.values())
+    upper = min(figure["i_m1_5a_ua"] * 1e-6 * data["pulse"]["plateau_ns"] * 1e-9
+                / figure["level_end_5a_v"] for figure in figures.values()) * 1e15
+    capacitor = figures["tt"]["c_node_ff"] - figures["tt"]["c_rest_ff"]
+    notes.append(f"C: M6 gives {capacitor:.1f} fF; lower bound {target['cap_parasitic_ratio']:g} x "
+                 f"{rest:.1f} fF = {target['cap_parasitic_ratio'] * rest:.1f} fF, upper bound {upper:.1f} fF")
+    if figures["tt"]["c_node_ff"] > upper:
+        unmet.append(f"C: {figures['tt']['c_node_ff']:.1f} fF on C cannot charge within the plateau "
+                     f"(upper bound {upper:.1f} fF)")
+    below = [corner for corner, figure in figures.items() if figure["vov3_1a_v"] <= 0]
+    if below:
+        notes.append(f"D2: needed, M3 is below threshold at 1 A at {', '.join(below)}")
+        unmet.append(f"D2: M3 is below threshold at 1 A at {', '.join(below)}, and the topology has no D2")
+    else:
+        least = min(figures, key=lambda corner: figures[corner]["vov3_1a_v"])
+        notes.append(f"D2: not needed, M3's overdrive at 1 A is {figures[least]['vov3_1a_v']:.3f} V "
+                     f"or more (least at {least})")
+    unmet.extend(sizing.load_holds(figures))
+    readout = figures["tt"]["readout_5a_ua"]
+    notes.append(f"full-scale readout at tt and code {code}: {readout:.1f} uA (target {target['readout_ua']:g} uA), "
+                 f"R0 = {ratio:.3f}")
+
+    devices = build_devices(data, sizing, widths, m4, base, unit, mb1, mb2)
+    trim = {"r0": round(ratio, 4), "base_ratio": round(base / m4[0], 4), "unit_leg": round(unit / m4[0], 4),
+            "nominal_code": code, "source": "provisional shares of sizing.toml, until the trim study"}
+    return devices, trim, figures, notes, unmet
+
+
+def build_devices(data, sizing, widths, m4, base, unit, mb1, mb2):
+    length = sizing.length
+    diode_b, diode_a = data["pad"]["diode_b"], data["pad"]["diode_a"]
+    entries = {
+        "DB": ("diode_pw2nd_05v5", diode_b[0], diode_b[1], 1),
+        "DA": ("diode_pd2nw_05v5", diode_a[0], diode_a[1], 1),
+        "M1": (NMOS5, widths["M1"][0], length["M1"], widths["M1"][1]),
+        "MB1": (NMOS5, mb1[0], length["MB1"], mb1[1]),
+        "MB2": (NMOS5, mb2[0], length["MB2"], mb2[1]),
+        "M2A": (PMOS5, widths["load"][0], length["load"], widths["load"][1]),
+        "M2B": (PMOS5, widths["load"][0], length["load"], widths["load"][1]),
+        "D1": (PMOS5, widths["D1"][0], length["D1"], 1),
+        "M6": (PMOS5, widths["M6"][0], length["M6"], 1),
+        "M7": (PMOS5, widths["M7"][0], length["M7"], 1),
+        "M3": (PMOS5, widths["M3"][0], length["M3"], widths["M3"][1]),
+        "M4": (NMOS18, m4[0], length["mirror"], m4[1]),
+        "M5": (NMOS18,) + drawn(NMOS18, base)[:1] + (length["mirror"],) + drawn(NMOS18, base)[1:],
+    }
+    for bit in range(3):
+        leg = drawn(NMOS18, unit * 2 ** bit)
+        entries[f"ML{bit}"] = (NMOS18, leg[0], length["mirror"], leg[1])
+        switch = drawn(NMOS18, leg[0] / 3)
+        entries[f"MS{bit}"] = (NMOS18, switch[0], length["switch"], 1)
+    return {name: {"model": model, "role": ROLES[name], "w": round(w, 4), "l": l, "nf": nf}
+            for name, (model, w, l, nf) in entries.items()}
+
+
+# OUTPUT
+FIGURE_UNITS = {"_ua": "uA", "_v": "V", "_mv": "mV", "_pct": "%", "_mohm": "mohm", "_ff": "fF", "_pa": "pA",
+                "_mv_per_a": "mV/A"}
+
+
+def unit_of(name):
+    for suffix, unit in sorted(FIGURE_UNITS.items(), key=lambda item: -len(item[0])):
+        if name.endswith(suffix):
+            return unit
+    return "1"
+
+
+def write_outputs(out, source, tables_folder, devices, trim, figures, notes, unmet):
+    """Writes sizing.json and predictions.csv together, or neither."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    stamp = f"generated by allpin size from {source} and the tables in {tables_folder}; do not edit"
+    sizing = {"generated": stamp, "kit": "sky130", "device": devices, "trim": trim,
+              "choices": notes, "unmet": unmet}
+    lines = [f"# {stamp}", "corner,figure,value,unit"]
+    for corner, values in figures.items():
+        for name, value in values.items():
+            if name == "clamped":
+                continue
+            lines.append(f"{corner},{name},{float(value):.6g},{unit_of(name)}")
+    texts = {"sizing.json": json.dumps(sizing, indent=2) + "\n", "predictions.csv": "\n".join(lines) + "\n"}
+    staged = {}
+    try:
+        for name, text in texts.items():
+            handle, temporary = tempfile.mkstemp(dir=out, prefix=f".{name}.")
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            staged[name] = temporary
+        for name, temporary in staged.items():
+            os.replace(temporary, out / name)
+    finally:
+        for temporary in staged.values():
+            if os.path.exists(temporary):
+                os.remove(temporary)
+    return [out / name for name in texts]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allpin size", description="device sizes from targets and gm/ID tables")
+    parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    parser.add_argument("--out", default="design/negative_sensor")
+    arguments = parser.parse_args(argv)
+
+    try:
+        data = read_input(arguments.input)
+        corners = {name: temp for name, _, temp in table_step.corners(arguments.limits)}
+        for needed in ("tt", "ss", "tt_cold", "ff_hot"):
+            if needed not in corners:
+                raise SizingError(f"{arguments.limits}: corner {needed}: missing")
+        kit = Kit(arguments.tables, [NMOS5, PMOS5, NMOS18], corners)
+        diode = DiodeCurve(Path(arguments.tables) / "diode_b.csv")
+        devices, trim, figures, notes, unmet = size(data, kit, diode, corners)
+    except (SizingError, TableError, table_step.TablesError) as error:
+        print(f"allpin size: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(note)
+    for item in unmet:
+        print(f"UNMET {item}")
+    for path in write_outputs(arguments.out, arguments.input, arguments.tables, devices, trim, figures, notes, unmet):
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,14 +18,16 @@ The block is two cells. `negative_sensor_core` holds the sensor, and `negative_s
 On a fresh machine of the `chip` kind, two commands do all the set-up and work:
 
 ```
-make test    # installs the Python package and runs the pytest tests
-make tables  # gm/ID tables of the kit devices and diode B's sweep
-make         # schematics, netlists, layouts, then signoff run
+make tables  # installs the Python package, sweeps the gm/ID tables and diode B
+make test    # runs the pytest tests, some of which read the tables
+make         # sizing, schematics, netlists, layouts, then signoff run
 ```
+
+The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml and the tables, and writes build/sizing/sizing.json and predictions.csv. Every schematic, netlist and layout is built from that sizing.json. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of the stand-in (doc/sizing-tool.md).
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
-Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with rs_int = 0 on the pad diodes. The droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, runs the tests, builds the netlists and layouts, runs `signoff run` and `make standin`, and prints signoff/pending and the time of each step.
+Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with rs_int = 0 on the pad diodes. The droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, sweeps the tables, runs the tests, sizes the block, builds the netlists and layouts, runs `signoff run`, `make standin` and `make report`, and prints signoff/pending and the time of each step.
 
 `make crossings` runs the standby, droop and risetime benches outside CI at the corner crossings of signoff/crossings.toml, with the stand-in for the pulse benches (doc/benches.md).
 
@@ -47,7 +49,7 @@ The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repos
 | Path | Contents |
 |---|---|
 | allpin/ | the sizing and trim tool (`allpin` command) |
-| design/negative_sensor/ | sizing input, hand-calculation decks and the rise-time candidate study |
+| design/negative_sensor/ | sizing input (sizing.toml), committed copies of the generated sizing.json and predictions.csv, the first-pass sizes, hand-calculation decks and the rise-time candidate study |
 | xschem/ | generated schematics and symbols, committed copies of build/xschem |
 | benches/ | testbench decks for `signoff run` |
 | layout/ | Magic device script, KLayout placement script |
@@ -55,4 +57,4 @@ The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repos
 | doc/ | design notes, reports and the review table design_review.rst |
 | tests/ | pytest tests, cases, fixtures and fault patches |
 
-Generated schematics are refreshed with `make views` and committed.
+Generated schematics, sizing.json and predictions.csv are refreshed with `make views` and committed. signoff checks that the committed copies equal the built ones.

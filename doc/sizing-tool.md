@@ -1,6 +1,6 @@
 # Sizing tool
 
-The sizing tool is the `allpin` package. Its steps read files and write files, so Make orders them and CI rebuilds them. This note covers the steps built so far. The sizing equations that the tool will code are in stacked-load.md.
+The sizing tool is the `allpin` package. Its steps read files and write files, so Make orders them and CI rebuilds them. The steps built so far are the device tables, diode B's sweep, the sizing and the report. The trim study and the calibration are not built yet.
 
 ## Device tables
 
@@ -13,10 +13,80 @@ The sizing tool is the `allpin` package. Its steps read files and write files, s
 | nfet_01v8 | 3 | 0.15, 0.5, 1, 2 | VGS 0 to 1.8 in 25 mV, VDS 0.1 to 1.7 in 0.2 V |
 | pfet_01v8 | 3 | 0.15, 0.5, 1, 2 | as above, with VSG and VSD |
 
-Each file holds ID/W, gm/ID, gds/ID, |Vth| and Cgg as arrays over length, VDS and VGS, with the source and body at 0 V. Every run has its own folder under build/tables/ and one thread, and a process pool spreads the 24 runs over the cores, with a progress line for each. The step took 20 s on 8 cores.
+Each file holds ID/W, gm/ID, gds/ID, |Vth| and Cgg as arrays over length, VDS and VGS, with the source and body at 0 V.
+
+D1 is a diode-connected PMOS whose body is at its gate and drain (X), so its body sits below its source while it charges C. At 0.4 uA that lowers its drop from 0.90 V to 0.61 V against the same device with its body at the source (W = 2 um, tt, an operating point of both connections). D1 therefore gets a sweep of its own: pfet_g5v0d10v5 in that connection, V(C) from 10 mV to 1.8 V in 10 mV steps, at every length of the list, written to build/tables/pfet_g5v0d10v5_diode_CORNER.npz. At W = 4 um and 0.4 uA the table's drop agrees with an operating point within 5 mV (tests/test_tables.py).
+
+Every run has its own folder under build/tables/ and one thread, and a process pool spreads the 30 runs over the cores, with a progress line for each. The step took 29 s on 8 cores.
 
 The table agrees with a direct operating point. For M1's finger (4/1 um) at tt with VGS = 0.925 V and VDS = 1.9 V, close to its bias at 5 A, the table gives gm/ID = 11.94 /V and an operating point of the same device 11.94 /V (tests/test_tables.py).
 
 ## Diode B
 
 `allpin diode` sweeps diode B as drawn in the sizing input (45 x 45 um, 2025 um² and 180 um) from 0.1 A to 5 A at each corner and writes build/tables/diode_b.csv. The deck gives the area in um² and the perimeter in um, because the 1e12 per um² that Magic and xschem write would make the diode a near short in a plain ngspice deck (R13). At tt the drop is 0.877 V at 1 A and 0.931 V at 5 A, and an operating point of the same diode at 1 A agrees within 5 mV (tests/test_diode.py).
+
+## Sizing
+
+`allpin size` reads the targets in design/negative_sensor/sizing.toml and the tables, and writes sizing.json (devices, provisional trim, the choices with their reasons, and every unmet target) and predictions.csv (every predicted figure at every corner). Both files say that they were generated and from what. Make writes them to build/sizing/, and `make views` copies them to design/negative_sensor/, where signoff checks that the committed copies equal the built ones.
+
+The input holds no device size. It holds the pad's diodes (they belong to the I/O cell), the supply, the event, the targets, two capacitances that the tables do not hold, a length for each device, and the choices that the tool picks from.
+
+| Target | Value | Used for |
+|---|---|---|
+| x_min_v | 0.5 V | X at 5 A at every corner and at VDDIO 3.0 V |
+| shift_max_pct | 7.5 % | predicted rise-time shift at every corner |
+| m3_overdrive_min_v | 0.5 V | M3 at 5 A at every corner |
+| m3_current_ua | 15 uA | M3's width, at 5 A at tt |
+| readout_ua | 100 uA | R0, the untrimmed mirror ratio |
+| mirror_gm_id | 8 /V | M4's width, at tt |
+| charge_margin | 1.5 | M1's width: its 5 A current over the current that charges C within the plateau |
+| cap_parasitic_ratio, cap_margin | 10, 1.3 | M6: the lower bound is 10 times the rest of node C, and M6 is 1.3 times that |
+| droop_max_pct | 2 % | D1's leakage, predicted droop at ff_hot |
+| well_lag_max_v | 0.3 V | MB2, on a 4.5 V/ns fall of PAD at ss and tt_cold |
+
+The tool codes the steps of stacked-load.md, with these choices:
+
+- For each load width of the list and each D1 width of the list, it iterates M1, M3 and M6 unrounded until they settle (at most 20 passes, a fault otherwise), then draws them. M3 carries its target current at tt. M6 meets the larger of its two lower bounds times the margin. M1 carries the charging current of C at its slowest corner times the margin.
+- X comes from a bisection of VDDIO - 2·VSG(I1(X)) = X, with M1's current from the NMOS table at VGS = V_B and VDS = X + V_B and the load's VSG from the PMOS table.
+- The stored level is 2·VSG - V_D1 at the end of the charge, with V_D1 from D1's own sweep at the current C·n·Vt/T, less the coupling of X's recovery into C through the wiring and half of D1's gate (the kick). The kick is about 90 mV at tt.
+- The shift is the change of the table's M3 current when the level drops by n·Vt·ln(T(200 ps)/T(20 ns)), with T from stacked-load.md.
+- D1 is the candidate with the least drop at the charging current whose predicted droop at ff_hot stays within target. The load is the widest of the list that meets every target. Where none does, the one that misses the fewest is taken and the misses are printed as unmet.
+- MB2 is sized for the P-well's charge at the fall of PAD and stopped at mb2_max_fingers, and MB1 for the charge at a normal swing with its gate at VDDIO/2.
+- D2 is reported as needed where M3 is below threshold at 1 A at any corner.
+- M5 and the legs are provisional shares of R0 (base half, unit a quarter, nominal code 2) until the trim study.
+
+The run of `allpin size` on the committed input chose:
+
+| Choice | Result |
+|---|---|
+| load | 4 fingers of 4/0.5 um in each half; with 1 to 3 fingers X at 5 A and VDDIO 3.0 V falls below 0.5 V (0.45 V at tt_cold with 3) |
+| D1 | 4/0.5 um, 0.770 V at the charging current, 20.3 pA on C at ff_hot |
+| M1 | 56/1 um, 14 fingers |
+| M6 | 8/7 um, 150.6 fF, between 116.7 fF and 244.7 fF |
+| M3, M4, R0 | 1.5/1 um, 2.5/1 um, R0 = 5.58 |
+| MB1, MB2 | 3/0.5 um, 20/0.5 um (the model asks for 136 um) |
+| D2 | not needed, M3's overdrive at 1 A is 0.56 V or more |
+| unmet | the P-well lag at ss and tt_cold |
+
+The load list stops at 4 fingers, because the candidate study found that wider stacks raise the shift at ss and -40 C, a corner the tables do not hold. With this sizing the crossing of ss and -40 C gave a shift of 4.6 % (`make crossings`).
+
+Droop is predicted from the leakage on C alone (0.015 % at ff_hot), as the plan asks. The stand-in measures 1.41 %, because X's recovery after the pulse keeps coupling into C during the window, and the model takes the kick only once.
+
+A missing, garbled or out-of-range input stops the tool with one line that names the file and the key, and nothing is written (tests/test_size.py). The two outputs are written to temporary files and renamed together.
+
+## Predictions beside ngspice
+
+`make report` (`allpin report`) runs operating points of the schematic netlist at every corner (5 A and 1 A at VDDIO 3.3 V, 5 A at 3.0 V), reads the stand-in's risetime and droop runs on the extracted cell, and prints each figure beside its prediction with the deviation in percent. It also lists the spec items of signoff's report.json that did not pass, which is why the stand-in runs are used. CI prints the report.
+
+Largest deviation at each corner, from `make report` after `make standin` on the tool's sizing:
+
+| Corner | Figure | Predicted | ngspice | Deviation | Run |
+|---|---|---|---|---|---|
+| tt | shift_pct | 2.59 % | 1.62 % | +60 % | stand-in risetime tt |
+| ss | shift_pct | 2.20 % | 1.11 % | +98 % | stand-in risetime ss |
+| ff | shift_pct | 2.33 % | 1.38 % | +69 % | stand-in risetime ff |
+| tt_cold | shift_pct | 1.94 % | 0.65 % | +200 % | stand-in risetime tt_cold |
+| tt_hot | shift_pct | 2.32 % | 1.80 % | +29 % | stand-in risetime tt_hot |
+| ff_hot | droop_pct | 0.015 % | 1.41 % | -99 % | stand-in droop ff_hot |
+
+The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.5 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+14 % at tt, +89 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.

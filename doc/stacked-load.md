@@ -20,7 +20,7 @@ This note describes one change to that circuit. The load of M1, which was a sing
 
 ## Devices
 
-All lengths and widths are in um. Diode areas are in um² and perimeters in um.
+All lengths and widths are in um. Diode areas are in um² and perimeters in um. The table gives the sizes with which the stacked load was first built. The sizes now come from `allpin size` (sizing-tool.md), which keeps the stack and changes M1, MB1, D1, M6, M3 and the mirror.
 
 | Device | Kit device | Drain, gate, source, body | W / L | Fingers |
 |---|---|---|---|---|
