@@ -475,6 +475,16 @@ def pick_load(candidates):
     return min(candidates, key=lambda candidate: (len(candidate[3]), -candidate[0])), False
 
 
+def capacitor_fits(figures, upper_ff):
+    """Whether node C at every corner charges within the plateau's upper bound."""
+    return all(figure["c_node_ff"] <= upper_ff for figure in figures.values())
+
+
+def d2_corners(figures):
+    """Corners where M3 is at or below threshold at the least pad current."""
+    return [corner for corner, figure in figures.items() if figure["vov3_1a_v"] <= 0]
+
+
 # THE WHOLE SIZING
 def size(data, kit, diode, corners):
     sizing = Sizing(data, kit, diode, corners)
@@ -543,10 +553,10 @@ def size(data, kit, diode, corners):
     capacitor = figures["tt"]["c_node_ff"] - figures["tt"]["c_rest_ff"]
     notes.append(f"C: M6 gives {capacitor:.1f} fF; lower bound {target['cap_parasitic_ratio']:g} x "
                  f"{rest:.1f} fF = {target['cap_parasitic_ratio'] * rest:.1f} fF, upper bound {upper:.1f} fF")
-    if figures["tt"]["c_node_ff"] > upper:
-        unmet.append(f"C: {figures['tt']['c_node_ff']:.1f} fF on C cannot charge within the plateau "
+    if not capacitor_fits(figures, upper):
+        unmet.append(f"C: {max(figure['c_node_ff'] for figure in figures.values()):.1f} fF on C cannot charge within the plateau "
                      f"(upper bound {upper:.1f} fF)")
-    below = [corner for corner, figure in figures.items() if figure["vov3_1a_v"] <= 0]
+    below = d2_corners(figures)
     if below:
         notes.append(f"D2: needed, M3 is below threshold at 1 A at {', '.join(below)}")
         unmet.append(f"D2: M3 is below threshold at 1 A at {', '.join(below)}, and the topology has no D2")

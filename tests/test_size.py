@@ -199,3 +199,16 @@ def test_load_vsg_at_5a_against_an_operating_point(tmp_path):
     x = float(re.search(r"x = (\S+)", result.stdout).group(1))
     assert point["vsg"] == pytest.approx(vsg, abs=0.01)
     assert point["x"] == pytest.approx(x, abs=0.02)
+
+
+def test_capacitor_just_past_its_upper_bound():
+    figures = {"tt": {"c_node_ff": 150.0}, "ss": {"c_node_ff": 200.001}}
+    assert not size.capacitor_fits(figures, 200.0)
+    assert not size.capacitor_fits(dict(reversed(list(figures.items()))), 200.0)
+    assert size.capacitor_fits({"tt": {"c_node_ff": 200.0}}, 200.0)
+
+
+def test_d2_needed_where_m3_is_just_below_threshold():
+    figures = {"tt": {"vov3_1a_v": 0.3}, "ss": {"vov3_1a_v": -0.0001}}
+    assert size.d2_corners(figures) == ["ss"]
+    assert size.d2_corners({"tt": {"vov3_1a_v": 0.0001}}) == []
