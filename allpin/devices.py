@@ -9,6 +9,13 @@ class TableError(Exception):
     pass
 
 
+def length_index(path, lengths, length):
+    for index, held in enumerate(lengths):
+        if math.isclose(held, length, rel_tol=1e-9):
+            return index
+    raise TableError(f"{path}: no length {length:g} (held: {', '.join(f'{held:g}' for held in lengths)})")
+
+
 class Device:
     """One kit device at one corner, looked up in its gm/ID table.
 
@@ -31,10 +38,7 @@ class Device:
             raise TableError(f"{self.path}: cannot read ({error})") from None
 
     def index(self, length):
-        for index, held in enumerate(self.lengths):
-            if math.isclose(held, length, rel_tol=1e-9):
-                return index
-        raise TableError(f"{self.path}: no length {length:g} (held: {', '.join(f'{held:g}' for held in self.lengths)})")
+        return length_index(self.path, self.lengths, length)
 
     def lookup(self, name, length, vds, vgs):
         """Bilinear interpolation over VDS and VGS, clamped to the grid; takes numbers or arrays."""
@@ -84,10 +88,7 @@ class DiodeConnected:
             raise TableError(f"{self.path}: cannot read ({error})") from None
 
     def index(self, length):
-        for index, held in enumerate(self.lengths):
-            if math.isclose(held, length, rel_tol=1e-9):
-                return index
-        raise TableError(f"{self.path}: no length {length:g}")
+        return length_index(self.path, self.lengths, length)
 
     def drop(self, current, length, width):
         """VSD at a current, and n·Vt from the local slope of the logarithm of the current."""

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from allpin.spice import run_deck
 from allpin import size
 from allpin.devices import DiodeCurve, Kit, TableError
 
@@ -181,10 +182,7 @@ def test_load_vsg_at_5a_against_an_operating_point(tmp_path):
                          DiodeCurve(TABLES / "diode_b.csv"), {"tt": 27})
     point = sizing.operating_point("tt", 5.0, 3.3, 40.0, 16.0)
 
-    folder = tmp_path / "op"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text((Path(PDK_ROOT) / "sky130A/libs.tech/combined/spinit").read_text())
-    (folder / "op.sp").write_text(
+    deck = (
         "M1 with the stacked load at 5 A\n"
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
         "vddio vddio 0 3.3\nipad pad 0 5\n"
@@ -194,7 +192,7 @@ def test_load_vsg_at_5a_against_an_operating_point(tmp_path):
         "xm2b x x k k sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4\n"
         ".control\nset num_threads=1\nop\nlet vsg = v(vddio) - v(k)\necho \"vsg = $&vsg\"\n"
         "let x = v(x)\necho \"x = $&x\"\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(tmp_path / "op", "op.sp", deck, PDK_ROOT)
     vsg = float(re.search(r"vsg = (\S+)", result.stdout).group(1))
     x = float(re.search(r"x = (\S+)", result.stdout).group(1))
     assert point["vsg"] == pytest.approx(vsg, abs=0.01)

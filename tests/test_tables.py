@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from allpin.spice import run_deck
 from allpin import tables
 
 ROOT = Path(__file__).parents[1]
@@ -152,15 +153,12 @@ def test_d1_drop_against_an_operating_point(tmp_path):
     drop, n_vt = table.drop(4e-7, 0.5, 4.0)
     doubled, _ = table.drop(8e-7, 0.5, 4.0)
 
-    folder = tmp_path / "op"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text((Path(PDK_ROOT) / "sky130A/libs.tech/combined/spinit").read_text())
-    (folder / "op.sp").write_text(
+    deck = (
         "D1 with its body at X\n"
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
         "ic c 0 -4e-7\nxd1 0 0 c 0 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5\n"
         ".control\nset num_threads=1\nop\necho \"drop = $&v(c)\"\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(tmp_path / "op", "op.sp", deck, PDK_ROOT)
     direct = float(re.search(r"drop = (\S+)", result.stdout).group(1))
     assert drop == pytest.approx(direct, abs=0.005)
     assert doubled - drop > 0.01           # a factor of 2 in current is caught
