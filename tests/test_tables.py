@@ -163,3 +163,20 @@ def test_d1_drop_against_an_operating_point(tmp_path):
     assert drop == pytest.approx(direct, abs=0.005)
     assert doubled - drop > 0.01           # a factor of 2 in current is caught
     assert 0.02 < n_vt < 0.08
+
+
+# Listed miss (doc/sizing-tool.md): the sweep is at 4 um, and scaled to 2 um
+# its drop lies 22 mV above an operating point of a 2 um device.
+@pytest.mark.xfail(strict=True, reason="listed miss: D1's sweep scaled from 4 um to 2 um is 22 mV high")
+def test_d1_drop_scaled_to_2um_against_an_operating_point(tmp_path):
+    from allpin.devices import DiodeConnected
+    table = DiodeConnected(ROOT / "build/tables/pfet_g5v0d10v5_diode_tt.npz")
+    drop, _ = table.drop(4e-7, 0.5, 2.0)
+    deck = (
+        "D1 of 2 um with its body at X\n"
+        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+        "ic c 0 -4e-7\nxd1 0 0 c 0 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n"
+        ".control\nset num_threads=1\nop\necho \"drop = $&v(c)\"\n.endc\n.end\n")
+    result = run_deck(tmp_path / "op", "op.sp", deck, PDK_ROOT)
+    direct = float(re.search(r"drop = (\S+)", result.stdout).group(1))
+    assert drop == pytest.approx(direct, abs=0.005)

@@ -90,3 +90,11 @@ Largest deviation at each corner, from `make report` after `make standin` on the
 | ff_hot | droop_pct | 0.015 % | 1.41 % | -99 % | stand-in droop ff_hot |
 
 The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.5 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+14 % at tt, +89 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.
+
+## Listed misses
+
+These test cases fail and are kept as strict expected failures, so CI stays green while they miss and fails once they pass.
+
+| Test | Miss |
+|---|---|
+| tests/test_tables.py, test_d1_drop_scaled_to_2um_against_an_operating_point | D1's sweep is at 4 um. Scaled to 2 um its drop at 0.4 uA is 0.630 V against 0.608 V in an operating point of a 2 um device (tt), 22 mV high. The committed D1 is 4 um, where the table and the operating point agree within 5 mV. |
