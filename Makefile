@@ -7,13 +7,14 @@ export PDK_ROOT PDK PYTHON_EXE
 ALLPIN = $(PYTHON) -m allpin.cli
 SIZING = design/negative_sensor/sizing.toml
 SIZES = build/sizing/sizing.json
+UNTRIMMED = build/sizing/untrimmed.json
 CELLS = negative_sensor_core negative_sensor
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size report schematics netlist views layout signoff standin crossings test clean
+.PHONY: all setup tables size trim report schematics netlist views layout signoff standin crossings test clean
 
 all: netlist layout signoff
 
@@ -39,10 +40,19 @@ build/tables/diode_b.csv: $(SIZING) allpin/diode.py allpin/size.py allpin/tables
 	$(ALLPIN) diode --input $(SIZING) --out build/tables
 
 # SIZING
-size: $(SIZES)
+size: $(UNTRIMMED)
 
-$(SIZES) build/sizing/predictions.csv &: $(SIZING) $(TABLES) build/tables/diode_b.csv allpin/size.py allpin/devices.py
+$(UNTRIMMED) build/sizing/predictions.csv &: $(SIZING) $(TABLES) build/tables/diode_b.csv allpin/size.py allpin/devices.py
 	$(ALLPIN) size --input $(SIZING) --tables build/tables --out build/sizing
+
+# TRIM STUDY
+# Runs on the untrimmed netlist and adds the legs, so the chain runs one way.
+TRIM = build/trim/trim.json build/trim/trim-study.md
+
+trim: $(TRIM)
+
+$(TRIM) $(SIZES) &: $(UNTRIMMED) $(SIZING) allpin/trim.py allpin/size.py allpin/spice.py allpin/topology.py
+	$(ALLPIN) trim --untrimmed $(UNTRIMMED) --input $(SIZING) --out build/trim --sizing-out $(SIZES)
 
 # SCHEMATICS
 schematics: $(SCHEMATICS)
@@ -64,7 +74,8 @@ netlist: $(NETLISTS)
 # Committed copies of the generated schematics and sizing
 views: schematics $(SIZES)
 	cp $(SCHEMATICS) xschem/
-	cp $(SIZES) build/sizing/predictions.csv design/negative_sensor/
+	cp $(SIZES) build/sizing/predictions.csv build/trim/trim.json design/negative_sensor/
+	cp build/trim/trim-study.md doc/
 
 # LAYOUT
 include layout/layout.mk

@@ -149,6 +149,16 @@ def table(predictions, simulated):
     return result
 
 
+def code2_scale(sizing_path):
+    """The benches read SENSE at trim code 2; the predictions are at the untrimmed ratio R0."""
+    try:
+        sizing = json.loads(Path(sizing_path).read_text())
+        devices, r0 = sizing["device"], float(sizing["trim"]["r0"])
+        return (devices["M5"]["w"] + devices["ML1"]["w"]) / devices["M4"]["w"] / r0
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{sizing_path}: cannot read the trimmed sizing ({error!r})") from None
+
+
 def standin_figures(folder, bench_corners):
     """Figures of the stand-in's runs, at the corners that each bench's row names."""
     found = {}
@@ -180,6 +190,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin report", description="predicted figures beside ngspice")
     parser.add_argument("--predictions", default="build/sizing/predictions.csv")
     parser.add_argument("--netlist", default="build/netlist/negative_sensor.spice")
+    parser.add_argument("--sizing", default="build/sizing/sizing.json")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--standin", default="build/standin")
@@ -191,6 +202,10 @@ def main(argv=None):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         predictions = read_predictions(arguments.predictions)
+        scale = code2_scale(arguments.sizing)
+        for figures in predictions.values():
+            if "readout_5a_ua" in figures:
+                figures["readout_5a_ua"] *= scale
         try:
             netlist = Path(arguments.netlist).read_text()
             limits = tomllib.loads(Path(arguments.limits).read_text())
@@ -227,6 +242,8 @@ def main(argv=None):
         if worst:
             lines.append(f"  largest deviation at {corner}: {worst['figure']} {worst['deviation']:+.1f} % "
                          f"({worst['run']})")
+    lines.append(f"readout_5a_ua is predicted at R0 and scaled by {scale:.4f} to the drawn ratio at trim code 2, "
+                 f"which the benches use")
     lines.append("signoff's own spec items that did not pass, so the stand-in figures are used: "
                  + ("; ".join(notes) if notes else "none"))
     text = "\n".join(lines) + "\n"

@@ -29,8 +29,8 @@ SCHEMA = {
     "estimate": {"wiring_c_ff": "nonnegative", "pwell_c_ff": "positive"},
     "length": {"M1": NMOS5, "MB1": NMOS5, "MB2": NMOS5, "load": PMOS5, "D1": PMOS5, "M6": PMOS5, "M7": PMOS5,
                "M3": PMOS5, "mirror": NMOS18, "switch": NMOS18},
-    "choice": {"load_fingers": "counts", "mb2_max_fingers": "count", "d1_widths": "widths", "nominal_code": "code",
-               "base_share": "positive", "unit_share": "positive"},
+    "choice": {"load_fingers": "counts", "mb2_max_fingers": "count", "d1_widths": "widths"},
+    "trim": {"runs": "runs", "seed": "seed", "step_max_pct": "positive"},
 }
 
 ROLES = {
@@ -117,9 +117,12 @@ def read_input(path, tables_lengths=None):
             elif kind == "count":
                 if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                     raise SizingError(f"{path}: {name}: {value!r} is not a whole number of fingers")
-            elif kind == "code":
-                if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 7:
-                    raise SizingError(f"{path}: {name}: {value!r} is not a code from 0 to 7")
+            elif kind == "runs":
+                if not isinstance(value, int) or isinstance(value, bool) or not 20 <= value <= 60:
+                    raise SizingError(f"{path}: {name}: {value!r} is not a whole number of runs from 20 to 60")
+            elif kind == "seed":
+                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                    raise SizingError(f"{path}: {name}: {value!r} is not a whole number from 1")
 
     pad, supply, pulse = data["pad"], data["supply"], data["pulse"]
     if pad["current_min_a"] >= pad["current_max_a"]:
@@ -517,14 +520,10 @@ def size(data, kit, diode, corners):
                      f"{leak:.2f} pA on C and {droop:.4f} % droop at ff_hot, {mark}")
     widths = sizing.design(fingers, best[0])
 
-    # Mirror, R0 and the provisional legs
+    # Mirror and R0; the trim study adds the legs
     level_tt = sizing.evaluate(widths, 4.0, 1.0)["tt"]["level_5a_v"]
     m4, ratio = sizing.mirror(widths, level_tt)
-    code = choice["nominal_code"]
-    base = ratio * m4[0] * choice["base_share"]
-    unit = ratio * m4[0] * choice["unit_share"]
-    nominal = (base + code * unit) / m4[0]
-    figures = sizing.evaluate(widths, m4[0], nominal)
+    figures = sizing.evaluate(widths, m4[0], ratio)
 
     # Well bias
     mb1, mb2, edge, swing = sizing.well_bias()
@@ -566,18 +565,18 @@ def size(data, kit, diode, corners):
                      f"or more (least at {least})")
     unmet.extend(sizing.load_holds(figures))
     readout = figures["tt"]["readout_5a_ua"]
-    notes.append(f"full-scale readout at tt and code {code}: {readout:.1f} uA (target {target['readout_ua']:g} uA), "
-                 f"R0 = {ratio:.3f}")
+    notes.append(f"full-scale readout at tt with M5 at R0 = {ratio:.3f}: {readout:.1f} uA "
+                 f"(target {target['readout_ua']:g} uA)")
 
-    devices = build_devices(data, sizing, widths, m4, base, unit, mb1, mb2)
-    trim = {"r0": round(ratio, 4), "base_ratio": round(base / m4[0], 4), "unit_leg": round(unit / m4[0], 4),
-            "nominal_code": code, "source": "provisional shares of sizing.toml, until the trim study"}
-    return devices, trim, figures, notes, unmet
+    devices = build_devices(data, sizing, widths, m4, ratio, mb1, mb2)
+    return devices, {"r0": round(ratio, 4)}, figures, notes, unmet
 
 
-def build_devices(data, sizing, widths, m4, base, unit, mb1, mb2):
+def build_devices(data, sizing, widths, m4, ratio, mb1, mb2):
+    """Every device but the trim legs, with M5 at the untrimmed ratio R0."""
     length = sizing.length
     diode_b, diode_a = data["pad"]["diode_b"], data["pad"]["diode_a"]
+    m5 = mirror_leg(ratio * m4[0])
     entries = {
         "DB": ("diode_pw2nd_05v5", diode_b[0], diode_b[1], 1),
         "DA": ("diode_pd2nw_05v5", diode_a[0], diode_a[1], 1),
@@ -591,15 +590,17 @@ def build_devices(data, sizing, widths, m4, base, unit, mb1, mb2):
         "M7": (PMOS5, widths["M7"][0], length["M7"], 1),
         "M3": (PMOS5, widths["M3"][0], length["M3"], widths["M3"][1]),
         "M4": (NMOS18, m4[0], length["mirror"], m4[1]),
-        "M5": (NMOS18,) + drawn(NMOS18, base)[:1] + (length["mirror"],) + drawn(NMOS18, base)[1:],
+        "M5": (NMOS18, m5[0], length["mirror"], m5[1]),
     }
-    for bit in range(3):
-        leg = drawn(NMOS18, unit * 2 ** bit)
-        entries[f"ML{bit}"] = (NMOS18, leg[0], length["mirror"], leg[1])
-        switch = drawn(NMOS18, leg[0] / 3)
-        entries[f"MS{bit}"] = (NMOS18, switch[0], length["switch"], 1)
     return {name: {"model": model, "role": ROLES[name], "w": round(w, 4), "l": l, "nf": nf}
             for name, (model, w, l, nf) in entries.items()}
+
+
+def mirror_leg(width):
+    """A mirror leg in the fewest fingers of at most the table's width, each on the 0.01 um grid."""
+    count = math.ceil(width / FINGER[NMOS18] - 1e-9)
+    finger = round(width / count, 2)
+    return round(count * finger, 4), count
 
 
 # OUTPUT
@@ -615,7 +616,7 @@ def unit_of(name):
 
 
 def write_outputs(out, source, tables_folder, devices, trim, figures, notes, unmet):
-    """Writes sizing.json and predictions.csv together, or neither."""
+    """Writes untrimmed.json and predictions.csv together, or neither."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     stamp = f"generated by allpin size from {source} and the tables in {tables_folder}; do not edit"
@@ -627,7 +628,7 @@ def write_outputs(out, source, tables_folder, devices, trim, figures, notes, unm
             if name == "clamped":
                 continue
             lines.append(f"{corner},{name},{float(value):.6g},{unit_of(name)}")
-    texts = {"sizing.json": json.dumps(sizing, indent=2) + "\n", "predictions.csv": "\n".join(lines) + "\n"}
+    texts = {"untrimmed.json": json.dumps(sizing, indent=2) + "\n", "predictions.csv": "\n".join(lines) + "\n"}
     staged = {}
     try:
         for name, text in texts.items():
@@ -649,7 +650,7 @@ def main(argv=None):
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
-    parser.add_argument("--out", default="design/negative_sensor")
+    parser.add_argument("--out", default="build/sizing")
     arguments = parser.parse_args(argv)
 
     try:

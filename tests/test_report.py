@@ -67,3 +67,12 @@ def test_diode_units_for_ngspice():
     line = "XDB VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=2.025e+15 perim=1.8e+08"
     assert report.with_um_units(line).strip().endswith("area=2025 perim=180")
     assert report.with_um_units("XM1 X VSS PAD PW nfet L=1 W=40\n").strip() == "XM1 X VSS PAD PW nfet L=1 W=40"
+
+
+def test_code2_scale(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"trim": {"r0": 5.0}, "device": {"M4": {"w": 2.0}, "M5": {"w": 8.0}, "ML1": {"w": 2.0}}}')
+    assert report.code2_scale(path) == pytest.approx(1.0)
+    path.write_text('{"trim": {}, "device": {}}')
+    with pytest.raises(report.ReportError, match="cannot read the trimmed sizing"):
+        report.code2_scale(path)

@@ -49,7 +49,9 @@ def test_garbled_input_fails(tmp_path):
     ("M7 = 1.0", "M7 = 1.0\nM9 = 1.0", "length.M9"),
     ("well_lag_max_v = 0.3\n", "", "target.well_lag_max_v"),
     ("diode_b = [45.0, 45.0]", "diode_b = [45.0]", "pad.diode_b"),
-    ("nominal_code = 2", "nominal_code = 8", "choice.nominal_code"),
+    ("runs = 40", "runs = 61", "trim.runs"),
+    ("runs = 40", "runs = 19", "trim.runs"),
+    ("seed = 1", "seed = 0", "trim.seed"),
     ("load_fingers = [1, 2, 3, 4]", "load_fingers = [1, 2.5]", "choice.load_fingers"),
     ("d1_widths = [0.42, 1.0, 2.0, 4.0]", "d1_widths = [0.3]", "choice.d1_widths"),
     ("vddio_min_v = 3.0", "vddio_min_v = 3.6", "supply.vddio_min_v"),
@@ -111,7 +113,7 @@ def test_partial_output_is_cleaned_up(tmp_path, monkeypatch):
     def broken(*arguments, **keywords):
         raise OSError("disk full")
     written = size.write_outputs(tmp_path, "in", "tables", {}, {}, {"tt": {"x_5a_v": 1.0}}, [], [])
-    assert [path.name for path in written] == ["sizing.json", "predictions.csv"]
+    assert [path.name for path in written] == ["untrimmed.json", "predictions.csv"]
     monkeypatch.setattr(size.os, "replace", broken)
     with pytest.raises(OSError):
         size.write_outputs(tmp_path / "second", "in", "tables", {}, {}, {"tt": {"x_5a_v": 1.0}}, [], [])

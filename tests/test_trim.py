@@ -1,0 +1,110 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from allpin import trim
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases" / "trim"
+COMMITTED = ROOT / "design" / "negative_sensor" / "trim.json"
+
+
+# WORST CASE
+def test_worst_case_in_either_order():
+    gains = {"a": 1.0, "b": 0.8, "c": 1.2}
+    for order in (gains, dict(reversed(list(gains.items())))):
+        least, greatest = trim.worst_case(order)
+        assert least == ("b", 0.8), "worst_case returned the wrong least gain"
+        assert greatest == ("c", 1.2), "worst_case returned the wrong greatest gain"
+
+
+def test_worst_case_of_one_run():
+    assert trim.worst_case({"tt": 1.0}) == (("tt", 1.0), ("tt", 1.0))
+
+
+def test_worst_case_of_nothing_fails():
+    with pytest.raises(trim.TrimError, match="no gains"):
+        trim.worst_case({})
+
+
+# RANGE
+def test_range_of_three_runs():
+    gains = trim.read_gains(CASES / "three_runs.json")
+    least, greatest = trim.worst_case(gains)
+    chosen = trim.trim_range(6.0, least[1], greatest[1], 12.5)
+    assert chosen["base_ratio"] == pytest.approx(6.0 / 1.3)
+    assert chosen["unit_leg"] == pytest.approx((6.0 / 0.75 - 6.0 / 1.3) / 7)
+    assert chosen["base_ratio"] * 1.3 == pytest.approx(6.0)                                # code 0, greatest gain
+    assert (chosen["base_ratio"] + 7 * chosen["unit_leg"]) * 0.75 == pytest.approx(6.0)    # code 7, least gain
+    ratios = [chosen["base_ratio"] + code * chosen["unit_leg"] for code in range(8)]
+    assert chosen["nominal_code"] == min(range(8), key=lambda code: abs(ratios[code] - 6.0))
+
+
+def test_a_spread_of_one_run_has_no_range():
+    gains = trim.read_gains(CASES / "one_run.json")
+    least, greatest = trim.worst_case(gains)
+    with pytest.raises(trim.TrimError, match="do not spread"):
+        trim.trim_range(6.0, least[1], greatest[1], 12.5)
+
+
+def test_spread_just_past_three_bits_is_refused():
+    # 1/least - 1/greatest = 7 steps; a step of 12.5 % covers 0.875
+    greatest = 1.25
+    edge = 1 / (1 / greatest + 7 * 0.125)
+    assert trim.trim_range(6.0, edge * 1.0001, greatest, 12.5)["step_pct"] < 12.5
+    with pytest.raises(trim.TrimError, match="beyond the 12.5 % that 3 bits may take"):
+        trim.trim_range(6.0, edge * 0.9999, greatest, 12.5)
+
+
+def test_residual_within_half_a_step():
+    chosen = trim.trim_range(6.0, 0.75, 1.3, 12.5)
+    for gain in (0.75, 0.8, 0.93, 1.0, 1.11, 1.3):
+        code, left = trim.residual(gain, 6.0, chosen["base_ratio"], chosen["unit_leg"])
+        assert abs(left) <= gain * chosen["step_pct"] / 200 + 1e-9
+
+
+# GAINS FILES
+def test_missing_gains_fail():
+    with pytest.raises(trim.TrimError, match="cannot read"):
+        trim.read_gains(CASES / "none.json")
+
+
+@pytest.mark.parametrize("name, word", [
+    ("garbled.json", "cannot parse"),
+    ("negative_gain.json", "gains.ss"),
+    ("no_gains.json", "gains: missing"),
+])
+def test_garbled_gains_fail(name, word):
+    with pytest.raises(trim.TrimError, match=word):
+        trim.read_gains(CASES / name)
+
+
+# COMMITTED STUDY
+def test_committed_range_follows_from_its_gains():
+    study = json.loads(COMMITTED.read_text())
+    least, greatest = trim.worst_case(trim.read_gains(COMMITTED))
+    assert [least[0], least[1]] == study["least"]
+    assert [greatest[0], greatest[1]] == study["greatest"]
+    chosen = trim.trim_range(study["r0"], least[1], greatest[1], 12.5)
+    assert chosen["base_ratio"] == pytest.approx(study["base_ratio"], rel=1e-5)
+    assert chosen["unit_leg"] == pytest.approx(study["unit_leg"], rel=1e-5)
+    assert chosen["nominal_code"] == study["nominal_code"]
+
+
+def drawn_widths(schematic):
+    text = schematic.read_text()
+    found = {}
+    for name, width, fingers in re.findall(r"\{name=(\w+)\nW=(\S+)\nL=\S+\nnf=(\d+)", text):
+        found[name] = {"w": float(width), "nf": int(fingers)}
+    return found
+
+
+def test_drawn_legs_equal_the_trim_study():
+    legs = json.loads(COMMITTED.read_text())["legs_um"]
+    drawn = drawn_widths(ROOT / "xschem" / "negative_sensor_core.sch")
+    for name in ("M5", "ML0", "ML1", "ML2"):
+        assert drawn[name] == legs[name], f"{name} is drawn at {drawn[name]}, the trim study gives {legs[name]}"
+    assert drawn["ML1"]["w"] == pytest.approx(2 * drawn["ML0"]["w"])
+    assert drawn["ML2"]["w"] == pytest.approx(4 * drawn["ML0"]["w"])

@@ -19,10 +19,10 @@ A MOS device may have an `nf` key in the sizing input, and its `w` is then the t
 | M1 | 56 | 1 | 14 | 4 |
 | MB2 | 20 | 0.5 | 5 | 4 |
 | M2A, M2B | 16 | 0.5 | 4 | 4 |
-| M5 | 7.5 | 1 | 3 | 2.5 |
-| ML0 | 4 | 1 | 2 | 2 |
-| ML1 | 7.5 | 1 | 3 | 2.5 |
-| ML2 | 15 | 1 | 5 | 3 |
+| M5 | 10.88 | 1 | 4 | 2.72 |
+| ML0 | 1.04 | 1 | 1 | 1.04 |
+| ML1 | 2.08 | 1 | 2 | 1.04 |
+| ML2 | 4.16 | 1 | 4 | 1.04 |
 
 Every other MOS device has one finger. M1 and MB2 are folded to the same 4 um height so that the island is short and both rings line up.
 
@@ -59,7 +59,7 @@ The island is sized from its devices. Each of M1, MB1 and MB2 sits 0.4 um inside
 
 Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks. The columns are 0.4 um wide at a 0.8 um pitch.
 
-With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing (M1 of 14 fingers, a wider mirror row) it is 47.66 um by 50.73 um, or 2418 um2 (placement log and signoff run, figure negative_sensor_core.area_um2).
+With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing and the trim study's legs (M1 of 14 fingers) it is 2308.9 um2 (signoff run, figure negative_sensor_core.area_um2).
 
 D1's source (node C) reaches a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. D1's well is at X and goes to the X track on its own. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
 
@@ -83,9 +83,9 @@ Sign-off of DRC and LVS from `make signoff` (`signoff run signoff/negative_senso
 
 | Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
 |---|---|---|---|
-| negative_sensor_core | 0 violations | 17 devices and 8 ports match | 2418 um2 |
-| negative_sensor | 0 violations | 19 devices and 8 ports match | 10675 um2 |
+| negative_sensor_core | 0 violations | 17 devices and 8 ports match | 2309 um2 |
+| negative_sensor | 0 violations | 19 devices and 8 ports match | 10450 um2 |
 
-The device counts take the parallel fingers of a device as one. The spec row core_area passed at 2417.6 um2 in the same run, with the tool's sizing. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
+The device counts take the parallel fingers of a device as one. The spec row core_area passed at 2308.9 um2 in the same run, with the tool's sizing and the trim study's legs. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
 
 With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and a net that holds only D1's source. The faults check of the same run caught it.

@@ -1,6 +1,6 @@
 # Sizing tool
 
-The sizing tool is the `allpin` package. Its steps read files and write files, so Make orders them and CI rebuilds them. The steps built so far are the device tables, diode B's sweep, the sizing and the report. The trim study and the calibration are not built yet.
+The sizing tool is the `allpin` package. Its steps read files and write files, so Make orders them and CI rebuilds them. The steps built so far are the device tables, diode B's sweep, the sizing, the trim study and the report. The calibration is not built yet.
 
 ## Device tables
 
@@ -27,7 +27,7 @@ The table agrees with a direct operating point. For M1's finger (4/1 um) at tt w
 
 ## Sizing
 
-`allpin size` reads the targets in design/negative_sensor/sizing.toml and the tables, and writes sizing.json (devices, provisional trim, the choices with their reasons, and every unmet target) and predictions.csv (every predicted figure at every corner). Both files say that they were generated and from what. Make writes them to build/sizing/, and `make views` copies them to design/negative_sensor/, where signoff checks that the committed copies equal the built ones.
+`allpin size` reads the targets in design/negative_sensor/sizing.toml and the tables, and writes untrimmed.json (every device but the trim legs, M5 at the untrimmed ratio R0, the choices with their reasons, and every unmet target) and predictions.csv (every predicted figure at every corner). Both files say that they were generated and from what. Make writes them to build/sizing/. The trim study then writes sizing.json with the legs, and `make views` copies sizing.json and predictions.csv to design/negative_sensor/, where signoff checks that the committed copies equal the built ones.
 
 The input holds no device size. It holds the pad's diodes (they belong to the I/O cell), the supply, the event, the targets, two capacitances that the tables do not hold, a length for each device, and the choices that the tool picks from.
 
@@ -53,7 +53,7 @@ The tool codes the steps of stacked-load.md, with these choices:
 - D1 is the candidate with the least drop at the charging current whose predicted droop at ff_hot stays within target. The load is the widest of the list that meets every target. Where none does, the one that misses the fewest is taken and the misses are printed as unmet.
 - MB2 is sized for the P-well's charge at the fall of PAD and stopped at mb2_max_fingers, and MB1 for the charge at a normal swing with its gate at VDDIO/2.
 - D2 is reported as needed where M3 is below threshold at 1 A at any corner.
-- M5 and the legs are provisional shares of R0 (base half, unit a quarter, nominal code 2) until the trim study.
+- M5 is drawn at R0 times M4 and has no legs. The trim study adds them.
 
 The run of `allpin size` on the committed input chose:
 
@@ -78,18 +78,32 @@ A missing, garbled or out-of-range input stops the tool with one line that names
 
 `make report` (`allpin report`) runs operating points of the schematic netlist at every corner (5 A and 1 A at VDDIO 3.3 V, 5 A at 3.0 V), reads the stand-in's risetime and droop runs on the extracted cell, and prints each figure beside its prediction with the deviation in percent. It also lists the spec items of signoff's report.json that did not pass, which is why the stand-in runs are used. CI prints the report.
 
-Largest deviation at each corner, from `make report` after `make standin` on the tool's sizing:
+Largest deviation at each corner, from `make report` after `make standin` on the tool's sizing with the trim study's legs:
 
 | Corner | Figure | Predicted | ngspice | Deviation | Run |
 |---|---|---|---|---|---|
-| tt | shift_pct | 2.59 % | 1.62 % | +60 % | stand-in risetime tt |
-| ss | shift_pct | 2.20 % | 1.11 % | +98 % | stand-in risetime ss |
-| ff | shift_pct | 2.33 % | 1.38 % | +69 % | stand-in risetime ff |
-| tt_cold | shift_pct | 1.94 % | 0.65 % | +200 % | stand-in risetime tt_cold |
-| tt_hot | shift_pct | 2.32 % | 1.80 % | +29 % | stand-in risetime tt_hot |
-| ff_hot | droop_pct | 0.015 % | 1.41 % | -99 % | stand-in droop ff_hot |
+| tt | shift_pct | 2.59 % | 1.67 % | +55 % | stand-in risetime tt |
+| ss | shift_pct | 2.20 % | 1.16 % | +89 % | stand-in risetime ss |
+| ff | shift_pct | 2.33 % | 1.42 % | +64 % | stand-in risetime ff |
+| tt_cold | shift_pct | 1.94 % | 0.66 % | +195 % | stand-in risetime tt_cold |
+| tt_hot | shift_pct | 2.32 % | 1.87 % | +24 % | stand-in risetime tt_hot |
+| ff_hot | droop_pct | 0.015 % | 1.40 % | -99 % | stand-in droop ff_hot |
 
-The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.5 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+14 % at tt, +89 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.
+The readout is predicted at R0, and the report scales it to the drawn ratio at trim code 2, which the benches use. The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.4 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+18 % at tt, +98 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.
+
+## Trim study
+
+`allpin trim` (`make trim`) reads untrimmed.json and runs the untrimmed cell at the five sweep corners and in 40 Monte Carlo runs of the kit's process and mismatch variation (the mc library with MC_MM_SWITCH = 1, at 27 C). Each Monte Carlo run has its own fixed seed (`.options seed`), from sizing.toml's seed upwards, and one folder and one thread, and a process pool spreads the runs over the cores. A run reads SENSE 250 ns after a 5 A pulse of 200 ps edges, and its gain is that readout over the one at tt.
+
+The untrimmed cell has no layout. Its netlist therefore carries the MOS junctions that the kit's xschem symbols give in a simulation netlist, and the X to C wiring estimate of sizing.toml (7.3 fF). Without them the gain at tt_cold was 1.50 against 0.94 for the extracted cell, mostly because D1's source junction was missing (S2 in design_review.rst). With them the gains of ss, ff, tt_cold and tt_hot lie within 0.04 of the extracted cell's (stand-in risetime runs at code 2 before the trim, divided by tt's).
+
+The worst-case function takes the least and the greatest gain over all runs and corners. The base ratio is R0/g_max and the unit leg (R0/g_min - R0/g_max)/7, so code 0 brings the greatest gain to 1 and code 7 the least. The nominal code is the one whose ratio is nearest R0, and the step is the unit leg over R0. A spread that needs a step above step_max_pct (12.5 %) is refused with a message, and a spread of one run has no unit leg and is refused as well. The study writes build/trim/trim.json (every readout and gain, the least and greatest, the base ratio, unit leg, nominal code, step, the drawn legs, each run's code and the gain left after it, the seeds) and build/trim/trim-study.md, copied to doc/trim-study.md. Both are rebuilt in CI and compared with the committed copies by signoff.
+
+The legs are drawn in fingers of one width, so ML1 and ML2 are exactly two and four copies of ML0. M5 is the base ratio times M4, on the 0.01 um grid. The switches are a third of their leg's width, at least 0.42 um. tests/test_trim.py compares the legs in the committed schematic with trim.json.
+
+The study's result is in trim-study.md. With the present sizing the gains span 0.767 (ss) to 1.282 (ff), the step is 7.48 % of R0, and the nominal code is 3. The Monte Carlo runs span 0.936 to 1.062 and need codes 2 to 4. The study took 28 to 32 s on 8 cores (45 runs).
+
+The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min and max in the worst-case function, and signoff's fault check runs tests/test_trim.py on the patched copy, which must print "worst_case returned the wrong least gain".
 
 ## Listed misses
 
