@@ -14,7 +14,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim report schematics netlist views layout signoff standin crossings test clean
+.PHONY: all setup tables size trim calibrate report schematics netlist views layout signoff standin crossings test clean
 
 all: netlist layout signoff
 
@@ -71,11 +71,34 @@ build/netlist/%.spice: build/xschem/%.sch $(SCHEMATICS)
 
 netlist: $(NETLISTS)
 
+# Simulation netlists keep the junction areas of the kit's symbols, which the
+# LVS netlists leave out.
+SIM_NETLISTS = $(foreach cell,$(CELLS),build/netlist/sim/$(cell).spice)
+
+build/netlist/sim/%.spice: build/xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/netlist/sim $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set lvs_netlist 0; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem" \
+	  -o build/netlist/sim -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $@"; rm -f $@; exit 1; }
+
+# NOMINAL CURVE
+# The firmware table: faults keep the committed copy.
+CURVE = build/calibration/calibration.csv
+
+calibrate: $(CURVE)
+
+$(CURVE): $(SIM_NETLISTS) $(SIZES) benches/tlp.sp allpin/calibrate.py allpin/tlp.py allpin/waves.py
+	@mkdir -p build/calibration
+	$(ALLPIN) calibrate --netlist build/netlist/sim/negative_sensor.spice --sizing $(SIZES) --out $@
+
 # Committed copies of the generated schematics and sizing
-views: schematics $(SIZES)
+views: schematics $(SIZES) $(CURVE)
 	cp $(SCHEMATICS) xschem/
 	cp $(SIZES) build/sizing/predictions.csv build/trim/trim.json design/negative_sensor/
 	cp build/trim/trim-study.md doc/
+	cp $(CURVE) design/negative_sensor/
 
 # LAYOUT
 include layout/layout.mk
@@ -86,8 +109,12 @@ signoff: netlist layout
 
 # Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for every row
 # whose pending reason starts with 'tool:'.
+# The shrunk_m1 fault's own runs void as well, so the stand-in judges that fault
+# from the run folders that signoff's fault check keeps.
 standin: build/.setup
 	$(PYTHON) -m allpin.standin
+	$(PYTHON) -m allpin.standin --runs build/signoff/negative_sensor/faults/shrunk_m1/run/spec \
+	  --out build/standin/faults/shrunk_m1 --fault shrunk_m1 calibrated_error
 
 # CORNER CROSSINGS
 # Outside CI. signoff sim exits 1 where the pad-diode models void the pulse

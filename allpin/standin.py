@@ -16,6 +16,8 @@ PAD_DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5"
 
 # A pending reason that holds this phrase lists the row as measured and missed.
 UNMET = "unmet in the stand-in"
+# A fault's pending reason that holds this phrase lists it as planted and not caught.
+NOT_CAUGHT = "not caught in the stand-in"
 
 FAILURES = re.compile(r"(?im)^.*(timestep too small|error[: ]|simulation interrupted|no simulations run).*$")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -94,7 +96,31 @@ def tool_rows(pending, name):
     return rows
 
 
-def run_one(source, folder, post):
+def fault_reason(pending, name, fault):
+    """The 'tool:' reason of the pending row NAME:faults:FAULT."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as error:
+        raise StandinError(f"{pending}: cannot read ({error.strerror})") from None
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if fields and fields[0] == f"{name}:faults:{fault}":
+            if len(fields) < 2 or not fields[1].startswith("tool:"):
+                raise StandinError(f"{pending}: row {fields[0]} has no 'tool:' reason")
+            return fields[1]
+    raise StandinError(f"{pending}: no row {name}:faults:{fault}")
+
+
+def stretch_rows(limits, benches):
+    """Stretch rows of the limits file whose figure comes from one of the benches."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StandinError(f"{limits}: {error}") from None
+    return [row for row in data.get("spec", []) if row.get("stretch") and row["figure"].split(".")[0] in benches]
+
+
+def run_one(source, folder, post, corner=None):
     for name in ("run.sp", "cells.spice"):
         if not (source / name).is_file():
             raise StandinError(f"{source / name}: missing, run signoff first")
@@ -114,6 +140,8 @@ def run_one(source, folder, post):
     text = log
     if post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))
+        if corner:
+            environment["SIGNOFF_CORNER"] = corner
         result = subprocess.run(shlex.split(post), capture_output=True, text=True, env=environment)
         if result.returncode != 0:
             raise StandinError(f"post failed in {folder}: {result.stderr.strip()}")
@@ -146,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/standin")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--corners", help="comma-separated corners in place of the row's, for runs outside sign-off")
+    parser.add_argument("--fault", help="the runs are of this planted fault, which must miss a row unless its "
+                                        "pending row says it is not caught")
     parser.add_argument("rows", nargs="*", help="default: every row of the pending list whose reason starts with 'tool:'")
     arguments = parser.parse_args(argv)
 
@@ -153,6 +183,9 @@ def main(argv=None):
     try:
         name = Path(arguments.config).stem
         reasons = tool_rows(arguments.pending, name)
+        fault = fault_reason(arguments.pending, name, arguments.fault) if arguments.fault else None
+        if fault and not arguments.rows:
+            raise StandinError("a fault run needs the rows it aims at")
         names = arguments.rows or list(reasons)
         if not names:
             print(f"allpin.standin: no row of {arguments.pending} starts with 'tool:'")
@@ -177,7 +210,7 @@ def main(argv=None):
     def one(run):
         bench_name, corner = run
         source = Path(arguments.runs) / bench_name / corner
-        return run_one(source, Path(arguments.out) / bench_name / corner, runs[run])
+        return run_one(source, Path(arguments.out) / bench_name / corner, runs[run], corner)
 
     failed = False
     results = {}
@@ -210,12 +243,16 @@ def main(argv=None):
         return 1
 
     # VERDICTS
+    caught = False
     for row_name, (row, _, figure) in rows.items():
         (corner, worst), held = verdict(values[row_name], row)
         bounds = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
         unit = f" {row['unit']}" if row.get("unit") not in (None, "", "1") else ""
         print(f"stand-in {row_name}: {figure} = {worst:.6g}{unit} at {corner} ({bounds}), "
               f"{'met' if held else 'UNMET'}")
+        caught = caught or not held
+        if fault:
+            continue
         listed_unmet = UNMET in reasons.get(row_name, "")
         if held and listed_unmet:
             print(f"allpin.standin: {row_name} is met, but its pending reason says '{UNMET}'", file=sys.stderr)
@@ -224,6 +261,42 @@ def main(argv=None):
             print(f"allpin.standin: {row_name} is unmet, and its pending reason does not say '{UNMET}'",
                   file=sys.stderr)
             failed = True
+
+    if fault:
+        listed = NOT_CAUGHT in fault
+        print(f"stand-in fault {arguments.fault}: {'caught' if caught else 'not caught'}")
+        if caught and listed:
+            print(f"allpin.standin: {arguments.fault} is caught, but its pending reason says '{NOT_CAUGHT}'",
+                  file=sys.stderr)
+            failed = True
+        if not caught and not listed:
+            print(f"allpin.standin: {arguments.fault} is not caught, and its pending reason does not say "
+                  f"'{NOT_CAUGHT}'", file=sys.stderr)
+            failed = True
+
+    # Stretch rows of the same benches are printed and gate nothing
+    try:
+        stretch = stretch_rows(arguments.limits, {bench_name for bench_name, _ in results})
+    except StandinError as error:
+        print(f"allpin.standin: {error}", file=sys.stderr)
+        return 1
+    for row in stretch:
+        bench_name, figure = row["figure"].split(".", 1)
+        figure = figure.lower()
+        found = []
+        for corner in (arguments.corners.split(",") if arguments.corners else corners_of(row, arguments.limits)):
+            if (bench_name, corner) not in results:
+                continue
+            if not results[bench_name, corner][0].get(figure):
+                print(f"allpin.standin: {bench_name} at {corner} printed no {figure}", file=sys.stderr)
+                failed = True
+                continue
+            found += [(corner, value) for value in results[bench_name, corner][0][figure]]
+        if found:
+            (corner, worst), held = verdict(found, row)
+            bounds = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
+            print(f"stand-in {row['name']} (stretch, gates nothing): {figure} = {worst:.6g} at {corner} "
+                  f"({bounds}), {'met' if held else 'UNMET'}")
     return 1 if failed else 0
 
 

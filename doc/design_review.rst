@@ -48,8 +48,9 @@ review-cases.md.
      - The trim study runs on an untrimmed netlist and writes the base ratio
        and unit leg into sizing.json before the final schematic and layout
        are written.
-     - Not built yet (issue 4): a pytest that the leg widths in the netlist
-       equal trim.json. ML0 to ML2 are drawn at first-pass widths until then.
+     - tests/test_trim.py, test_drawn_legs_equal_the_trim_study: the legs of
+       the committed schematic equal trim.json, and signoff's rebuilt check
+       holds the schematic, sizing.json and trim.json equal to the built ones.
    * - R3
      - A landing before layout needs a NAME:spec:ROW/schematic pending row,
        which the locked list seemed to refuse.
@@ -64,8 +65,11 @@ review-cases.md.
      - The fault keeps the committed trim and nominal curve, the tool
        predicts cal_error_a against M1's width, and an undefined calibration
        prints 4 A.
-     - Not built yet (issue 11): calibration pytests at and above the leakage
-       floor, and the recorded fault run.
+     - tests/test_tlp.py (r(5 A) - r(1 A) at and just above the floor, a flat
+       curve gives 4 A). ``allpin shrink`` predicts no shrink that breaks the
+       row (0.26 A at most, at 0.025 of M1's width), and the fault plants
+       that factor. The recorded run, ``make standin`` on the fault's runs,
+       gives cal_error_a 1.20 A at ss, so the prediction misses the catch.
    * - R5
      - Halving M6 moves droop at ff_hot from about 0.1 % to 0.2 %, far below
        10 %, so half_capacitor is not caught.

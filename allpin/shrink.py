@@ -1,0 +1,123 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from allpin import size, tlp
+from allpin import tables as table_step
+from allpin.devices import DiodeCurve, Kit, TableError
+
+FACTORS = [0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2, 0.15, 0.1, 0.07, 0.05, 0.035, 0.025, 0.015, 0.01]
+CORNERS = ("tt", "ss", "ff", "tt_cold", "tt_hot")
+FLOOR_UA = 2e-5          # the idle readout of the tlp stand-in runs is about 20 pA
+MARGIN = 2.0             # the chosen shrink must be predicted at twice the 0.5 A limit
+
+
+class ShrinkError(Exception):
+    pass
+
+
+def widths_of(devices):
+    """The sizing's drawn widths in the form that Sizing takes."""
+    return {"M1": (devices["M1"]["w"], devices["M1"]["nf"]), "M3": (devices["M3"]["w"], devices["M3"]["nf"]),
+            "M6": (devices["M6"]["w"], 1), "M7": (devices["M7"]["w"], 1), "D1": (devices["D1"]["w"], 1),
+            "load": (devices["M2A"]["w"], devices["M2A"]["nf"])}
+
+
+def curve(sizing, corner, widths, m4_width):
+    """Predicted readout in uA at a mirror ratio of 1, for each current of the tlp bench."""
+    data, pulse = sizing.data, sizing.data["pulse"]
+    vddio, top = data["supply"]["vddio_v"], data["pad"]["current_max_a"]
+    w = {name: value[0] for name, value in widths.items()}
+    point = sizing.operating_point(corner, top, vddio, w["M1"], w["load"])
+    lower = sizing.operating_point(corner, 0.95 * top, vddio, w["M1"], w["load"])
+    x_rest = sizing.rest_of_x(corner, w["M1"], w["load"], vddio)
+    first = sizing.stored(corner, w, point, 30e-9, x_rest)
+    fast = sizing.effective_time(pulse["rise_fast_ns"], (lower["x"] - point["x"]) / 0.05, first["n_vt"])
+    readouts = []
+    for current in tlp.CURRENTS:
+        here = sizing.operating_point(corner, current, vddio, w["M1"], w["load"])
+        level = sizing.stored(corner, w, here, fast, x_rest)["read"]
+        readouts.append(1e6 * sizing.readout(corner, level, w["M3"], m4_width, 1.0)["sense"])
+    return readouts
+
+
+def ratios(devices, trim):
+    m4 = devices["M4"]["w"]
+    return [(devices["M5"]["w"] + sum(devices[f"ML{bit}"]["w"] for bit in range(3) if code >> bit & 1)) / m4
+            for code in range(tlp.CODES)]
+
+
+def predict(sizing, devices, trim, factor):
+    """Predicted cal_error_a at each corner with M1 scaled by factor, against the predicted nominal curve."""
+    widths = widths_of(devices)
+    code_ratios = ratios(devices, trim)
+    nominal = trim["nominal_code"]
+    unit = curve(sizing, "tt", widths, devices["M4"]["w"])
+    nominal_curve = [(current, value * code_ratios[nominal]) for current, value in zip(tlp.CURRENTS, unit)]
+    shrunk = dict(widths, M1=(widths["M1"][0] * factor, widths["M1"][1]))
+    errors = {}
+    for corner in CORNERS:
+        try:
+            unit = curve(sizing, corner, shrunk, devices["M4"]["w"])
+        except TableError:
+            errors[corner] = (None, False)       # M1's current falls below the swept range
+            continue
+        readouts = {current: [value * ratio for ratio in code_ratios] for current, value in zip(tlp.CURRENTS, unit)}
+        result = tlp.calibrate(readouts, [FLOOR_UA] * tlp.CODES, nominal_curve, nominal)
+        errors[corner] = (result["cal_error_a"], result["gain"] is not None)
+    return errors
+
+
+def choose(table):
+    """The mildest shrink whose predicted error passes the margin at some corner, with the calibration
+    defined at every corner; where none does, the one predicted nearest to breaking. Returns it and
+    whether it breaks the row in the prediction."""
+    defined = [(factor, errors) for factor, errors in table if all(ok for _, ok in errors.values())]
+    if not defined:
+        return None, False
+    for factor, errors in defined:
+        if max(error for error, _ in errors.values()) > MARGIN * 0.5:
+            return factor, True
+    return max(defined, key=lambda item: (max(error for error, _ in item[1].values()), -item[0]))[0], False
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allpin shrink", description="predicted cal_error_a against M1's width")
+    parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
+    parser.add_argument("--sizing", default="design/negative_sensor/sizing.json")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    arguments = parser.parse_args(argv)
+
+    try:
+        data = size.read_input(arguments.input)
+        try:
+            sizing_file = json.loads(Path(arguments.sizing).read_text())
+            devices, trim = sizing_file["device"], sizing_file["trim"]
+        except (OSError, ValueError, KeyError) as error:
+            raise ShrinkError(f"{arguments.sizing}: cannot read ({error!r})") from None
+        corners = {name: temp for name, _, temp in table_step.corners(arguments.limits)}
+        kit = Kit(arguments.tables, [size.NMOS5, size.PMOS5, size.NMOS18], corners)
+        sizing = size.Sizing(data, kit, DiodeCurve(Path(arguments.tables) / "diode_b.csv"), corners)
+        table = [(factor, predict(sizing, devices, trim, factor)) for factor in [1.0] + FACTORS]
+    except (ShrinkError, size.SizingError, TableError, table_step.TablesError, tlp.TlpError) as error:
+        print(f"allpin shrink: {error}", file=sys.stderr)
+        return 1
+
+    print("factor  " + "  ".join(f"{corner:>8}" for corner in CORNERS) + "   predicted cal_error_a (A)")
+    for factor, errors in table:
+        print(f"{factor:6.3f}  " + "  ".join(f"{error:8.3f}" if defined else "   undef"
+                                             for error, defined in errors.values()))
+    chosen, breaks = choose(table[1:])
+    if chosen is None:
+        print("allpin shrink: no factor keeps the calibration defined at every corner", file=sys.stderr)
+        return 1
+    if not breaks:
+        print(f"no factor breaks the row in the prediction; {chosen:g} comes nearest")
+    print(f"chosen factor = {chosen:g}, M1 = {chosen * devices['M1']['w']:g} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+import argparse
+import bisect
+import csv
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from allpin.waves import WaveError, read_columns, value_at
+
+CODES = 8
+FIRST_SLOT = 300e-9
+SLOT = 100e-9
+READ_INTO_SLOT = 90e-9
+CURRENTS = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
+LOW, HIGH = 1.0, 5.0
+UNDEFINED_ERROR_A = 4.0
+UNDEFINED_DEVIATION_PCT = 1000.0
+FAILURES = re.compile(r"(?i)timestep too small|simulation interrupted|no simulations run|error:")
+
+
+class TlpError(Exception):
+    pass
+
+
+def column_name(current):
+    return "s" + f"{current:.1f}".replace(".", "p")
+
+
+# READOUTS
+def read_readouts(path):
+    """SENSE in uA at each code for each peak current, and the idle station's floor at each code."""
+    try:
+        time, columns = read_columns(path)
+    except WaveError as error:
+        raise TlpError(str(error)) from None
+    needed = [column_name(current) for current in CURRENTS] + ["idle"]
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise TlpError(f"{path}: no column {', '.join(missing)}")
+    moments = [FIRST_SLOT + code * SLOT + READ_INTO_SLOT for code in range(CODES)]
+    try:
+        readouts = {current: [1e6 * value_at(time, columns[column_name(current)], moment) for moment in moments]
+                    for current in CURRENTS}
+        floor = [1e6 * abs(value_at(time, columns["idle"], moment)) for moment in moments]
+    except WaveError as error:
+        raise TlpError(f"{path}: {error}") from None
+    return readouts, floor
+
+
+def read_curve(path):
+    """The nominal curve N as sorted (current, readout) pairs; it must rise with the current."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise TlpError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines or lines[0] != "current_a,readout_ua":
+        raise TlpError(f"{path}: no header current_a,readout_ua")
+    points = []
+    for number, row in enumerate(csv.reader(lines[1:]), start=2):
+        try:
+            current, readout = (float(field) for field in row)
+        except ValueError:
+            raise TlpError(f"{path}: row {number}: garbled ({','.join(row)})") from None
+        points.append((current, readout))
+    points.sort()
+    if len(points) < 2:
+        raise TlpError(f"{path}: fewer than two points")
+    if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise TlpError(f"{path}: the readout does not rise with the current")
+    return points
+
+
+# CALIBRATION
+def curve_at(curve, current):
+    currents = [point[0] for point in curve]
+    if not currents[0] <= current <= currents[-1]:
+        raise TlpError(f"the nominal curve holds no {current:g} A")
+    index = min(bisect.bisect_left(currents, current), len(curve) - 1)
+    if currents[index] == current:
+        return curve[index][1]
+    (low_i, low_r), (high_i, high_r) = curve[index - 1], curve[index]
+    return low_r + (current - low_i) / (high_i - low_i) * (high_r - low_r)
+
+
+def inverse(curve, readout):
+    """N^-1 by monotone interpolation, with the readout clamped into N's range."""
+    readouts = [point[1] for point in curve]
+    readout = min(max(readout, readouts[0]), readouts[-1])
+    index = min(bisect.bisect_left(readouts, readout), len(curve) - 1)
+    if index == 0 or readouts[index] == readout:
+        return curve[index][0]
+    (low_i, low_r), (high_i, high_r) = curve[index - 1], curve[index]
+    return low_i + (readout - low_r) / (high_r - low_r) * (high_i - low_i)
+
+
+def search_code(readouts, curve):
+    """The code whose 5 A readout is nearest N(5 A); the lower code on a tie."""
+    target = curve_at(curve, HIGH)
+    return min(range(CODES), key=lambda code: (abs(readouts[HIGH][code] - target), code))
+
+
+def two_point(r_low, r_high, curve, floor):
+    """Gain a and offset b that map r(1 A) and r(5 A) onto N, or None where r(5 A) - r(1 A) is within the floor."""
+    if r_high - r_low <= floor:
+        return None
+    gain = (curve_at(curve, HIGH) - curve_at(curve, LOW)) / (r_high - r_low)
+    return gain, curve_at(curve, LOW) - gain * r_low
+
+
+def error_a(readouts, code, curve, gain, offset):
+    """Largest |I - I_injected| over 1 A to 5 A, with I = N^-1(a·r + b)."""
+    worst = 0.0
+    for current in CURRENTS:
+        if LOW <= current <= HIGH:
+            estimate = inverse(curve, gain * readouts[current][code] + offset)
+            worst = max(worst, abs(estimate - current))
+    return worst
+
+
+def calibrate(readouts, floor, curve, nominal):
+    """cal_error_a with the searched code and two-point calibration, raw_error_a at the nominal code."""
+    code = search_code(readouts, curve)
+    mapping = two_point(readouts[LOW][code], readouts[HIGH][code], curve, floor[code])
+    calibrated = UNDEFINED_ERROR_A if mapping is None else error_a(readouts, code, curve, *mapping)
+    raw = error_a(readouts, nominal, curve, 1.0, 0.0)
+    return {"code": code, "gain": None if mapping is None else mapping[0],
+            "offset_ua": None if mapping is None else mapping[1], "cal_error_a": calibrated, "raw_error_a": raw}
+
+
+# PREDICTIONS
+def predicted_readouts(predictions_path, sizing_path, corner):
+    """The sizing tool's 1 A and 5 A readouts at the nominal code's drawn ratio, in uA."""
+    try:
+        sizing = json.loads(Path(sizing_path).read_text())
+        devices, trim = sizing["device"], sizing["trim"]
+        code = trim["nominal_code"]
+        width = devices["M5"]["w"] + sum(devices[f"ML{bit}"]["w"] for bit in range(3) if code >> bit & 1)
+        scale = width / devices["M4"]["w"] / float(trim["r0"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TlpError(f"{sizing_path}: cannot read the sizing ({error!r})") from None
+    found = {}
+    try:
+        lines = Path(predictions_path).read_text().splitlines()
+    except OSError as error:
+        raise TlpError(f"{predictions_path}: cannot read ({error.strerror})") from None
+    for line in lines:
+        fields = line.split(",")
+        if len(fields) == 4 and fields[0] == corner and fields[1] in ("readout_1a_ua", "readout_5a_ua"):
+            try:
+                found[fields[1]] = float(fields[2]) * scale
+            except ValueError:
+                raise TlpError(f"{predictions_path}: {line!r} is garbled") from None
+    if len(found) != 2:
+        raise TlpError(f"{predictions_path}: no 1 A and 5 A readouts at {corner}")
+    return found["readout_1a_ua"], found["readout_5a_ua"]
+
+
+def deviation_pct(predicted, simulated):
+    """Largest |predicted - simulated| over simulated, in %, of pairs in any order.
+
+    A simulated readout at or below zero gives no ratio, and the deviation is
+    then UNDEFINED_DEVIATION_PCT, never inf or nan.
+    """
+    if len(predicted) != len(simulated) or not simulated:
+        raise TlpError("the predicted and simulated readouts do not pair up")
+    worst = 0.0
+    for guess, value in zip(predicted, simulated):
+        if value <= 0:
+            return UNDEFINED_DEVIATION_PCT
+        worst = max(worst, 100 * abs(guess - value) / value)
+    return min(worst, UNDEFINED_DEVIATION_PCT)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allpin.tlp", description="two-point calibration of the tlp readouts")
+    parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--curve", default="design/negative_sensor/calibration.csv")
+    parser.add_argument("--sizing", default="design/negative_sensor/sizing.json")
+    parser.add_argument("--predictions", default="design/negative_sensor/predictions.csv")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    arguments = parser.parse_args(argv)
+
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.waves
+    try:
+        if not arguments.corner:
+            raise TlpError("no corner (--corner or SIGNOFF_CORNER)")
+        readouts, floor = read_readouts(path)
+        curve = read_curve(arguments.curve)
+        nominal = json.loads(Path(arguments.sizing).read_text())["trim"]["nominal_code"]
+        result = calibrate(readouts, floor, curve, nominal)
+        predicted = predicted_readouts(arguments.predictions, arguments.sizing, arguments.corner)
+        deviation = deviation_pct(predicted, (readouts[LOW][nominal], readouts[HIGH][nominal]))
+    except (TlpError, OSError, ValueError, KeyError) as error:
+        print(f"allpin.tlp: {error}", file=sys.stderr)
+        return 1
+
+    if result["gain"] is None:
+        print(f"r(5 A) - r(1 A) lies within the leakage floor at code {result['code']}, "
+              f"so the calibration is undefined and the error is the whole range")
+    print(f"code = {result['code']}")
+    if result["gain"] is not None:
+        print(f"gain = {result['gain']:.6g}")
+        print(f"offset_ua = {result['offset_ua']:.6g}")
+    print(f"cal_error_a = {result['cal_error_a']:.6g}")
+    print(f"raw_error_a = {result['raw_error_a']:.6g}")
+    print(f"predict_dev_pct = {deviation:.6g}")
+    for current in CURRENTS:
+        print(f"readout_{column_name(current)[1:]}a_ua = {readouts[current][result['code']]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

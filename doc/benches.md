@@ -1,4 +1,4 @@
-# Rise-time and normal-swing benches
+# Pulse benches
 
 Two binding rows are pulse runs: the 5 A readout may move by at most 10 % as the rise time goes from 200 ps to 2 ns and 20 ns, and pad swings of 0 to 3.3 V with 1 ns edges may give no readout above the 0.5 A level. Both benches instantiate the top cell `negative_sensor` several times in one deck, each copy with its own supplies, and hold the trim at code 2 (TRIM1 high). Each deck writes its waveforms with `wrdata`, and a measure in the `allpin` package prints the figures as signoff's `post` step.
 
@@ -97,3 +97,34 @@ Every row holds at every crossing. The first pass failed two of them, which is w
 With the stacked load the crossing of ss and -40 C shifts the readout by 7.45 %, the largest shift measured anywhere, and X at 5 A stays at 0.89 V at ff, 125 C and 3.0 V.
 
 ff_rc_high and ss_rc_low give the standby and risetime figures of ff and ss to six digits. The cell has no resistor or capacitor of the kit (M6 is a MOS capacitor), and the extracted wiring capacitance does not follow the corner's resistor and capacitor setting, so the crossing of passives against transistors does not reach this cell as drawn.
+
+## tlp
+
+benches/tlp.sp is the bench of the calibrated_error row and the stretch rows untrimmed_error and prediction_error. It has eleven stations, each a TLP line in Norton form on its own copy of the top cell with its own VDDIO and SENSE sources. Ten stations take one pulse of 0.5 A to 5 A in 0.5 A steps (200 ps edges, 30 ns wide, from 100 ns), and the eleventh stays idle and gives the leakage floor. After the pulses the shared trim pins step through codes 0 to 7, one every 100 ns from 300 ns, and SENSE is read 90 ns into each slot. The stored level does not depend on the code, so one pulse gives the readout at all eight codes, as a tester would read a part after one zap.
+
+`python3 -m allpin.tlp` reads the waveforms, the committed nominal curve N (design/negative_sensor/calibration.csv) and the sizing, and prints:
+
+| Figure | Meaning |
+|---|---|
+| code | the code whose 5 A readout is nearest N(5 A) |
+| gain, offset_ua | a and b that map r(1 A) and r(5 A) at that code onto N(1 A) and N(5 A) |
+| cal_error_a | largest \|N⁻¹(a·r + b) - I\| from 1 A to 5 A, with a·r + b clamped into N's range; 4 A where r(5 A) - r(1 A) lies within the floor |
+| raw_error_a | the same at the nominal code with a = 1 and b = 0 |
+| predict_dev_pct | largest deviation of the sizing tool's 1 A and 5 A readouts, scaled to the nominal code's ratio, from the readouts at that code; 1000 where a readout is not positive |
+| readout_0p5a_ua to readout_5p0a_ua | readouts at the searched code |
+
+The tlp runs void in signoff as the other pulse benches do, so calibrated_error is a 'tool:' row, and `make standin` measures it and prints the two stretch rows beside it without gating on them.
+
+`make standin` after `make signoff`, extracted top cell with the tool's sizing and trim legs, run folders build/standin/tlp/CORNER:
+
+| Corner | code | cal_error_a (A) | raw_error_a (A) | predict_dev_pct |
+|---|---|---|---|---|
+| tt | 5 | 0.003 | 1.73 | 23.4 |
+| ss | 7 | 0.042 | 3.84 | 44.6 |
+| ff | 0 | 0.023 | 2.35 | 8.4 |
+| tt_cold | 7 | 0.039 | 2.51 | 130.4 |
+| tt_hot | 4 | 0.008 | 1.04 | 2.2 |
+
+The calibrated error is at most 0.042 A, against the 0.5 A of the row and of Paper III across corners. The untrimmed error (at most 3.84 A) and the prediction error (at most 130 %) miss their stretch rows. N is simulated on the schematic's simulation netlist, which has no wiring, so the extracted cell reads below it at tt and the search picks code 5 there, not the nominal code 3.
+
+The shrunk_m1 fault (M1 at 1.4 um) gives cal_error_a of 0.11, 1.20, 1.00, 0.21 and 0.28 A at tt, ss, ff, tt_cold and tt_hot (build/standin/faults/shrunk_m1/tlp/CORNER), with every readout below 12 nA.

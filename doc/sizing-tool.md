@@ -1,6 +1,6 @@
 # Sizing tool
 
-The sizing tool is the `allpin` package. Its steps read files and write files, so Make orders them and CI rebuilds them. The steps built so far are the device tables, diode B's sweep, the sizing, the trim study and the report. The calibration is not built yet.
+The sizing tool is the `allpin` package. Its steps read files and write files, so Make orders them and CI rebuilds them. The steps are the device tables, diode B's sweep, the sizing, the trim study, the nominal curve and the report.
 
 ## Device tables
 
@@ -104,6 +104,14 @@ The legs are drawn in fingers of one width, so ML1 and ML2 are exactly two and f
 The study's result is in trim-study.md. With the present sizing the gains span 0.767 (ss) to 1.282 (ff), the step is 7.48 % of R0, and the nominal code is 3. The Monte Carlo runs span 0.936 to 1.062 and need codes 2 to 4. The study took 28 to 32 s on 8 cores (45 runs).
 
 The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min and max in the worst-case function, and signoff's fault check runs tests/test_trim.py on the patched copy, which must print "worst_case returned the wrong least gain".
+
+## Nominal curve
+
+`allpin calibrate` (`make calibrate`) runs the tlp bench (benches.md) at tt on the simulation netlist of the top cell, with rs_int = 0 on the pad diodes, and writes the readouts at the nominal code from 0.5 A to 5 A to build/calibration/calibration.csv. That is N, the firmware table, committed as design/negative_sensor/calibration.csv and held equal to the built one by signoff. The simulation netlist is xschem's netlist of the same schematic without the LVS option, so it carries the MOS junction areas of the kit's symbols. A fault build keeps the committed N and trim.
+
+## M1's width against the calibrated error
+
+`allpin shrink` predicts cal_error_a at each corner for M1 scaled by factors from 0.9 down to 0.01, with the model of the sizing (readouts from 0.5 A to 5 A at each code, the predicted N at tt, and the tlp bench's code search and two-point calibration). It takes the mildest factor whose predicted error is above twice the 0.5 A limit at some corner, with the calibration defined at every corner. With the present sizing no factor does. The largest predicted error is 0.26 A (tt_hot) at 0.025, and below 0.015 M1's current leaves the tables. The shrunk_m1 fault therefore plants 0.025 (M1 at 1.4 um), and tests/test_shrink.py checks that the patch holds the tool's choice. The stand-in on the fault's runs catches it (cal_error_a 1.20 A at ss), so the prediction is far off there. At code 0 the model gives readouts of 0.7 to 4.2 uA from 0.5 A to 5 A at ss, and the extracted runs give 4 to 12 nA, where the curve bends.
 
 ## Listed misses
 
