@@ -111,7 +111,7 @@ The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min a
 
 ## M1's width against the calibrated error
 
-`allpin shrink` predicts cal_error_a at each corner for M1 scaled by factors from 0.9 down to 0.01, with the model of the sizing (readouts from 0.5 A to 5 A at each code, the predicted N at tt, and the tlp bench's code search and two-point calibration). It takes the mildest factor whose predicted error is above twice the 0.5 A limit at some corner, with the calibration defined at every corner. With the present sizing no factor does. The largest predicted error is 0.26 A (tt_hot) at 0.025, and below 0.015 M1's current leaves the tables. The shrunk_m1 fault therefore plants 0.025 (M1 at 1.4 um), and tests/test_shrink.py checks that the patch holds the tool's choice. The stand-in on the fault's runs catches it (cal_error_a 1.20 A at ss), so the prediction is far off there. At code 0 the model gives readouts of 0.7 to 4.2 uA from 0.5 A to 5 A at ss, and the extracted runs give 4 to 12 nA, where the curve bends.
+`allpin shrink` predicts cal_error_a at each corner for M1 scaled by factors from 0.9 down to 0.01, with the model of the sizing (readouts from 0.5 A to 5 A at each code, the predicted N at tt, and the tlp bench's code search and two-point calibration). It takes the mildest factor whose predicted error is above twice the 0.5 A limit at some corner, with the calibration defined at every corner. With the present sizing no factor does. The largest predicted error is 0.26 A (tt_hot) at 0.025, and below 0.015 M1's current leaves the tables. The shrunk_m1 fault therefore plants 0.025 (M1 at 1.4 um), and tests/test_shrink.py checks that the patch holds the tool's choice. The stand-in on the fault's runs catches it (cal_error_a 1.20 A at ss), so the prediction is far off there. At code 0 and ss the model gives readouts of 0.7 to 4.2 uA from 0.5 A to 5 A, and the extracted runs give 5.5 nA at 1 A and 8.4 nA at 5 A, where the curve bends.
 
 ## Listed misses
 
