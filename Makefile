@@ -130,6 +130,9 @@ crossings: netlist layout build/.setup
 	  --corners $(CROSSINGS) droop
 	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.risetime/spec --out build/crossings \
 	  --corners $(CROSSINGS) rise_time
+	-signoff sim signoff/crossings.toml tlp
+	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.tlp/spec --out build/crossings \
+	  --corners $(CROSSINGS) calibrated_error
 
 # PREDICTIONS BESIDE NGSPICE
 # Reads the stand-in's run folders, so it runs after make standin.

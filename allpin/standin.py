@@ -284,7 +284,7 @@ def main(argv=None):
         bench_name, figure = row["figure"].split(".", 1)
         figure = figure.lower()
         found = []
-        for corner in (arguments.corners.split(",") if arguments.corners else corners_of(row, arguments.limits)):
+        for corner in corners_of(row, arguments.limits):
             if (bench_name, corner) not in results:
                 continue
             if not results[bench_name, corner][0].get(figure):

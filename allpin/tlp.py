@@ -132,7 +132,8 @@ def calibrate(readouts, floor, curve, nominal):
 
 # PREDICTIONS
 def predicted_readouts(predictions_path, sizing_path, corner):
-    """The sizing tool's 1 A and 5 A readouts at the nominal code's drawn ratio, in uA."""
+    """The sizing tool's 1 A and 5 A readouts at the nominal code's drawn ratio, in uA, or None at a
+    corner that the tool does not predict (the crossings)."""
     try:
         sizing = json.loads(Path(sizing_path).read_text())
         devices, trim = sizing["device"], sizing["trim"]
@@ -153,6 +154,8 @@ def predicted_readouts(predictions_path, sizing_path, corner):
                 found[fields[1]] = float(fields[2]) * scale
             except ValueError:
                 raise TlpError(f"{predictions_path}: {line!r} is garbled") from None
+    if not found:
+        return None
     if len(found) != 2:
         raise TlpError(f"{predictions_path}: no 1 A and 5 A readouts at {corner}")
     return found["readout_1a_ua"], found["readout_5a_ua"]
@@ -192,7 +195,8 @@ def main(argv=None):
         nominal = json.loads(Path(arguments.sizing).read_text())["trim"]["nominal_code"]
         result = calibrate(readouts, floor, curve, nominal)
         predicted = predicted_readouts(arguments.predictions, arguments.sizing, arguments.corner)
-        deviation = deviation_pct(predicted, (readouts[LOW][nominal], readouts[HIGH][nominal]))
+        deviation = None if predicted is None else deviation_pct(
+            predicted, (readouts[LOW][nominal], readouts[HIGH][nominal]))
     except (TlpError, OSError, ValueError, KeyError) as error:
         print(f"allpin.tlp: {error}", file=sys.stderr)
         return 1
@@ -206,7 +210,10 @@ def main(argv=None):
         print(f"offset_ua = {result['offset_ua']:.6g}")
     print(f"cal_error_a = {result['cal_error_a']:.6g}")
     print(f"raw_error_a = {result['raw_error_a']:.6g}")
-    print(f"predict_dev_pct = {deviation:.6g}")
+    if deviation is None:
+        print(f"the sizing tool predicts no readouts at {arguments.corner}, so no predict_dev_pct is printed")
+    else:
+        print(f"predict_dev_pct = {deviation:.6g}")
     for current in CURRENTS:
         print(f"readout_{column_name(current)[1:]}a_ua = {readouts[current][result['code']]:.6g}")
     return 0

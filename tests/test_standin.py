@@ -130,3 +130,42 @@ def test_rows_on_one_bench_share_its_runs(tmp_path, capsys):
     assert out.count("droop tt: droop_pct = 3 ") == 2
     assert "stand-in droop_low: droop_pct = 3 at tt (min 1), met" in out
     assert sorted(path.name for path in (tmp_path / "out" / "droop").iterdir()) == ["ss", "tt"]
+
+
+# FAULT RUNS
+def fault_project(tmp_path, figures, reason):
+    arguments = fake_project(tmp_path, figures, "tool: voids")
+    pending = tmp_path / "pending"
+    pending.write_text(pending.read_text() + f"negative_sensor:faults:shrunk   {reason}\n")
+    return arguments + ["--fault", "shrunk", "droop"]
+
+
+def test_caught_fault_passes_and_a_listed_miss_must_miss(tmp_path, capsys):
+    assert standin.main(fault_project(tmp_path / "caught", [("tt", 3), ("ss", 12)], "tool: voids")) == 0
+    assert "stand-in fault shrunk: caught" in capsys.readouterr().out
+    listed = fault_project(tmp_path / "listed", [("tt", 12), ("ss", 3)], f"tool: voids, {standin.NOT_CAUGHT}")
+    assert standin.main(listed) == 1
+
+
+def test_uncaught_fault_fails_unless_listed(tmp_path, capsys):
+    assert standin.main(fault_project(tmp_path / "silent", [("tt", 3), ("ss", 10)], "tool: voids")) == 1
+    listed = fault_project(tmp_path / "listed", [("tt", 3), ("ss", 10)], f"tool: voids, {standin.NOT_CAUGHT}")
+    assert standin.main(listed) == 0
+    assert "stand-in fault shrunk: not caught" in capsys.readouterr().out
+
+
+def test_fault_without_a_tool_row_fails(tmp_path):
+    arguments = fault_project(tmp_path, [("tt", 3), ("ss", 12)], "no tool reason")
+    assert standin.main(arguments) == 1
+    assert standin.main(fake_project(tmp_path / "none", [("tt", 3)], "tool: voids") + ["--fault", "other", "droop"]) == 1
+
+
+# STRETCH ROWS
+def test_stretch_row_is_printed_and_gates_nothing(tmp_path, capsys):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 12)], f"tool: voids, {standin.UNMET}")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits.read_text() + '[[spec]]\nname = "droop_tight"\nfigure = "droop.droop_pct"\n'
+                                           'max = 1\nstretch = true\n')
+    assert standin.main(arguments) == 0
+    assert "stand-in droop_tight (stretch, gates nothing): droop_pct = 12 at ss (max 1), UNMET" in \
+        capsys.readouterr().out

@@ -178,3 +178,18 @@ def test_printed_ss_figure_against_a_separate_calculation():
                 break
         worst = max(worst, abs(estimate - current))
     assert worst == pytest.approx(printed["cal_error_a"], rel=1e-3)
+
+
+def test_corner_without_prediction_prints_no_deviation(tmp_path):
+    write_waves(tmp_path / "tlp_waves.txt", readouts())
+    result, figures = run_measure("allpin.tlp", tmp_path / "tlp_waves.txt", "--corner", "ss_cold")
+    assert result.returncode == 0, result.stderr
+    assert "predict_dev_pct" not in figures and "cal_error_a" in figures
+    assert "predicts no readouts at ss_cold" in result.stdout
+
+
+def test_predictions_with_one_readout_fail(tmp_path):
+    path = tmp_path / "predictions.csv"
+    path.write_text("corner,figure,value,unit\ntt,readout_5a_ua,100,uA\n")
+    with pytest.raises(tlp.TlpError, match="no 1 A and 5 A readouts at tt"):
+        tlp.predicted_readouts(path, ROOT / "design/negative_sensor/sizing.json", "tt")
