@@ -128,3 +128,5 @@ The tlp runs void in signoff as the other pulse benches do, so calibrated_error 
 The calibrated error is at most 0.042 A, against the 0.5 A of the row and of Paper III across corners. The untrimmed error (at most 3.84 A) and the prediction error (at most 130 %) miss their stretch rows. N is simulated on the schematic's simulation netlist, which has no wiring, so the extracted cell reads below it at tt and the search picks code 5 there, not the nominal code 3.
 
 The shrunk_m1 fault (M1 at 1.4 um) gives cal_error_a of 0.11, 1.20, 1.00, 0.21 and 0.28 A at tt, ss, ff, tt_cold and tt_hot (build/standin/faults/shrunk_m1/tlp/CORNER), with every readout below 12 nA.
+
+At the corner crossings (`make crossings`, outside CI, build/crossings/tlp/CORNER) cal_error_a is 0.003, 0.230, 0.021, 0.023 and 0.042 A at tt, ss_cold, ff_hot_3v0, ff_rc_high and ss_rc_low. At ss and -40 C the search ends at code 7, the end of the trim range, and the 5 A readout there is 65.2 uA against N(5 A) = 94.5 uA, so the two-point gain carries the rest.
