@@ -153,9 +153,9 @@ def test_deviation_picks_the_larger_in_either_order():
 
 # A CALIBRATED FIGURE AGAINST A SEPARATE CALCULATION
 def test_printed_ss_figure_against_a_separate_calculation():
-    # tests/cases/tlp/ss_post.log is the stand-in's post output at ss on the extracted cell.
+    # tests/cases/tlp/ss_post.txt is the stand-in's post output at ss on the extracted cell.
     printed = {}
-    for line in (CASES / "ss_post.log").read_text().splitlines():
+    for line in (CASES / "ss_post.txt").read_text().splitlines():
         name, _, value = line.partition(" = ")
         printed[name] = float(value)
     curve = [tuple(float(field) for field in line.split(","))
