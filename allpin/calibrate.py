@@ -6,7 +6,7 @@ from pathlib import Path
 
 from allpin import tlp
 from allpin.report import with_um_units
-from allpin.spice import run_deck
+from allpin.spice import FAILURES, run_deck
 from allpin.standin import StandinError, with_zero_rs
 
 
@@ -51,7 +51,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(with_zero_rs(with_um_units(netlist))[0])
         result = run_deck(folder, "tlp.sp", deck(bench, pdk_root), pdk_root)
-        if result.returncode != 0 or tlp.FAILURES.search(result.stdout + result.stderr):
+        if result.returncode != 0 or FAILURES.search(result.stdout + result.stderr):
             raise CalibrateError(f"ngspice failed in {folder}, see run.log")
         readouts, _ = tlp.read_readouts(folder / "tlp_waves.txt")
         text = curve_text(readouts, nominal, arguments.netlist)

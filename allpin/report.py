@@ -7,6 +7,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from allpin import trim
 from allpin.spice import run_deck
 
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -153,8 +154,7 @@ def code2_scale(sizing_path):
     """The benches read SENSE at trim code 2; the predictions are at the untrimmed ratio R0."""
     try:
         sizing = json.loads(Path(sizing_path).read_text())
-        devices, r0 = sizing["device"], float(sizing["trim"]["r0"])
-        return (devices["M5"]["w"] + devices["ML1"]["w"]) / devices["M4"]["w"] / r0
+        return trim.code_ratio(sizing["device"], 2) / float(sizing["trim"]["r0"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{sizing_path}: cannot read the trimmed sizing ({error!r})") from None
 

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from allpin import size, tlp
+from allpin.trim import code_ratio
 from allpin import tables as table_step
 from allpin.devices import DiodeCurve, Kit, TableError
 
@@ -42,16 +43,10 @@ def curve(sizing, corner, widths, m4_width):
     return readouts
 
 
-def ratios(devices, trim):
-    m4 = devices["M4"]["w"]
-    return [(devices["M5"]["w"] + sum(devices[f"ML{bit}"]["w"] for bit in range(3) if code >> bit & 1)) / m4
-            for code in range(tlp.CODES)]
-
-
 def predict(sizing, devices, trim, factor):
     """Predicted cal_error_a at each corner with M1 scaled by factor, against the predicted nominal curve."""
     widths = widths_of(devices)
-    code_ratios = ratios(devices, trim)
+    code_ratios = [code_ratio(devices, code) for code in range(tlp.CODES)]
     nominal = trim["nominal_code"]
     unit = curve(sizing, "tt", widths, devices["M4"]["w"])
     nominal_curve = [(current, value * code_ratios[nominal]) for current, value in zip(tlp.CURRENTS, unit)]

@@ -155,8 +155,6 @@ class Sizing:
         self.data, self.kit, self.diode = data, kit, diode
         self.corners = corners                    # name: temperature
         self.length = data["length"]
-        self.unmet = []
-        self.notes = []
 
     def thermal(self, corner):
         return BOLTZMANN_OVER_Q * (self.corners[corner] + 273.15)
@@ -341,7 +339,6 @@ class Sizing:
 
     # PREDICTIONS
     def evaluate(self, widths, m4_width, ratio):
-        """Figures at every corner for drawn widths."""
         data, pulse = self.data, self.data["pulse"]
         vddio, vddio_min = data["supply"]["vddio_v"], data["supply"]["vddio_min_v"]
         low, top = data["pad"]["current_min_a"], data["pad"]["current_max_a"]

@@ -1,5 +1,9 @@
+import re
 import subprocess
 from pathlib import Path
+
+# Lines of an ngspice log that void a run
+FAILURES = re.compile(r"(?im)^.*(timestep too small|error[: ]|simulation interrupted|no simulations run).*$")
 
 
 def run_deck(folder, name, text, pdk_root):

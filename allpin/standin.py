@@ -9,6 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from allpin.spice import FAILURES
+
 # The kit's pad-diode models carry a per-area series resistance that comes out
 # near 3e-13 ohm with the area in um2, and ngspice then voids pulse runs. The
 # kit's own ESD diode wrappers pass rs_int = 0, so the stand-in does the same.
@@ -19,7 +21,6 @@ UNMET = "unmet in the stand-in"
 # A fault's pending reason that holds this phrase lists it as planted and not caught.
 NOT_CAUGHT = "not caught in the stand-in"
 
-FAILURES = re.compile(r"(?im)^.*(timestep too small|error[: ]|simulation interrupted|no simulations run).*$")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -77,8 +78,8 @@ def verdict(values, row):
     return worst, held
 
 
-def tool_rows(pending, name):
-    """Rows NAME:spec:ROW of the pending list whose reason starts with 'tool:', with their reasons."""
+def pending_rows(pending):
+    """Every row of the pending list as key: reason."""
     try:
         text = Path(pending).read_text()
     except OSError as error:
@@ -90,25 +91,29 @@ def tool_rows(pending, name):
             continue
         if len(fields) < 2:
             raise StandinError(f"{pending}: row {fields[0]} has no reason")
-        parts = fields[0].split(":")
-        if len(parts) == 3 and parts[:2] == [name, "spec"] and fields[1].startswith("tool:"):
-            rows[parts[2]] = fields[1]
+        rows[fields[0]] = fields[1]
+    return rows
+
+
+def tool_rows(pending, name):
+    """Rows NAME:spec:ROW of the pending list whose reason starts with 'tool:', with their reasons."""
+    rows = {}
+    for key, reason in pending_rows(pending).items():
+        parts = key.split(":")
+        if len(parts) == 3 and parts[:2] == [name, "spec"] and reason.startswith("tool:"):
+            rows[parts[2]] = reason
     return rows
 
 
 def fault_reason(pending, name, fault):
     """The 'tool:' reason of the pending row NAME:faults:FAULT."""
-    try:
-        text = Path(pending).read_text()
-    except OSError as error:
-        raise StandinError(f"{pending}: cannot read ({error.strerror})") from None
-    for line in text.splitlines():
-        fields = line.split(None, 1)
-        if fields and fields[0] == f"{name}:faults:{fault}":
-            if len(fields) < 2 or not fields[1].startswith("tool:"):
-                raise StandinError(f"{pending}: row {fields[0]} has no 'tool:' reason")
-            return fields[1]
-    raise StandinError(f"{pending}: no row {name}:faults:{fault}")
+    key = f"{name}:faults:{fault}"
+    reason = pending_rows(pending).get(key)
+    if reason is None:
+        raise StandinError(f"{pending}: no row {key}")
+    if not reason.startswith("tool:"):
+        raise StandinError(f"{pending}: row {key} has no 'tool:' reason")
+    return reason
 
 
 def stretch_rows(limits, benches):
@@ -276,6 +281,7 @@ def main(argv=None):
 
     # Stretch rows of the same benches are printed and gate nothing
     try:
+        listed = pending_rows(arguments.pending)
         stretch = stretch_rows(arguments.limits, {bench_name for bench_name, _ in results})
     except StandinError as error:
         print(f"allpin.standin: {error}", file=sys.stderr)
@@ -297,6 +303,13 @@ def main(argv=None):
             bounds = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
             print(f"stand-in {row['name']} (stretch, gates nothing): {figure} = {worst:.6g} at {corner} "
                   f"({bounds}), {'met' if held else 'UNMET'}")
+            # An unmet stretch figure must still stand on the pending list, as stretch:ROW
+            listed_unmet = UNMET in listed.get(f"stretch:{row['name']}", "")
+            if not fault and held == listed_unmet:
+                print(f"allpin.standin: stretch row {row['name']} is {'met' if held else 'unmet'}, but "
+                      f"{arguments.pending} {'lists' if held else 'does not list'} it as '{UNMET}'",
+                      file=sys.stderr)
+                failed = True
     return 1 if failed else 0
 
 

@@ -3,10 +3,11 @@ import bisect
 import csv
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
+from allpin import trim
+from allpin.report import ReportError, read_predictions
 from allpin.waves import WaveError, read_columns, value_at
 
 CODES = 8
@@ -17,7 +18,6 @@ CURRENTS = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
 LOW, HIGH = 1.0, 5.0
 UNDEFINED_ERROR_A = 4.0
 UNDEFINED_DEVIATION_PCT = 1000.0
-FAILURES = re.compile(r"(?i)timestep too small|simulation interrupted|no simulations run|error:")
 
 
 class TlpError(Exception):
@@ -136,29 +136,19 @@ def predicted_readouts(predictions_path, sizing_path, corner):
     corner that the tool does not predict (the crossings)."""
     try:
         sizing = json.loads(Path(sizing_path).read_text())
-        devices, trim = sizing["device"], sizing["trim"]
-        code = trim["nominal_code"]
-        width = devices["M5"]["w"] + sum(devices[f"ML{bit}"]["w"] for bit in range(3) if code >> bit & 1)
-        scale = width / devices["M4"]["w"] / float(trim["r0"])
+        trim_block = sizing["trim"]
+        scale = trim.code_ratio(sizing["device"], trim_block["nominal_code"]) / float(trim_block["r0"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TlpError(f"{sizing_path}: cannot read the sizing ({error!r})") from None
-    found = {}
     try:
-        lines = Path(predictions_path).read_text().splitlines()
-    except OSError as error:
-        raise TlpError(f"{predictions_path}: cannot read ({error.strerror})") from None
-    for line in lines:
-        fields = line.split(",")
-        if len(fields) == 4 and fields[0] == corner and fields[1] in ("readout_1a_ua", "readout_5a_ua"):
-            try:
-                found[fields[1]] = float(fields[2]) * scale
-            except ValueError:
-                raise TlpError(f"{predictions_path}: {line!r} is garbled") from None
-    if not found:
+        figures = read_predictions(predictions_path).get(corner)
+    except ReportError as error:
+        raise TlpError(str(error)) from None
+    if figures is None:
         return None
-    if len(found) != 2:
+    if "readout_1a_ua" not in figures or "readout_5a_ua" not in figures:
         raise TlpError(f"{predictions_path}: no 1 A and 5 A readouts at {corner}")
-    return found["readout_1a_ua"], found["readout_5a_ua"]
+    return figures["readout_1a_ua"] * scale, figures["readout_5a_ua"] * scale
 
 
 def deviation_pct(predicted, simulated):

@@ -79,7 +79,10 @@ review-cases.md.
        listed.
      - Hand sum on the extracted cell: 0.53 % for M6 and about 1 % for half
        of it, against 0.56 % from ``make standin`` (first-pass-sizing.md,
-       "Droop on the extracted cell"). The fault run is not built yet.
+       "Droop on the extracted cell"). ``allpin size`` predicts 0.015 % at
+       ff_hot for M6 and 0.028 % for half of it (predictions.csv), against
+       1.40 % from ``make standin``, which X's recovery sets. The fault run
+       is not built yet (plan:fault:half_capacitor).
    * - R6
      - The droop bench reads V(C), and under a layout fault signoff keeps
        only nets labelled in the top cell, so the run voids.
@@ -107,7 +110,8 @@ review-cases.md.
        -40 C, and the risetime bench prints well_lag_v.
      - well_lag_v and lag_time_ns of the risetime bench in ``make standin``
        at five corners, well_lag at tt and ss_cold, pw_cap for the well's
-       capacitance. MB2 alone cannot hold 0.3 V (case 1). The hand
+       capacitance. MB2 alone cannot hold 0.3 V (case 1), and ``allpin size``
+       prints the lag as unmet (its model asks for 136 um of MB2). The hand
        calculation of the well's capacitance against the layout is not done.
    * - R9
      - Each patched fault rebuilt the whole tool chain, 47 to 55 minutes of
@@ -115,8 +119,9 @@ review-cases.md.
      - medium
      - Fault builds redo only the schematic, netlist and layout.
        swapped_worst_case is a pytest on committed gains.
-     - .ci/run prints the time of each step. open_d1 rebuilds the layout
-       only.
+     - .ci/run prints the time of each step (8 min 39 s on 2 cores at
+       513245e). open_d1 rebuilds the layout only, shrunk_m1 the schematic,
+       netlists and layout, and swapped_worst_case runs tests/test_trim.py.
    * - R10
      - Placement, wiring and rings of two cells are far more than one issue.
      - low
@@ -128,8 +133,9 @@ review-cases.md.
        device tables, up to 17 minutes a build.
      - medium
      - The tables depend only on the kit and a fixed device and length list.
-     - Not built yet (issue 3): a pytest that a changed sizing input leaves
-       the tables up to date in Make.
+     - tests/test_tables.py, test_sizing_input_does_not_resweep_the_tables:
+       a changed sizing.toml leaves the table stamp up to date in Make, and a
+       changed allpin/tables.py does not.
    * - R12
      - A stored level that creeps up gives a negative droop, which signoff
        fails against a lone maximum.
@@ -141,8 +147,9 @@ review-cases.md.
        near short in the tool's own decks.
      - high
      - The tool's decks give area in um² and perimeter in um.
-     - tests/test_sizes.py for the schematic units. The diode sweep pytest
-       against an operating point waits for ``allpin diode`` (issue 3).
+     - tests/test_sizes.py for the schematic units, and
+       tests/test_diode.py: the sweep of diode B at 1 A agrees with an
+       operating point within 5 mV and lies between 0.7 V and 1.1 V.
    * - R14
      - The kit's pad-diode models give about 3e-13 ohm of series resistance,
        so ngspice shows 1.39 mA of phantom pad current at rest and voids
@@ -264,8 +271,10 @@ review-cases.md.
      - The note's full-scale target of about 100 uA at tt does not match the
        built mirror, which gives 42.8 uA at 5 A at code 2.
      - low
-     - Fixed in the note: the trim study (issue 4) sets R0 for the target.
-     - risetime in ``make standin`` at tt, readout_200p_ua.
+     - ``allpin size`` sets R0 = 5.58 for 100 uA at tt, and the trim study
+       draws the legs around it.
+     - risetime in ``make standin`` at tt, readout_200p_ua (78.5 uA at code
+       2), and ``make report`` beside the prediction.
    * - S6
      - Without a reset after power-up C holds 0.55 to 0.87 V, and at rest D1
        drains C towards X, to about 0.5 V after 1 ms at the hot corners.

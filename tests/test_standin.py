@@ -166,6 +166,19 @@ def test_stretch_row_is_printed_and_gates_nothing(tmp_path, capsys):
     limits = tmp_path / "limits.toml"
     limits.write_text(limits.read_text() + '[[spec]]\nname = "droop_tight"\nfigure = "droop.droop_pct"\n'
                                            'max = 1\nstretch = true\n')
-    assert standin.main(arguments) == 0
+    assert standin.main(arguments) == 1                     # unmet, and not on the pending list
     assert "stand-in droop_tight (stretch, gates nothing): droop_pct = 12 at ss (max 1), UNMET" in \
         capsys.readouterr().out
+    pending = tmp_path / "pending"
+    pending.write_text(pending.read_text() + f"stretch:droop_tight   tool: voids, {standin.UNMET}\n")
+    assert standin.main(arguments) == 0
+
+
+def test_met_stretch_row_listed_as_unmet_fails(tmp_path):
+    arguments = fake_project(tmp_path, [("tt", 0.5), ("ss", 0.2)], "tool: voids")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits.read_text() + '[[spec]]\nname = "droop_tight"\nfigure = "droop.droop_pct"\n'
+                                           'max = 1\nstretch = true\n')
+    pending = tmp_path / "pending"
+    pending.write_text(pending.read_text() + f"stretch:droop_tight   tool: voids, {standin.UNMET}\n")
+    assert standin.main(arguments) == 1

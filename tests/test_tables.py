@@ -20,7 +20,7 @@ def test_sizing_input_does_not_resweep_the_tables(tmp_path):
     (tmp_path / "layout").mkdir()
     shutil.copy(ROOT / "layout" / "layout.mk", tmp_path / "layout")
     for name in ("allpin/tables.py", "allpin/spice.py", "signoff/negative_sensor.limits.toml", "build/.setup",
-                 "design/negative_sensor/first_pass.toml", "pyproject.toml"):
+                 "design/negative_sensor/sizing.toml", "pyproject.toml"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("")
     past = time.time() - 100
@@ -33,7 +33,7 @@ def test_sizing_input_does_not_resweep_the_tables(tmp_path):
         return subprocess.run(["make", "-q", "build/tables/.stamp"], cwd=tmp_path,
                               capture_output=True).returncode == 0
 
-    (tmp_path / "design/negative_sensor/first_pass.toml").write_text("# changed\n")
+    (tmp_path / "design/negative_sensor/sizing.toml").write_text("# changed\n")
     assert up_to_date()
     os.utime(tmp_path / "allpin/tables.py")
     assert not up_to_date()
