@@ -146,20 +146,23 @@ def test_missing_diode_table_fails(tmp_path):
         tables.parse_diode(tmp_path / "none.txt")
 
 
-# Needs make tables first; without them the load fails and so does the test.
-def test_d1_drop_against_an_operating_point(tmp_path):
+def d1_drop(folder, width, current):
+    """D1's drop at a current, from its sweep and from an operating point of the same device at tt."""
     from allpin.devices import DiodeConnected
     table = DiodeConnected(ROOT / "build/tables/pfet_g5v0d10v5_diode_tt.npz")
-    drop, n_vt = table.drop(4e-7, 0.5, 4.0)
-    doubled, _ = table.drop(8e-7, 0.5, 4.0)
-
     deck = (
-        "D1 with its body at X\n"
+        f"D1 of {width:g} um with its body at X\n"
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-        "ic c 0 -4e-7\nxd1 0 0 c 0 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5\n"
+        f"ic c 0 {-current:g}\nxd1 0 0 c 0 sky130_fd_pr__pfet_g5v0d10v5 w={width:g} l=0.5\n"
         ".control\nset num_threads=1\nop\necho \"drop = $&v(c)\"\n.endc\n.end\n")
-    result = run_deck(tmp_path / "op", "op.sp", deck, PDK_ROOT)
-    direct = float(re.search(r"drop = (\S+)", result.stdout).group(1))
+    result = run_deck(folder, "op.sp", deck, PDK_ROOT)
+    return table.drop(current, 0.5, width), float(re.search(r"drop = (\S+)", result.stdout).group(1))
+
+
+# Needs make tables first; without them the load fails and so does the test.
+def test_d1_drop_against_an_operating_point(tmp_path):
+    (drop, n_vt), direct = d1_drop(tmp_path / "op", 4.0, 4e-7)
+    (doubled, _), _ = d1_drop(tmp_path / "doubled", 4.0, 8e-7)
     assert drop == pytest.approx(direct, abs=0.005)
     assert doubled - drop > 0.01           # a factor of 2 in current is caught
     assert 0.02 < n_vt < 0.08
@@ -169,14 +172,5 @@ def test_d1_drop_against_an_operating_point(tmp_path):
 # its drop lies 22 mV above an operating point of a 2 um device.
 @pytest.mark.xfail(strict=True, reason="listed miss: D1's sweep scaled from 4 um to 2 um is 22 mV high")
 def test_d1_drop_scaled_to_2um_against_an_operating_point(tmp_path):
-    from allpin.devices import DiodeConnected
-    table = DiodeConnected(ROOT / "build/tables/pfet_g5v0d10v5_diode_tt.npz")
-    drop, _ = table.drop(4e-7, 0.5, 2.0)
-    deck = (
-        "D1 of 2 um with its body at X\n"
-        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-        "ic c 0 -4e-7\nxd1 0 0 c 0 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n"
-        ".control\nset num_threads=1\nop\necho \"drop = $&v(c)\"\n.endc\n.end\n")
-    result = run_deck(tmp_path / "op", "op.sp", deck, PDK_ROOT)
-    direct = float(re.search(r"drop = (\S+)", result.stdout).group(1))
+    (drop, _), direct = d1_drop(tmp_path / "op", 2.0, 4e-7)
     assert drop == pytest.approx(direct, abs=0.005)
