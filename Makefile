@@ -6,6 +6,7 @@ export PDK_ROOT PDK PYTHON_EXE
 
 ALLPIN = $(PYTHON) -m allpin.cli
 SIZING = design/negative_sensor/sizing.toml
+STIMULUS = design/negative_sensor/benches.toml
 SIZES = build/sizing/sizing.json
 UNTRIMMED = build/sizing/untrimmed.json
 CELLS = negative_sensor_core negative_sensor
@@ -14,7 +15,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate report schematics netlist views layout signoff standin crossings test clean
+.PHONY: all setup tables size trim calibrate benches report schematics netlist views layout signoff standin crossings test clean
 
 all: netlist layout signoff
 
@@ -89,13 +90,26 @@ CURVE = build/calibration/calibration.csv
 
 calibrate: $(CURVE)
 
-$(CURVE): $(SIM_NETLISTS) $(SIZES) benches/tlp.sp allpin/calibrate.py allpin/tlp.py allpin/waves.py
+$(CURVE): $(SIM_NETLISTS) $(SIZES) $(SIZING) $(STIMULUS) benches/templates/tlp.sp.in allpin/calibrate.py \
+	  allpin/benches.py allpin/tlp.py allpin/waves.py
 	@mkdir -p build/calibration
 	$(ALLPIN) calibrate --netlist build/netlist/sim/negative_sensor.spice --sizing $(SIZES) --out $@
 
-# Committed copies of the generated schematics and sizing
-views: schematics $(SIZES) $(CURVE)
+# BENCH DECKS
+# The tlp deck searches the code against N(5 A), so it follows the nominal curve.
+BENCH_NAMES = standby droop risetime swing tlp
+BENCHES = $(foreach bench,$(BENCH_NAMES),build/benches/$(bench).sp)
+
+benches: $(BENCHES)
+
+$(BENCHES) &: $(SIZES) $(SIZING) $(STIMULUS) $(CURVE) $(foreach bench,$(BENCH_NAMES),benches/templates/$(bench).sp.in) \
+	  allpin/benches.py allpin/tlp.py build/.setup
+	$(ALLPIN) benches --sizing $(SIZES) --curve $(CURVE) --out build/benches
+
+# Committed copies of the generated schematics, sizing and benches
+views: schematics $(SIZES) $(CURVE) $(BENCHES)
 	cp $(SCHEMATICS) xschem/
+	cp $(BENCHES) benches/
 	cp $(SIZES) build/sizing/predictions.csv build/trim/trim.json design/negative_sensor/
 	cp build/trim/trim-study.md doc/
 	cp $(CURVE) design/negative_sensor/
@@ -104,7 +118,8 @@ views: schematics $(SIZES) $(CURVE)
 include layout/layout.mk
 
 # SIGN-OFF
-signoff: netlist layout
+# Every view that signoff compares with its committed copy is built first.
+signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES)
 	signoff run signoff/negative_sensor.toml
 
 # Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for every row
@@ -139,7 +154,8 @@ crossings: netlist layout build/.setup
 report: $(SIZES) build/netlist/negative_sensor.spice build/.setup
 	$(ALLPIN) report --predictions build/sizing/predictions.csv --out build/report
 
-test: build/.setup
+# Some tests read the device tables and diode B's sweep.
+test: build/.setup $(TABLES) build/tables/diode_b.csv
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from allpin import calibrate, diode, report, schematic, shrink, size, sizes, tables, topology, trim
+from allpin import benches, calibrate, diode, report, schematic, shrink, size, sizes, tables, topology, trim
 
 
 def command_schematic(arguments):
@@ -29,7 +29,8 @@ def command_devices(arguments):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    steps = {"tables": tables.main, "diode": diode.main, "size": size.main, "report": report.main, "trim": trim.main, "calibrate": calibrate.main, "shrink": shrink.main}
+    steps = {"tables": tables.main, "diode": diode.main, "size": size.main, "report": report.main, "trim": trim.main,
+             "calibrate": calibrate.main, "shrink": shrink.main, "benches": benches.main}
     if argv[:1] and argv[0] in steps:
         return steps[argv[0]](argv[1:])
 
@@ -48,6 +49,7 @@ def main(argv=None):
     commands.add_parser("trim", help="choose the trim range and step from a Monte Carlo", add_help=False)
     commands.add_parser("calibrate", help="simulate the nominal curve N at tt", add_help=False)
     commands.add_parser("shrink", help="predict cal_error_a against M1's width", add_help=False)
+    commands.add_parser("benches", help="write the bench decks from their templates", add_help=False)
 
     step = commands.add_parser("devices", help="write the device list of the Magic layout script")
     step.add_argument("--sizes", default="build/sizing/sizing.json")

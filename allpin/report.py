@@ -150,11 +150,12 @@ def table(predictions, simulated):
     return result
 
 
-def code2_scale(sizing_path):
-    """The benches read SENSE at trim code 2; the predictions are at the untrimmed ratio R0."""
+def nominal_scale(sizing_path):
+    """The nominal code and its drawn ratio over R0, at which the predictions are made."""
     try:
         sizing = json.loads(Path(sizing_path).read_text())
-        return trim.code_ratio(sizing["device"], 2) / float(sizing["trim"]["r0"])
+        code = sizing["trim"]["nominal_code"]
+        return code, trim.code_ratio(sizing["device"], code) / float(sizing["trim"]["r0"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{sizing_path}: cannot read the trimmed sizing ({error!r})") from None
 
@@ -202,7 +203,7 @@ def main(argv=None):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         predictions = read_predictions(arguments.predictions)
-        scale = code2_scale(arguments.sizing)
+        code, scale = nominal_scale(arguments.sizing)
         for figures in predictions.values():
             if "readout_5a_ua" in figures:
                 figures["readout_5a_ua"] *= scale
@@ -242,8 +243,8 @@ def main(argv=None):
         if worst:
             lines.append(f"  largest deviation at {corner}: {worst['figure']} {worst['deviation']:+.1f} % "
                          f"({worst['run']})")
-    lines.append(f"readout_5a_ua is predicted at R0 and scaled by {scale:.4f} to the drawn ratio at trim code 2, "
-                 f"which the benches use")
+    lines.append(f"readout_5a_ua is predicted at R0 and scaled by {scale:.4f} to the drawn ratio at the nominal "
+                 f"code {code}, which the benches read at")
     lines.append("signoff's own spec items that did not pass, so the stand-in figures are used: "
                  + ("; ".join(notes) if notes else "none"))
     text = "\n".join(lines) + "\n"

@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from allpin import size, tlp
+from allpin import benches, size, tlp
 from allpin.trim import code_ratio
 from allpin import tables as table_step
 from allpin.devices import DiodeCurve, Kit, TableError
@@ -25,7 +25,7 @@ def widths_of(devices):
             "load": (devices["M2A"]["w"], devices["M2A"]["nf"])}
 
 
-def curve(sizing, corner, widths, m4_width):
+def curve(sizing, corner, widths, m4_width, currents):
     """Predicted readout in uA at a mirror ratio of 1, for each current of the tlp bench."""
     data, pulse = sizing.data, sizing.data["pulse"]
     vddio, top = data["supply"]["vddio_v"], data["pad"]["current_max_a"]
@@ -35,31 +35,33 @@ def curve(sizing, corner, widths, m4_width):
     x_rest = sizing.rest_of_x(corner, w["M1"], w["load"], vddio)
     first = sizing.stored(corner, w, point, 30e-9, x_rest)
     fast = sizing.effective_time(pulse["rise_fast_ns"], (lower["x"] - point["x"]) / 0.05, first["n_vt"])
-    readouts = []
-    for current in tlp.CURRENTS:
+    readouts = {}
+    for current in currents:
         here = sizing.operating_point(corner, current, vddio, w["M1"], w["load"])
         level = sizing.stored(corner, w, here, fast, x_rest)["read"]
-        readouts.append(1e6 * sizing.readout(corner, level, w["M3"], m4_width, 1.0)["sense"])
+        readouts[current] = 1e6 * sizing.readout(corner, level, w["M3"], m4_width, 1.0)["sense"]
     return readouts
 
 
-def predict(sizing, devices, trim, factor):
+def predict(sizing, devices, trim, factor, currents):
     """Predicted cal_error_a at each corner with M1 scaled by factor, against the predicted nominal curve."""
     widths = widths_of(devices)
     code_ratios = [code_ratio(devices, code) for code in range(tlp.CODES)]
     nominal = trim["nominal_code"]
-    unit = curve(sizing, "tt", widths, devices["M4"]["w"])
-    nominal_curve = [(current, value * code_ratios[nominal]) for current, value in zip(tlp.CURRENTS, unit)]
+    unit = curve(sizing, "tt", widths, devices["M4"]["w"], currents)
+    nominal_curve = [(current, value * code_ratios[nominal]) for current, value in unit.items()]
     shrunk = dict(widths, M1=(widths["M1"][0] * factor, widths["M1"][1]))
     errors = {}
     for corner in CORNERS:
         try:
-            unit = curve(sizing, corner, shrunk, devices["M4"]["w"])
+            unit = curve(sizing, corner, shrunk, devices["M4"]["w"], currents)
         except TableError:
             errors[corner] = (None, False)       # M1's current falls below the swept range
             continue
-        readouts = {current: [value * ratio for ratio in code_ratios] for current, value in zip(tlp.CURRENTS, unit)}
-        result = tlp.calibrate(readouts, [FLOOR_UA] * tlp.CODES, nominal_curve, nominal)
+        code = tlp.search_code([unit[tlp.HIGH] * ratio for ratio in code_ratios], nominal_curve)
+        at_nominal = {current: value * code_ratios[nominal] for current, value in unit.items()}
+        at_code = {current: value * code_ratios[code] for current, value in unit.items()}
+        result = tlp.calibrate(at_nominal, at_code, FLOOR_UA, nominal_curve, code)
         errors[corner] = (result["cal_error_a"], result["gain"] is not None)
     return errors
 
@@ -81,6 +83,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin shrink", description="predicted cal_error_a against M1's width")
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--sizing", default="design/negative_sensor/sizing.json")
+    parser.add_argument("--stimulus", default="design/negative_sensor/benches.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
     arguments = parser.parse_args(argv)
@@ -95,8 +98,10 @@ def main(argv=None):
         corners = {name: temp for name, _, temp in table_step.corners(arguments.limits)}
         kit = Kit(arguments.tables, [size.NMOS5, size.PMOS5, size.NMOS18], corners)
         sizing = size.Sizing(data, kit, DiodeCurve(Path(arguments.tables) / "diode_b.csv"), corners)
-        table = [(factor, predict(sizing, devices, trim, factor)) for factor in [1.0] + FACTORS]
-    except (ShrinkError, size.SizingError, TableError, table_step.TablesError, tlp.TlpError) as error:
+        currents = benches.read_stimulus(arguments.stimulus)["tlp"]["currents_a"]
+        table = [(factor, predict(sizing, devices, trim, factor, currents)) for factor in [1.0] + FACTORS]
+    except (ShrinkError, size.SizingError, TableError, table_step.TablesError, tlp.TlpError,
+            benches.BenchError) as error:
         print(f"allpin shrink: {error}", file=sys.stderr)
         return 1
 

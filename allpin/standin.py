@@ -65,17 +65,26 @@ def figures_in(text):
 
 
 def verdict(values, row):
-    """Worst (corner, value) pair against the row, and whether it holds."""
+    """Worst (corner, value) pair against the row, and whether it holds.
+
+    A pair's margin is its least distance inside the row's bounds, max - value
+    and value - min, and is negative outside them. The worst pair has the least
+    margin, the first of them on a tie, and holds when that margin is not negative.
+    """
     if not values:
         raise StandinError(f"no value of {row['figure']}")
-    worst = values[0]
-    for corner, value in values:
-        if "max" in row and value > worst[1]:
-            worst = (corner, value)
-        if "min" in row and "max" not in row and value < worst[1]:
-            worst = (corner, value)
-    held = ("max" not in row or worst[1] <= row["max"]) and ("min" not in row or worst[1] >= row["min"])
-    return worst, held
+
+    def margin(value):
+        margins = [row["max"] - value] if "max" in row else []
+        if "min" in row:
+            margins.append(value - row["min"])
+        return min(margins, default=float("inf"))
+
+    worst, least = values[0], margin(values[0][1])
+    for corner, value in values[1:]:
+        if margin(value) < least:
+            worst, least = (corner, value), margin(value)
+    return worst, least >= 0
 
 
 def pending_rows(pending):

@@ -3,21 +3,24 @@ import bisect
 import csv
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
 from allpin import trim
-from allpin.report import ReportError, read_predictions
+from allpin.report import ReportError, nominal_scale, read_predictions
 from allpin.waves import WaveError, read_columns, value_at
 
 CODES = 8
-FIRST_SLOT = 300e-9
-SLOT = 100e-9
-READ_INTO_SLOT = 90e-9
-CURRENTS = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
 LOW, HIGH = 1.0, 5.0
 UNDEFINED_ERROR_A = 4.0
 UNDEFINED_DEVIATION_PCT = 1000.0
+
+# Files that the tlp deck writes, one for each pass
+NOMINAL_FILE = "tlp_nominal.txt"
+SEARCH_FILE = "tlp_search.txt"
+CHOSEN_FILE = "tlp_chosen.txt"
+STATION = re.compile(r"^s(\d+)p(\d+)$")
 
 
 class TlpError(Exception):
@@ -29,24 +32,66 @@ def column_name(current):
 
 
 # READOUTS
-def read_readouts(path):
-    """SENSE in uA at each code for each peak current, and the idle station's floor at each code."""
+def columns_at(path, moment):
+    """Every column of a wrdata file at the readout time, in uA."""
     try:
         time, columns = read_columns(path)
     except WaveError as error:
         raise TlpError(str(error)) from None
-    needed = [column_name(current) for current in CURRENTS] + ["idle"]
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise TlpError(f"{path}: no column {', '.join(missing)}")
-    moments = [FIRST_SLOT + code * SLOT + READ_INTO_SLOT for code in range(CODES)]
     try:
-        readouts = {current: [1e6 * value_at(time, columns[column_name(current)], moment) for moment in moments]
-                    for current in CURRENTS}
-        floor = [1e6 * abs(value_at(time, columns["idle"], moment)) for moment in moments]
+        return {name: 1e6 * value_at(time, values, moment) for name, values in columns.items()}
     except WaveError as error:
         raise TlpError(f"{path}: {error}") from None
-    return readouts, floor
+
+
+def read_pass(path, moment):
+    """SENSE in uA for each peak current of one pass, and the idle station's floor."""
+    values = columns_at(path, moment)
+    readouts = {}
+    for name, value in values.items():
+        match = STATION.match(name)
+        if match:
+            readouts[float(f"{match.group(1)}.{match.group(2)}")] = value
+    missing = [column_name(current) for current in (LOW, HIGH) if current not in readouts]
+    if "idle" not in values:
+        missing.append("idle")
+    if missing:
+        raise TlpError(f"{path}: no column {', '.join(missing)}")
+    return dict(sorted(readouts.items())), abs(values["idle"])
+
+
+def read_search(path, moment):
+    """The 5 A readout in uA at each code, and the code that the deck chose."""
+    values = columns_at(path, moment)
+    missing = [name for name in [f"code{code}" for code in range(CODES)] + ["chosen_code"] if name not in values]
+    if missing:
+        raise TlpError(f"{path}: no column {', '.join(missing)}")
+    chosen = values["chosen_code"] / 1e6
+    if chosen != round(chosen) or not 0 <= chosen < CODES:
+        raise TlpError(f"{path}: the chosen code {chosen:g} is not a code")
+    return [values[f"code{code}"] for code in range(CODES)], int(round(chosen))
+
+
+def read_run(folder, moment, curve, nominal):
+    """Readouts at the nominal code, at the searched code with its floor, and that code.
+
+    The deck searches the code itself, against the target that allpin benches
+    wrote into it. The search is made again here, and a deck whose choice
+    differs has a stale target and fails.
+    """
+    folder = Path(folder)
+    search, chosen = read_search(folder / SEARCH_FILE, moment)
+    code = search_code(search, curve)
+    if code != chosen:
+        raise TlpError(f"{folder / SEARCH_FILE}: the deck chose code {chosen}, but code {code} is nearest "
+                       f"N({HIGH:g} A) of the curve, so the deck's target is stale (rerun allpin benches)")
+    at_nominal, nominal_floor = read_pass(folder / NOMINAL_FILE, moment)
+    if code == nominal:
+        return at_nominal, at_nominal, nominal_floor, code
+    at_code, floor = read_pass(folder / CHOSEN_FILE, moment)
+    if set(at_code) != set(at_nominal):
+        raise TlpError(f"{folder}: the two passes hold different currents")
+    return at_nominal, at_code, floor, code
 
 
 def read_curve(path):
@@ -96,10 +141,10 @@ def inverse(curve, readout):
     return low_i + (readout - low_r) / (high_r - low_r) * (high_i - low_i)
 
 
-def search_code(readouts, curve):
+def search_code(search, curve):
     """The code whose 5 A readout is nearest N(5 A); the lower code on a tie."""
     target = curve_at(curve, HIGH)
-    return min(range(CODES), key=lambda code: (abs(readouts[HIGH][code] - target), code))
+    return min(range(CODES), key=lambda code: (abs(search[code] - target), code))
 
 
 def two_point(r_low, r_high, curve, floor):
@@ -110,22 +155,21 @@ def two_point(r_low, r_high, curve, floor):
     return gain, curve_at(curve, LOW) - gain * r_low
 
 
-def error_a(readouts, code, curve, gain, offset):
+def error_a(readouts, curve, gain, offset):
     """Largest |I - I_injected| over 1 A to 5 A, with I = N^-1(a·r + b)."""
     worst = 0.0
-    for current in CURRENTS:
+    for current, readout in readouts.items():
         if LOW <= current <= HIGH:
-            estimate = inverse(curve, gain * readouts[current][code] + offset)
+            estimate = inverse(curve, gain * readout + offset)
             worst = max(worst, abs(estimate - current))
     return worst
 
 
-def calibrate(readouts, floor, curve, nominal):
-    """cal_error_a with the searched code and two-point calibration, raw_error_a at the nominal code."""
-    code = search_code(readouts, curve)
-    mapping = two_point(readouts[LOW][code], readouts[HIGH][code], curve, floor[code])
-    calibrated = UNDEFINED_ERROR_A if mapping is None else error_a(readouts, code, curve, *mapping)
-    raw = error_a(readouts, nominal, curve, 1.0, 0.0)
+def calibrate(at_nominal, at_code, floor, curve, code):
+    """cal_error_a at the searched code with two-point calibration, raw_error_a at the nominal code."""
+    mapping = two_point(at_code[LOW], at_code[HIGH], curve, floor)
+    calibrated = UNDEFINED_ERROR_A if mapping is None else error_a(at_code, curve, *mapping)
+    raw = error_a(at_nominal, curve, 1.0, 0.0)
     return {"code": code, "gain": None if mapping is None else mapping[0],
             "offset_ua": None if mapping is None else mapping[1], "cal_error_a": calibrated, "raw_error_a": raw}
 
@@ -135,12 +179,7 @@ def predicted_readouts(predictions_path, sizing_path, corner):
     """The sizing tool's 1 A and 5 A readouts at the nominal code's drawn ratio, in uA, or None at a
     corner that the tool does not predict (the crossings)."""
     try:
-        sizing = json.loads(Path(sizing_path).read_text())
-        trim_block = sizing["trim"]
-        scale = trim.code_ratio(sizing["device"], trim_block["nominal_code"]) / float(trim_block["r0"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise TlpError(f"{sizing_path}: cannot read the sizing ({error!r})") from None
-    try:
+        _, scale = nominal_scale(sizing_path)
         figures = read_predictions(predictions_path).get(corner)
     except ReportError as error:
         raise TlpError(str(error)) from None
@@ -169,24 +208,26 @@ def deviation_pct(predicted, simulated):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin.tlp", description="two-point calibration of the tlp readouts")
-    parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR when set")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the run folder, $SIGNOFF_DIR when not given")
+    parser.add_argument("--readout", type=float, required=True, help="s, the same for every station")
     parser.add_argument("--curve", default="design/negative_sensor/calibration.csv")
     parser.add_argument("--sizing", default="design/negative_sensor/sizing.json")
     parser.add_argument("--predictions", default="design/negative_sensor/predictions.csv")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
 
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.waves
     try:
+        if not arguments.folder:
+            raise TlpError("no run folder (argument or SIGNOFF_DIR)")
         if not arguments.corner:
             raise TlpError("no corner (--corner or SIGNOFF_CORNER)")
-        readouts, floor = read_readouts(path)
         curve = read_curve(arguments.curve)
         nominal = json.loads(Path(arguments.sizing).read_text())["trim"]["nominal_code"]
-        result = calibrate(readouts, floor, curve, nominal)
+        at_nominal, at_code, floor, code = read_run(arguments.folder, arguments.readout, curve, nominal)
+        result = calibrate(at_nominal, at_code, floor, curve, code)
         predicted = predicted_readouts(arguments.predictions, arguments.sizing, arguments.corner)
-        deviation = None if predicted is None else deviation_pct(
-            predicted, (readouts[LOW][nominal], readouts[HIGH][nominal]))
+        deviation = None if predicted is None else deviation_pct(predicted, (at_nominal[LOW], at_nominal[HIGH]))
     except (TlpError, OSError, ValueError, KeyError) as error:
         print(f"allpin.tlp: {error}", file=sys.stderr)
         return 1
@@ -204,8 +245,8 @@ def main(argv=None):
         print(f"the sizing tool predicts no readouts at {arguments.corner}, so no predict_dev_pct is printed")
     else:
         print(f"predict_dev_pct = {deviation:.6g}")
-    for current in CURRENTS:
-        print(f"readout_{column_name(current)[1:]}a_ua = {readouts[current][result['code']]:.6g}")
+    for current, readout in at_code.items():
+        print(f"readout_{column_name(current)[1:]}a_ua = {readout:.6g}")
     return 0
 
 

@@ -10,6 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from allpin import size, topology
+from allpin.outputs import write_together
 from allpin.spice import FAILURES, run_deck
 
 CODES = 8
@@ -257,17 +258,20 @@ def main(argv=None):
     sizing["trim"] = {"r0": r0, "base_ratio": result["base_ratio"], "unit_leg": result["unit_leg"],
                       "nominal_code": result["nominal_code"], "step_pct": result["step_pct"]}
 
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "trim.json").write_text(json.dumps(result, indent=2) + "\n")
-    (out / "trim-study.md").write_text(report(result, stamp))
-    Path(arguments.sizing_out).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.sizing_out).write_text(json.dumps(sizing, indent=2) + "\n")
+    written = write_results(arguments.out, arguments.sizing_out, result, sizing, stamp)
     print(f"gains {least[1]:.4f} ({least[0]}) to {greatest[1]:.4f} ({greatest[0]}), base ratio {base:.4f}, "
           f"unit leg {unit:.4f}, nominal code {chosen['nominal_code']}, step {chosen['step_pct']:.2f} %")
-    for path in (out / "trim.json", out / "trim-study.md", Path(arguments.sizing_out)):
+    for path in written:
         print(f"wrote {path}")
     return 0
+
+
+def write_results(out, sizing_out, result, sizing, stamp):
+    """Writes trim.json, trim-study.md and the trimmed sizing together, or none of them."""
+    out = Path(out)
+    return write_together({out / "trim.json": json.dumps(result, indent=2) + "\n",
+                           out / "trim-study.md": report(result, stamp),
+                           Path(sizing_out): json.dumps(sizing, indent=2) + "\n"})
 
 
 def report(result, stamp):

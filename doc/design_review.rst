@@ -6,7 +6,9 @@ cases 1 and 2, the first pass of the block found R14 and the D1 well fault,
 the rise-time and swing benches found ss_cold, X at 3.0 V and 0.5 A at ss,
 and a review of the stacked load (stacked-load.md) raised S1 to S7. That
 review was made by one reviewer given only the specification and the note,
-with its own decks, which are kept in design/negative_sensor/review/. Every finding stays in the table below with the test or recorded run
+with its own decks, which are kept in design/negative_sensor/review/. A
+third review tried the project from a clean clone with an empty HOME and read
+the landed tool chain, and raised T1 to T5. Every finding stays in the table below with the test or recorded run
 that covers it, or the issue that will build that test.
 
 Severity is graded by what the fault would do if it reached sign-off:
@@ -292,6 +294,57 @@ review-cases.md.
        no well diode (only the two pad diodes), which was checked in
        signoff's cells.spice. The review's own decks use capacitors instead.
      - The review's r21_wellmodels/step_test.cir.
+   * - T1
+     - ``make test`` alone on a clean clone gives 3 failed, because three
+       tests read the device tables and the test target built only the
+       package.
+     - low
+     - ``make test`` now builds the tables and diode B's sweep first, so the
+       README's two commands (``make`` and ``make test``) each work alone.
+     - A clean clone with an empty HOME running only ``make test``
+       (closing note of this change), and ``.ci/run``.
+   * - T2
+     - The bench decks were written directly in benches/, and the risetime,
+       droop and swing benches read at trim code 2 after the trim study
+       made code 3 nominal.
+     - medium
+     - ``allpin benches`` writes every deck from benches/templates/ with the
+       nominal code of sizing.json, the pulse list and the readout times of
+       design/negative_sensor/benches.toml filled in. The decks are
+       committed and held equal to the built ones by a rebuilt entry.
+     - ``signoff run``, check rebuilt, and tests/test_benches.py
+       (test_every_deck_reads_at_the_nominal_code,
+       test_post_steps_get_the_bench_times, test_readout_times_by_hand).
+   * - T3
+     - ``allpin trim`` wrote trim.json, trim-study.md and sizing.json one
+       after the other, so a failure between them left legs that disagree
+       with their study.
+     - low
+     - The three are staged and renamed together (allpin/outputs.py), and a
+       rename that fails part-way puts the replaced files back.
+     - tests/test_trim.py,
+       test_failed_rename_leaves_the_study_and_sizing_as_they_were, and
+       tests/test_outputs.py.
+   * - T4
+     - The stand-in's verdict took the worst value by the maximum alone on a
+       row with both bounds, so a value below the minimum passed unless it
+       was also the largest.
+     - medium
+     - The worst value is the one with the least margin to either bound.
+     - tests/test_standin.py, the two-bound cases in both orders and just
+       past each bound.
+   * - T5
+     - The tlp bench read code k at 390 + 100·k ns, 260 to 960 ns after its
+       pulse, where the specification reads 1 us after the pulse.
+     - high
+     - The tlp deck runs up to three passes: every station at the nominal
+       code, every code at 5 A for the search, and every station at the
+       chosen code. Each readout is taken 1 us after its own pulse. The deck
+       searches the code itself and allpin.tlp repeats the search and fails
+       on a different choice.
+     - tests/test_benches.py, test_deck_and_post_step_choose_the_same_code
+       (an ngspice run of the generated deck), tests/test_tlp.py, and the
+       stand-in figures before and after in the closing note of this change.
 
 
 R14 in detail

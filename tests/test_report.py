@@ -69,10 +69,12 @@ def test_diode_units_for_ngspice():
     assert report.with_um_units("XM1 X VSS PAD PW nfet L=1 W=40\n").strip() == "XM1 X VSS PAD PW nfet L=1 W=40"
 
 
-def test_code2_scale(tmp_path):
+def test_nominal_scale(tmp_path):
+    # Code 3 switches in ML0 and ML1: (8 + 1 + 2) / 2 over R0 = 5.5
     path = tmp_path / "sizing.json"
-    path.write_text('{"trim": {"r0": 5.0}, "device": {"M4": {"w": 2.0}, "M5": {"w": 8.0}, "ML1": {"w": 2.0}}}')
-    assert report.code2_scale(path) == pytest.approx(1.0)
-    path.write_text('{"trim": {}, "device": {}}')
+    path.write_text('{"trim": {"r0": 5.5, "nominal_code": 3}, "device": {"M4": {"w": 2.0}, "M5": {"w": 8.0}, '
+                    '"ML0": {"w": 1.0}, "ML1": {"w": 2.0}, "ML2": {"w": 4.0}}}')
+    assert report.nominal_scale(path) == (3, pytest.approx(1.0))
+    path.write_text('{"trim": {"r0": 5.5}, "device": {}}')
     with pytest.raises(report.ReportError, match="cannot read the trimmed sizing"):
-        report.code2_scale(path)
+        report.nominal_scale(path)

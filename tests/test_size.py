@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from allpin.spice import run_deck
-from allpin import size
+from allpin import outputs, size
 from allpin.devices import DiodeCurve, Kit, TableError
 
 ROOT = Path(__file__).parents[1]
@@ -114,7 +114,7 @@ def test_partial_output_is_cleaned_up(tmp_path, monkeypatch):
         raise OSError("disk full")
     written = size.write_outputs(tmp_path, "in", "tables", {}, {}, {"tt": {"x_5a_v": 1.0}}, [], [])
     assert [path.name for path in written] == ["untrimmed.json", "predictions.csv"]
-    monkeypatch.setattr(size.os, "replace", broken)
+    monkeypatch.setattr(outputs.os, "replace", broken)
     with pytest.raises(OSError):
         size.write_outputs(tmp_path / "second", "in", "tables", {}, {}, {"tt": {"x_5a_v": 1.0}}, [], [])
     assert list((tmp_path / "second").iterdir()) == []

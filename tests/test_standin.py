@@ -182,3 +182,33 @@ def test_met_stretch_row_listed_as_unmet_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text(pending.read_text() + f"stretch:droop_tight   tool: voids, {standin.UNMET}\n")
     assert standin.main(arguments) == 1
+
+
+# ROWS WITH BOTH BOUNDS
+BOTH = {"figure": "b.gain", "min": 0.5, "max": 10}
+
+
+@pytest.mark.parametrize("values", [[("ss", 0.4999), ("ff", 9.0)], [("ff", 9.0), ("ss", 0.4999)]])
+def test_value_just_below_the_min_of_a_two_bound_row(values):
+    assert standin.verdict(values, BOTH) == (("ss", 0.4999), False)
+
+
+@pytest.mark.parametrize("values", [[("ff", 10.0001), ("ss", 1.0)], [("ss", 1.0), ("ff", 10.0001)]])
+def test_value_just_above_the_max_of_a_two_bound_row(values):
+    assert standin.verdict(values, BOTH) == (("ff", 10.0001), False)
+
+
+def test_least_value_can_be_the_worst_of_a_two_bound_row():
+    values = [("tt", 5.0), ("ss", 0.55), ("ff", 9.9)]
+    assert standin.verdict(values, BOTH) == (("ss", 0.55), True)
+
+
+@pytest.mark.parametrize("values", [[("tt", 2.0), ("ff", 9.7), ("ss", 5.0)], [("ss", 5.0), ("ff", 9.7), ("tt", 2.0)]])
+def test_all_values_hold_and_the_nearest_to_a_bound_is_worst(values):
+    assert standin.verdict(values, BOTH) == (("ff", 9.7), True)
+
+
+def test_first_pair_wins_a_tie_of_margins():
+    values = [("ss", 0.75), ("ff", 9.75)]
+    assert standin.verdict(values, BOTH) == (("ss", 0.75), True)
+    assert standin.verdict(list(reversed(values)), BOTH) == (("ff", 9.75), True)

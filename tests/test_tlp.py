@@ -7,36 +7,29 @@ from measure import ROOT, run_measure
 
 CASES = ROOT / "tests" / "cases" / "tlp"
 NOMINAL = tlp.read_curve(CASES / "nominal.csv")          # 20 uA per A, 0.5 A to 5 A
+CURRENTS = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
+READOUT = 1130.2e-9
+FLOOR = 1e-5
 
 
-def readouts(scale=1.0, offset=0.0, bend=None):
-    """Readouts of a part whose code 3 gives scale·N + offset, with the codes 0.9 to 1.25 apart."""
-    result = {}
-    for current in tlp.CURRENTS:
-        value = scale * 20 * current + offset + (bend(current) if bend else 0.0)
-        result[current] = [value * (0.85 + 0.05 * code) for code in range(tlp.CODES)]
-    return result
+def part(scale=1.0, offset=0.0, bend=None):
+    """Readouts of a part that gives scale·N + offset at the code it is read at."""
+    return {current: scale * 20 * current + offset + (bend(current) if bend else 0.0) for current in CURRENTS}
 
 
-FLOOR = [1e-5] * tlp.CODES
+def factor(code):
+    """A code's readout over code 3's: 0.85 at code 0 to 1.2 at code 7."""
+    return 0.85 + 0.05 * code
 
 
-def write_waves(path, table, floor=1e-11, columns=None):
-    """A wrdata file whose SENSE columns hold each code's readout over its slot."""
-    names = columns or [tlp.column_name(current) for current in tlp.CURRENTS] + ["idle"]
-    lines = ["time " + " ".join(names)]
-    times = [0.0] + [tlp.FIRST_SLOT + code * tlp.SLOT + offset
-                     for code in range(tlp.CODES) for offset in (1e-9, 99e-9)]
-    for moment in times:
-        code = min(max(int((moment - tlp.FIRST_SLOT) // tlp.SLOT), 0), tlp.CODES - 1)
-        row = [table[current][code] * 1e-6 for current in tlp.CURRENTS] + [floor]
-        lines.append(f"{moment:.9e} " + " ".join(f"{value:.9e}" for value in row[:len(names)]))
-    path.write_text("\n".join(lines) + "\n")
+def at_code(readouts, code):
+    return {current: value * factor(code) for current, value in readouts.items()}
 
 
 # CALIBRATION
 def test_gain_and_offset_are_calibrated_out():
-    result = tlp.calibrate(readouts(scale=0.7, offset=5.0), FLOOR, NOMINAL, 3)
+    readouts = part(scale=0.7, offset=5.0)
+    result = tlp.calibrate(readouts, readouts, FLOOR, NOMINAL, 3)
     assert result["cal_error_a"] == pytest.approx(0.0, abs=1e-9)
     assert result["raw_error_a"] > 0.5
 
@@ -44,30 +37,38 @@ def test_gain_and_offset_are_calibrated_out():
 def test_error_just_past_half_an_ampere():
     # A bump at 3 A that the two points at 1 A and 5 A cannot see; N's slope is 20 uA per A
     for bump, above in ((10.002, True), (9.998, False)):
-        part = readouts(bend=lambda current: bump if current == 3.0 else 0.0)
-        result = tlp.calibrate({current: [value / (0.85 + 0.05 * 3) for value in values]
-                                for current, values in part.items()}, FLOOR, NOMINAL, 3)
+        readouts = part(bend=lambda current: bump if current == 3.0 else 0.0)
+        result = tlp.calibrate(readouts, readouts, FLOOR, NOMINAL, 3)
         assert (result["cal_error_a"] > 0.5) is above
+
+
+def test_raw_error_is_read_at_the_nominal_code_and_calibration_at_the_searched():
+    nominal = part(scale=1.3)
+    result = tlp.calibrate(nominal, at_code(part(), 6), FLOOR, NOMINAL, 6)
+    assert result["cal_error_a"] == pytest.approx(0.0, abs=1e-9)
+    assert result["raw_error_a"] == pytest.approx(1.05, abs=1e-9)
 
 
 def test_worst_current_in_either_order():
     for first, second in ((3.0, 4.0), (4.0, 3.0)):
         bumps = {first: 4.0, second: 8.0}
-        part = {current: [20 * current + bumps.get(current, 0.0)] * tlp.CODES for current in tlp.CURRENTS}
-        assert tlp.error_a(part, 0, NOMINAL, 1.0, 0.0) == pytest.approx(0.4)
+        readouts = {current: 20 * current + bumps.get(current, 0.0) for current in CURRENTS}
+        assert tlp.error_a(readouts, NOMINAL, 1.0, 0.0) == pytest.approx(0.4)
 
 
 def test_code_search_in_either_order():
-    part = {current: [0.0] * tlp.CODES for current in tlp.CURRENTS}
-    part[5.0] = [90.0, 99.0, 103.0, 120.0, 101.5, 80.0, 70.0, 60.0]
-    assert tlp.search_code(part, NOMINAL) == 1
-    part[5.0] = list(reversed(part[5.0]))
-    assert tlp.search_code(part, NOMINAL) == 6
+    search = [90.0, 99.0, 103.0, 120.0, 101.5, 80.0, 70.0, 60.0]
+    assert tlp.search_code(search, NOMINAL) == 1
+    assert tlp.search_code(list(reversed(search)), NOMINAL) == 6
+
+
+def test_code_search_takes_the_lower_code_on_a_tie():
+    assert tlp.search_code([90.0, 95.0, 105.0, 110.0, 120.0, 130.0, 140.0, 150.0], NOMINAL) == 1
 
 
 def test_flat_curve_under_the_floor_is_the_whole_range():
-    flat = {current: [1e-5] * tlp.CODES for current in tlp.CURRENTS}
-    result = tlp.calibrate(flat, [2e-5] * tlp.CODES, NOMINAL, 3)
+    flat = {current: 1e-5 for current in CURRENTS}
+    result = tlp.calibrate(flat, flat, 2e-5, NOMINAL, 3)
     assert result["cal_error_a"] == tlp.UNDEFINED_ERROR_A and result["gain"] is None
 
 
@@ -83,14 +84,105 @@ def test_inverse_clamps_into_the_curve():
 
 
 # FILES
+def write_pass(path, columns, floor=1e-11):
+    """A wrdata file whose columns hold each value, in uA, from 1 us to past the readout."""
+    names = list(columns) + (["idle"] if floor is not None else [])
+    values = [columns[name] * 1e-6 for name in columns] + ([floor] if floor is not None else [])
+    lines = ["time " + " ".join(names)]
+    for moment in (0.0, 1e-6, 1.14e-6):
+        lines.append(f"{moment:.9e} " + " ".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, readouts, nominal=3, code=3, chosen=None, floor=1e-11):
+    """The three pass files of a tlp run whose part reads readouts at the nominal code."""
+    folder.mkdir(exist_ok=True)
+    write_pass(folder / tlp.NOMINAL_FILE, {tlp.column_name(current): value for current, value in readouts.items()},
+               floor)
+    search = {f"code{index}": readouts[5.0] * factor(index) / factor(nominal) for index in range(tlp.CODES)}
+    search["chosen_code"] = (code if chosen is None else chosen) * 1e6
+    write_pass(folder / tlp.SEARCH_FILE, search, floor)
+    if code != nominal:
+        moved = {current: value * factor(code) / factor(nominal) for current, value in readouts.items()}
+        write_pass(folder / tlp.CHOSEN_FILE, {tlp.column_name(current): value for current, value in moved.items()},
+                   floor)
+
+
+def test_run_at_the_nominal_code_reads_one_pass(tmp_path):
+    # 5 A reads 100 uA at code 3, nearest N(5 A) = 100 uA
+    write_run(tmp_path, part())
+    at_nominal, at_searched, floor, code = tlp.read_run(tmp_path, READOUT, NOMINAL, 3)
+    assert code == 3 and at_searched == at_nominal
+    assert at_nominal[2.5] == pytest.approx(50.0) and floor == pytest.approx(1e-5)
+
+
+def test_run_at_another_code_reads_the_chosen_pass(tmp_path):
+    # 5 A reads 100 uA at code 3 only after scaling, so a part at 0.8 N is nearest at code 7
+    write_run(tmp_path, part(scale=0.8), code=7)
+    at_nominal, at_searched, _, code = tlp.read_run(tmp_path, READOUT, NOMINAL, 3)
+    assert code == 7
+    assert at_searched[5.0] == pytest.approx(80.0 * 1.2)
+    assert at_nominal[5.0] == pytest.approx(80.0)
+
+
+def test_stale_deck_choice_fails(tmp_path):
+    write_run(tmp_path, part(scale=0.8), code=7, chosen=6)
+    with pytest.raises(tlp.TlpError, match="the deck chose code 6, but code 7"):
+        tlp.read_run(tmp_path, READOUT, NOMINAL, 3)
+
+
+def test_missing_chosen_pass_fails(tmp_path):
+    write_run(tmp_path, part(scale=0.8), code=7)
+    (tmp_path / tlp.CHOSEN_FILE).unlink()
+    with pytest.raises(tlp.TlpError, match="cannot read"):
+        tlp.read_run(tmp_path, READOUT, NOMINAL, 3)
+
+
+def test_missing_search_pass_fails(tmp_path):
+    write_run(tmp_path, part())
+    (tmp_path / tlp.SEARCH_FILE).unlink()
+    with pytest.raises(tlp.TlpError, match="cannot read"):
+        tlp.read_run(tmp_path, READOUT, NOMINAL, 3)
+
+
+def test_search_without_a_code_fails(tmp_path):
+    write_pass(tmp_path / tlp.SEARCH_FILE, {f"code{index}": 100.0 for index in range(7)} | {"chosen_code": 3e6})
+    with pytest.raises(tlp.TlpError, match="no column code7"):
+        tlp.read_search(tmp_path / tlp.SEARCH_FILE, READOUT)
+
+
+def test_search_with_a_chosen_code_that_is_no_code_fails(tmp_path):
+    write_pass(tmp_path / tlp.SEARCH_FILE, {f"code{index}": 100.0 for index in range(8)} | {"chosen_code": 8e6})
+    with pytest.raises(tlp.TlpError, match="is not a code"):
+        tlp.read_search(tmp_path / tlp.SEARCH_FILE, READOUT)
+
+
+def test_pass_without_a_calibration_station_fails(tmp_path):
+    write_pass(tmp_path / "pass.txt", {tlp.column_name(current): 1.0 for current in CURRENTS[:-1]})
+    with pytest.raises(tlp.TlpError, match="no column s5p0"):
+        tlp.read_pass(tmp_path / "pass.txt", READOUT)
+
+
+def test_pass_without_the_idle_station_fails(tmp_path):
+    write_pass(tmp_path / "pass.txt", {tlp.column_name(current): 1.0 for current in CURRENTS}, floor=None)
+    with pytest.raises(tlp.TlpError, match="no column idle"):
+        tlp.read_pass(tmp_path / "pass.txt", READOUT)
+
+
+def test_readout_past_the_waveform_fails(tmp_path):
+    write_pass(tmp_path / "pass.txt", {tlp.column_name(current): 1.0 for current in CURRENTS})
+    with pytest.raises(tlp.TlpError, match="ends before"):
+        tlp.read_pass(tmp_path / "pass.txt", 1.2e-6)
+
+
+def test_missing_curve_file_fails(tmp_path):
+    with pytest.raises(tlp.TlpError, match="cannot read"):
+        tlp.read_curve(tmp_path / "none.csv")
+
+
 def test_non_monotone_curve_fails():
     with pytest.raises(tlp.TlpError, match="does not rise"):
         tlp.read_curve(CASES / "falling.csv")
-
-
-def test_missing_curve_fails(tmp_path):
-    with pytest.raises(tlp.TlpError, match="cannot read"):
-        tlp.read_curve(tmp_path / "none.csv")
 
 
 def test_garbled_curve_fails(tmp_path):
@@ -100,44 +192,27 @@ def test_garbled_curve_fails(tmp_path):
         tlp.read_curve(path)
 
 
-def test_readouts_from_waves(tmp_path):
-    table = readouts(scale=0.9)
-    write_waves(tmp_path / "tlp_waves.txt", table)
-    found, floor = tlp.read_readouts(tmp_path / "tlp_waves.txt")
-    assert found[5.0][7] == pytest.approx(table[5.0][7], rel=1e-6)
-    assert floor[0] == pytest.approx(1e-5)
-
-
-def test_missing_readout_file_fails(tmp_path):
-    with pytest.raises(tlp.TlpError, match="cannot read"):
-        tlp.read_readouts(tmp_path / "none.txt")
-
-
-def test_waves_without_a_station_fail(tmp_path):
-    names = [tlp.column_name(current) for current in tlp.CURRENTS[:-1]] + ["idle"]
-    write_waves(tmp_path / "tlp_waves.txt", readouts(), columns=names)
-    with pytest.raises(tlp.TlpError, match="no column s5p0"):
-        tlp.read_readouts(tmp_path / "tlp_waves.txt")
-
-
 def test_post_step_prints_the_figures(tmp_path):
-    write_waves(tmp_path / "tlp_waves.txt", readouts(scale=0.8, offset=2.0))
-    result, figures = run_measure("allpin.tlp", tmp_path / "tlp_waves.txt", "--corner", "tt",
+    write_run(tmp_path, part(scale=0.8, offset=2.0), code=7)
+    result, figures = run_measure("allpin.tlp", tmp_path, "--readout", str(READOUT), "--corner", "tt",
                                   "--curve", str(CASES / "nominal.csv"))
     assert result.returncode == 0, result.stderr
+    assert figures["code"] == 7
     assert figures["cal_error_a"] == pytest.approx(0.0, abs=1e-6)
     assert {"raw_error_a", "predict_dev_pct", "readout_5p0a_ua"} <= set(figures)
 
 
 def test_post_step_fails_on_a_garbled_file(tmp_path):
-    (tmp_path / "tlp_waves.txt").write_text("time s0p5\n0 x\n")
-    result, _ = run_measure("allpin.tlp", tmp_path / "tlp_waves.txt", "--corner", "tt")
-    assert result.returncode == 1
+    write_run(tmp_path, part())
+    (tmp_path / tlp.NOMINAL_FILE).write_text("time s1p0 s5p0 idle\n0 1 2 0\n1e-6 1 x 0\n2e-6 1 2 0\n")
+    result, _ = run_measure("allpin.tlp", tmp_path, "--readout", str(READOUT), "--corner", "tt",
+                            "--curve", str(CASES / "nominal.csv"))
+    assert result.returncode == 1 and "not a number" in result.stderr
 
 
 def test_post_step_needs_a_corner(tmp_path):
-    write_waves(tmp_path / "tlp_waves.txt", readouts())
-    result, _ = run_measure("allpin.tlp", tmp_path / "tlp_waves.txt")
+    write_run(tmp_path, part())
+    result, _ = run_measure("allpin.tlp", tmp_path, "--readout", str(READOUT))
     assert result.returncode == 1 and "no corner" in result.stderr
 
 
@@ -181,8 +256,9 @@ def test_printed_ss_figure_against_a_separate_calculation():
 
 
 def test_corner_without_prediction_prints_no_deviation(tmp_path):
-    write_waves(tmp_path / "tlp_waves.txt", readouts())
-    result, figures = run_measure("allpin.tlp", tmp_path / "tlp_waves.txt", "--corner", "ss_cold")
+    write_run(tmp_path, part())
+    result, figures = run_measure("allpin.tlp", tmp_path, "--readout", str(READOUT), "--corner", "ss_cold",
+                                  "--curve", str(CASES / "nominal.csv"))
     assert result.returncode == 0, result.stderr
     assert "predict_dev_pct" not in figures and "cal_error_a" in figures
     assert "predicts no readouts at ss_cold" in result.stdout

@@ -108,3 +108,43 @@ def test_drawn_legs_equal_the_trim_study():
         assert drawn[name] == legs[name], f"{name} is drawn at {drawn[name]}, the trim study gives {legs[name]}"
     assert drawn["ML1"]["w"] == pytest.approx(2 * drawn["ML0"]["w"])
     assert drawn["ML2"]["w"] == pytest.approx(4 * drawn["ML0"]["w"])
+
+
+# WRITTEN RESULTS
+def trim_outputs(tmp_path):
+    result = json.loads(COMMITTED.read_text())
+    sizing = {"generated": "test", "device": {}, "trim": {"r0": result["r0"]}}
+    out, sizing_out = tmp_path / "trim", tmp_path / "sizing" / "sizing.json"
+    return out, sizing_out, result, sizing, result["generated"]
+
+
+def test_results_are_written_together(tmp_path):
+    out, sizing_out, result, sizing, stamp = trim_outputs(tmp_path)
+    written = trim.write_results(out, sizing_out, result, sizing, stamp)
+    assert written == [out / "trim.json", out / "trim-study.md", sizing_out]
+    assert json.loads((out / "trim.json").read_text()) == result
+    assert (out / "trim-study.md").read_text() == trim.report(result, stamp)
+    assert json.loads(sizing_out.read_text()) == sizing
+
+
+def test_failed_rename_leaves_the_study_and_sizing_as_they_were(tmp_path, monkeypatch):
+    out, sizing_out, result, sizing, stamp = trim_outputs(tmp_path)
+    targets = [out / "trim.json", out / "trim-study.md", sizing_out]
+    for target in targets:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(f"old {target.name}\n")
+
+    real, calls = trim.os.replace, []
+
+    def replace(source, target):
+        calls.append(target)
+        if len(calls) == 2:
+            raise OSError("disk full")
+        return real(source, target)
+
+    monkeypatch.setattr("allpin.outputs.os.replace", replace)
+    with pytest.raises(OSError, match="disk full"):
+        trim.write_results(out, sizing_out, result, sizing, stamp)
+    assert [target.read_text() for target in targets] == [f"old {target.name}\n" for target in targets]
+    assert sorted(path.name for path in out.iterdir()) == ["trim-study.md", "trim.json"]
+    assert [path.name for path in sizing_out.parent.iterdir()] == ["sizing.json"]

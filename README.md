@@ -15,19 +15,18 @@ The block is two cells. `negative_sensor_core` holds the sensor, and `negative_s
 
 ## Use
 
-On a fresh machine of the `chip` kind, two commands do all the set-up and work:
+On a fresh machine of the `chip` kind, each of two commands does all its own set-up:
 
 ```
-make tables  # installs the Python package, sweeps the gm/ID tables and diode B
-make test    # runs the pytest tests, some of which read the tables
-make         # sizing, schematics, netlists, layouts, then signoff run
+make         # tables, sizing, trim study, schematics, netlists, nominal curve, benches, layouts, then signoff run
+make test    # the pytest tests, after the tables and diode B's sweep that some of them read
 ```
 
-The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml and the tables, and writes build/sizing/untrimmed.json and predictions.csv. `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, chooses the trim range and step, and writes build/trim/trim.json and build/sizing/sizing.json with the trim legs. Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration, and `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of the stand-in (doc/sizing-tool.md).
+Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml and the tables, and writes build/sizing/untrimmed.json and predictions.csv. `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration. `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of the stand-in (doc/sizing-tool.md).
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
-Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with rs_int = 0 on the pad diodes. The calibrated_error, droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, sweeps the tables, runs the tests, sizes the block, runs the trim study, builds the netlists, the nominal curve and the layouts, runs `signoff run`, `make standin` and `make report`, and prints signoff/pending and the time of each step.
+Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with rs_int = 0 on the pad diodes. The calibrated_error, droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, sweeps the tables, runs the tests, sizes the block, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs `signoff run`, `make standin` and `make report`, and prints signoff/pending and the time of each step.
 
 `make crossings` runs the standby, droop and risetime benches outside CI at the corner crossings of signoff/crossings.toml, with the stand-in for the pulse benches (doc/benches.md).
 
@@ -49,12 +48,12 @@ The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repos
 | Path | Contents |
 |---|---|
 | allpin/ | the sizing and trim tool (`allpin` command) |
-| design/negative_sensor/ | sizing input (sizing.toml), committed copies of the generated sizing.json and predictions.csv, the first-pass sizes, hand-calculation decks and the rise-time candidate study |
+| design/negative_sensor/ | sizing input (sizing.toml), bench stimulus (benches.toml), committed copies of the generated sizing.json and predictions.csv, the first-pass sizes, hand-calculation decks and the rise-time candidate study |
 | xschem/ | generated schematics and symbols, committed copies of build/xschem |
-| benches/ | testbench decks for `signoff run` |
+| benches/ | testbench decks for `signoff run`, generated from benches/templates/ and committed |
 | layout/ | Magic device script, KLayout placement script |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | design notes, reports and the review table design_review.rst |
 | tests/ | pytest tests, cases, fixtures and fault patches |
 
-Generated schematics, sizing.json, predictions.csv, trim.json, calibration.csv and doc/trim-study.md are refreshed with `make views` and committed. signoff checks that the committed copies equal the built ones.
+Generated schematics, sizing.json, predictions.csv, trim.json, calibration.csv, doc/trim-study.md and the bench decks are refreshed with `make views` and committed. signoff checks that the committed copies equal the built ones.

@@ -1,6 +1,8 @@
 # Pulse benches
 
-Two binding rows are pulse runs: the 5 A readout may move by at most 10 % as the rise time goes from 200 ps to 2 ns and 20 ns, and pad swings of 0 to 3.3 V with 1 ns edges may give no readout above the 0.5 A level. Both benches instantiate the top cell `negative_sensor` several times in one deck, each copy with its own supplies, and hold the trim at code 2 (TRIM1 high). Each deck writes its waveforms with `wrdata`, and a measure in the `allpin` package prints the figures as signoff's `post` step.
+Two binding rows are pulse runs: the 5 A readout may move by at most 10 % as the rise time goes from 200 ps to 2 ns and 20 ns, and pad swings of 0 to 3.3 V with 1 ns edges may give no readout above the 0.5 A level. Both benches instantiate the top cell `negative_sensor` several times in one deck, each copy with its own supplies, and hold the trim at the nominal code of sizing.json. Each deck writes its waveforms with `wrdata`, and a measure in the `allpin` package prints the figures as signoff's `post` step.
+
+Every deck in benches/ is written by `allpin benches` (`make benches`) from its template in benches/templates/ and committed, and signoff's rebuilt check holds the committed decks equal to the built ones. The generator fills in the nominal code of sizing.json, the supply and pulse of sizing.toml, and the stimulus of design/negative_sensor/benches.toml (pulse start, reset, readout delay, pulse lists, swing cycles and the standby window). The post steps in signoff/negative_sensor.toml and signoff/crossings.toml take the same times as arguments, and tests/test_benches.py holds them equal to the generator's.
 
 ## risetime
 
@@ -30,7 +32,7 @@ Both benches void in signoff's own runs at every corner ("Timestep too small" at
 
 ## Results
 
-All figures below are from `make standin` after `make signoff` on the extracted top cell with the stacked load (stacked-load.md), in the run folders build/standin/risetime/CORNER and build/standin/swing/CORNER. The first-pass columns are the same runs on the build of commit b13edd0, before the load was stacked. The predicted shift is printed by `design/negative_sensor/candidates/shift_model.sh --built` from the same runs' stored levels.
+The first two tables below are from `make standin` after `make signoff` on the extracted top cell with the stacked load (stacked-load.md) at commit 3bce1f3, before `allpin size` re-sized the cell, at trim code 2, in the run folders build/standin/risetime/CORNER and build/standin/swing/CORNER. The first-pass columns are the same runs on the build of commit b13edd0, before the load was stacked. The predicted shift is printed by `design/negative_sensor/candidates/shift_model.sh --built` from the same runs' stored levels.
 
 | Corner | 200 ps readout (uA) | shift_2n_pct | shift_20n_pct | shift_pct | Predicted shift (%) | First-pass shift_pct | well_lag_v | lag_time_ns | x_min_v |
 |---|---|---|---|---|---|---|---|---|---|
@@ -51,6 +53,18 @@ The rise_time row is met at every corner it names. The model of stacked-load.md 
 | tt_hot | 2.91e-4 | 19.26 | 2.99e-4 | 1.221 | 1.5e-5 | 1.1e-5 |
 
 The swings leave the readout at the leakage floor at every corner, and the 0.5 A readout lies nearly six orders of magnitude above it. In the first pass a 0.5 A pulse stored only 0.88 V at ss and tt_cold, below M3's threshold, and the bench printed its failing value there.
+
+The same benches on the tool's sizing with the trim legs, at the nominal code 3 (`make standin` on the build of this change):
+
+| Corner | 200 ps readout (uA) | shift_2n_pct | shift_20n_pct | shift_pct | well_lag_v | x_min_v | readout_pulse_ua | swing ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 83.60 | 0.17 | 1.66 | 1.66 | 0.661 | 0.890 | 40.19 | 7.3e-7 |
+| ss | 61.52 | 0.53 | 1.16 | 1.16 | 0.683 | 0.886 | 28.92 | 9.8e-7 |
+| ff | 111.46 | 0.07 | 1.41 | 1.41 | 0.612 | 0.871 | 57.05 | 5.4e-7 |
+| tt_cold | 77.39 | 0.66 | 0.11 | 0.66 | 0.876 | 0.804 | 40.33 | 6.5e-7 |
+| tt_hot | 88.10 | 0.07 | 1.86 | 1.86 | 0.453 | 1.045 | 41.30 | 5.1e-6 |
+
+Before this change the same benches read at code 2, and shift_pct was 1.67, 1.16, 1.42, 0.66 and 1.87 % and the swing ratio at most 5.5e-6 (`.ci/run` on a clean clone of commit bb1a142). Both figures are ratios, so the code moves them little.
 
 ## Hand check of shift_pct
 
@@ -79,7 +93,7 @@ The linear estimate lies 20 % above the simulated shift, and M3 with its mirror 
 | ff_rc_high | ff | 27 | 3.3 | high |
 | ss_rc_low | ss | 27 | 3.3 | low |
 
-The figures with the stacked load:
+The figures with the stacked load, at commit 3bce1f3 before `allpin size` re-sized the cell, at trim code 2:
 
 | Corner | idd_ua, larger pad | droop_pct | shift_pct | 200 ps readout (uA) | level_200p_v | well_lag_v | x_min_v |
 |---|---|---|---|---|---|---|---|
@@ -98,11 +112,27 @@ With the stacked load the crossing of ss and -40 C shifts the readout by 7.45 %,
 
 ff_rc_high and ss_rc_low give the standby and risetime figures of ff and ss to six digits. The cell has no resistor or capacitor of the kit (M6 is a MOS capacitor), and the extracted wiring capacitance does not follow the corner's resistor and capacitor setting, so the crossing of passives against transistors does not reach this cell as drawn.
 
+The same crossings on the tool's sizing with the trim legs, every bench at the nominal code 3 and the tlp bench read 1 us after each pulse (`make crossings` on the build of this change, build/crossings/BENCH/CORNER, standby from signoff sim):
+
+| Corner | idd_ua, larger pad | droop_pct | shift_pct | 200 ps readout (uA) | well_lag_v | x_min_v | tlp code | cal_error_a (A) |
+|---|---|---|---|---|---|---|---|---|
+| tt (reference) | 1.1e-4 | 1.12 | 1.66 | 83.60 | 0.661 | 0.890 | 5 | 0.003 |
+| ss_cold | 5.0e-5 | 0.91 | 4.68 | 52.79 | 0.878 | 0.795 | 7 | 0.230 |
+| ff_hot_3v0 | 1.08e-2 | 1.41 | 1.87 | 106.59 | 0.450 | 0.739 | 1 | 0.020 |
+| ff_rc_high | 1.1e-4 | 1.04 | 1.41 | 111.46 | 0.612 | 0.871 | 1 | 0.023 |
+| ss_rc_low | 9.6e-5 | 1.20 | 1.16 | 61.52 | 0.683 | 0.886 | 7 | 0.042 |
+
+Every row holds at every crossing. At ss and -40 C the search ends at code 7, the end of the trim range, and the 5 A readout there is 65.1 uA against N(5 A) = 94.3 uA, so the two-point gain carries the rest.
+
 ## tlp
 
-benches/tlp.sp is the bench of the calibrated_error row and the stretch rows untrimmed_error and prediction_error. It has eleven stations, each a TLP line in Norton form on its own copy of the top cell with its own VDDIO and SENSE sources. Ten stations take one pulse of 0.5 A to 5 A in 0.5 A steps (200 ps edges, 30 ns wide, from 100 ns), and the eleventh stays idle and gives the leakage floor. After the pulses the shared trim pins step through codes 0 to 7, one every 100 ns from 300 ns, and SENSE is read 90 ns into each slot. The stored level does not depend on the code, so one pulse gives the readout at all eight codes, as a tester would read a part after one zap.
+benches/tlp.sp is the bench of the calibrated_error row and the stretch rows untrimmed_error and prediction_error. It has eleven stations, each a TLP line in Norton form on its own copy of the top cell with its own VDDIO, SENSE and trim sources, so each station holds its own code. Every station takes one pulse of 200 ps edges and 30 ns width from 100 ns, and the eleventh stays idle and gives the leakage floor. Every readout is taken 1 us after the end of its own pulse (1130.2 ns), at the code it is judged at, so the deck runs up to three passes, with `alterparam` and `reset` between them:
 
-`python3 -m allpin.tlp` reads the waveforms, the committed nominal curve N (design/negative_sensor/calibration.csv) and the sizing, and prints:
+1. Every station at the nominal code, with 0.5 A to 5 A in 0.5 A steps. These readouts give raw_error_a and, at tt on the schematic, the nominal curve N (`allpin calibrate` runs this pass alone).
+2. Stations 0 to 7 at 5 A, each at its own code 0 to 7. The deck picks the code whose readout is nearest N(5 A), the lower code on a tie, from the target that `allpin benches` wrote into it.
+3. Every station at the chosen code, with 0.5 A to 5 A. This pass is left out when the chosen code is the nominal one, because pass 1 then holds the same readouts.
+
+Each pass writes its own file (tlp_nominal.txt, tlp_search.txt, tlp_chosen.txt). `python3 -m allpin.tlp` reads them, the committed nominal curve N (design/negative_sensor/calibration.csv) and the sizing, repeats the code search, and fails when its choice differs from the deck's, since the deck's target is then stale. It prints:
 
 | Figure | Meaning |
 |---|---|
@@ -115,18 +145,16 @@ benches/tlp.sp is the bench of the calibrated_error row and the stretch rows unt
 
 The tlp runs void in signoff as the other pulse benches do, so calibrated_error is a 'tool:' row, and `make standin` measures it and prints the two stretch rows beside it without gating on them.
 
-`make standin` after `make signoff`, extracted top cell with the tool's sizing and trim legs, run folders build/standin/tlp/CORNER:
+The earlier bench held one pass and stepped the shared trim pins through codes 0 to 7 after the pulses, reading code k at 390 + 100·k ns, 260 to 960 ns after its pulse. The table compares it with the present bench, both from `make standin` after `make signoff` on the extracted top cell (run folders build/standin/tlp/CORNER). The earlier figures are from `.ci/run` on a clean clone of commit bb1a142, the present ones from the build of this change, with N simulated again at 1 us.
 
-| Corner | code | cal_error_a (A) | raw_error_a (A) | predict_dev_pct |
-|---|---|---|---|---|
-| tt | 5 | 0.003 | 1.73 | 23.4 |
-| ss | 7 | 0.042 | 3.84 | 44.6 |
-| ff | 0 | 0.023 | 2.35 | 8.4 |
-| tt_cold | 7 | 0.039 | 2.51 | 130.4 |
-| tt_hot | 4 | 0.008 | 1.04 | 2.2 |
+| Corner | code, earlier | code | cal_error_a, earlier (A) | cal_error_a (A) | raw_error_a, earlier (A) | raw_error_a (A) | predict_dev_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 5 | 0.0034 | 0.0035 | 1.73 | 1.80 | 24.7 |
+| ss | 7 | 7 | 0.0417 | 0.0417 | 3.84 | 3.87 | 46.5 |
+| ff | 0 | 1 | 0.0226 | 0.0229 | 2.35 | 2.25 | 9.3 |
+| tt_cold | 7 | 7 | 0.0386 | 0.0382 | 2.51 | 2.57 | 133.3 |
+| tt_hot | 4 | 4 | 0.0083 | 0.0081 | 1.04 | 1.12 | 2.9 |
 
-The calibrated error is at most 0.042 A, against the 0.5 A of the row and of Paper III across corners. The untrimmed error (at most 3.84 A) and the prediction error (at most 130 %) miss their stretch rows. N is simulated on the schematic's simulation netlist, which has no wiring, so the extracted cell reads below it at tt and the search picks code 5 there, not the nominal code 3.
+The calibrated error is at most 0.042 A, against the 0.5 A of the row and of Paper III across corners. Reading 1 us after the pulse lowers N by 0.19 to 0.33 % (design/negative_sensor/calibration.csv before and after) and moves the raw error by up to 0.1 A, and at ff the readout nearest N(5 A) is now at code 1. The untrimmed error (at most 3.87 A) and the prediction error (at most 133 %) miss their stretch rows. N is simulated on the schematic's simulation netlist, which has no wiring, so the extracted cell reads below it at tt and the search picks code 5 there, not the nominal code 3. Every corner therefore runs all three passes, and one tlp run takes 35.6 s against 12.6 s for the earlier bench (tt, one thread, both runs side by side on this machine).
 
-The shrunk_m1 fault (M1 at 1.4 um) gives cal_error_a of 0.11, 1.20, 1.00, 0.21 and 0.28 A at tt, ss, ff, tt_cold and tt_hot (build/standin/faults/shrunk_m1/tlp/CORNER), with every readout below 12 nA.
-
-At the corner crossings (`make crossings`, outside CI, build/crossings/tlp/CORNER) cal_error_a is 0.003, 0.230, 0.021, 0.023 and 0.042 A at tt, ss_cold, ff_hot_3v0, ff_rc_high and ss_rc_low. At ss and -40 C the search ends at code 7, the end of the trim range, and the 5 A readout there is 65.2 uA against N(5 A) = 94.5 uA, so the two-point gain carries the rest.
+The shrunk_m1 fault (M1 at 1.4 um) reads -3.2 to 10.7 nA at 1 A and 5 A, 1 us after the pulse. At tt, ss and ff r(5 A) - r(1 A) lies within the leakage floor of about 37 pA, so the calibration is undefined and cal_error_a is 4 A, and it is 0.18 A at tt_cold and 1.24 A at tt_hot (build/standin/faults/shrunk_m1/tlp/CORNER). The earlier bench gave 0.11, 1.20, 1.00, 0.21 and 0.28 A at tt, ss, ff, tt_cold and tt_hot.

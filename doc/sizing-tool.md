@@ -82,14 +82,14 @@ Largest deviation at each corner, from `make report` after `make standin` on the
 
 | Corner | Figure | Predicted | ngspice | Deviation | Run |
 |---|---|---|---|---|---|
-| tt | shift_pct | 2.59 % | 1.67 % | +55 % | stand-in risetime tt |
-| ss | shift_pct | 2.20 % | 1.16 % | +89 % | stand-in risetime ss |
-| ff | shift_pct | 2.33 % | 1.42 % | +64 % | stand-in risetime ff |
+| tt | shift_pct | 2.59 % | 1.66 % | +56 % | stand-in risetime tt |
+| ss | shift_pct | 2.20 % | 1.16 % | +90 % | stand-in risetime ss |
+| ff | shift_pct | 2.33 % | 1.41 % | +65 % | stand-in risetime ff |
 | tt_cold | shift_pct | 1.94 % | 0.66 % | +195 % | stand-in risetime tt_cold |
-| tt_hot | shift_pct | 2.32 % | 1.87 % | +24 % | stand-in risetime tt_hot |
+| tt_hot | shift_pct | 2.32 % | 1.86 % | +25 % | stand-in risetime tt_hot |
 | ff_hot | droop_pct | 0.015 % | 1.40 % | -99 % | stand-in droop ff_hot |
 
-The readout is predicted at R0, and the report scales it to the drawn ratio at trim code 2, which the benches use. The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.4 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+18 % at tt, +98 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.
+The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.4 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+20 % at tt, +101 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.
 
 ## Trim study
 
