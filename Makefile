@@ -15,7 +15,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate benches report schematics netlist views layout signoff standin crossings test clean
+.PHONY: all setup tables size trim calibrate benches rs report schematics netlist views layout signoff standin crossings sensitivity test clean
 
 all: netlist layout signoff
 
@@ -107,9 +107,10 @@ $(BENCHES) &: $(SIZES) $(SIZING) $(STIMULUS) $(CURVE) $(foreach bench,$(BENCH_NA
 	$(ALLPIN) benches --sizing $(SIZES) --curve $(CURVE) --out build/benches
 
 # Committed copies of the generated schematics, sizing and benches
-views: schematics $(SIZES) $(CURVE) $(BENCHES)
+views: schematics $(SIZES) $(CURVE) $(BENCHES) $(RS)
 	cp $(SCHEMATICS) xschem/
 	cp $(BENCHES) benches/
+	cp build/pad_diodes/rs.md doc/pad-diode-band.md
 	cp $(SIZES) build/sizing/predictions.csv build/trim/trim.json design/negative_sensor/
 	cp build/trim/trim-study.md doc/
 	cp $(CURVE) design/negative_sensor/
@@ -117,16 +118,37 @@ views: schematics $(SIZES) $(CURVE) $(BENCHES)
 # LAYOUT
 include layout/layout.mk
 
+# PAD DIODES
+# The series resistance of the drawn pad diodes from the layout's cuts and
+# straps and the kit's sheet figures, its band at every corner and the
+# nominal, then diode B swept at the band's ends and nominal.
+PAD_METAL = build/pad_diodes/metal.json
+RS = build/pad_diodes/rs.json build/pad_diodes/rs.md
+BAND_SWEEP = build/pad_diodes/diode_b_band.csv
+
+rs: $(RS) $(BAND_SWEEP)
+
+$(PAD_METAL): $(LAYOUT_CELLS) layout/diode_metal.py
+	@mkdir -p build/pad_diodes
+	$(PYTHON_EXE) layout/diode_metal.py build/gds/negative_sensor.gds $@
+
+$(RS) &: $(PAD_METAL) build/tables/diode_b.csv $(SIZING) signoff/negative_sensor.limits.toml signoff/crossings.toml \
+	  allpin/pad_diode.py allpin/size.py build/.setup
+	$(ALLPIN) rs --metal $(PAD_METAL) --out build/pad_diodes
+
+$(BAND_SWEEP): $(RS) $(SIZING) allpin/diode.py
+	$(ALLPIN) diode --rs build/pad_diodes/rs.json --out build/pad_diodes
+
 # SIGN-OFF
 # Every view that signoff compares with its committed copy is built first.
-signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES)
+signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES) $(RS)
 	signoff run signoff/negative_sensor.toml
 
 # Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for every row
 # whose pending reason starts with 'tool:'.
 # The shrunk_m1 fault's own runs void as well, so the stand-in judges that fault
 # from the run folders that signoff's fault check keeps.
-standin: build/.setup
+standin: build/.setup $(RS)
 	$(PYTHON) -m allpin.standin
 	$(PYTHON) -m allpin.standin --runs build/signoff/negative_sensor/faults/shrunk_m1/run/spec \
 	  --out build/standin/faults/shrunk_m1 --fault shrunk_m1 calibrated_error
@@ -137,7 +159,7 @@ standin: build/.setup
 # is missing.
 CROSSINGS = tt,ss_cold,ff_hot_3v0,ff_rc_high,ss_rc_low
 
-crossings: netlist layout build/.setup
+crossings: netlist layout build/.setup $(RS)
 	signoff sim signoff/crossings.toml standby
 	-signoff sim signoff/crossings.toml droop
 	-signoff sim signoff/crossings.toml risetime
@@ -148,6 +170,18 @@ crossings: netlist layout build/.setup
 	-signoff sim signoff/crossings.toml tlp
 	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.tlp/spec --out build/crossings \
 	  --corners $(CROSSINGS) calibrated_error
+
+# SENSITIVITY TO THE SERIES RESISTANCE
+# Outside CI. The pulse benches of signoff's last run again at R_s = 0 and at
+# the band's low end, nominal and top, every verdict printed and none held to
+# signoff/pending.
+SENSITIVITY_BANDS = zero low nominal top
+
+sensitivity: build/.setup $(RS)
+	for band in $(SENSITIVITY_BANDS); do \
+	  $(PYTHON) -m allpin.standin --study --band $$band --out build/sensitivity/$$band \
+	    calibrated_error rise_time droop || exit 1; \
+	done
 
 # PREDICTIONS BESIDE NGSPICE
 # Reads the stand-in's run folders, so it runs after make standin.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from allpin import benches, calibrate, diode, report, schematic, shrink, size, sizes, tables, topology, trim
+from allpin import benches, calibrate, diode, pad_diode, report, schematic, shrink, size, sizes, tables, topology, trim
 
 
 def command_schematic(arguments):
@@ -30,7 +30,7 @@ def command_devices(arguments):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     steps = {"tables": tables.main, "diode": diode.main, "size": size.main, "report": report.main, "trim": trim.main,
-             "calibrate": calibrate.main, "shrink": shrink.main, "benches": benches.main}
+             "calibrate": calibrate.main, "shrink": shrink.main, "benches": benches.main, "rs": pad_diode.main}
     if argv[:1] and argv[0] in steps:
         return steps[argv[0]](argv[1:])
 
@@ -50,6 +50,7 @@ def main(argv=None):
     commands.add_parser("calibrate", help="simulate the nominal curve N at tt", add_help=False)
     commands.add_parser("shrink", help="predict cal_error_a against M1's width", add_help=False)
     commands.add_parser("benches", help="write the bench decks from their templates", add_help=False)
+    commands.add_parser("rs", help="series resistance of the drawn pad diodes, its band and nominal", add_help=False)
 
     step = commands.add_parser("devices", help="write the device list of the Magic layout script")
     step.add_argument("--sizes", default="build/sizing/sizing.json")

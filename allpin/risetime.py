@@ -65,6 +65,9 @@ def measure(time, columns, pulse_start, width, delay, lag_threshold):
     x_names = [name for name in columns if name.startswith("x_")]
     if len(x_names) != 1:
         raise RisetimeError("expected one column of node X")
+    vgs_names = [name for name in columns if name.startswith("vgs_")]
+    if len(vgs_names) != 1:
+        raise RisetimeError("expected one column of M1's gate-source voltage")
 
     figures = {}
     for rise in sorted(readouts):
@@ -80,6 +83,7 @@ def measure(time, columns, pulse_start, width, delay, lag_threshold):
     figures["well_lag_v"] = max(lag)
     figures["lag_time_ns"] = 1e9 * time_above(time, lag, lag_threshold)
     figures["x_min_v"] = min(columns[x_names[0]])
+    figures["m1_vgs_max_v"] = max(columns[vgs_names[0]])
     return figures
 
 

@@ -9,11 +9,13 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from allpin.pad_diode import PadDiodeError, resistance_at
 from allpin.spice import FAILURES
 
 # The kit's pad-diode models carry a per-area series resistance that comes out
 # near 3e-13 ohm with the area in um2, and ngspice then voids pulse runs. The
-# kit's own ESD diode wrappers pass rs_int = 0, so the stand-in does the same.
+# stand-in replaces it by the drawn diode's own series resistance, or by 0 as
+# the kit's own ESD diode wrappers do.
 PAD_DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 
 # A pending reason that holds this phrase lists the row as measured and missed.
@@ -28,18 +30,66 @@ class StandinError(Exception):
     pass
 
 
-def with_zero_rs(netlist):
-    lines, changed = [], 0
-    for line in netlist.splitlines():
+def pad_diode_lines(netlist):
+    """(line index, words, model, nets, parameters) of every pad-diode instance."""
+    lines = netlist.splitlines()
+    found = []
+    for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0][:1].lower() == "x" and any(word.lower() in PAD_DIODES for word in words):
-            if not any(word.lower().startswith("rs_int=") for word in words):
-                line += " rs_int=0"
-            changed += 1
-        lines.append(line)
-    if not changed:
+        lowered = [word.lower() for word in words]
+        if not words or words[0][:1].lower() != "x" or not any(word in PAD_DIODES for word in lowered):
+            continue
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            raise StandinError(f"netlist line {index + 1}: a pad diode continued on the next line is not read")
+        position = next(place for place, word in enumerate(lowered) if word in PAD_DIODES)
+        nets = tuple(words[1:position])
+        if len(nets) != 2:
+            raise StandinError(f"netlist line {index + 1}: a pad diode with {len(nets)} nets")
+        parameters = {}
+        for word in words[position + 1:]:
+            name, equals, value = word.partition("=")
+            if not equals or not value:
+                raise StandinError(f"netlist line {index + 1}: cannot read {word!r}")
+            parameters[name.lower()] = value
+        found.append((index, words[:position + 1], lowered[position], nets, parameters))
+    if not found:
         raise StandinError("no pad diode found in the netlist")
-    return "\n".join(lines) + "\n", changed
+    return lines, found
+
+
+def with_series_rs(netlist, resistance):
+    """Gives every pad diode the series resistance resistance[model] in ohm through rs_int.
+
+    The kit divides rs_int by each line's area, and Magic extracts every finger
+    as its own line, so rs_int is the resistance times the area summed over all
+    lines of the same model between the same two nets. A line with m or a mult
+    other than 1 is refused, because its share of the area would be wrong.
+    """
+    lines, found = pad_diode_lines(netlist)
+    totals = {}
+    for index, _, model, nets, parameters in found:
+        if "m" in parameters or float_of(parameters.get("mult", "1"), index) != 1:
+            raise StandinError(f"netlist line {index + 1}: a pad diode with m or mult is not allowed")
+        if "area" not in parameters:
+            raise StandinError(f"netlist line {index + 1}: a pad diode without area")
+        if model not in resistance:
+            raise StandinError(f"no series resistance for {model}")
+        totals[model, nets] = totals.get((model, nets), 0.0) + float_of(parameters["area"], index)
+    for index, head, model, nets, parameters in found:
+        kept = [f"{name}={value}" for name, value in parameters.items() if name != "rs_int"]
+        lines[index] = " ".join(head + kept + [f"rs_int={resistance[model] * totals[model, nets]:.6g}"])
+    return "\n".join(lines) + "\n", len(found)
+
+
+def with_zero_rs(netlist):
+    return with_series_rs(netlist, dict.fromkeys(PAD_DIODES, 0.0))
+
+
+def float_of(text, index):
+    try:
+        return float(text)
+    except ValueError:
+        raise StandinError(f"netlist line {index + 1}: {text!r} is not a number") from None
 
 
 def entry(path, table, name):
@@ -134,13 +184,13 @@ def stretch_rows(limits, benches):
     return [row for row in data.get("spec", []) if row.get("stretch") and row["figure"].split(".")[0] in benches]
 
 
-def run_one(source, folder, post, corner=None):
+def run_one(source, folder, post, corner, resistance):
     for name in ("run.sp", "cells.spice"):
         if not (source / name).is_file():
             raise StandinError(f"{source / name}: missing, run signoff first")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(source / "run.sp", folder / "run.sp")
-    netlist, count = with_zero_rs((source / "cells.spice").read_text())
+    netlist, count = with_series_rs((source / "cells.spice").read_text(), resistance)
     (folder / "cells.spice").write_text(netlist)
 
     simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -180,12 +230,18 @@ def corners_of(row, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin.standin",
-                                     description="rerun sign-off bench runs with rs_int = 0 on the pad diodes")
+                                     description="rerun sign-off bench runs with the drawn series resistance on the "
+                                                 "pad diodes")
     parser.add_argument("--config", default="signoff/negative_sensor.toml")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--runs", default="build/signoff/negative_sensor/spec", help="signoff's bench run folders")
     parser.add_argument("--out", default="build/standin")
+    parser.add_argument("--rs", default="build/pad_diodes/rs.json", help="allpin rs's series resistances")
+    parser.add_argument("--band", default="nominal", choices=("zero", "low", "nominal", "top"),
+                        help="the point of the band that every corner runs at")
+    parser.add_argument("--study", action="store_true",
+                        help="print every verdict without holding it to the pending list, for runs outside CI")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--corners", help="comma-separated corners in place of the row's, for runs outside sign-off")
     parser.add_argument("--fault", help="the runs are of this planted fault, which must miss a row unless its "
@@ -221,10 +277,16 @@ def main(argv=None):
     # bench share its runs, so no two workers write the same folder.
     runs = {(bench_name, corner): post for _, bench_name, corner, post in jobs}
 
+    try:
+        resistance = {corner: resistance_at(arguments.rs, corner, arguments.band) for _, corner in runs}
+    except PadDiodeError as error:
+        print(f"allpin.standin: {error}", file=sys.stderr)
+        return 1
+
     def one(run):
         bench_name, corner = run
         source = Path(arguments.runs) / bench_name / corner
-        return run_one(source, Path(arguments.out) / bench_name / corner, runs[run], corner)
+        return run_one(source, Path(arguments.out) / bench_name / corner, runs[run], corner, resistance[corner])
 
     failed = False
     results = {}
@@ -250,8 +312,9 @@ def main(argv=None):
             print(f"allpin.standin: {bench_name} at {corner} printed no {figure}", file=sys.stderr)
             failed = True
             continue
+        ohms = ", ".join(f"{model.split('__')[-1]} {value:.4g} ohm" for model, value in resistance[corner].items())
         for value in found[figure]:
-            print(f"{bench_name} {corner}: {figure} = {value:.6g} ({count} pad diodes with rs_int = 0)")
+            print(f"{bench_name} {corner}: {figure} = {value:.6g} ({count} pad-diode lines at R_s {ohms})")
             values[row_name].append((corner, value))
     if failed:
         return 1
@@ -265,7 +328,7 @@ def main(argv=None):
         print(f"stand-in {row_name}: {figure} = {worst:.6g}{unit} at {corner} ({bounds}), "
               f"{'met' if held else 'UNMET'}")
         caught = caught or not held
-        if fault:
+        if fault or arguments.study:
             continue
         listed_unmet = UNMET in reasons.get(row_name, "")
         if held and listed_unmet:
@@ -314,7 +377,7 @@ def main(argv=None):
                   f"({bounds}), {'met' if held else 'UNMET'}")
             # An unmet stretch figure must still stand on the pending list, as stretch:ROW
             listed_unmet = UNMET in listed.get(f"stretch:{row['name']}", "")
-            if not fault and held == listed_unmet:
+            if not fault and not arguments.study and held == listed_unmet:
                 print(f"allpin.standin: stretch row {row['name']} is {'met' if held else 'unmet'}, but "
                       f"{arguments.pending} {'lists' if held else 'does not list'} it as '{UNMET}'",
                       file=sys.stderr)

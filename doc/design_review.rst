@@ -8,7 +8,8 @@ and a review of the stacked load (stacked-load.md) raised S1 to S7. That
 review was made by one reviewer given only the specification and the note,
 with its own decks, which are kept in design/negative_sensor/review/. A
 third review tried the project from a clean clone with an empty HOME and read
-the landed tool chain, and raised T1 to T5. Every finding stays in the table below with the test or recorded run
+the landed tool chain, and raised T1 to T5. The plan's own third review, of
+the series resistance of the pad diodes, raised R15 to R19. Every finding stays in the table below with the test or recorded run
 that covers it, or the issue that will build that test.
 
 Severity is graded by what the fault would do if it reached sign-off:
@@ -345,6 +346,63 @@ review-cases.md.
      - tests/test_benches.py, test_deck_and_post_step_choose_the_same_code
        (an ngspice run of the generated deck), tests/test_tlp.py, and the
        stand-in figures before and after in the closing note of this change.
+   * - R15
+     - Drawing diode B to M1's gate rating leaves X far below VSS: at ss,
+       -40 C and VDDIO 3.0 V at the band's top M1 carries about 27 mA, and
+       no stack within the area row holds X against it.
+     - high
+     - Open. The band is now computed from the drawn diodes before any
+       re-sizing, and the sensitivity runs measure X's least value and M1's
+       largest gate-source voltage at each point of the band. The circuit
+       that limits M1's drive is the architecture study's.
+     - ``make sensitivity`` (doc/pad-diodes.md, x_min_v and m1_vgs_max_v at
+       R_s = 0, the band's ends and its nominal), and signoff/pending,
+       plan:design:series_resistance.
+   * - R16
+     - The band ignored temperature and the resistor corner, so a stand-in
+       with one R_s ran every corner at its 27 C value.
+     - high
+     - ``allpin rs`` takes the well part from sw_pw_rs (sw_rnw for diode A)
+       at the corner's resistor setting and the kit's well-resistor
+       temperature coefficients, the metal part from the kit's contact, via
+       and sheet figures with their own coefficients, and gives the band at
+       every corner, the crossings included.
+     - tests/test_pad_diode.py, test_kit_figures_by_hand, and
+       doc/pad-diode-band.md, held equal to the build by a rebuilt entry,
+       with V_B(5 A) at the band's top at 125 C.
+   * - R17
+     - Magic extracts every finger as its own diode, so rs_int set from each
+       line's own area would give the diode R_s over its finger count.
+     - high
+     - The stand-in sets rs_int on every line to R_s times the area summed
+       over all lines of the same model between the same two nets, and
+       refuses a line with m or a mult other than 1.
+     - tests/test_pad_diode.py,
+       test_one_diode_and_twenty_fingers_give_the_same_drop (2025 um² against
+       20 lines of 101.25 um² at 5 A in ngspice, within 1 mV),
+       test_series_rs_sums_by_model_and_nets and
+       test_series_rs_refuses_m_and_mult.
+   * - R18
+     - The well's conductivity modulation builds over about 0.3 ns, so on a
+       200 ps edge V_B can peak above what a slow edge gives, and no model
+       of the kit shows it.
+     - high
+     - Open. The bounding run (200 ps at the band's top against 2 ns and
+       20 ns at its low end) belongs to the architecture study, and the
+       datasheet must state the risk.
+     - None yet. signoff/pending, plan:design:series_resistance and
+       plan:view:datasheet, name it.
+   * - R19
+     - Two calibration points cannot absorb a change of the curve's shape,
+       so a nominal R_s at one end of the band leaves a large error at the
+       other.
+     - high
+     - ``allpin rs`` computes the shape-only error of a readout exactly
+       linear in V_B at both ends of the band against N at a candidate
+       nominal, and takes the nominal that makes the larger of the two
+       least.
+     - tests/test_pad_diode.py, test_nominal_balances_the_two_ends and the
+       shape-error cases, and doc/pad-diode-band.md.
 
 
 R14 in detail

@@ -47,6 +47,12 @@ def test_least_x_of_the_fast_run():
     assert figures["x_min_v"] == pytest.approx(0.3)
 
 
+def test_largest_gate_source_voltage_of_m1():
+    # the case's -V(PAD) peaks at 1.1 V after 0.9 V
+    _, figures = run("larger_at_20n.txt")
+    assert figures["m1_vgs_max_v"] == pytest.approx(1.1)
+
+
 def test_missing_file_fails():
     result, figures = run("no_such_file.txt")
     assert result.returncode != 0 and "shift_pct" not in figures
@@ -77,3 +83,10 @@ def test_rise_from_column_suffix(name, seconds):
 def test_unreadable_suffix_fails():
     with pytest.raises(risetime.RisetimeError):
         risetime.rise_of("fast")
+
+
+def test_waves_without_the_gate_source_column_fail(tmp_path):
+    lines = (CASES / "larger_at_20n.txt").read_text().splitlines()
+    (tmp_path / "waves.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    result, _ = run_measure("allpin.risetime", tmp_path / "waves.txt", "--pulse-start", "100e-9", "--width", "30e-9")
+    assert result.returncode == 1 and "gate-source" in result.stderr

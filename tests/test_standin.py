@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -92,9 +93,29 @@ def fake_project(tmp_path, figures, reason):
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text("XDB VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n")
         (folder / "run.sp").write_text(f"* fake run\nv1 a 0 1\nr1 a 0 1\n.control\nop\necho droop_pct = {value}\n.endc\n.end\n")
+    corners = {corner: {"nominal_ohm": 0.2} for corner in ("tt", "ss")}
+    (tmp_path / "rs.json").write_text(json.dumps({"diodes": {
+        "diode_b": {"model": "sky130_fd_pr__diode_pw2nd_05v5", "corners": corners},
+        "diode_a": {"model": "sky130_fd_pr__diode_pd2nw_05v5", "corners": corners}}}))
     return ["--config", str(tmp_path / "negative_sensor.toml"), "--limits", str(tmp_path / "limits.toml"),
             "--pending", str(tmp_path / "pending"), "--runs", str(tmp_path / "runs"),
-            "--out", str(tmp_path / "out")]
+            "--out", str(tmp_path / "out"), "--rs", str(tmp_path / "rs.json")]
+
+
+def test_runs_get_the_series_resistance_of_their_band_point(tmp_path):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 4)], "tool: voids")
+    assert standin.main(arguments) == 0
+    assert (tmp_path / "out/droop/tt/cells.spice").read_text().split()[-1] == "rs_int=0.2"
+    assert standin.main(arguments + ["--band", "zero"]) == 0
+    assert (tmp_path / "out/droop/tt/cells.spice").read_text().split()[-1] == "rs_int=0"
+
+
+def test_missing_series_resistance_fails(tmp_path, capsys):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 4)], "tool: voids")
+    assert standin.main(arguments + ["--band", "top"]) == 1
+    assert "no top R_s at tt" in capsys.readouterr().err
+    (tmp_path / "rs.json").unlink()
+    assert standin.main(arguments) == 1
 
 
 @pytest.mark.parametrize("figures", [[("tt", 12), ("ss", 3)], [("tt", 3), ("ss", 12)]])
@@ -107,6 +128,13 @@ def test_unmet_row_fails_unless_listed_as_unmet(tmp_path, figures, capsys):
 
     silent = fake_project(tmp_path / "silent", figures, "tool: voids")
     assert standin.main(silent) == 1
+
+
+def test_study_prints_verdicts_without_the_pending_list(tmp_path, capsys):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 12)], "tool: voids")
+    assert standin.main(arguments) == 1
+    assert standin.main(arguments + ["--study"]) == 0
+    assert "stand-in droop: droop_pct = 12 at ss (max 10), UNMET" in capsys.readouterr().out
 
 
 def test_met_row_listed_as_unmet_fails(tmp_path):
