@@ -19,12 +19,12 @@ class DiodeError(Exception):
 
 
 def geometry(input_path):
-    """Area in um2 and perimeter in um of diode B, as the sizing input gives it."""
+    """Area in um2 and perimeter in um of the whole of diode B, as the sizing input gives it."""
     try:
-        width, length = size.read_input(input_path)["pad"]["diode_b"]
+        diode_b = size.diode_geometry(size.read_input(input_path), "diode_b")
     except size.SizingError as error:
         raise DiodeError(str(error)) from None
-    return width * length, 2 * (width + length)
+    return diode_b["area_um2"], diode_b["perimeter_um"]
 
 
 def deck(area, perimeter, process, temp, pdk_root):

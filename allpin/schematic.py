@@ -57,9 +57,11 @@ def device_symbol(model):
 def device_properties(name, device):
     model = device["model"]
     if model in DIODE_MODELS:
-        # xschem and Magic give diode area in 1e12 per um2 and perimeter in 1e6 per um
-        area = device["w"] * device["l"]
-        perimeter = 2 * (device["w"] + device["l"])
+        # One instance for all fingers. xschem and Magic give diode area in 1e12
+        # per um2 and perimeter in 1e6 per um.
+        fingers = device.get("nf", 1)
+        area = fingers * device["w"] * device["l"]
+        perimeter = fingers * 2 * (device["w"] + device["l"])
         return (f"name={name}\nmodel={model}\narea={number(area * 1e12)}\n"
                 f"perim={number(perimeter * 1e6)}\n")
     return (f"name={name}\nW={number(device['w'])}\nL={number(device['l'])}\nnf={device.get('nf', 1)}\nmult=1\n"

@@ -14,9 +14,14 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 FINGER = {NMOS5: 4.0, PMOS5: 4.0, NMOS18: 3.0}  # widest finger, the table's width
 FIXED_POINT_PASSES = 20
 BISECTIONS = 40
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+DIODES = {"diode_b": "diode_pw2nd_05v5", "diode_a": "diode_pd2nw_05v5"}
 
 SCHEMA = {
-    "pad": {"diode_b": "pair", "diode_a": "pair", "current_min_a": "positive", "current_max_a": "positive"},
+    "pad": {"current_min_a": "positive", "current_max_a": "positive", "metal_ma_per_um2": "positive",
+            "plate_metal": "metal", "tap_metal": "metal"},
+    "diode_b": {"finger_width_um": "positive", "finger_length_um": "positive", "fingers": "count"},
+    "diode_a": {"finger_width_um": "positive", "finger_length_um": "positive", "fingers": "count"},
     "supply": {"vddio_v": "positive", "vddio_min_v": "positive", "sense_v": "positive"},
     "pulse": {"width_ns": "positive", "rise_fast_ns": "positive", "rise_slow_ns": "positive",
               "plateau_ns": "positive", "edge_v_per_ns": "positive", "swing_v_per_ns": "positive",
@@ -97,13 +102,9 @@ def read_input(path, tables_lengths=None):
                 check_number(path, name, value)
                 if value < 0 or (kind == "positive" and value == 0):
                     raise SizingError(f"{path}: {name}: {value} must be {'above' if kind == 'positive' else 'at least'} 0")
-            elif kind == "pair":
-                if not isinstance(value, list) or len(value) != 2:
-                    raise SizingError(f"{path}: {name}: not a pair of width and length")
-                for item in value:
-                    check_number(path, name, item)
-                    if item <= 0:
-                        raise SizingError(f"{path}: {name}: {item} must be above 0")
+            elif kind == "metal":
+                if value not in METALS:
+                    raise SizingError(f"{path}: {name}: {value!r} is not one of {', '.join(METALS)}")
             elif kind in ("counts", "widths"):
                 if not isinstance(value, list) or not value:
                     raise SizingError(f"{path}: {name}: not a list")
@@ -126,11 +127,23 @@ def read_input(path, tables_lengths=None):
     pad, supply, pulse = data["pad"], data["supply"], data["pulse"]
     if pad["current_min_a"] >= pad["current_max_a"]:
         raise SizingError(f"{path}: pad.current_min_a: {pad['current_min_a']} is not below pad.current_max_a")
+    if METALS.index(pad["plate_metal"]) <= METALS.index(pad["tap_metal"]):
+        raise SizingError(f"{path}: pad.plate_metal: {pad['plate_metal']} is not above pad.tap_metal")
     if supply["vddio_min_v"] > supply["vddio_v"]:
         raise SizingError(f"{path}: supply.vddio_min_v: {supply['vddio_min_v']} is above supply.vddio_v")
     if pulse["rise_slow_ns"] >= pulse["width_ns"]:
         raise SizingError(f"{path}: pulse.rise_slow_ns: {pulse['rise_slow_ns']} is not below pulse.width_ns")
     return data
+
+
+def diode_geometry(data, name):
+    """Fingers and finger size of a pad diode, with the area and perimeter of the whole diode in um2 and um."""
+    if name not in DIODES:
+        raise SizingError(f"no pad diode {name!r}, only {', '.join(DIODES)}")
+    diode = data[name]
+    fingers, width, length = diode["fingers"], diode["finger_width_um"], diode["finger_length_um"]
+    return {"fingers": fingers, "finger_width_um": width, "finger_length_um": length,
+            "area_um2": fingers * width * length, "perimeter_um": fingers * 2 * (width + length)}
 
 
 def check_number(path, name, value):
@@ -571,11 +584,12 @@ def size(data, kit, diode, corners):
 def build_devices(data, sizing, widths, m4, ratio, mb1, mb2):
     """Every device but the trim legs, with M5 at the untrimmed ratio R0."""
     length = sizing.length
-    diode_b, diode_a = data["pad"]["diode_b"], data["pad"]["diode_a"]
+    diode_b, diode_a = diode_geometry(data, "diode_b"), diode_geometry(data, "diode_a")
     m5 = mirror_leg(ratio * m4[0])
+    # a diode's w and l are those of one finger
     entries = {
-        "DB": ("diode_pw2nd_05v5", diode_b[0], diode_b[1], 1),
-        "DA": ("diode_pd2nw_05v5", diode_a[0], diode_a[1], 1),
+        "DB": (DIODES["diode_b"], diode_b["finger_width_um"], diode_b["finger_length_um"], diode_b["fingers"]),
+        "DA": (DIODES["diode_a"], diode_a["finger_width_um"], diode_a["finger_length_um"], diode_a["fingers"]),
         "M1": (NMOS5, widths["M1"][0], length["M1"], widths["M1"][1]),
         "MB1": (NMOS5, mb1[0], length["MB1"], mb1[1]),
         "MB2": (NMOS5, mb2[0], length["MB2"], mb2[1]),

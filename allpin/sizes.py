@@ -66,9 +66,8 @@ def load(path):
         fingers = device.setdefault("nf", 1)
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
             raise SizesError(f"{path}: device.{name}.nf: not a whole number of fingers")
-        if fingers > 1 and model not in MOS_MODELS:
-            raise SizesError(f"{path}: device.{name}.nf: only a MOS device has fingers")
-        if device["w"] / fingers < MINIMUM[model][0]:
+        # A diode's w is that of one finger, a MOS device's the total
+        if model in MOS_MODELS and device["w"] / fingers < MINIMUM[model][0]:
             raise SizesError(f"{path}: device.{name}.nf: {fingers} fingers leave each below "
                              f"the minimum width {MINIMUM[model][0]}")
     return devices

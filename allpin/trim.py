@@ -106,7 +106,8 @@ def untrimmed_netlist(devices, wiring_ff):
         device = devices[name]
         model = f"sky130_fd_pr__{device['model']}"
         if name in topology.TOP_TERMINALS:
-            area, perimeter = device["w"] * device["l"], 2 * (device["w"] + device["l"])
+            fingers = device.get("nf", 1)
+            area, perimeter = fingers * device["w"] * device["l"], fingers * 2 * (device["w"] + device["l"])
             # um2 and um, and rs_int = 0 as the kit's ESD wrappers give it
             lines.append(f"X{name} {' '.join(nets)} {model} area={area:g} perim={perimeter:g} rs_int=0")
         else:

@@ -25,10 +25,10 @@ def direct_drop(folder, area, perimeter, current):
 
 def test_sweep_at_1a_against_an_operating_point(tmp_path):
     area, perimeter = diode.geometry(ROOT / "design/negative_sensor/sizing.toml")
-    assert (area, perimeter) == (2025.0, 180.0)
+    assert (area, perimeter) == (2025.0, 4140.0)
     corner, voltages = diode.sweep(("tt", "tt", 27, area, perimeter, str(tmp_path), PDK_ROOT))
     from_sweep = voltages[diode.CURRENTS.index(1.0)]
-    direct = direct_drop(tmp_path / "op", 2025, 180, 1.0)
+    direct = direct_drop(tmp_path / "op", 2025, 4140, 1.0)
     assert from_sweep == pytest.approx(direct, abs=0.005)
     assert 0.7 < from_sweep < 1.1
 

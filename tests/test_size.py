@@ -48,7 +48,18 @@ def test_garbled_input_fails(tmp_path):
     ("M1 = 1.0", "M1 = 1.5", "length.M1"),
     ("M7 = 1.0", "M7 = 1.0\nM9 = 1.0", "length.M9"),
     ("well_lag_max_v = 0.3\n", "", "target.well_lag_max_v"),
-    ("diode_b = [45.0, 45.0]", "diode_b = [45.0]", "pad.diode_b"),
+    ("metal_ma_per_um2 = 100.0", "metal_ma_per_um2 = 0.0", "pad.metal_ma_per_um2"),
+    ("metal_ma_per_um2 = 100.0", 'metal_ma_per_um2 = "high"', "pad.metal_ma_per_um2"),
+    ('plate_metal = "met5"', 'plate_metal = "met6"', "pad.plate_metal"),
+    ('plate_metal = "met5"', 'plate_metal = "met2"', "pad.plate_metal"),
+    ("[diode_b]\nfinger_width_um = 1.0\n", "[diode_b]\n", "diode_b.finger_width_um"),
+    ("[diode_b]\nfinger_width_um = 1.0", "[diode_b]\nfinger_width_um = -1.0", "diode_b.finger_width_um"),
+    ("[diode_a]\nfinger_width_um = 1.0\nfinger_length_um = 45.0",
+     '[diode_a]\nfinger_width_um = 1.0\nfinger_length_um = "long"', "diode_a.finger_length_um"),
+    ("fingers = 45\n\n[diode_a]", "fingers = 0\n\n[diode_a]", "diode_b.fingers"),
+    ("fingers = 45\n\n[diode_a]", "fingers = 22.5\n\n[diode_a]", "diode_b.fingers"),
+    ("fingers = 45\n\n[diode_a]", 'fingers = "45"\n\n[diode_a]', "diode_b.fingers"),
+    ("[diode_a]\n", "[diode_c]\n", "diode_c"),
     ("runs = 40", "runs = 61", "trim.runs"),
     ("runs = 40", "runs = 19", "trim.runs"),
     ("seed = 1", "seed = 0", "trim.seed"),
@@ -63,6 +74,32 @@ def test_bad_input_names_file_and_key(tmp_path, old, new, key):
     message = str(caught.value)
     assert message.startswith(f"{path}: {key}:")
     assert "\n" not in message
+
+
+def test_missing_diode_section_is_named(tmp_path):
+    text = INPUT.read_text()
+    start = text.index("[diode_a]")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text[:start] + text[text.index("\n\n", start):])
+    with pytest.raises(size.SizingError, match=f"^{path}: diode_a: missing section$"):
+        size.read_input(path)
+
+
+def test_diode_geometry_of_the_whole_diode():
+    geometry = size.diode_geometry(size.read_input(INPUT), "diode_a")
+    assert geometry == {"fingers": 45, "finger_width_um": 1.0, "finger_length_um": 45.0,
+                        "area_um2": 2025.0, "perimeter_um": 4140.0}
+    with pytest.raises(size.SizingError, match="no pad diode"):
+        size.diode_geometry(size.read_input(INPUT), "diode_c")
+
+
+def test_diode_entries_carry_the_fingers():
+    data = size.read_input(INPUT)
+    sizing = size.Sizing(data, None, None, {})
+    devices = size.build_devices(data, sizing, {"M1": (40.0, 10), "load": (16.0, 4), "D1": (1.0, 1), "M6": (7.0, 1),
+                                                "M7": (0.42, 1), "M3": (2.0, 1)}, (1.0, 1), 4.0, (1.0, 1), (20.0, 5))
+    assert {key: devices["DB"][key] for key in ("w", "l", "nf")} == {"w": 1.0, "l": 45.0, "nf": 45}
+    assert devices["DA"]["model"] == "diode_pd2nw_05v5"
 
 
 def test_unknown_device_is_named(tmp_path):
@@ -180,15 +217,17 @@ def test_drawn_widths():
 # AGAINST A SECOND SIMULATION
 # Needs make tables first; without them the Kit raises and the test fails.
 def test_load_vsg_at_5a_against_an_operating_point(tmp_path):
-    sizing = size.Sizing(size.read_input(INPUT), Kit(TABLES, [size.NMOS5, size.PMOS5], ["tt"]),
+    data = size.read_input(INPUT)
+    sizing = size.Sizing(data, Kit(TABLES, [size.NMOS5, size.PMOS5], ["tt"]),
                          DiodeCurve(TABLES / "diode_b.csv"), {"tt": 27})
     point = sizing.operating_point("tt", 5.0, 3.3, 40.0, 16.0)
+    diode_b = size.diode_geometry(data, "diode_b")
 
     deck = (
         "M1 with the stacked load at 5 A\n"
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
         "vddio vddio 0 3.3\nipad pad 0 5\n"
-        "xdb 0 pad sky130_fd_pr__diode_pw2nd_05v5 area=2025 perim=180\n"
+        f"xdb 0 pad sky130_fd_pr__diode_pw2nd_05v5 area={diode_b['area_um2']:g} perim={diode_b['perimeter_um']:g}\n"
         "xm1 x 0 pad pad sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=10\n"
         "xm2a k k vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4\n"
         "xm2b x x k k sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4\n"

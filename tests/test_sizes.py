@@ -71,9 +71,10 @@ def test_negative_length_fails(tmp_path):
 def test_diode_units_in_schematic():
     devices = sizes.load(FIRST_PASS)
     text = schematic.device_properties("DB", devices["DB"])
-    area = devices["DB"]["w"] * devices["DB"]["l"]
+    fingers = devices["DB"]["nf"]
+    area = fingers * devices["DB"]["w"] * devices["DB"]["l"]
     assert f"area={area * 1e12:.6g}" in text
-    assert f"perim={2 * (devices['DB']['w'] + devices['DB']['l']) * 1e6:.6g}" in text
+    assert f"perim={fingers * 2 * (devices['DB']['w'] + devices['DB']['l']) * 1e6:.6g}" in text
 
 
 def test_netlist_sizes_equal_the_sizes_file(tmp_path):
@@ -92,7 +93,7 @@ def test_netlist_sizes_equal_the_sizes_file(tmp_path):
         line = re.search(rf"(?m)^X{name} (.*)$", netlist)
         assert line, name
         if device["model"].startswith("diode"):
-            assert f"area={device['w'] * device['l'] * 1e12:.6g}" in line.group(1)
+            assert f"area={device['nf'] * device['w'] * device['l'] * 1e12:.6g}" in line.group(1)
             continue
         nets = line.group(1).split()[:4]
         assert tuple(nets) == topology.CORE_TERMINALS[name], name
@@ -106,10 +107,16 @@ def test_fingers_below_minimum_width_fail(tmp_path):
         sizes.load(path)
 
 
-def test_fingers_on_a_diode_fail(tmp_path):
-    path = edited(tmp_path, "[device.DB]\n", "[device.DB]\nnf = 2\n")
-    with pytest.raises(sizes.SizesError, match=r"device\.DB\.nf: only a MOS"):
-        sizes.load(path)
+def test_diode_fingers_keep_their_width(tmp_path):
+    path = edited(tmp_path, "[device.DB]\n", "[device.DB]\nnf = 45\n")
+    assert sizes.load(path)["DB"]["w"] == 45.0
+
+
+def test_diode_fingers_in_schematic():
+    device = {"model": "diode_pw2nd_05v5", "w": 1.0, "l": 45.0, "nf": 45}
+    text = schematic.device_properties("DB", device)
+    assert "area=2.025e+15" in text
+    assert "perim=4.14e+09" in text
 
 
 def test_fraction_of_a_finger_fails(tmp_path):
