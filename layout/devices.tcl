@@ -21,10 +21,16 @@ dict for {name device} $devices {
 
     set values [dict create w $w l $l guard $guard]
     if {[string match "diode_*" $model]} {
-        dict set values nx 1
+        # One row of junction stripes, w by l each, and neighbours share the tap
+        # stripe between them. The via options put mcon and met1 along every tap
+        # stripe. Those across the ends would crowd the mcon at the corners.
+        dict set values nx [dict get $device nf]
         dict set values ny 1
+        dict set values doverlap 1
         dict set values area [expr {$w * $l}]
         dict set values peri [expr {2.0 * ($w + $l)}]
+        dict set values viagl 100
+        dict set values viagr 100
     } else {
         # the generator's w is the width of one finger
         set fingers [dict get $device nf]

@@ -18,6 +18,7 @@ build/devices/.stamp: build/devices/sizes.tcl layout/devices.tcl
 
 $(LAYOUT_DEVICE_GDS): build/devices/.stamp ;
 
-$(LAYOUT_CELLS) &: build/devices/.stamp layout/place.py $(LAYOUT_SIZES) allpin/sizes.py allpin/topology.py
+$(LAYOUT_CELLS) &: build/devices/.stamp layout/place.py $(LAYOUT_SIZES) $(SIZING) allpin/size.py allpin/sizes.py allpin/topology.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/place.py $(LAYOUT_SIZES)
+	$(PYTHON_EXE) layout/place.py $(LAYOUT_SIZES) $(SIZING)
+

@@ -1,12 +1,14 @@
+import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from allpin import sizes as sizing, topology as connectivity  # noqa: E402
+from allpin import size as sizing_input, sizes as sizing, topology as connectivity  # noqa: E402
 
 SIZES = Path("build/sizing/sizing.json")
+INPUT = Path("design/negative_sensor/sizing.toml")
 DEVICE_DIR = Path("build/devices")
 GDS_DIR = Path("build/gds")
 
@@ -25,8 +27,9 @@ LAYERS = {
     "psdm": (94, 20), "nsdm": (93, 44), "hvi": (75, 20), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "met3.label": (70, 5), "met3.pin": (70, 16), "met4.label": (71, 5), "met4.pin": (71, 16),
+    "met5.label": (72, 5), "met5.pin": (72, 16),
 }
 
 # RULE VALUES (um)
@@ -49,9 +52,37 @@ PMOS_GAP = 2.05              # HV nwell spacing 2.0
 NMOS_GAP = 0.6
 DNWELL_TO_NWELL = 4.6        # rule 4.5
 
+# METAL STACK
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+# Thickness of each metal in um, the extraction heights of the kit's Magic tech file
+THICKNESS = {"met1": 0.36, "met2": 0.36, "met3": 0.845, "met4": 0.845, "met5": 1.26}
+MIN_WIDTH = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+SPACING = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+WIDE_SPACING = {"met1": 0.28, "met2": 0.28, "met3": 0.4, "met4": 0.4, "met5": 1.6}  # to metal wider than 3 um
+# Via up to each metal: cut, spacing, side enclosure by the metal below and by the
+# metal above, and the enclosure at the end of a row of cuts
+VIAS = {
+    "met2": ("via1", 0.15, 0.17, 0.055, 0.055, 0.085),
+    "met3": ("via2", 0.2, 0.2, 0.04, 0.065, 0.085),
+    "met4": ("via3", 0.2, 0.2, 0.06, 0.065, 0.09),
+    "met5": ("via4", 0.8, 0.8, 0.19, 0.31, 0.31),
+}
+
+# PAD DIODES
+DIODE_RING_GAP = 0.6         # device outline to its outer P+ ring
+DIODE_GAP = 1.5              # between the outer rings of DB and DA
+ISLAND_CUTS = 5              # PAD cuts on each island in the tap plate
+ISLAND_PHASES = 3            # neighbouring columns shift their islands by a third of the pitch
+# Island to tap plate. Magic's halo rule (met3.3c) flags the corners of a hole at exactly 0.4.
+HOLE_MARGIN = 0.5
+
 
 def grid(value):
     return round(value / 0.005) * 0.005
+
+
+def grid_up(value, step=0.01):
+    return math.ceil(value / step - 1e-9) * step
 
 
 # DRAWING HELPERS
@@ -88,25 +119,33 @@ class Canvas:
         self.square("mcon", x, y, CONTACT)
         self.square("met1", x, y, 0.32)
 
-    def stack(self, x, y):
-        # li to met4
+    def stack(self, x, y, top):
+        """Contact stack from li up to a metal."""
         self.mcon(x, y)
-        self.square("via1", x, y, 0.15)
-        self.square("met2", x, y, 0.37)
-        self.square("via2", x, y, 0.2)
-        self.square("met3", x, y, 0.5)
-        self.square("via3", x, y, 0.2)
-        self.square("met4", x, y, 0.5)
+        pads = {"met2": ("via1", 0.15, 0.37), "met3": ("via2", 0.2, 0.5), "met4": ("via3", 0.2, 0.5)}
+        for metal in METALS[1:METALS.index(top) + 1]:
+            via, cut, pad = pads[metal]
+            self.square(via, x, y, cut)
+            self.square(metal, x, y, pad)
 
-    def via_array(self, via, box, size, pitch, margin):
+    def cuts(self, metal, box, margin_x, margin_y, pitch=None):
+        """Cuts of the via up to a metal, in a grid centred in a box."""
+        via, cut, space = VIAS[metal][:3]
+        pitch = pitch or cut + space
         x1, y1, x2, y2 = box
-        nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
-        ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
-        x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
-        y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+        room_x, room_y = x2 - x1 - 2 * margin_x - cut, y2 - y1 - 2 * margin_y - cut
+        if room_x < -1e-6 or room_y < -1e-6:
+            return
+        nx, ny = int(room_x / pitch + 1e-6) + 1, int(room_y / pitch + 1e-6) + 1
+        # the first cut on the grid, so that every cut keeps the pitch
+        x0 = grid((x1 + x2) / 2 - (nx - 1) * pitch / 2)
+        y0 = grid((y1 + y2) / 2 - (ny - 1) * pitch / 2)
         for i in range(nx):
             for j in range(ny):
-                self.square(via, x0 + i * pitch, y0 + j * pitch, size)
+                self.square(via, x0 + i * pitch, y0 + j * pitch, cut)
+
+    def region(self, name, region):
+        self.cell.shapes(self.layer(name)).insert(region)
 
     def ring(self, inner, implant, contact_sides=True):
         """Closed tap ring whose tap starts at the inner box; returns the outer tap box."""
@@ -190,7 +229,7 @@ class Device:
         self.met1 = shapes("met1")
         self.li = shapes("li")
         if model.startswith("diode"):
-            self.plate = max(self.met1, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+            self.junctions = sorted(shapes("diff"), key=lambda b: b[0])
             return
 
         # Fingers alternate their diffusion strips, and every finger has its own gate contact on top.
@@ -489,111 +528,254 @@ def build_core(layout, devices, topology):
     return core, columns, tracks, labels
 
 
-def build_top(layout, core, devices, topology, columns, tracks, labels):
+# PAD DIODES
+class FingerArray:
+    """A pad diode as the generator draws it, a row of junction stripes, in top-cell coordinates."""
+
+    def __init__(self, device, dx, dy):
+        self.name = device.name
+        self.outline = shifted(device.outline, dx, dy)
+        self.junctions = [shifted(b, dx, dy) for b in device.junctions]
+        # the generator's met1 on each junction stripe
+        self.stripe_met1 = [shifted(max((m for m in device.met1 if m[0] >= j[0] - 0.01 and m[2] <= j[2] + 0.01),
+                                   key=lambda m: (m[2] - m[0]) * (m[3] - m[1])), dx, dy)
+                       for j in device.junctions]
+        taps = union([shifted(b, dx, dy) for b in device.taps])
+        width = min(min(b[2] - b[0], b[3] - b[1]) for b in device.taps)
+        self.pitch = (taps[2] - taps[0] - width) / len(self.junctions)
+        self.taps = [taps[0] + width / 2 + k * self.pitch for k in range(len(self.junctions) + 1)]
+        self.tap_span = (taps[1] + width / 2, taps[3] - width / 2)
+        for index, junction in enumerate(self.junctions):
+            if abs(centre(junction)[0] - (self.taps[index] + self.taps[index + 1]) / 2) > 0.01:
+                raise SystemExit(f"place.py: {self.name}: junction stripe {index} is not centred between "
+                                 f"its tap stripes")
+        self.ring = grow(self.outline, DIODE_RING_GAP)
+        self.ring_outer = grow(self.ring, TAP_WIDTH)
+
+
+def metal_above(metal):
+    return METALS[METALS.index(metal) + 1]
+
+
+def strip_width(metal):
+    """Width of a tap strip on a metal below the tap plate, set by the vias that land on it."""
+    needs = [MIN_WIDTH[metal]]
+    if metal in VIAS:
+        needs.append(VIAS[metal][1] + 2 * VIAS[metal][4])
+    above = VIAS[metal_above(metal)]
+    needs.append(above[1] + 2 * above[3])
+    return grid_up(max(needs), 0.02)
+
+
+def diode_straps(layout, array, tap_metal, plate_metal, tap_plate, overlap):
+    """Strips, vias and plates of one pad diode in its own cell; returns the cell, the tap plate and the islands.
+
+    Below the tap metal every stripe has a strip of its own on each metal. The PAD cuts pass the
+    tap plate on islands in its holes, and the metals above it are solid PAD plates.
+    """
+    cell = layout.create_cell("straps_" + array.name)
+    canvas = Canvas(layout, cell)
+    tap_index, plate_index = METALS.index(tap_metal), METALS.index(plate_metal)
+
+    # STRIPS BELOW THE TAP METAL
+    strips = {"met1": ([], array.stripe_met1)}
+    for metal in METALS[:tap_index]:
+        tap_width = strip_width(metal)
+        taps = [(x - tap_width / 2, array.tap_span[0] - tap_width / 2, x + tap_width / 2,
+                 array.tap_span[1] + tap_width / 2) for x in array.taps]
+        pads = strips.get(metal, ([], []))[1]
+        if metal != "met1":
+            room = math.floor((array.pitch - 2 * SPACING[metal] - tap_width) / 0.02) * 0.02
+            for stripe in array.stripe_met1:
+                half, x = min(stripe[2] - stripe[0], room) / 2, centre(stripe)[0]
+                pads.append((x - half, stripe[1], x + half, stripe[3]))
+                canvas.box(metal, *pads[-1])
+        for box in taps:
+            canvas.box(metal, *box)
+        strips[metal] = (taps, pads)
+    for metal in METALS[1:tap_index]:
+        lower, upper = strips[METALS[METALS.index(metal) - 1]], strips[metal]
+        side, end = max(VIAS[metal][3:5]), VIAS[metal][5]
+        for group in range(2):
+            for below, above in zip(lower[group], upper[group]):
+                box = (max(below[0], above[0]), max(below[1], above[1]), min(below[2], above[2]), min(below[3], above[3]))
+                canvas.cuts(metal, box, side, end)
+
+    # TAP PLATE WITH PAD ISLANDS
+    lowest = METALS[tap_index - 1]
+    below, above = VIAS[tap_metal], VIAS[metal_above(tap_metal)]
+    for strip in strips[lowest][0]:
+        canvas.cuts(tap_metal, strip, below[3], below[5])
+    island_width = grid_up(max(MIN_WIDTH[tap_metal], below[1] + 2 * below[4], above[1] + 2 * above[3]), 0.02)
+    island_pitch = max(below[1] + below[2], above[1] + above[2])
+    island_length = grid_up((ISLAND_CUTS - 1) * island_pitch + max(below[1], above[1])
+                            + 2 * max(below[5], above[5]), 0.02)
+    keep = max(HOLE_MARGIN, WIDE_SPACING[tap_metal])
+    step = island_length + 2 * keep
+    holes = db.Region()
+    islands = []
+    for index, strip in enumerate(strips[lowest][1]):
+        x = centre(strip)[0]
+        # the first hole starts at the end of the strip, so that no sliver of plate is left below it
+        y = strip[1] + keep + island_length / 2 + (index % ISLAND_PHASES) * step
+        while y + island_length / 2 <= strip[3] + 1e-6:
+            island = (x - island_width / 2, y - island_length / 2, x + island_width / 2, y + island_length / 2)
+            islands.append(island)
+            holes.insert(to_box(layout, grow(island, keep)))
+            y += ISLAND_PHASES * step
+    plate = db.Region(to_box(layout, tap_plate)) - holes
+    canvas.region(tap_metal, plate)
+    for island in islands:
+        canvas.box(tap_metal, *island)
+        canvas.cuts(tap_metal, island, below[4], below[5])
+        canvas.cuts(metal_above(tap_metal), island, above[3], above[5])
+
+    # PAD PLATES BETWEEN THE TAP METAL AND THE PLATE METAL
+    for metal in METALS[tap_index + 1:plate_index]:
+        canvas.box(metal, *array.outline)
+    for metal in METALS[tap_index + 2:plate_index + 1]:
+        margin = VIAS[metal][5]
+        canvas.cuts(metal, array.outline, margin, margin)
+
+    # TAP PLATE UP TO ITS BUS
+    pitch = max(VIAS[metal][1] + VIAS[metal][2] for metal in METALS[tap_index + 1:plate_index + 1])
+    margin = max(VIAS[metal][5] for metal in METALS[tap_index + 1:plate_index + 1])
+    for metal in METALS[tap_index + 1:plate_index]:
+        canvas.box(metal, *overlap)
+    for metal in METALS[tap_index + 1:plate_index + 1]:
+        canvas.cuts(metal, overlap, margin, margin, pitch)
+    return cell, plate, islands
+
+
+def to_box(layout, box):
+    return db.DBox(*box).to_itype(layout.dbu)
+
+
+def narrowest_cut(layout, region, y1, y2):
+    """Length in um of the shortest horizontal line across a region between two heights."""
+    bbox = region.bbox()
+    low, high = round(y1 / layout.dbu), round(y2 / layout.dbu)
+    heights = {low, high - 1}
+    for edge in region.edges().each():
+        for y in (edge.p1.y, edge.p1.y - 1):
+            if low <= y < high:
+                heights.add(y)
+    return min((region & db.Region(db.Box(bbox.left, y, bbox.right, y + 1))).area() for y in heights) * layout.dbu
+
+
+def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
-    db_dev, da_dev = devices["DB"], devices["DA"]
+    tap_metal, plate_metal = pad["tap_metal"], pad["plate_metal"]
+    # The core's columns are met4 and pass below the buses.
+    if METALS.index(tap_metal) not in (1, 2) or METALS.index(plate_metal) <= METALS.index("met4"):
+        raise SystemExit(f"place.py: the diode straps are drawn with the tap plate on met2 or met3 and the "
+                         f"plate above met4, not {tap_metal} and {plate_metal}")
+    current_ma = pad["current_max_a"] * 1000
+    need = current_ma / pad["metal_ma_per_um2"]               # um2 of cross-section
+    bus_height = grid_up(need / THICKNESS[plate_metal], 0.1)
+    plate_space = SPACING[plate_metal]
 
-    # diodes side by side, each with its own outer P+ ring
-    placed = {}
+    # VSS BUS, DIODES, PAD PLATE, VDDIO BUS AND CORE, FROM THE BOTTOM
+    row = bus_height + plate_space
+    arrays = {}
     x = 0.0
-    for device in (db_dev, da_dev):
+    for device in (devices["DB"], devices["DA"]):
         o = device.outline
-        ring_inner = (0.0, 0.0, (o[2] - o[0]) + 2 * 0.6, (o[3] - o[1]) + 2 * 0.6)
-        dx = x + TAP_WIDTH + 0.6 - o[0]
-        dy = TAP_WIDTH + 0.6 - o[1]
-        top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(grid(dx), grid(dy))))
-        ring_cell = layout.create_cell("guard_" + device.name)
-        top.insert(db.DCellInstArray(ring_cell.cell_index(), db.DTrans()))
-        ring_canvas = Canvas(layout, ring_cell)
-        _, line = ring_canvas.ring(shifted(ring_inner, x + TAP_WIDTH, TAP_WIDTH), "psdm")
-        placed[device.name] = (dx, dy, line)
-        x += (o[2] - o[0]) + 2 * (0.6 + TAP_WIDTH) + 1.5
-    diode_top = max(p[2][3] for p in placed.values()) + TAP_WIDTH / 2
-
-    # straps above the diodes
-    strap_width = 1.0
-    strap_y = {net: diode_top + 2.0 + i * 2.0 for i, net in enumerate(SUPPLIES)}
+        dx = grid(x + TAP_WIDTH + DIODE_RING_GAP - o[0])
+        dy = grid(row - o[1])
+        top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(dx, dy)))
+        arrays[device.name] = FingerArray(device, dx, dy)
+        x = arrays[device.name].ring_outer[2] + DIODE_GAP
+    db_array, da_array = arrays["DB"], arrays["DA"]
+    plate = (db_array.outline[0], row, da_array.outline[2], max(a.outline[3] for a in arrays.values()))
+    vddio_bus_y = plate[3] + plate_space
     core_box = dbox_of(core.dbbox())
-    core_dx = 0.0
-    core_dy = strap_y[SUPPLIES[-1]] + 3.0 - core_box[1]
-    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(grid(core_dx), grid(core_dy))))
-    left = -1.0
-    right = max(x - 1.5, core_dx + core_box[2])
-    for net, sy in strap_y.items():
-        canvas.box("met3", left, sy - strap_width / 2, right, sy + strap_width / 2)
+    core_dx = grid(-core_box[0])
+    core_dy = grid(vddio_bus_y + bus_height + 1.0 - core_box[1])
+    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(core_dx, core_dy)))
+    left, right = 0.0, max(da_array.ring_outer[2], core_dx + core_box[2])
+    buses = {"VSS": (left, 0.0, right, bus_height), "VDDIO": (left, vddio_bus_y, right, vddio_bus_y + bus_height)}
+    for box in buses.values():
+        canvas.box(plate_metal, *box)
+    canvas.box(plate_metal, *plate)
 
-    # core columns down to the straps
-    for net in SUPPLIES:
-        cx = columns[net] + core_dx
-        cy = min(tracks[net]) + core_dy
-        canvas.box("met4", cx - COLUMN / 2, strap_y[net] - 0.4, cx + COLUMN / 2, cy)
-        canvas.square("via3", cx, strap_y[net], 0.2)
+    # outer P+ rings
+    for array in arrays.values():
+        ring_cell = layout.create_cell("guard_" + array.name)
+        top.insert(db.DCellInstArray(ring_cell.cell_index(), db.DTrans()))
+        array.ring_canvas = Canvas(layout, ring_cell)
+        _, array.ring_line = array.ring_canvas.ring(array.ring, "psdm")
 
-    def drop(net, x, y):
-        """met4 from a point up to a strap."""
-        canvas.box("met4", x - 0.3, y - 0.25, x + 0.3, strap_y[net] + 0.4)
-        canvas.via_array("via3", (x - 0.3, strap_y[net] - 0.4, x + 0.3, strap_y[net] + 0.4), 0.2, 0.4, 0.1)
+    # STRAPS OF EACH DIODE
+    # DB's tap plate reaches down through the VSS bus and up past its ring, where the core's VSS lands.
+    core_vss_y = db_array.ring_outer[3] + 0.6
+    # The plate covers the pads of the ring's contact stacks too.
+    tap_plates = {
+        "DB": (db_array.ring_outer[0] - 0.3, 0.5, db_array.ring_outer[2] + 0.3, core_vss_y + 1.2),
+        "DA": (da_array.ring_outer[0], da_array.outline[1], da_array.ring_outer[2], buses["VDDIO"][3] - 0.5),
+    }
+    overlaps = {
+        "DB": (tap_plates["DB"][0], tap_plates["DB"][1], tap_plates["DB"][2], buses["VSS"][3]),
+        "DA": (tap_plates["DA"][0], buses["VDDIO"][1], tap_plates["DA"][2], tap_plates["DA"][3]),
+    }
+    regions = {}
+    for name, array in arrays.items():
+        straps, region, islands = diode_straps(layout, array, tap_metal, plate_metal, tap_plates[name], overlaps[name])
+        top.insert(db.DCellInstArray(straps.cell_index(), db.DTrans()))
+        regions[name] = region
+        print(f"{name}: {len(array.junctions)} stripes at {array.pitch:.2f} um pitch, "
+              f"outline {array.outline[2] - array.outline[0]:.2f} x {array.outline[3] - array.outline[1]:.2f} um, "
+              f"{len(islands)} PAD islands")
 
-    # met4 drops may not share x with the core's columns or the plate drops
-    busy = [(columns[net] + core_dx - COLUMN / 2, columns[net] + core_dx + COLUMN / 2) for net in SUPPLIES]
+    # DB's ring joins its tap plate on every side.
+    line = db_array.ring_line
+    for y in (line[1], line[3]):
+        for px in spread(line[0], line[2], 0.5)[::2]:
+            db_array.ring_canvas.stack(px, y, tap_metal)
+    for px in (line[0], line[2]):
+        for py in spread(line[1], line[3], 0.5)[::2]:
+            db_array.ring_canvas.stack(px, py, tap_metal)
 
-    def free(x1, x2):
-        return all(x2 + 0.35 <= b1 or x1 - 0.35 >= b2 for b1, b2 in busy)
+    # DA's ring is at VSS under a VDDIO plate, so it reaches the VSS bus from its lower side on a bar.
+    line = da_array.ring_line
+    bar_metal = METALS[METALS.index(plate_metal) - 1]
+    bar = (line[0] - 0.25, buses["VSS"][3] - 4.0, line[2] + 0.25, line[1] + 0.25)
+    da_array.ring_canvas.box(bar_metal, *bar)
+    for px in spread(line[0], line[2], 0.5)[::4]:
+        da_array.ring_canvas.stack(px, line[1], bar_metal)
+    margin = VIAS[plate_metal][5]
+    da_array.ring_canvas.cuts(plate_metal, (bar[0], bar[1], bar[2], buses["VSS"][3]), margin, margin)
 
-    def ring_drops(net, line, count=3, outward=0.0):
-        x1, y1, x2, y2 = line
-        made = 0
-        for i in range(41):
-            px = grid(x1 + (x2 - x1) * i / 40)
-            if made == count or not free(px - 0.3, px + 0.3):
-                continue
-            # A diode's own ring lies close to its wide plate, so the stack moves out onto a li stub.
-            py = grid(y2 + outward)
-            if outward:
-                canvas.box("li", px - 0.165, y2 - LI_WIDTH / 2, px + 0.165, py + 0.165)
-            canvas.stack(px, py)
-            drop(net, px, py)
-            busy.append((px - 0.3, px + 0.3))
-            made += 1
-        if not made:
-            raise SystemExit(f"place.py: no room for a {net} drop from a diode ring")
+    # CORE COLUMNS
+    # PAD meets DB's PAD plate and VSS DB's tap plate at the far side from the VSS bus, so M1's
+    # source and gate see DB's own drop and none of the bus.
+    x_pad, x_vss, x_vddio = (columns[net] + core_dx for net in SUPPLIES)
+    top_of = {net: min(tracks[net]) + core_dy for net in SUPPLIES}
+    canvas.box("met4", x_pad - COLUMN / 2, db_array.outline[3] - 0.5, x_pad + COLUMN / 2, top_of["PAD"])
+    canvas.box("met4", x_vss - COLUMN / 2, core_vss_y, x_vss + COLUMN / 2, top_of["VSS"])
+    foot = (x_vss - COLUMN / 2, core_vss_y, x_vss + COLUMN / 2, core_vss_y + 1.0)
+    for metal in METALS[METALS.index(tap_metal) + 1:METALS.index("met4")]:
+        canvas.box(metal, *foot)
+    for metal in METALS[METALS.index(tap_metal) + 1:METALS.index("met4") + 1]:
+        canvas.cuts(metal, foot, 0.1, 0.1)
+    # VDDIO's column lies between PAD's and VSS's, so it jogs on met3 past VSS's to land on the bus.
+    jog_y = vddio_bus_y + bus_height / 2
+    beyond = max(x_pad, x_vss) + COLUMN / 2 + WIDE_SPACING["met4"]
+    landing = (beyond, jog_y - 0.8, beyond + 3.2, jog_y + 0.8)
+    canvas.box("met4", x_vddio - COLUMN / 2, jog_y - 0.2, x_vddio + COLUMN / 2, top_of["VDDIO"])
+    canvas.box("met3", x_vddio - COLUMN / 2, jog_y - 0.2, landing[0] + 0.6, jog_y + 0.2)
+    canvas.box("met4", *landing)
+    for x in (x_vddio, landing[0] + 0.4):
+        canvas.square("via3", x, jog_y, 0.2)
+    canvas.cuts(plate_metal, (landing[0] + 0.8, landing[1], landing[2], landing[3]), 0.19, 0.19)
 
-    def plate_drop(net, device, dx, dy, offset):
-        p = shifted(device.plate, dx, dy)
-        cx = grid((p[0] + p[2]) / 2 + offset)
-        half = grid(max(0.5, min(3.0, (p[2] - p[0]) / 2 - 1.2)))
-        area = (cx - half, grid(max(p[1] + 0.2, p[3] - 3.0)), cx + half, grid(p[3] - 0.2))
-        busy.append((cx - half, cx + half))
-        for layer in ("met2", "met3", "met4"):
-            canvas.box(layer, *area)
-        canvas.via_array("via1", area, 0.15, 0.5, 0.1)
-        canvas.via_array("via2", area, 0.2, 0.6, 0.1)
-        canvas.via_array("via3", area, 0.2, 0.6, 0.1)
-        canvas.box("met4", cx - half, area[1], cx + half, strap_y[net] + 0.4)
-        canvas.via_array("via3", (cx - half, strap_y[net] - 0.4, cx + half, strap_y[net] + 0.4), 0.2, 0.6, 0.1)
-
-    # diode B: cathode PAD, anode VSS on its own tap ring
-    dx, dy, line = placed["DB"]
-    plate_drop("PAD", db_dev, dx, dy, 0.0)
-    end = end_ring_line(db_dev, dx, dy)
-    ring_drops("VSS", end, outward=0.35)
-    ring_drops("VSS", line)
-
-    # diode A: anode PAD, cathode VDDIO on its nwell tap ring, P+ ring to VSS
-    dx, dy, line = placed["DA"]
-    plate_drop("PAD", da_dev, dx, dy, 0.0)
-    ring_drops("VDDIO", end_ring_line(da_dev, dx, dy), outward=0.35)
-    ring_drops("VSS", line)
-
-    for net in ("PAD", "VSS"):
-        print(f"{net} strap: core column at x = {columns[net] + core_dx:.2f} um, strap at y = {strap_y[net]:.2f} um")
-    print(f"DB cathode drop at x = {placed['DB'][0] + centre(db_dev.plate)[0]:.2f} um")
-
-    # labels in the top cell
-    for net, sy in strap_y.items():
-        canvas.square("met3.pin", left + 1.0, sy, TRACK)
-        canvas.text("met3.pin", net, left + 1.0, sy)
+    # LABELS
+    pin = MIN_WIDTH[plate_metal]
+    for net, box in (("PAD", plate), ("VSS", buses["VSS"]), ("VDDIO", buses["VDDIO"])):
+        x, y = box[0] + pin, centre(box)[1]
+        canvas.square(plate_metal + ".pin", x, y, pin)
+        canvas.text(plate_metal + ".pin", net, x, y)
     for net, (lx, ly) in labels.items():
         if net in SUPPLIES:
             continue
@@ -602,15 +784,24 @@ def build_top(layout, core, devices, topology, columns, tracks, labels):
             canvas.text("met3.pin", net, lx + core_dx, ly + core_dy)
         else:
             canvas.text("met3.label", net, lx + core_dx, ly + core_dy)
+
+    # CROSS-SECTIONS OF THE 5 A PATH
+    cuts = [
+        ("DB tap plate", tap_metal, narrowest_cut(layout, regions["DB"], buses["VSS"][3], db_array.outline[3])),
+        ("DA tap plate", tap_metal, narrowest_cut(layout, regions["DA"], da_array.outline[1], buses["VDDIO"][1])),
+        ("PAD plate", plate_metal, min(plate[2] - plate[0], plate[3] - plate[1])),
+        ("VSS bus", plate_metal, bus_height),
+        ("VDDIO bus", plate_metal, bus_height),
+    ]
+    for what, metal, width in cuts:
+        area = width * THICKNESS[metal]
+        print(f"{what}: {metal}, narrowest cut {width:.2f} um, {area:.1f} um2 for {need:.1f} um2")
+        if area < need:
+            raise SystemExit(f"place.py: {what} on {metal}: the narrowest cut of {width:.2f} um carries "
+                             f"{current_ma / area:.0f} mA/um2 at {pad['current_max_a']:g} A, "
+                             f"above pad.metal_ma_per_um2 = {pad['metal_ma_per_um2']:g}")
+    print(f"PAD at x = {x_pad:.2f} um and VSS at x = {x_vss:.2f} um meet DB's plates")
     return top
-
-
-def end_ring_line(device, dx, dy):
-    """Centre line of the generator's own tap ring around a diode."""
-    taps = [shifted(b, dx, dy) for b in device.taps]
-    outer = union(taps)
-    w = min(b[3] - b[1] for b in taps) / 2
-    return (outer[0] + w, outer[1] + w, outer[2] - w, outer[3] - w)
 
 
 def write(layout, cell, path):
@@ -623,11 +814,17 @@ def write(layout, cell, path):
 
 
 def main():
-    global SIZES
+    global SIZES, INPUT
     if len(sys.argv) > 1:
         SIZES = Path(sys.argv[1])
+    if len(sys.argv) > 2:
+        INPUT = Path(sys.argv[2])
     topology = connectivity
     sizes = sizing.load(SIZES)
+    try:
+        pad = sizing_input.read_input(INPUT)["pad"]
+    except sizing_input.SizingError as error:
+        raise SystemExit(f"place.py: {error}") from None
     layout = db.Layout()
     layout.dbu = 0.001
     for name in sizes:
@@ -635,7 +832,7 @@ def main():
     devices = {name: Device(layout, name, entry["model"]) for name, entry in sizes.items()}
 
     core, columns, tracks, labels = build_core(layout, devices, topology)
-    top = build_top(layout, core, devices, topology, columns, tracks, labels)
+    top = build_top(layout, core, devices, topology, columns, tracks, labels, pad)
 
     box = core.dbbox()
     print(f"{CORE}: {box.width():.2f} x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
