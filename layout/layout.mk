@@ -6,7 +6,7 @@ LAYOUT_CELLS := build/gds/negative_sensor_core.gds build/gds/negative_sensor.gds
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
-layout: $(LAYOUT_CELLS)
+layout: $(LAYOUT_CELLS) build/pad_diodes/metal.json
 
 build/devices/sizes.tcl: $(LAYOUT_SIZES) allpin/cli.py allpin/sizes.py allpin/topology.py build/.setup
 	$(PYTHON) -m allpin.cli devices --sizes $(LAYOUT_SIZES) --out $@
@@ -22,3 +22,6 @@ $(LAYOUT_CELLS) &: build/devices/.stamp layout/place.py $(LAYOUT_SIZES) $(SIZING
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/place.py $(LAYOUT_SIZES) $(SIZING)
 
+# Contacts, vias and straps of the pad diodes, for the resistance model
+build/pad_diodes/metal.json: build/gds/negative_sensor.gds layout/diode_metal.py
+	$(PYTHON_EXE) layout/diode_metal.py build/gds/negative_sensor.gds --out $@
