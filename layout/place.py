@@ -694,10 +694,8 @@ def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
     core_dx = grid(-core_box[0])
     core_dy = grid(vddio_bus_y + bus_height + 1.0 - core_box[1])
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(core_dx, core_dy)))
-    left, right = 0.0, max(da_array.ring_outer[2], core_dx + core_box[2])
-    buses = {"VSS": (left, 0.0, right, bus_height), "VDDIO": (left, vddio_bus_y, right, vddio_bus_y + bus_height)}
-    for box in buses.values():
-        canvas.box(plate_metal, *box)
+    # the buses get their full width once everything else is drawn
+    buses = {"VSS": (0.0, 0.0, 0.0, bus_height), "VDDIO": (0.0, vddio_bus_y, 0.0, vddio_bus_y + bus_height)}
     canvas.box(plate_metal, *plate)
 
     # outer P+ rings
@@ -769,6 +767,12 @@ def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
     for x in (x_vddio, landing[0] + 0.4):
         canvas.square("via3", x, jog_y, 0.2)
     canvas.cuts(plate_metal, (landing[0] + 0.8, landing[1], landing[2], landing[3]), 0.19, 0.19)
+
+    # BUSES ACROSS THE CELL
+    extent = top.dbbox()
+    for net, box in buses.items():
+        buses[net] = (extent.left, box[1], extent.right, box[3])
+        canvas.box(plate_metal, *buses[net])
 
     # LABELS
     pin = MIN_WIDTH[plate_metal]
