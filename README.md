@@ -2,7 +2,7 @@
 
 Allpin-Sizer sizes, draws and characterises an on-die ESD peak-level sensor for a SKY130 I/O spacer cell. The first block is the negative level sensor of "On-die transient event sensors and system-level ESD testing", Paper III, section 2. It stores the peak voltage across the pad's ESD diode B during a negative event and reads it out later as a current on the shared sense rail.
 
-The block is two cells. `negative_sensor_core` holds the sensor, and `negative_sensor` adds the pad's ESD diodes A and B with their guard rings.
+The block is two cells. `negative_sensor_core` holds the sensor, and `negative_sensor` adds the pad's ESD diodes A and B with their guard rings. Each diode is a row of 45 junction stripes under plates and buses sized for a 5 A pulse (doc/layout.md).
 
 | Port | Kind | Level | Function |
 |---|---|---|---|
@@ -51,7 +51,7 @@ The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repos
 | design/negative_sensor/ | sizing input (sizing.toml), bench stimulus (benches.toml), committed copies of the generated sizing.json and predictions.csv, the first-pass sizes, hand-calculation decks and the rise-time candidate study |
 | xschem/ | generated schematics and symbols, committed copies of build/xschem |
 | benches/ | testbench decks for `signoff run`, generated from benches/templates/ and committed |
-| layout/ | Magic device script, KLayout placement script |
+| layout/ | Magic device script, KLayout placement script, contact and strap count of the pad diodes |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | design notes, reports and the review table design_review.rst |
 | tests/ | pytest tests, cases, fixtures and fault patches |

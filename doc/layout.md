@@ -6,7 +6,7 @@ The layout is rebuilt from the sizing input on every run. `allpin devices` check
 make layout
 ```
 
-A second `make layout` does nothing. Magic reruns only when the sizing input, the sizes loader, `allpin/topology.py` or the device script changes.
+A second `make layout` does nothing. Magic reruns only when the sizing input, the sizes loader, `allpin/topology.py` or the device script changes. The same target runs `layout/diode_metal.py`, which counts the contacts and vias of each pad diode and measures its straps (see below).
 
 ## Fingers
 
@@ -16,13 +16,13 @@ A MOS device may have an `nf` key in the sizing input, and its `w` is then the t
 
 | Device | W (um) | L (um) | nf | Finger width (um) |
 |---|---|---|---|---|
-| M1 | 56 | 1 | 14 | 4 |
+| M1 | 60 | 1 | 15 | 4 |
 | MB2 | 20 | 0.5 | 5 | 4 |
 | M2A, M2B | 16 | 0.5 | 4 | 4 |
-| M5 | 10.88 | 1 | 4 | 2.72 |
-| ML0 | 1.04 | 1 | 1 | 1.04 |
-| ML1 | 2.08 | 1 | 2 | 1.04 |
-| ML2 | 4.16 | 1 | 4 | 1.04 |
+| M5 | 11.2 | 1 | 4 | 2.8 |
+| ML0 | 1.29 | 1 | 1 | 1.29 |
+| ML1 | 2.58 | 1 | 2 | 1.29 |
+| ML2 | 5.16 | 1 | 4 | 1.29 |
 
 Every other MOS device has one finger. M1 and MB2 are folded to the same 4 um height so that the island is short and both rings line up.
 
@@ -32,16 +32,18 @@ A device with L below 0.26 um must keep one finger. For shorter gates the genera
 
 Every device that is not pad-facing keeps the generator's guard ring, which is its body tap. The body net reaches that ring through one contact stack at the ring's lower left corner. M1, MB1, MB2, DA and DB are drawn without it and get the rings below.
 
+The pad diodes have their own taps as well. The generator puts a tap stripe on both sides of every junction stripe and joins the stripes at both ends, so each array is enclosed by a tap loop of its own. For DB that loop is P+ at VSS, the same type and net as its outer ring, and guard_DB is kept anyway as the drawn ring around a pad-facing device that the planned guard-ring check and its fault will look for. For DA the loop is N+ in the nwell, and only guard_DA collects in the substrate outside it.
+
 | Ring | Around | Type | Net | Cell |
 |---|---|---|---|---|
 | Body ring in the isolated P-well | M1, MB1, MB2, one each | P+ tap | PW | guard_M1, guard_MB1, guard_MB2 |
 | Deep N-well tap ring | the island | N+ tap in the nwell ring | VDDIO | negative_sensor_core |
-| Anode ring (generator) | DB | P+ tap | VSS | DB |
+| Tap stripes and end lines (generator) | every junction stripe of DB | P+ tap | VSS | DB |
 | Outer ring | DB | P+ tap | VSS | guard_DB |
-| Cathode ring (generator) | DA, in its nwell | N+ tap | VDDIO | DA |
+| Tap stripes and end lines (generator) | every junction stripe of DA, in its nwell | N+ tap | VDDIO | DA |
 | Outer ring | DA, outside its nwell | P+ tap | VSS | guard_DA |
 
-Each drawn ring is a closed tap loop 0.29 um wide, with licon contacts on all four sides and li along the loop.
+Each drawn ring is a closed tap loop 0.29 um wide, with licon contacts on all four sides and li along the loop. The outer rings of the diodes lie 0.6 um outside the generator's outline.
 
 The island is a deep N-well whose nwell ring reaches 1.1 um inside and 0.6 um outside the deep N-well edge, with the N+ ring in the middle of the nwell. The whole island is covered by hvi. The P+ rings sit 0.8 um inside the nwell ring. Only VSS taps the substrate, through the NMOS guard rings and the diode rings.
 
@@ -59,23 +61,74 @@ The island is sized from its devices. Each of M1, MB1 and MB2 sits 0.4 um inside
 
 Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks. The columns are 0.4 um wide at a 0.8 um pitch.
 
-With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing and the trim study's legs (M1 of 14 fingers) it is 2308.9 um2 (signoff run, figure negative_sensor_core.area_um2).
+With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing and the trim study's legs (M1 of 15 fingers) it is 2312.7 um2 (signoff run, figure negative_sensor_core.area_um2). M1's fifteenth finger came with the fingered diode B, whose larger perimeter lowers its drop in the diode sweep, and with 14 fingers the core was 2308.9 um2.
 
 D1's source (node C) reaches a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. D1's well is at X and goes to the X track on its own. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
 
+## Pad diodes
+
+Each pad diode is one row of junction stripes from the kit's Magic generator (`nx` fingers, `ny` = 1, `doverlap` = 1), so neighbouring stripes share the tap stripe between them. The stripes stand vertically. The finger size and count come from the [diode_b] and [diode_a] sections of sizing.toml, and sizing.json gives them as w, l and nf of one finger. The schematic keeps one diode per net pair with the area and perimeter of all fingers. Magic extracts one diode per stripe, and signoff's LVS merges the parallel diodes and adds their areas before netgen compares them.
+
+| | DB | DA |
+|---|---|---|
+| Kit device | diode_pw2nd_05v5 | diode_pd2nw_05v5 |
+| Fingers | 45 | 45 |
+| Junction stripe | 1.0 um by 45.0 um | 1.0 um by 45.0 um |
+| Area and perimeter of the diode | 2025 um2, 4140 um | 2025 um2, 4140 um |
+| Stripe pitch | 1.85 um | 1.85 um |
+| Tap stripes | 46, 0.17 um wide, P+ | 46, 0.17 um wide, N+ in the nwell |
+| Array outline | 83.67 um by 46.27 um | 83.78 um by 46.38 um |
+
+### Straps for 5 A
+
+The straps are sized for one 5 A pulse of 30 ns (pad.current_max_a) at the density of pad.metal_ma_per_um2 in sizing.toml, 100 mA/um2. The kit has no ESD rule for metal, so this is our own figure, a tenth of the density at which aluminium interconnect melts in such a pulse. Every cut across the 5 A path must therefore hold 50 um2 of metal. With the thicknesses of the kit's Magic tech file (met1 and met2 0.36 um, met3 and met4 0.845 um, met5 1.26 um) that is a width of 59.2 um on met3 or met4 and 39.7 um on met5. `place.py` prints the narrowest cut of each plate and bus and stops if one is short.
+
+Each diode carries its straps in its own cell, straps_DB and straps_DA:
+
+- met1 and met2 strips run along every stripe, 0.94 um on a junction and 0.26 um (met1) or 0.28 um (met2) on a tap, joined by via1 along their whole length. The generator's mcon columns lie under them.
+- The tap plate on met3 (pad.tap_metal) covers the array and its outer ring and takes every tap strip through via2 along its length.
+- The PAD cuts pass the tap plate on islands of 0.34 um by 1.98 um, five via2 and five via3 each, in holes that keep 0.5 um of space. There are five islands on each junction stripe, and neighbouring stripes shift them by a third of their pitch, so a horizontal line crosses the holes of at most one stripe in three.
+- A solid met4 plate over the array takes the islands' via3 and reaches the PAD plate on met5 (pad.plate_metal) through a via4 array.
+- Where the tap plate runs under its bus, a met4 patch with via3 and via4 at a 1.6 um pitch joins it to the bus.
+
+The current in the strips and in the met4 PAD plate flows up and down through the vias only. These plates and buses carry it sideways:
+
+| Strap | Metal | Net | Drawn (um) | Narrowest cut (um) | Cross-section (um2) |
+|---|---|---|---|---|---|
+| DB tap plate, from the bus to the top of the array | met3 | VSS | 86.05 wide | 65.95, through the holes | 55.7 |
+| DA tap plate, from the top of the array to the bus | met3 | VDDIO | 85.56 wide | 65.46, through the holes | 55.3 |
+| PAD plate over both diodes | met5 | PAD | 170.73 by 46.38 | 46.38 | 58.4 |
+| VSS bus | met5 | VSS | 39.7 by 172.94 | 39.7 | 50.0 |
+| VDDIO bus | met5 | VDDIO | 39.7 by 172.94 | 39.7 | 50.0 |
+
+The bus height is the required width on met5 rounded up to 0.1 um. The narrowest cut of a tap plate is set by the holes, 15 of them 1.34 um wide on a line.
+
+`layout/diode_metal.py` reads build/gds/negative_sensor.gds, extracts the nets of li and the metals, and writes build/pad_diodes/metal.json with the count of every contact and via of each diode's own cells on each of its two nets, and the width, length and narrowest cut of each strip, plate and bus in its path. With the present sizing:
+
+| Diode | Net | licon | mcon | via | via2 | via3 | via4 |
+|---|---|---|---|---|---|---|---|
+| DB | PAD | 17820 | 11250 | 18900 | 1125 | 1125 | 1508 |
+| DB | VSS | 6388 | 5842 | 6624 | 5290 | 1296 | 1272 |
+| DA | PAD | 17820 | 11250 | 18900 | 1125 | 1125 | 1508 |
+| DA | VDDIO | 6388 | 5842 | 6624 | 5290 | 1272 | 1272 |
+
+The outer rings and the core's connections are not counted.
+
 ## Top cell
 
-DB and DA sit side by side. Three met3 straps run above them (PAD, VSS, then VDDIO from the bottom), and the core sits above the straps. Each diode's plate (DB's cathode, DA's anode) reaches the PAD strap through a via array and a 6 um met4 drop. The diode rings reach their straps through contact stacks and 0.6 um met4 drops. The core's PAD, VSS and VDDIO columns continue down to their straps on met4.
+From the bottom, the top cell holds the VSS bus, DB and DA side by side under the PAD plate, the VDDIO bus and the core. Both buses run the full width of the cell. DB's tap plate reaches down under the VSS bus and DA's up under the VDDIO bus, so DB's current leaves the cell on VSS and DA's on VDDIO without crossing the other diode. The cell is 172.94 um by 178.51 um.
 
-The port labels of PAD, VSS and VDDIO are at the left end of their straps. The other ports, and the probed nets C, X, PW and Y, are labelled again in the top cell on the core's met3 tracks, so they keep their names after extraction.
+DB's outer ring reaches its tap plate through contact stacks on all four sides. DA's outer ring lies under DA's VDDIO plate, so it reaches the VSS bus from its lower side, through contact stacks to a met4 bar and a via4 row. The core's PAD, VSS and VDDIO columns continue down on met4 under the VDDIO bus. VDDIO's column lies between the other two, so it jogs on met3 under the VSS column to a met4 landing with two via4 on the bus.
+
+The port labels of PAD, VSS and VDDIO are on met5, at the left end of the PAD plate and of the buses. The other ports, and the probed nets C, X, PW and Y, are labelled again in the top cell on the core's met3 tracks, so they keep their names after extraction.
 
 ## Where M1's source and gate connect
 
-M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column. That column meets the PAD strap at x = 42.47 um. DB's cathode drop meets the same strap between x = 21.0 um and 27.0 um.
+M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column at x = 42.56 um. The column meets DB's met4 PAD plate at the top edge of the array.
 
-M1's gate (VSS) goes up to the VSS track above the island and reaches the VSS strap through the core's VSS column at x = 44.07 um. DB's anode drops meet the VSS strap between x = -0.2 um and 6.4 um.
+M1's gate (VSS) goes up to the VSS track above the island and reaches the core's VSS column at x = 44.16 um. The column ends above DB's outer ring and lands on DB's tap plate through two via3.
 
-The PAD and VSS ports are at x = 0 on their straps. The event current therefore flows in the strap only between the port and DB's drops. Both of M1's taps lie beyond DB's drops, on strap sections that carry only the sensor's own current, so M1 sees DB's terminal voltages plus the drops in DB's own contacts and via stacks. Where the pad metal lands must keep this order, with M1's taps beyond the diode. The diode drops are sized for connectivity and sensing, not for 5 A. The pad's own metal must land on the diode plates and rings.
+In a negative event DB's current enters its tap plate from the VSS bus below the array and leaves it into the tap stripes, so the plate carries none of it above the array, where M1's gate lands. M1 therefore sees DB's junction voltage, the drops in DB's contacts and via stacks, and the plate's drop across the array, and none of the bus. M1's source sees the PAD plate at DB's top edge. The pad's own metal should land on the PAD plate over DB, because any PAD plate between the landing and DB adds its drop to the sensed voltage during a negative event.
 
 ## Status
 
@@ -83,9 +136,9 @@ Sign-off of DRC and LVS from `make signoff` (`signoff run signoff/negative_senso
 
 | Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
 |---|---|---|---|
-| negative_sensor_core | 0 violations | 17 devices and 8 ports match | 2309 um2 |
-| negative_sensor | 0 violations | 19 devices and 8 ports match | 10450 um2 |
+| negative_sensor_core | 0 violations | 17 devices and 8 ports match | 2313 um2 |
+| negative_sensor | 0 violations | 19 devices and 8 ports match | 30870 um2 |
 
-The device counts take the parallel fingers of a device as one. The spec row core_area passed at 2308.9 um2 in the same run, with the tool's sizing and the trim study's legs. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
+The device counts take the parallel fingers of a device as one, also the 45 diodes of each pad diode. The spec row core_area passed at 2312.7 um2 in the same run, with the tool's sizing and the trim study's legs. The pad plates and buses raise the extracted wiring capacitance of the top cell from 604 fF to 4038 fF. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
 
 With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and a net that holds only D1's source. The faults check of the same run caught it.
