@@ -158,3 +158,20 @@ The earlier bench held one pass and stepped the shared trim pins through codes 0
 The calibrated error is at most 0.042 A, against the 0.5 A of the row and of Paper III across corners. Reading 1 us after the pulse lowers N by 0.19 to 0.33 % (design/negative_sensor/calibration.csv before and after) and moves the raw error by up to 0.1 A, and at ff the readout nearest N(5 A) is now at code 1. The untrimmed error (at most 3.87 A) and the prediction error (at most 133 %) miss their stretch rows. N is simulated on the schematic's simulation netlist, which has no wiring, so the extracted cell reads below it at tt and the search picks code 5 there, not the nominal code 3. Every corner therefore runs all three passes, and one tlp run takes 35.6 s against 12.6 s for the earlier bench (tt, one thread, both runs side by side on this machine).
 
 The shrunk_m1 fault (M1 at 1.4 um) reads -3.2 to 10.7 nA at 1 A and 5 A, 1 us after the pulse. At tt, ss and ff r(5 A) - r(1 A) lies within the leakage floor of about 37 pA, so the calibration is undefined and cal_error_a is 4 A, and it is 0.18 A at tt_cold and 1.24 A at tt_hot (build/standin/faults/shrunk_m1/tlp/CORNER). The earlier bench gave 0.11, 1.20, 1.00, 0.21 and 0.28 A at tt, ss, ff, tt_cold and tt_hot.
+
+## With the fingered pad diodes
+
+Diode B and diode A are now drawn as 45 fingers of 1 um by 45 um (layout.md). The schematic carries their whole perimeter, 4140 um against 180 um for the earlier square, and the sizing moved with the diode's lower drop (M1 60 um, R0 = 5.80, a step of 8.92 %). The extracted cell holds 90 diodes, and the stand-in sets rs_int = 0 on each. The figures below are from `make standin` after `signoff run` on that build (build/standin/BENCH/CORNER) and from `make crossings` on the same build (build/crossings/BENCH/CORNER):
+
+| Corner | tlp code | cal_error_a (A) | raw_error_a (A) | shift_pct | droop_pct | swing ratio | well_lag_v | x_min_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.006 | 1.74 | 1.79 | | 7.6e-7 | 0.663 | 0.909 |
+| ss | 7 | 0.055 | 3.83 | 1.09 | | 9.9e-7 | 0.686 | 0.907 |
+| ff | 1 | 0.023 | 2.26 | 1.53 | | 5.6e-7 | 0.616 | 0.887 |
+| tt_cold | 5 | 0.050 | 1.63 | 0.58 | | 6.0e-7 | 0.877 | 0.800 |
+| tt_hot | 7 | 0.005 | 3.88 | 1.69 | | 1.0e-5 | 0.433 | 1.230 |
+| ff_hot | | | | | 1.69 | | | |
+| ss_cold (crossing) | 7 | 0.325 | | 3.75 | 0.89 | | 0.878 | 0.774 |
+| ff_hot_3v0 (crossing) | 6 | 0.008 | | 1.89 | 1.70 | | 0.427 | 0.943 |
+
+Every row holds at every corner and crossing. The calibrated error at ss and -40 C rose from 0.230 A to 0.325 A, the nearest any corner comes to the 0.5 A limit. The shrunk_m1 fault (M1 at 1.5 um) gives cal_error_a = 4 A at all five corners, where r(5 A) - r(1 A) lies within the leakage floor.

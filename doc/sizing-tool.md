@@ -23,7 +23,7 @@ The table agrees with a direct operating point. For M1's finger (4/1 um) at tt w
 
 ## Diode B
 
-`allpin diode` sweeps diode B as drawn in the sizing input (45 x 45 um, 2025 um² and 180 um) from 0.1 A to 5 A at each corner and writes build/tables/diode_b.csv. The deck gives the area in um² and the perimeter in um, because the 1e12 per um² that Magic and xschem write would make the diode a near short in a plain ngspice deck (R13). At tt the drop is 0.877 V at 1 A and 0.931 V at 5 A, and an operating point of the same diode at 1 A agrees within 5 mV (tests/test_diode.py).
+`allpin diode` sweeps diode B as the sizing input gives it (45 fingers of 1 um by 45 um, 2025 um² and 4140 um in all) from 0.1 A to 5 A at each corner and writes build/tables/diode_b.csv. The deck gives the area in um² and the perimeter in um, because the 1e12 per um² that Magic and xschem write would make the diode a near short in a plain ngspice deck (R13). At tt the drop is 0.866 V at 1 A and 0.920 V at 5 A, and an operating point of the same diode at 1 A agrees within 5 mV (tests/test_diode.py). The fingers' perimeter is 23 times that of the earlier 45 um square, and the model's sidewall current lowers the drop by 11 mV at 27 C and by 67 mV at 125 C against the square of the same area.
 
 ## Sizing
 
@@ -60,17 +60,17 @@ The run of `allpin size` on the committed input chose:
 | Choice | Result |
 |---|---|
 | load | 4 fingers of 4/0.5 um in each half; with 1 to 3 fingers X at 5 A and VDDIO 3.0 V falls below 0.5 V (0.45 V at tt_cold with 3) |
-| D1 | 4/0.5 um, 0.770 V at the charging current, 20.3 pA on C at ff_hot |
-| M1 | 56/1 um, 14 fingers |
-| M6 | 8/7 um, 150.6 fF, between 116.7 fF and 244.7 fF |
-| M3, M4, R0 | 1.5/1 um, 2.5/1 um, R0 = 5.58 |
-| MB1, MB2 | 3/0.5 um, 20/0.5 um (the model asks for 136 um) |
-| D2 | not needed, M3's overdrive at 1 A is 0.56 V or more |
+| D1 | 4/0.5 um, 0.769 V at the charging current, 18.2 pA on C at ff_hot |
+| M1 | 60/1 um, 15 fingers |
+| M6 | 8/7 um, 150.3 fF, between 116.7 fF and 235.2 fF |
+| M3, M4, R0 | 1.5/1 um, 2.5/1 um, R0 = 5.80 |
+| MB1, MB2 | 3/0.5 um, 20/0.5 um (the model asks for 156 um) |
+| D2 | not needed, M3's overdrive at 1 A is 0.50 V or more |
 | unmet | the P-well lag at ss and tt_cold |
 
-The load list stops at 4 fingers, because the candidate study found that wider stacks raise the shift at ss and -40 C, a corner the tables do not hold. With this sizing the crossing of ss and -40 C gave a shift of 4.6 % (`make crossings`).
+The load list stops at 4 fingers, because the candidate study found that wider stacks raise the shift at ss and -40 C, a corner the tables do not hold. With this sizing the crossing of ss and -40 C gave a shift of 3.7 % (`make crossings`).
 
-Droop is predicted from the leakage on C alone (0.015 % at ff_hot), as the plan asks. The stand-in measures 1.41 %, because X's recovery after the pulse keeps coupling into C during the window, and the model takes the kick only once.
+Droop is predicted from the leakage on C alone (0.015 % at ff_hot), as the plan asks. The stand-in measures 1.69 %, because X's recovery after the pulse keeps coupling into C during the window, and the model takes the kick only once.
 
 A missing, garbled or out-of-range input stops the tool with one line that names the file and the key, and nothing is written (tests/test_size.py). The two outputs are written to temporary files and renamed together.
 
@@ -82,14 +82,14 @@ Largest deviation at each corner, from `make report` after `make standin` on the
 
 | Corner | Figure | Predicted | ngspice | Deviation | Run |
 |---|---|---|---|---|---|
-| tt | shift_pct | 2.59 % | 1.66 % | +56 % | stand-in risetime tt |
-| ss | shift_pct | 2.20 % | 1.16 % | +90 % | stand-in risetime ss |
-| ff | shift_pct | 2.33 % | 1.41 % | +65 % | stand-in risetime ff |
-| tt_cold | shift_pct | 1.94 % | 0.66 % | +195 % | stand-in risetime tt_cold |
-| tt_hot | shift_pct | 2.32 % | 1.86 % | +25 % | stand-in risetime tt_hot |
-| ff_hot | droop_pct | 0.015 % | 1.40 % | -99 % | stand-in droop ff_hot |
+| tt | shift_pct | 2.73 % | 1.79 % | +53 % | stand-in risetime tt |
+| ss | shift_pct | 2.76 % | 1.09 % | +153 % | stand-in risetime ss |
+| ff | shift_pct | 2.80 % | 1.53 % | +83 % | stand-in risetime ff |
+| tt_cold | shift_pct | 1.93 % | 0.58 % | +235 % | stand-in risetime tt_cold |
+| tt_hot | shift_pct | 2.61 % | 1.69 % | +55 % | stand-in risetime tt_hot |
+| ff_hot | droop_pct | 0.015 % | 1.69 % | -99 % | stand-in droop ff_hot |
 
-The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely. X at 5 A is within 0.7 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.6 % (ss). The load's VSG at 5 A is 1.206 V in the tool and 1.206 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.4 % except at tt_cold (+17.7 %), and the readout follows it with a larger error (+20 % at tt, +101 % at tt_cold), because M3's overdrive is only 0.6 to 0.9 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.
+The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely. X at 5 A is within 0.6 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.3 % (ss). The load's VSG at 5 A is 1.196 V in the tool and 1.197 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.5 % except at tt_cold (+17.4 %), and the readout follows it with a larger error (+20 % at tt, +97 % at tt_cold), because M3's overdrive is only 0.6 to 0.8 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.4.
 
 ## Trim study
 
@@ -101,7 +101,7 @@ The worst-case function takes the least and the greatest gain over all runs and 
 
 The legs are drawn in fingers of one width, so ML1 and ML2 are exactly two and four copies of ML0. M5 is the base ratio times M4, on the 0.01 um grid. The switches are a third of their leg's width, at least 0.42 um. tests/test_trim.py compares the legs in the committed schematic with trim.json.
 
-The study's result is in trim-study.md. With the present sizing the gains span 0.767 (ss) to 1.282 (ff), the step is 7.48 % of R0, and the nominal code is 3. The Monte Carlo runs span 0.936 to 1.062 and need codes 2 to 4. The study took 28 to 32 s on 8 cores (45 runs).
+The study's result is in trim-study.md. With the present sizing the gains span 0.715 (tt_hot) to 1.293 (ff), the step is 8.92 % of R0, and the nominal code is 3. The Monte Carlo runs span 0.935 to 1.064 and need codes 2 to 3. The study took 28 to 32 s on 8 cores and 64 s on 4 (45 runs).
 
 The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min and max in the worst-case function, and signoff's fault check runs tests/test_trim.py on the patched copy, which must print "worst_case returned the wrong least gain".
 
@@ -111,7 +111,7 @@ The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min a
 
 ## M1's width against the calibrated error
 
-`allpin shrink` predicts cal_error_a at each corner for M1 scaled by factors from 0.9 down to 0.01, with the model of the sizing (readouts from 0.5 A to 5 A at each code, the predicted N at tt, and the tlp bench's code search and two-point calibration). It takes the mildest factor whose predicted error is above twice the 0.5 A limit at some corner, with the calibration defined at every corner. With the present sizing no factor does. The largest predicted error is 0.26 A (tt_hot) at 0.025, and below 0.015 M1's current leaves the tables. The shrunk_m1 fault therefore plants 0.025 (M1 at 1.4 um), and tests/test_shrink.py checks that the patch holds the tool's choice. The stand-in on the fault's runs catches it (cal_error_a 1.20 A at ss), so the prediction is far off there. At code 0 and ss the model gives readouts of 0.7 to 4.2 uA from 0.5 A to 5 A, and the extracted runs give 5.5 nA at 1 A and 8.4 nA at 5 A, where the curve bends.
+`allpin shrink` predicts cal_error_a at each corner for M1 scaled by factors from 0.9 down to 0.01, with the model of the sizing (readouts from 0.5 A to 5 A at each code, the predicted N at tt, and the tlp bench's code search and two-point calibration). It takes the mildest factor whose predicted error is above twice the 0.5 A limit at some corner, with the calibration defined at every corner. With the present sizing no factor does. The largest predicted error is 0.48 A (tt_hot) at 0.025, and at 0.015 the calibration is undefined at tt_cold. The shrunk_m1 fault therefore plants 0.025 (M1 at 1.5 um), and tests/test_shrink.py checks that the patch holds the tool's choice. The stand-in on the fault's runs catches it with cal_error_a of 4 A at every corner, where r(5 A) - r(1 A) lies within the leakage floor, so the prediction is far off there.
 
 ## Listed misses
 
