@@ -128,10 +128,6 @@ BAND_SWEEP = build/pad_diodes/diode_b_band.csv
 
 rs: $(RS) $(BAND_SWEEP)
 
-$(PAD_METAL): $(LAYOUT_CELLS) layout/diode_metal.py
-	@mkdir -p build/pad_diodes
-	$(PYTHON_EXE) layout/diode_metal.py build/gds/negative_sensor.gds $@
-
 $(RS) &: $(PAD_METAL) build/tables/diode_b.csv $(SIZING) signoff/negative_sensor.limits.toml signoff/crossings.toml \
 	  allpin/pad_diode.py allpin/size.py build/.setup
 	$(ALLPIN) rs --metal $(PAD_METAL) --out build/pad_diodes
@@ -144,8 +140,9 @@ $(BAND_SWEEP): $(RS) $(SIZING) allpin/diode.py
 signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES) $(RS)
 	signoff run signoff/negative_sensor.toml
 
-# Reruns signoff's pulse runs with rs_int = 0 on the pad diodes, for every row
-# whose pending reason starts with 'tool:'.
+# Reruns signoff's pulse runs with the nominal series resistance of the drawn
+# pad diodes in place of the kit's rs_int, for every row whose pending reason
+# starts with 'tool:'.
 # The shrunk_m1 fault's own runs void as well, so the stand-in judges that fault
 # from the run folders that signoff's fault check keeps.
 standin: build/.setup $(RS)
@@ -174,14 +171,16 @@ crossings: netlist layout build/.setup $(RS)
 # SENSITIVITY TO THE SERIES RESISTANCE
 # Outside CI. The pulse benches of signoff's last run again at R_s = 0 and at
 # the band's low end, nominal and top, every verdict printed and none held to
-# signoff/pending.
+# signoff/pending. A run that voids is named by allpin.sensitivity, and the
+# loop goes on to the next band.
 SENSITIVITY_BANDS = zero low nominal top
 
 sensitivity: build/.setup $(RS)
 	for band in $(SENSITIVITY_BANDS); do \
 	  $(PYTHON) -m allpin.standin --study --band $$band --out build/sensitivity/$$band \
-	    calibrated_error rise_time droop || exit 1; \
+	    calibrated_error rise_time droop; \
 	done
+	$(PYTHON) -m allpin.sensitivity build/sensitivity
 
 # PREDICTIONS BESIDE NGSPICE
 # Reads the stand-in's run folders, so it runs after make standin.

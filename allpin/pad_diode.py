@@ -211,6 +211,8 @@ def study(data, kit, metal, junctions, corners):
             wiring = metal_part(nets, kit, setting, temp)
             parts[corner] = {"well_ohm": well, "metal_ohm": wiring, "low_ohm": wiring, "top_ohm": wiring + well}
         result["diodes"][name] = {"model": model, "area_um2": geometry["area_um2"],
+                                  "perimeter_um": geometry["perimeter_um"],
+                                  "edge_ma_per_um": 1e3 * data["pad"]["current_max_a"] / geometry["perimeter_um"],
                                   "kit_estimate_ohm": kit.rs_int[model] / geometry["area_um2"], "corners": parts}
 
     diode_b = result["diodes"]["diode_b"]["corners"]
@@ -256,7 +258,8 @@ def report(result, stamp):
              f"{result['worst_shape_error_a']:.3f} A.", ""]
     for name, diode in result["diodes"].items():
         lines += [f"## {name} ({diode['model']}, {diode['area_um2']:g} um2)", "",
-                  f"The kit's rs_int read per um2 gives {diode['kit_estimate_ohm']:.3f} ohm.", "",
+                  f"The junction edge of {diode['perimeter_um']:g} um carries {diode['edge_ma_per_um']:.2f} mA/um "
+                  f"at 5 A. The kit's rs_int read per um2 gives {diode['kit_estimate_ohm']:.3f} ohm.", "",
                   "| Corner | Well part (ohm) | Metal part (ohm) | Low end (ohm) | Nominal (ohm) | Top (ohm) |",
                   "|---|---|---|---|---|---|"]
         for corner, part in diode["corners"].items():
@@ -317,6 +320,10 @@ def main(argv=None):
     top = max(figures["v_b_5a_top_v"] for figures in result["corners"].values())
     if top > GATE_RATING_V:
         print(f"UNMET V_B(5 A) at the band's top reaches {top:.3f} V, past M1's {GATE_RATING_V:g} V gate rating")
+    for name, diode in result["diodes"].items():
+        if diode["edge_ma_per_um"] > data["pad"]["edge_ma_per_um"]:
+            print(f"UNMET {name}'s junction edge carries {diode['edge_ma_per_um']:.2f} mA/um at 5 A, past the "
+                  f"{data['pad']['edge_ma_per_um']:g} mA/um of the sizing input")
     return 0
 
 

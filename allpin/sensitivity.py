@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+from allpin.spice import FAILURES
 from allpin.standin import StandinError, figures_in
 
 BANDS = ("zero", "low", "nominal", "top")
@@ -12,6 +13,15 @@ READOUTS = ("0p5", "1p0", "2p0", "3p0", "4p0", "5p0")
 
 class SensitivityError(Exception):
     pass
+
+
+def voided(folder):
+    """The line of ngspice's log that voided a run, or None when it did not void."""
+    try:
+        found = FAILURES.search((Path(folder) / "run.log").read_text())
+    except OSError:
+        return None
+    return found.group(0).strip() if found and not (Path(folder) / "post.log").exists() else None
 
 
 def figures(folder):
@@ -44,14 +54,20 @@ def tables(root, rs_path):
     for band in BANDS:
         for corner in CORNERS:
             where = Path(root) / band
-            tlp = figures(where / "tlp" / corner)
-            rise = figures(where / "risetime" / corner)
             ohm = 0.0 if band == "zero" else rs[corner][f"{band}_ohm"]
-            readouts = [f"{need(tlp, f'readout_{name}a_ua', where / 'tlp' / corner):.1f}" for name in READOUTS]
-            lines.append(f"| {band} | {corner} | {ohm:.3f} | " + " | ".join(readouts) + " | "
-                         f"{need(tlp, 'code', where):.0f} | {need(tlp, 'cal_error_a', where):.3f} | "
-                         f"{need(rise, 'shift_pct', where):.2f} | {need(rise, 'x_min_v', where):.3f} | "
-                         f"{need(rise, 'm1_vgs_max_v', where):.3f} | {need(rise, 'well_lag_v', where):.3f} |")
+            if voided(where / "tlp" / corner):
+                cells = ["voids"] * (len(READOUTS) + 2)
+            else:
+                tlp = figures(where / "tlp" / corner)
+                cells = [f"{need(tlp, f'readout_{name}a_ua', where / 'tlp' / corner):.1f}" for name in READOUTS]
+                cells += [f"{need(tlp, 'code', where):.0f}", f"{need(tlp, 'cal_error_a', where):.3f}"]
+            if voided(where / "risetime" / corner):
+                cells += ["voids"] * 4
+            else:
+                rise = figures(where / "risetime" / corner)
+                cells += [f"{need(rise, 'shift_pct', where):.2f}", f"{need(rise, 'x_min_v', where):.3f}",
+                          f"{need(rise, 'm1_vgs_max_v', where):.3f}", f"{need(rise, 'well_lag_v', where):.3f}"]
+            lines.append(f"| {band} | {corner} | {ohm:.3f} | " + " | ".join(cells) + " |")
     lines += ["", "| R_s | R_s at ff_hot (ohm) | droop_pct |", "|---|---|---|"]
     for band in BANDS:
         droop = figures(Path(root) / band / "droop" / "ff_hot")

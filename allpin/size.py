@@ -18,8 +18,8 @@ METALS = ["met1", "met2", "met3", "met4", "met5"]
 DIODES = {"diode_b": "diode_pw2nd_05v5", "diode_a": "diode_pd2nw_05v5"}
 
 SCHEMA = {
-    "pad": {"current_min_a": "positive", "current_max_a": "positive", "metal_ma_per_um2": "positive",
-            "plate_metal": "metal", "tap_metal": "metal"},
+    "pad": {"current_min_a": "positive", "current_max_a": "positive", "edge_ma_per_um": "positive",
+            "metal_ma_per_um2": "positive", "plate_metal": "metal", "tap_metal": "metal"},
     "diode_b": {"finger_width_um": "positive", "finger_length_um": "positive", "fingers": "count"},
     "diode_a": {"finger_width_um": "positive", "finger_length_um": "positive", "fingers": "count"},
     "supply": {"vddio_v": "positive", "vddio_min_v": "positive", "sense_v": "positive"},

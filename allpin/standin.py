@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -189,7 +188,7 @@ def run_one(source, folder, post, corner, resistance):
         if not (source / name).is_file():
             raise StandinError(f"{source / name}: missing, run signoff first")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(source / "run.sp", folder / "run.sp")
+    (folder / "run.sp").write_text((source / "run.sp").read_text())
     netlist, count = with_series_rs((source / "cells.spice").read_text(), resistance)
     (folder / "cells.spice").write_text(netlist)
 

@@ -160,7 +160,8 @@ review-cases.md.
      - high
      - Each pulse row stays pending with a 'tool:' reason, and
        ``make standin`` reruns signoff's run folders with rs_int = 0 on the
-       pad diodes. The benches drive the pad in Norton form (see below).
+       pad diodes, and since R15 to R19 with the drawn diodes' own series
+       resistance. The benches drive the pad in Norton form (see below).
      - tests/test_pad_diode.py, and ``make standin`` for the droop,
        rise_time and normal_swing rows.
    * - Case 1
@@ -423,7 +424,8 @@ shows as milliamps.
   MOS devices changed neither symptom.
 
 The kit's own ESD wrappers (diode_pd2nw_05v5_esd and diode_pw2nd_05v5_esd)
-pass rs_int = 0 to the same diodes, which is what ``make standin`` does. The
+pass rs_int = 0 to the same diodes, which is what ``make standin`` did until
+it took the drawn diodes' own series resistance (R15 to R19). The
 standby figures are read at VDDIO and SENSE, where the artefact does not
 reach (equal to six digits with rs_int = 0).
 

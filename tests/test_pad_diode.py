@@ -223,3 +223,50 @@ def test_resistance_at_a_band_point(tmp_path):
         pad_diode.resistance_at(path, "tt", "top")
     with pytest.raises(pad_diode.PadDiodeError, match="cannot read"):
         pad_diode.resistance_at(tmp_path / "none.json", "tt", "nominal")
+
+
+# THE STEP
+METAL = {"diodes": {cell: {"nets": {"PAD": {"licon": 17820, "via": 18900, "role": "junction"},
+                                    "VSS": {"licon": 6388, "role": "tap"}}} for cell in ("DB", "DA")}}
+
+
+def write_sweep(path, corners):
+    lines = ["corner,current_a,drop_v"]
+    lines += [f"{corner},{current},{drop:.6f}" for corner in corners for current, drop in JUNCTION.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def rs_arguments(tmp_path, metal=METAL):
+    (tmp_path / "metal.json").write_text(json.dumps(metal))
+    write_sweep(tmp_path / "sweep.csv", ("tt", "ss", "ff", "tt_cold", "tt_hot", "ff_hot"))
+    root = Path(__file__).parents[1]
+    return ["--input", str(root / "design/negative_sensor/sizing.toml"),
+            "--limits", str(root / "signoff/negative_sensor.limits.toml"),
+            "--crossings", str(root / "signoff/crossings.toml"), "--metal", str(tmp_path / "metal.json"),
+            "--sweep", str(tmp_path / "sweep.csv"), "--out", str(tmp_path / "out")]
+
+
+def test_step_writes_the_band_of_both_diodes(tmp_path):
+    assert pad_diode.main(rs_arguments(tmp_path)) == 0
+    result = json.loads((tmp_path / "out/rs.json").read_text())
+    for diode in result["diodes"].values():
+        for part in diode["corners"].values():
+            assert part["low_ohm"] <= part["nominal_ohm"] <= part["top_ohm"]
+            assert part["top_ohm"] == pytest.approx(part["low_ohm"] + part["well_ohm"])
+    # the crossings get their R_s too, and ss_cold sits at res high and -40 C
+    assert {"ss_cold", "ff_hot_3v0"} <= set(result["diodes"]["diode_b"]["corners"])
+    assert result["diodes"]["diode_b"]["edge_ma_per_um"] == pytest.approx(5000 / 4140)
+    assert (tmp_path / "out/rs.md").read_text().startswith("# Series resistance of the pad diodes")
+
+
+def test_step_fails_on_missing_or_garbled_counts(tmp_path, capsys):
+    arguments = rs_arguments(tmp_path)
+    (tmp_path / "metal.json").write_text("{")
+    assert pad_diode.main(arguments) == 1
+    assert "cannot parse" in capsys.readouterr().err
+    (tmp_path / "metal.json").unlink()
+    assert pad_diode.main(arguments) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert pad_diode.main(rs_arguments(tmp_path, {"diodes": {"DB": METAL["diodes"]["DB"]}})) == 1
+    assert "no nets of DA" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

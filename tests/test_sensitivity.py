@@ -45,3 +45,13 @@ def test_missing_figure_and_garbled_log_fail(tmp_path):
     (tmp_path / "low/risetime/ff/post.log").write_text("shift_pct = 1.5q\n")
     with pytest.raises(sensitivity.SensitivityError, match="not a number"):
         sensitivity.tables(tmp_path, tmp_path / "rs.json")
+
+
+def test_a_voided_run_is_named_and_an_absent_one_fails(tmp_path):
+    fake_runs(tmp_path, skip=("top", "tlp", "ss"))
+    (tmp_path / "top/tlp/ss/run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n")
+    text = sensitivity.tables(tmp_path, tmp_path / "rs.json")
+    assert "| top | ss | 0.500 | voids | voids |" in text
+    (tmp_path / "top/tlp/ss/run.log").write_text("all fine\n")
+    with pytest.raises(sensitivity.SensitivityError, match="cannot read"):
+        sensitivity.tables(tmp_path, tmp_path / "rs.json")

@@ -49,6 +49,8 @@ def test_garbled_input_fails(tmp_path):
     ("M7 = 1.0", "M7 = 1.0\nM9 = 1.0", "length.M9"),
     ("well_lag_max_v = 0.3\n", "", "target.well_lag_max_v"),
     ("metal_ma_per_um2 = 100.0", "metal_ma_per_um2 = 0.0", "pad.metal_ma_per_um2"),
+    ("edge_ma_per_um = 10.0", "edge_ma_per_um = -10.0", "pad.edge_ma_per_um"),
+    ("edge_ma_per_um = 10.0\n", "", "pad.edge_ma_per_um"),
     ("metal_ma_per_um2 = 100.0", 'metal_ma_per_um2 = "high"', "pad.metal_ma_per_um2"),
     ('plate_metal = "met5"', 'plate_metal = "met6"', "pad.plate_metal"),
     ('plate_metal = "met5"', 'plate_metal = "met2"', "pad.plate_metal"),

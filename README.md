@@ -26,9 +26,9 @@ Both install the Python package first. The device sizes come from `allpin size`,
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
-Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with rs_int = 0 on the pad diodes. The calibrated_error, droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, sweeps the tables, runs the tests, sizes the block, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs `signoff run`, `make standin` and `make report`, and prints signoff/pending and the time of each step.
+Where a pending row starts with 'tool:', signoff's own run cannot measure the row, and `make standin` measures it in a rerun of signoff's run folders with the drawn pad diodes' own series resistance in place of the kit's rs_int. `allpin rs` (`make rs`) estimates that resistance from the layout's contacts and vias and the kit's sheet and contact figures, gives its band and nominal at every corner (doc/pad-diode-band.md, doc/pad-diodes.md), and `allpin diode --rs` sweeps diode B at the band's ends and nominal. The stand-in runs every corner at its nominal R_s. The calibrated_error, droop, rise_time and normal_swing rows are such cases, because the PDK's pad-diode models stop ngspice at the pulse edges (doc/design_review.rst, R14). `make standin` runs every such row at every corner it names and fails when a run is missing or fails, or when a row's outcome differs from its pending reason. A row whose reason says "unmet in the stand-in" must miss, and every other row must hold. CI runs `.ci/run`, which installs the Python package, sweeps the tables, runs the tests, sizes the block, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, computes the pad diodes' series resistance, runs `signoff run`, `make standin` and `make report`, and prints signoff/pending and the time of each step.
 
-`make crossings` runs the standby, droop and risetime benches outside CI at the corner crossings of signoff/crossings.toml, with the stand-in for the pulse benches (doc/benches.md).
+`make crossings` runs the standby, droop and risetime benches outside CI at the corner crossings of signoff/crossings.toml, with the stand-in for the pulse benches (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md).
 
 ## Tools
 

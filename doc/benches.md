@@ -28,7 +28,7 @@ benches/swing.sp has three copies. The first has PAD driven by a voltage source 
 
 ## Sign-off runs and the stand-in
 
-Both benches void in signoff's own runs at every corner ("Timestep too small" at about 100 ns), the pad-diode model fault of R14 in doc/design_review.rst. The risetime copies void at their 5 A edges. The swing bench voids at the edge of its 0.5 A pulse, because the same run with the 0.5 A source set to zero completes at tt. Both rows are therefore 'tool:' rows of signoff/pending, and `make standin` reruns signoff's run folders with rs_int = 0 on the pad diodes.
+Both benches void in signoff's own runs at every corner ("Timestep too small" at about 100 ns), the pad-diode model fault of R14 in doc/design_review.rst. The risetime copies void at their 5 A edges. The swing bench voids at the edge of its 0.5 A pulse, because the same run with the 0.5 A source set to zero completes at tt. Both rows are therefore 'tool:' rows of signoff/pending, and `make standin` reruns signoff's run folders with the pad diodes' rs_int replaced. Until the diodes were drawn as fingers the stand-in used rs_int = 0, as the kit's ESD wrappers do, and the result tables below that name no R_s were made that way. It now runs each corner at the nominal series resistance of the drawn diodes (pad-diodes.md).
 
 ## Results
 
