@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import shlex
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -188,7 +189,9 @@ def run_one(source, folder, post, corner, resistance):
         if not (source / name).is_file():
             raise StandinError(f"{source / name}: missing, run signoff first")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text((source / "run.sp").read_text())
+    # A reused folder must not keep the figures of an earlier run that this one voids
+    (folder / "post.log").unlink(missing_ok=True)
+    shutil.copy(source / "run.sp", folder / "run.sp")
     netlist, count = with_series_rs((source / "cells.spice").read_text(), resistance)
     (folder / "cells.spice").write_text(netlist)
 

@@ -110,6 +110,15 @@ def test_runs_get_the_series_resistance_of_their_band_point(tmp_path):
     assert (tmp_path / "out/droop/tt/cells.spice").read_text().split()[-1] == "rs_int=0"
 
 
+def test_a_voided_rerun_leaves_no_old_figures(tmp_path):
+    arguments = fake_project(tmp_path, [("tt", 3), ("ss", 4)], "tool: voids")
+    assert standin.main(arguments) == 0
+    (tmp_path / "out/droop/tt/post.log").write_text("droop_pct = 3\n")
+    (tmp_path / "runs/droop/tt/run.sp").write_text("* fake run\n.control\necho error: no such thing\n.endc\n.end\n")
+    assert standin.main(arguments) == 1
+    assert not (tmp_path / "out/droop/tt/post.log").exists()
+
+
 def test_missing_series_resistance_fails(tmp_path, capsys):
     arguments = fake_project(tmp_path, [("tt", 3), ("ss", 4)], "tool: voids")
     assert standin.main(arguments + ["--band", "top"]) == 1

@@ -85,8 +85,8 @@ A readout exactly linear in V_B, calibrated at 1 A and 5 A onto a nominal curve 
 At the band's top the tlp runs at tt and ss void (Timestep too small at a stripe's internal node at the 5 A edge), so those cells of the table say so. Other solver settings did not mend it without breaking other runs:
 
 - abstol 1e-10 with vntol 1e-5 on the whole top band still voided tt and ss, and gave the nominal runs within 2e-5 A of cal_error_a and 0.002 % of shift_pct.
-- abstol 1e-9 with vntol 1e-4, gmin 1e-10 and a 0.1 ns step limit, each tried by hand on the top tt folder, voided as well.
-- Gear integration let the top tt run through by hand, but over the bands it voided the top ff tlp and ss risetime runs and, at the nominal, the tt and tt_cold tlp runs and the ss risetime run.
+- abstol 1e-9 with vntol 1e-4, gmin 1e-10 and a 0.1 ns step limit, each tried in a separate ngspice run of the top tt folder outside `make sensitivity`, voided as well.
+- Gear integration let the top tt run through in such a separate run, but over the bands it voided the top ff tlp and ss risetime runs and, at the nominal, the tt and tt_cold tlp runs and the ss risetime run.
 
 The stand-in therefore keeps the decks' own integration and tolerances. The risetime and droop runs complete at every point of the band.
 
