@@ -15,7 +15,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate benches rs report schematics netlist views layout signoff standin crossings sensitivity test clean
+.PHONY: all setup tables size trim calibrate benches rs extraction report schematics netlist views layout signoff standin crossings sensitivity test clean
 
 all: netlist layout signoff
 
@@ -135,37 +135,57 @@ $(RS) &: $(PAD_METAL) build/tables/diode_b.csv $(SIZING) signoff/negative_sensor
 $(BAND_SWEEP): $(RS) $(SIZING) allpin/diode.py
 	$(ALLPIN) diode --rs build/pad_diodes/rs.json --out build/pad_diodes
 
+# PROJECT'S EXTRACTION
+# The top cell's netlist that signoff simulates: Magic's extraction of the
+# flattened GDS, with rs_int on every pad-diode line from the cut counts. Paths
+# are relative, so a fault build that edits the GDS extracts its own copy.
+EXTRACTED = build/extracted/negative_sensor.spice
+
+extraction: $(EXTRACTED)
+
+build/extracted/negative_sensor.magic.spice: build/gds/negative_sensor.gds layout/flatten.py layout/extract.tcl
+	$(PYTHON_EXE) layout/flatten.py build/gds/negative_sensor.gds build/extracted/negative_sensor.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > build/extracted/magic.log 2>&1 \
+		|| { tail -n 3 build/extracted/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -n 3 build/extracted/magic.log; exit 1; }
+
+$(EXTRACTED): build/extracted/negative_sensor.magic.spice $(RS) allpin/extraction.py allpin/standin.py build/.setup
+	$(ALLPIN) extract --magic $< --rs build/pad_diodes/rs.json --out $@
+
 # SIGN-OFF
 # Every view that signoff compares with its committed copy is built first.
-signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES) $(RS)
+signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES) $(RS) $(EXTRACTED)
 	signoff run signoff/negative_sensor.toml
 
-# Reruns signoff's pulse runs with the nominal series resistance of the drawn
-# pad diodes in place of the kit's rs_int, for every row whose pending reason
-# starts with 'tool:'.
-# The shrunk_m1 fault's own runs void as well, so the stand-in judges that fault
-# from the run folders that signoff's fault check keeps.
+# BAND'S OTHER POINTS
+# Outside CI. signoff simulates every pulse row at the nominal R_s of the
+# project's extraction. The stand-in reruns those run folders at the band's top
+# and with the junction alone (R_s = 0), with the temperature terms of the
+# contacts and the well, and prints every verdict without gating on it.
+PULSE_ROWS = calibrated_error rise_time droop normal_swing
+STANDIN_BANDS = top zero
+
 standin: build/.setup $(RS)
-	$(PYTHON) -m allpin.standin
-	$(PYTHON) -m allpin.standin --runs build/signoff/negative_sensor/faults/shrunk_m1/run/spec \
-	  --out build/standin/faults/shrunk_m1 --fault shrunk_m1 calibrated_error
+	for band in $(STANDIN_BANDS); do \
+	  $(PYTHON) -m allpin.standin --study --band $$band --out build/standin/$$band $(PULSE_ROWS) || exit 1; \
+	done
 
 # CORNER CROSSINGS
-# Outside CI. signoff sim exits 1 where the pad-diode models void the pulse
-# runs, and the stand-in then measures those run folders, failing on any that
-# is missing.
+# Outside CI. signoff sim runs the project's extraction, whose netlist has no
+# temperature terms, and the stand-in reruns those folders at the nominal R_s
+# of each crossing with them, failing on any run that is missing or voids.
 CROSSINGS = tt,ss_cold,ff_hot_3v0,ff_rc_high,ss_rc_low
 
-crossings: netlist layout build/.setup $(RS)
+crossings: netlist layout build/.setup $(RS) $(EXTRACTED)
 	signoff sim signoff/crossings.toml standby
-	-signoff sim signoff/crossings.toml droop
-	-signoff sim signoff/crossings.toml risetime
-	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.droop/spec --out build/crossings \
+	signoff sim signoff/crossings.toml droop
+	signoff sim signoff/crossings.toml risetime
+	signoff sim signoff/crossings.toml tlp
+	$(PYTHON) -m allpin.standin --study --runs build/signoff/crossings.sim.droop/spec --out build/crossings \
 	  --corners $(CROSSINGS) droop
-	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.risetime/spec --out build/crossings \
+	$(PYTHON) -m allpin.standin --study --runs build/signoff/crossings.sim.risetime/spec --out build/crossings \
 	  --corners $(CROSSINGS) rise_time
-	-signoff sim signoff/crossings.toml tlp
-	$(PYTHON) -m allpin.standin --runs build/signoff/crossings.sim.tlp/spec --out build/crossings \
+	$(PYTHON) -m allpin.standin --study --runs build/signoff/crossings.sim.tlp/spec --out build/crossings \
 	  --corners $(CROSSINGS) calibrated_error
 
 # SENSITIVITY TO THE SERIES RESISTANCE
@@ -183,12 +203,13 @@ sensitivity: build/.setup $(RS)
 	$(PYTHON) -m allpin.sensitivity build/sensitivity
 
 # PREDICTIONS BESIDE NGSPICE
-# Reads the stand-in's run folders, so it runs after make standin.
+# Reads the run folders of signoff's last run.
 report: $(SIZES) build/netlist/negative_sensor.spice build/.setup
 	$(ALLPIN) report --predictions build/sizing/predictions.csv --out build/report
 
-# Some tests read the device tables and diode B's sweep.
-test: build/.setup $(TABLES) build/tables/diode_b.csv
+# Some tests read the device tables, diode B's sweep, the layout and the
+# project's extraction.
+test: build/.setup $(TABLES) build/tables/diode_b.csv layout $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

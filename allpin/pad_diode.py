@@ -24,13 +24,21 @@ PLAIN_PARAMETER = re.compile(r"(?m)^\.param\s+(\w+)\s*=\s*" + NUMBER + r"\s*$")
 SUBCKT_PARAMETER = re.compile(r"(?m)^\+\s*(\w+)\s*=\s*" + NUMBER + r"\s*$")
 RULE = re.compile(r"dict set ruleset (\w+)\s+" + NUMBER)
 
-# Contact and via resistance in ohm per cut, and the temperature coefficients of each
-CUTS = {"licon": ("sw_rcn", "tc1rcn", "tc2rcn"), "mcon": ("sw_rcl1", "tc1rcl1", "tc2rcl1"),
-        "via": ("sw_rcvia", "tc1rvia", "tc2rvia"), "via2": ("sw_rcvia2", "tc1rvia2", "tc2rvia2"),
-        "via3": ("sw_rcvia3", "tc1rvia3", "tc2rvia3"), "via4": ("sw_rcvia4", "tc1rvia4", "tc2rvia4")}
+# Each cut is valued as the kit's contact models value it (mrcn, mrcp, mrcl1,
+# mrcvia to mrcvia4): its figure from the resistor file that the corner
+# includes, and the model's temperature coefficients about 30 C.
+CUTS = {"licon_n": ("rcn", "tc1rcn", "tc2rcn"), "licon_p": ("rcp", "tc1rcp", "tc2rcp"),
+        "mcon": ("rcl1", "tc1rcl1", "tc2rcl1"), "via": ("rcvia", "tc1rvia", "tc2rvia"),
+        "via2": ("rcvia2", "tc1rvia2", "tc2rvia2"), "via3": ("rcvia3", "tc1rvia3", "tc2rvia3"),
+        "via4": ("rcvia4", "tc1rvia4", "tc2rvia4")}
+RESISTOR_FILES = {"nom": "res_typical__cap_typical.spice", "high": "res_high__cap_high.spice",
+                  "low": "res_low__cap_low.spice"}
 SHEETS = {"li": ("sw_rl1", "tc1rl1", "tc2rl1")} | {
     f"met{index}": (f"sw_sky130_fd_pr__res_generic_m{index}_rs", f"tc1sky130_fd_pr__res_generic_m{index}",
                     f"tc2sky130_fd_pr__res_generic_m{index}") for index in range(1, 6)}
+# The N-well's sheet comes from the resistor file, because the continuous one adds a Monte Carlo term
+WELL_SHEETS = {"diode_b": "sw_pw_rs", "diode_a": "rnw"}
+LINE_PARAMETER = re.compile(r"(?m)^\+\s*(\w+)\s*=\s*" + NUMBER + r"\s*$")
 
 
 class PadDiodeError(Exception):
@@ -49,6 +57,12 @@ class Kit:
             # signoff's runs set corner_factor = 1
             self.corner[setting] = {name: float(base) + float(delta)
                                     for name, base, delta in CORNER_PARAMETER.findall(text)}
+        self.contacts = {}
+        for setting, name in RESISTOR_FILES.items():
+            path = Path(pdk_root) / "sky130A/libs.tech/combined/rescap" / name
+            self.contacts[setting] = {key: float(value) for key, value in LINE_PARAMETER.findall(read(path))}
+            for parameter in [item[0] for item in CUTS.values()] + [WELL_SHEETS["diode_a"]]:
+                need(self.contacts[setting], parameter, name)
         models = read(folder / "models_resistors.spice")
         self.plain = {name: float(value) for name, value in PLAIN_PARAMETER.findall(models)}
         pwell = block(models, "sky130_fd_pr__res_iso_pw", folder / "models_resistors.spice")
@@ -66,19 +80,28 @@ class Kit:
         for name in ("vvt", "ut", "tref"):
             need(self.pwell, name, "sky130_fd_pr__res_iso_pw")
         for setting in self.corner:
-            for name in ("sw_pw_rs", "sw_rnw") + tuple(item[0] for item in list(CUTS.values()) + list(SHEETS.values())):
+            for name in (WELL_SHEETS["diode_b"],) + tuple(item[0] for item in SHEETS.values()):
                 need(self.corner[setting], name, f"parameters_res_{setting}.spice")
         for name in ("tc1rsnw", "tc2rsnw") + tuple(coefficient for item in list(CUTS.values()) + list(SHEETS.values())
                                                    for coefficient in item[1:]):
             need(self.plain, name, "models_resistors.spice")
 
     def well_sheet(self, name, setting, temp):
-        """Sheet resistance in ohm/sq of diode B's P-well or diode A's N-well at a corner."""
-        delta = temp - REFERENCE_TEMP
+        """Sheet resistance in ohm/sq of diode B's P-well or diode A's N-well at a corner.
+
+        A temp of None gives the bare parameter, as a netlist without temper sees it.
+        """
         if name == "diode_b":
-            factor = 1 + self.pwell["vvt"] * (temp - self.pwell["tref"]) + self.pwell["ut"] * (temp - self.pwell["tref"]) ** 2
-            return self.corner[setting]["sw_pw_rs"] * factor
-        return self.corner[setting]["sw_rnw"] * (1 + self.plain["tc1rsnw"] * delta + self.plain["tc2rsnw"] * delta ** 2)
+            sheet = self.corner[setting][WELL_SHEETS[name]]
+            if temp is None:
+                return sheet
+            delta = temp - self.pwell["tref"]
+            return sheet * (1 + self.pwell["vvt"] * delta + self.pwell["ut"] * delta ** 2)
+        sheet = self.contacts[setting][WELL_SHEETS[name]]
+        if temp is None:
+            return sheet
+        delta = temp - REFERENCE_TEMP
+        return sheet * (1 + self.plain["tc1rsnw"] * delta + self.plain["tc2rsnw"] * delta ** 2)
 
     def scaled(self, table, layer, setting, temp):
         value, tc1, tc2 = table[layer]
@@ -86,7 +109,15 @@ class Kit:
         return self.corner[setting][value] * (1 + self.plain[tc1] * delta + self.plain[tc2] * delta ** 2)
 
     def cut(self, layer, setting, temp):
-        return self.scaled(CUTS, layer, setting, temp)
+        """Ohm per cut, or the bare figure of the resistor file where temp is None."""
+        if layer not in CUTS:
+            raise PadDiodeError(f"unknown cut layer {layer}")
+        value, tc1, tc2 = CUTS[layer]
+        figure = self.contacts[setting][value]
+        if temp is None:
+            return figure
+        delta = temp - REFERENCE_TEMP
+        return figure * (1 + self.plain[tc1] * delta + self.plain[tc2] * delta ** 2)
 
     def sheet(self, layer, setting, temp):
         return self.scaled(SHEETS, layer, setting, temp)
@@ -125,25 +156,52 @@ def well_part(geometry, sheet, spacing):
     return per_finger / geometry["fingers"]
 
 
-def metal_part(nets, kit, setting, temp):
-    """Contacts and vias in the current path of one diode, in ohm.
+def series_terms(name, nets, geometry, spacing, fraction):
+    """R_s of one diode as [(layer, parameter, factor)], the resistance being the sum of factor·parameter.
 
     Every cut layer on each of the diode's two nets is taken as all its cuts
-    in parallel. The plates and strips are fed over their whole area by the
-    via stacks along every stripe, so their lateral share is left out. Both
-    make the figure a lower bound on the metal's share.
+    in parallel, each at its kit parameter over the count. The plates and
+    strips are fed over their whole area by the via stacks along every
+    stripe, so their lateral share is left out, and the cuts alone are a
+    lower bound on the metal's share. The well part enters as the fraction
+    of the band's width that the nominal lies above its low end.
     """
-    total = 0.0
+    terms = []
     for net, counts in nets.items():
         for layer, count in counts.items():
             if layer == "role":
                 continue
             if layer not in CUTS:
                 raise PadDiodeError(f"{net}: unknown cut layer {layer}")
-            if not isinstance(count, int) or count <= 0:
+            if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
                 raise PadDiodeError(f"{net}: no {layer} cuts in the path")
-            total += kit.cut(layer, setting, temp) / count
+            terms.append((layer, CUTS[layer][0], 1.0 / count))
+    if not terms:
+        raise PadDiodeError(f"no cuts in the path of {name}")
+    if fraction:
+        coefficient = well_part(geometry, 1.0, spacing)
+        terms.append(("well", WELL_SHEETS[name], fraction * coefficient))
+    return terms
+
+
+def series_value(terms, kit, name, setting, temp):
+    """The terms in ohm at a resistor setting and temperature, or as a netlist sees them where temp is None."""
+    total = 0.0
+    for layer, _, factor in terms:
+        figure = kit.well_sheet(name, setting, temp) if layer == "well" else kit.cut(layer, setting, temp)
+        total += factor * figure
     return total
+
+
+def series_expression(terms):
+    """The terms as an ngspice expression of the kit's own parameters."""
+    return "+".join(f"{parameter}*{factor:.12g}" if layer == "well" else f"{parameter}/{round(1 / factor)}"
+                    for layer, parameter, factor in terms)
+
+
+def metal_part(nets, kit, setting, temp):
+    """Contacts and vias in the current path of one diode, in ohm."""
+    return series_value(series_terms("metal", nets, None, None, 0.0), kit, "metal", setting, temp)
 
 
 # SHAPE-ONLY ERROR
@@ -199,12 +257,14 @@ def read_junction(path, corners):
 def study(data, kit, metal, junctions, corners):
     """R_s of both diodes at every corner, the band, the nominal and the shape-only errors."""
     result = {"diodes": {}, "corners": {}}
+    inputs = {}
     for name, model in MODELS.items():
         geometry = size.diode_geometry(data, name)
         try:
             nets = metal["diodes"][CELLS[name]]["nets"]
         except (KeyError, TypeError):
             raise PadDiodeError(f"the metal counts hold no nets of {CELLS[name]}") from None
+        inputs[name] = (nets, geometry)
         parts = {}
         for corner, (setting, temp) in corners.items():
             well = well_part(geometry, kit.well_sheet(name, setting, temp), kit.diff_spacing)
@@ -221,9 +281,13 @@ def study(data, kit, metal, junctions, corners):
     fraction, worst = choose_nominal(junctions, bands)
     result["fraction"] = fraction
     result["worst_shape_error_a"] = worst
-    for diode in result["diodes"].values():
+    for name, diode in result["diodes"].items():
+        terms = series_terms(name, *inputs[name], kit.diff_spacing, fraction)
+        diode["netlist_expression"] = series_expression(terms)
         for corner, part in diode["corners"].items():
-            part["nominal_ohm"] = part["low_ohm"] + fraction * (part["top_ohm"] - part["low_ohm"])
+            setting, temp = corners[corner]
+            part["nominal_ohm"] = series_value(terms, kit, name, setting, temp)
+            part["netlist_ohm"] = series_value(terms, kit, name, setting, None)
 
     nominal_tt = diode_b["tt"]["nominal_ohm"]
     for corner in rows:

@@ -13,9 +13,9 @@ from allpin.spice import run_deck
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 DIODE = re.compile(r"(?i)\b(area|perim)=(\S+)")
 
-# Figures of the operating-point runs, and where the stand-in prints the others
+# Figures of the operating-point runs, and where signoff's bench runs print the others
 OWN = ["v_b_5a_v", "i_m1_1a_ua", "i_m1_5a_ua", "vsg_load_5a_v", "x_1a_v", "x_5a_v", "x_5a_low_supply_v"]
-STANDIN = {
+BENCH_FIGURES = {
     "level_5a_v": ("risetime", "level_200p_v"),
     "readout_5a_ua": ("risetime", "readout_200p_ua"),
     "shift_pct": ("risetime", "shift_pct"),
@@ -160,18 +160,18 @@ def nominal_scale(sizing_path):
         raise ReportError(f"{sizing_path}: cannot read the trimmed sizing ({error!r})") from None
 
 
-def standin_figures(folder, bench_corners):
-    """Figures of the stand-in's runs, at the corners that each bench's row names."""
+def run_figures(folder, bench_corners):
+    """Figures of signoff's bench runs, at the corners that each bench's row names."""
     found = {}
-    for figure, (bench, name) in STANDIN.items():
+    for figure, (bench, name) in BENCH_FIGURES.items():
         for corner in bench_corners[bench]:
             log = Path(folder) / bench / corner / "post.log"
             if not log.is_file():
-                raise ReportError(f"{log}: missing, run make standin first")
+                raise ReportError(f"{log}: missing, run make signoff first")
             values = figures_in(log.read_text(), log)
             if name not in values:
                 raise ReportError(f"{log}: no {name}")
-            found.setdefault(corner, {})[figure] = (values[name], f"stand-in {bench} {corner}")
+            found.setdefault(corner, {})[figure] = (values[name], f"signoff {bench} {corner}")
     return found
 
 
@@ -194,7 +194,7 @@ def main(argv=None):
     parser.add_argument("--sizing", default="build/sizing/sizing.json")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
-    parser.add_argument("--standin", default="build/standin")
+    parser.add_argument("--runs", default="build/signoff/negative_sensor/spec", help="signoff's bench run folders")
     parser.add_argument("--signoff", default="build/signoff/negative_sensor/report.json")
     parser.add_argument("--out", default="build/report")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -220,10 +220,10 @@ def main(argv=None):
             operating = dict(pool.map(run_op, jobs))
         rows_of = {row.get("figure", "").split(".")[0]: row.get("corners") for row in limits.get("spec", [])}
         bench_corners = {bench: rows_of.get(bench) or [name for name, _, _ in corners]
-                         for bench, _ in STANDIN.values()}
+                         for bench, _ in BENCH_FIGURES.values()}
         simulated = {name: {figure: (values[figure], f"schematic op {name}") for figure in OWN}
                      for name, values in operating.items()}
-        for corner, figures in standin_figures(arguments.standin, bench_corners).items():
+        for corner, figures in run_figures(arguments.runs, bench_corners).items():
             simulated[corner].update(figures)
         rows = table(predictions, simulated)
         notes = signoff_notes(arguments.signoff)
@@ -245,7 +245,7 @@ def main(argv=None):
                          f"({worst['run']})")
     lines.append(f"readout_5a_ua is predicted at R0 and scaled by {scale:.4f} to the drawn ratio at the nominal "
                  f"code {code}, which the benches read at")
-    lines.append("signoff's own spec items that did not pass, so the stand-in figures are used: "
+    lines.append("signoff's own spec items that did not pass: "
                  + ("; ".join(notes) if notes else "none"))
     text = "\n".join(lines) + "\n"
     Path(arguments.out).mkdir(parents=True, exist_ok=True)

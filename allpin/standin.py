@@ -58,10 +58,11 @@ def pad_diode_lines(netlist):
 
 
 def with_series_rs(netlist, resistance):
-    """Gives every pad diode the series resistance resistance[model] in ohm through rs_int.
+    """Gives every pad diode the series resistance resistance[model] through rs_int.
 
-    The kit divides rs_int by each line's area, and Magic extracts every finger
-    as its own line, so rs_int is the resistance times the area summed over all
+    The value is in ohm, or the name of a netlist parameter that holds it. The
+    kit divides rs_int by each line's area, and Magic extracts every finger as
+    its own line, so rs_int is the resistance times the area summed over all
     lines of the same model between the same two nets. A line with m or a mult
     other than 1 is refused, because its share of the area would be wrong.
     """
@@ -77,7 +78,9 @@ def with_series_rs(netlist, resistance):
         totals[model, nets] = totals.get((model, nets), 0.0) + float_of(parameters["area"], index)
     for index, head, model, nets, parameters in found:
         kept = [f"{name}={value}" for name, value in parameters.items() if name != "rs_int"]
-        lines[index] = " ".join(head + kept + [f"rs_int={resistance[model] * totals[model, nets]:.6g}"])
+        value, area = resistance[model], totals[model, nets]
+        rs_int = f"{{{value}*{area:.6g}}}" if isinstance(value, str) else f"{value * area:.6g}"
+        lines[index] = " ".join(head + kept + [f"rs_int={rs_int}"])
     return "\n".join(lines) + "\n", len(found)
 
 

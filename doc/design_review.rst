@@ -9,8 +9,10 @@ review was made by one reviewer given only the specification and the note,
 with its own decks, which are kept in design/negative_sensor/review/. A
 third review tried the project from a clean clone with an empty HOME and read
 the landed tool chain, and raised T1 to T5. The plan's own third review, of
-the series resistance of the pad diodes, raised R15 to R19. Every finding stays in the table below with the test or recorded run
-that covers it, or the issue that will build that test.
+the series resistance of the pad diodes, raised R15 to R19, and its fourth
+review, of the finger diodes and the sign-off path, raised R20 to R25. Every
+finding stays in the table below with the test or recorded run that covers
+it, or the issue that will build that test.
 
 Severity is graded by what the fault would do if it reached sign-off:
 
@@ -363,8 +365,8 @@ review-cases.md.
      - The band ignored temperature and the resistor corner, so a stand-in
        with one R_s ran every corner at its 27 C value.
      - high
-     - ``allpin rs`` takes the well part from sw_pw_rs (sw_rnw for diode A)
-       at the corner's resistor setting and the kit's well-resistor
+     - ``allpin rs`` takes the well part from sw_pw_rs (for diode A rnw of
+       the corner's resistor file, see R20) at the corner's resistor setting and the kit's well-resistor
        temperature coefficients, the metal part from the kit's contact, via
        and sheet figures with their own coefficients, and gives the band at
        every corner, the crossings included.
@@ -404,6 +406,95 @@ review-cases.md.
        least.
      - tests/test_pad_diode.py, test_nominal_balances_the_two_ends and the
        shape-error cases, and doc/pad-diode-band.md.
+   * - R20
+     - The metal part valued every licon at the N+ figure (sw_rcn, 182 ohm)
+       and via4 at 3.41 ohm, while the kit's contact models take rcp
+       (600 ohm) for a licon on P+ and rcvia4 (0.38 ohm) from the corner's
+       resistor file. Diode B's P+ taps alone are then 94 mohm, and its metal
+       part 0.117 ohm at tt against the 0.056 ohm the band was built on.
+     - high
+     - layout/diode_metal.py counts each net's licons by the implant under
+       them (licon_n, licon_p) and fails on one over neither. ``allpin rs``
+       values every cut with the figure of the resistor file that the
+       corner includes (rescap/res_*__cap_*.spice) and the temperature terms
+       of the kit's contact model. One function (series_terms) gives the
+       band, the stand-in's R_s and the netlist's expression. The N-well sheet
+       of diode A comes from the same file (rnw), because the continuous
+       sw_rnw carries a Monte Carlo term. The nominal is now 6.2 % up the
+       band (0.143 ohm at tt, doc/pad-diode-band.md).
+     - tests/test_pad_diode.py, test_p_plus_contact_is_valued_at_rcp and
+       test_metal_part_against_a_hand_sum_at_magics_figures (0.1152 ohm at
+       Magic's figures against the kit's sum, within 5 %), and
+       tests/test_diode_metal.py, test_licon_without_implant_fails.
+   * - R21
+     - The pulse rows were judged by the project's stand-in, although
+       signoff can judge them on a netlist of the project's own.
+     - high
+     - The top cell is signed off on the project's extraction (signoff's
+       ``extracted`` setting). layout/flatten.py and layout/extract.tcl
+       extract the flattened top cell in Magic, and ``allpin extract``
+       converts the pad diodes to um² and um, names the probed nets as the
+       schematic does, and gives every pad-diode line rs_int as a brace
+       expression of the corner's contact parameters times the diode's
+       whole area. ``make standin`` keeps only the band's top and R_s = 0.
+     - ``signoff run`` in CI (pex and lvs pass on the given netlist, and the
+       spec check judges the four pulse rows at every corner), and
+       tests/test_extraction.py, test_one_finger_adds_the_nominal_series_resistance
+       (one finger at its share of 5 A adds the band's nominal R_s times
+       5 A within 0.4 % at tt, res high and res low).
+   * - R22
+     - A subcircuit parameter that names temper is left unevaluated by
+       ngspice, so the contacts' and the well's temperature terms cannot
+       enter the signed-off runs.
+     - medium
+     - The netlist's expression holds bare kit parameters only, and
+       ``allpin extract`` refuses one that names temper. rs.json gives the
+       netlist's value (netlist_ohm) beside the band's nominal with its
+       terms at every corner, and the pending row of calibrated_error and the
+       datasheet row state the gap (0.144 against 0.164 ohm at tt_hot). The
+       stand-in and the crossings run with the terms.
+     - tests/test_extraction.py, test_band_file_is_read_and_checked, and
+       doc/pad-diode-band.md.
+   * - R23
+     - At the 5 A edge ngspice voided signoff's own pulse runs at a pad
+       diode's internal node ("Timestep too small" at 100.006 ns), the ff
+       tlp run with the kit's default options, and the ss risetime run
+       crawled for over 12 minutes.
+     - high
+     - The Newton solve at the internal node fails to converge in the
+       first picoseconds of the edge. Tighter tolerances make it worse
+       (reltol = 1e-4 voided every pulse run), and gear, backward Euler,
+       itl4, chgtol and a step limit each voided some corner. Which corner
+       voids also moved when only the order of the netlist's capacitor
+       lines changed. The configuration's [spice] options set reltol =
+       2e-3, with which all 22 runs finish on two orderings of the
+       extraction, within 0.003 A of cal_error_a and 0.002 % of shift_pct
+       of the default where both finish. The trials are listed in
+       doc/pad-diodes.md.
+     - ``signoff run`` in CI, with a value at every corner of every pulse
+       row.
+   * - R24
+     - The trim study and the nominal curve N are taken with rs_int = 0,
+       while signoff simulates the drawn R_s, and the trim came before the
+       layout in the flow.
+     - high
+     - Open in part. The pad diodes are drawn from the sizing input alone
+       (layout/pad_diodes.py), so their GDS, cut counts and R_s are built
+       ahead of the trim study, and .ci/run makes them there. The trim
+       study and N are still at rs_int = 0 and move with the architecture
+       study.
+     - tests/test_pad_diode_gds.py (the counts of the pad-diode GDS equal
+       those of the top cell, and a newer sizing.json remakes nothing of
+       them), and signoff/pending, calibrated_error.
+   * - R25
+     - signoff refuses a given netlist that is not an extraction of the cell
+       as built, so a fault that edits the layout would end in an error.
+     - medium
+     - ``make extraction`` writes the project's extraction with relative
+       paths, and the open_d1 and shrunk_m1 builds call it after their own
+       edit.
+     - ``signoff run`` in CI, faults: open_d1 caught by lvs, and shrunk_m1
+       judged on its own extraction.
 
 
 R14 in detail

@@ -1,6 +1,10 @@
+# DEVICE_DIR names another folder, as for the pad diodes drawn from the sizing input alone.
 set output build/devices
+if {[info exists ::env(DEVICE_DIR)]} {
+    set output $::env(DEVICE_DIR)
+}
 
-# Device list and pad-facing devices, written from the checked sizes by allpin devices
+# Device list and pad-facing devices, written by allpin devices or python -m allpin.sizes
 source $output/sizes.tcl
 
 # DRAW

@@ -11,10 +11,14 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
 }
 # li and up only, so that no MOS channel joins its source and drain
 STACK = ["licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 CUTS = ["licon", "mcon", "via", "via2", "via3", "via4"]
+# A licon is valued by the diffusion it lands on, so it is counted by implant
+IMPLANTS = {"licon_n": "nsdm", "licon_p": "psdm"}
+COUNTED = list(IMPLANTS) + CUTS[1:]
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 TEXTS = {"met3": [(70, 5), (70, 16)], "met4": [(71, 5), (71, 16)], "met5": [(72, 5), (72, 16)]}
 STRIP = 2.0                  # um, narrower metal is a strip or an island
@@ -128,12 +132,24 @@ def measure(layout, top, netlist, layers, name):
     if any(net is None for net in nets.values()) or nets["junction"].cluster_id == nets["tap"].cluster_id:
         raise MetalError(f"diode {name}: its junctions and taps are not on two nets")
 
+    diffusion = cell_region(layout, top, cells[:1], "diff") + cell_region(layout, top, cells[:1], "tap")
+    implanted = {key: diffusion & cell_region(layout, top, cells[:1], implant) for key, implant in IMPLANTS.items()}
     result = {"nets": {}, "metal": []}
     for role, net in nets.items():
         counts = {}
         for cut in CUTS:
-            own = cell_region(layout, top, cells, cut)
-            counts[cut] = own.interacting(netlist.shapes_of_net(net, layers[cut], True)).count()
+            own = cell_region(layout, top, cells, cut).interacting(netlist.shapes_of_net(net, layers[cut], True))
+            if cut != "licon":
+                counts[cut] = own.count()
+                continue
+            for key, region in implanted.items():
+                found = own.inside(region).count()
+                if found:
+                    counts[key] = found
+            stray = own.count() - sum(counts.get(key, 0) for key in implanted)
+            if stray:
+                raise MetalError(f"diode {name}: {stray} licon of net {net.expanded_name()} lie on no N+ or "
+                                 f"P+ diffusion")
         result["nets"][net.expanded_name()] = dict(counts, role=role)
         for metal in METALS:
             result["metal"] += metal_of(netlist, layers, cell_region(layout, top, cells, metal), net, metal, dbu)
@@ -164,7 +180,7 @@ def main(argv=None):
     for name, result in results.items():
         print(name)
         for net, counts in result["nets"].items():
-            print(f"  {net:6s} " + " ".join(f"{cut} {counts[cut]}" for cut in CUTS))
+            print(f"  {net:6s} " + " ".join(f"{cut} {counts[cut]}" for cut in COUNTED if cut in counts))
         for item in result["metal"]:
             line = f"  {item['net']:6s} {item['layer']} {item['kind']:6s} {item['count']:3d} x " \
                    f"{item['width_um']:g} um wide, {item['length_um']:g} um long"

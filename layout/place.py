@@ -663,94 +663,147 @@ def narrowest_cut(layout, region, y1, y2):
     return min((region & db.Region(db.Box(bbox.left, y, bbox.right, y + 1))).area() for y in heights) * layout.dbu
 
 
+class PadDiodes:
+    """DB and DA in their rings with their straps and the PAD plate, from the VSS bus at y = 0 up to the VDDIO bus."""
+
+    def __init__(self, layout, cell, devices, pad):
+        self.layout = layout
+        self.cell = cell
+        self.pad = pad
+        canvas = Canvas(layout, cell)
+        self.tap_metal, self.plate_metal = tap_metal, plate_metal = pad["tap_metal"], pad["plate_metal"]
+        # The core's columns are met4 and pass below the buses.
+        if METALS.index(tap_metal) not in (1, 2) or METALS.index(plate_metal) <= METALS.index("met4"):
+            raise SystemExit(f"place.py: the diode straps are drawn with the tap plate on met2 or met3 and the "
+                             f"plate above met4, not {tap_metal} and {plate_metal}")
+        self.current_ma = pad["current_max_a"] * 1000
+        self.need = self.current_ma / pad["metal_ma_per_um2"]               # um2 of cross-section
+        self.bus_height = bus_height = grid_up(self.need / THICKNESS[plate_metal], 0.1)
+        plate_space = SPACING[plate_metal]
+
+        # VSS BUS, DIODES, PAD PLATE AND VDDIO BUS, FROM THE BOTTOM
+        row = bus_height + plate_space
+        self.arrays = arrays = {}
+        x = 0.0
+        for device in (devices["DB"], devices["DA"]):
+            o = device.outline
+            dx = grid(x + TAP_WIDTH + DIODE_RING_GAP - o[0])
+            dy = grid(row - o[1])
+            cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(dx, dy)))
+            arrays[device.name] = FingerArray(device, dx, dy)
+            x = arrays[device.name].ring_outer[2] + DIODE_GAP
+        self.db_array, self.da_array = db_array, da_array = arrays["DB"], arrays["DA"]
+        self.plate = plate = (db_array.outline[0], row, da_array.outline[2],
+                              max(a.outline[3] for a in arrays.values()))
+        self.vddio_bus_y = vddio_bus_y = plate[3] + plate_space
+        self.buses = buses = {"VSS": (0.0, 0.0, 0.0, bus_height),
+                              "VDDIO": (0.0, vddio_bus_y, 0.0, vddio_bus_y + bus_height)}
+        canvas.box(plate_metal, *plate)
+
+        # outer P+ rings
+        for array in arrays.values():
+            ring_cell = layout.create_cell("guard_" + array.name)
+            cell.insert(db.DCellInstArray(ring_cell.cell_index(), db.DTrans()))
+            array.ring_canvas = Canvas(layout, ring_cell)
+            _, array.ring_line = array.ring_canvas.ring(array.ring, "psdm")
+
+        # STRAPS OF EACH DIODE
+        # DB's tap plate reaches down through the VSS bus and up past its ring, where the core's VSS lands.
+        self.core_vss_y = core_vss_y = db_array.ring_outer[3] + 0.6
+        # The plate covers the pads of the ring's contact stacks too.
+        tap_plates = {
+            "DB": (db_array.ring_outer[0] - 0.3, 0.5, db_array.ring_outer[2] + 0.3, core_vss_y + 1.2),
+            "DA": (da_array.ring_outer[0], da_array.outline[1], da_array.ring_outer[2], buses["VDDIO"][3] - 0.5),
+        }
+        overlaps = {
+            "DB": (tap_plates["DB"][0], tap_plates["DB"][1], tap_plates["DB"][2], buses["VSS"][3]),
+            "DA": (tap_plates["DA"][0], buses["VDDIO"][1], tap_plates["DA"][2], tap_plates["DA"][3]),
+        }
+        self.regions = {}
+        for name, array in arrays.items():
+            straps, region, islands = diode_straps(layout, array, tap_metal, plate_metal, tap_plates[name],
+                                                   overlaps[name])
+            cell.insert(db.DCellInstArray(straps.cell_index(), db.DTrans()))
+            self.regions[name] = region
+            print(f"{name}: {len(array.junctions)} stripes at {array.pitch:.2f} um pitch, "
+                  f"outline {array.outline[2] - array.outline[0]:.2f} x {array.outline[3] - array.outline[1]:.2f} um, "
+                  f"{len(islands)} PAD islands")
+
+        # DB's ring joins its tap plate on every side.
+        line = db_array.ring_line
+        for y in (line[1], line[3]):
+            for px in spread(line[0], line[2], 0.5)[::2]:
+                db_array.ring_canvas.stack(px, y, tap_metal)
+        for px in (line[0], line[2]):
+            for py in spread(line[1], line[3], 0.5)[::2]:
+                db_array.ring_canvas.stack(px, py, tap_metal)
+
+        # DA's ring is at VSS under a VDDIO plate, so it reaches the VSS bus from its lower side on a bar.
+        line = da_array.ring_line
+        bar_metal = METALS[METALS.index(plate_metal) - 1]
+        bar = (line[0] - 0.25, buses["VSS"][3] - 4.0, line[2] + 0.25, line[1] + 0.25)
+        da_array.ring_canvas.box(bar_metal, *bar)
+        for px in spread(line[0], line[2], 0.5)[::4]:
+            da_array.ring_canvas.stack(px, line[1], bar_metal)
+        margin = VIAS[plate_metal][5]
+        da_array.ring_canvas.cuts(plate_metal, (bar[0], bar[1], bar[2], buses["VSS"][3]), margin, margin)
+
+    def finish(self):
+        """Buses across the cell as drawn so far, the supply pins, and the cross-sections of the 5 A path."""
+        canvas = Canvas(self.layout, self.cell)
+        plate_metal, buses, plate = self.plate_metal, self.buses, self.plate
+
+        # BUSES ACROSS THE CELL
+        extent = self.cell.dbbox()
+        for net, box in buses.items():
+            buses[net] = (extent.left, box[1], extent.right, box[3])
+            canvas.box(plate_metal, *buses[net])
+
+        # SUPPLY PINS
+        pin = MIN_WIDTH[plate_metal]
+        for net, box in (("PAD", plate), ("VSS", buses["VSS"]), ("VDDIO", buses["VDDIO"])):
+            x, y = box[0] + pin, centre(box)[1]
+            canvas.square(plate_metal + ".pin", x, y, pin)
+            canvas.text(plate_metal + ".pin", net, x, y)
+
+        # CROSS-SECTIONS OF THE 5 A PATH
+        cuts = [
+            ("DB tap plate", self.tap_metal,
+             narrowest_cut(self.layout, self.regions["DB"], buses["VSS"][3], self.db_array.outline[3])),
+            ("DA tap plate", self.tap_metal,
+             narrowest_cut(self.layout, self.regions["DA"], self.da_array.outline[1], buses["VDDIO"][1])),
+            ("PAD plate", plate_metal, min(plate[2] - plate[0], plate[3] - plate[1])),
+            ("VSS bus", plate_metal, self.bus_height),
+            ("VDDIO bus", plate_metal, self.bus_height),
+        ]
+        for what, metal, width in cuts:
+            area = width * THICKNESS[metal]
+            print(f"{what}: {metal}, narrowest cut {width:.2f} um, {area:.1f} um2 for {self.need:.1f} um2")
+            if area < self.need:
+                raise SystemExit(f"place.py: {what} on {metal}: the narrowest cut of {width:.2f} um carries "
+                                 f"{self.current_ma / area:.0f} mA/um2 at {self.pad['current_max_a']:g} A, "
+                                 f"above pad.metal_ma_per_um2 = {self.pad['metal_ma_per_um2']:g}")
+
+
 def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
-    tap_metal, plate_metal = pad["tap_metal"], pad["plate_metal"]
-    # The core's columns are met4 and pass below the buses.
-    if METALS.index(tap_metal) not in (1, 2) or METALS.index(plate_metal) <= METALS.index("met4"):
-        raise SystemExit(f"place.py: the diode straps are drawn with the tap plate on met2 or met3 and the "
-                         f"plate above met4, not {tap_metal} and {plate_metal}")
-    current_ma = pad["current_max_a"] * 1000
-    need = current_ma / pad["metal_ma_per_um2"]               # um2 of cross-section
-    bus_height = grid_up(need / THICKNESS[plate_metal], 0.1)
-    plate_space = SPACING[plate_metal]
+    diodes = PadDiodes(layout, top, devices, pad)
+    tap_metal, plate_metal = diodes.tap_metal, diodes.plate_metal
 
-    # VSS BUS, DIODES, PAD PLATE, VDDIO BUS AND CORE, FROM THE BOTTOM
-    row = bus_height + plate_space
-    arrays = {}
-    x = 0.0
-    for device in (devices["DB"], devices["DA"]):
-        o = device.outline
-        dx = grid(x + TAP_WIDTH + DIODE_RING_GAP - o[0])
-        dy = grid(row - o[1])
-        top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(dx, dy)))
-        arrays[device.name] = FingerArray(device, dx, dy)
-        x = arrays[device.name].ring_outer[2] + DIODE_GAP
-    db_array, da_array = arrays["DB"], arrays["DA"]
-    plate = (db_array.outline[0], row, da_array.outline[2], max(a.outline[3] for a in arrays.values()))
-    vddio_bus_y = plate[3] + plate_space
+    # CORE ABOVE THE VDDIO BUS
     core_box = dbox_of(core.dbbox())
     core_dx = grid(-core_box[0])
-    core_dy = grid(vddio_bus_y + bus_height + 1.0 - core_box[1])
+    core_dy = grid(diodes.buses["VDDIO"][3] + 1.0 - core_box[1])
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(core_dx, core_dy)))
-    # the buses get their full width once everything else is drawn
-    buses = {"VSS": (0.0, 0.0, 0.0, bus_height), "VDDIO": (0.0, vddio_bus_y, 0.0, vddio_bus_y + bus_height)}
-    canvas.box(plate_metal, *plate)
-
-    # outer P+ rings
-    for array in arrays.values():
-        ring_cell = layout.create_cell("guard_" + array.name)
-        top.insert(db.DCellInstArray(ring_cell.cell_index(), db.DTrans()))
-        array.ring_canvas = Canvas(layout, ring_cell)
-        _, array.ring_line = array.ring_canvas.ring(array.ring, "psdm")
-
-    # STRAPS OF EACH DIODE
-    # DB's tap plate reaches down through the VSS bus and up past its ring, where the core's VSS lands.
-    core_vss_y = db_array.ring_outer[3] + 0.6
-    # The plate covers the pads of the ring's contact stacks too.
-    tap_plates = {
-        "DB": (db_array.ring_outer[0] - 0.3, 0.5, db_array.ring_outer[2] + 0.3, core_vss_y + 1.2),
-        "DA": (da_array.ring_outer[0], da_array.outline[1], da_array.ring_outer[2], buses["VDDIO"][3] - 0.5),
-    }
-    overlaps = {
-        "DB": (tap_plates["DB"][0], tap_plates["DB"][1], tap_plates["DB"][2], buses["VSS"][3]),
-        "DA": (tap_plates["DA"][0], buses["VDDIO"][1], tap_plates["DA"][2], tap_plates["DA"][3]),
-    }
-    regions = {}
-    for name, array in arrays.items():
-        straps, region, islands = diode_straps(layout, array, tap_metal, plate_metal, tap_plates[name], overlaps[name])
-        top.insert(db.DCellInstArray(straps.cell_index(), db.DTrans()))
-        regions[name] = region
-        print(f"{name}: {len(array.junctions)} stripes at {array.pitch:.2f} um pitch, "
-              f"outline {array.outline[2] - array.outline[0]:.2f} x {array.outline[3] - array.outline[1]:.2f} um, "
-              f"{len(islands)} PAD islands")
-
-    # DB's ring joins its tap plate on every side.
-    line = db_array.ring_line
-    for y in (line[1], line[3]):
-        for px in spread(line[0], line[2], 0.5)[::2]:
-            db_array.ring_canvas.stack(px, y, tap_metal)
-    for px in (line[0], line[2]):
-        for py in spread(line[1], line[3], 0.5)[::2]:
-            db_array.ring_canvas.stack(px, py, tap_metal)
-
-    # DA's ring is at VSS under a VDDIO plate, so it reaches the VSS bus from its lower side on a bar.
-    line = da_array.ring_line
-    bar_metal = METALS[METALS.index(plate_metal) - 1]
-    bar = (line[0] - 0.25, buses["VSS"][3] - 4.0, line[2] + 0.25, line[1] + 0.25)
-    da_array.ring_canvas.box(bar_metal, *bar)
-    for px in spread(line[0], line[2], 0.5)[::4]:
-        da_array.ring_canvas.stack(px, line[1], bar_metal)
-    margin = VIAS[plate_metal][5]
-    da_array.ring_canvas.cuts(plate_metal, (bar[0], bar[1], bar[2], buses["VSS"][3]), margin, margin)
 
     # CORE COLUMNS
     # PAD meets DB's PAD plate and VSS DB's tap plate at the far side from the VSS bus, so M1's
     # source and gate see DB's own drop and none of the bus.
     x_pad, x_vss, x_vddio = (columns[net] + core_dx for net in SUPPLIES)
     top_of = {net: min(tracks[net]) + core_dy for net in SUPPLIES}
-    canvas.box("met4", x_pad - COLUMN / 2, db_array.outline[3] - 0.5, x_pad + COLUMN / 2, top_of["PAD"])
+    core_vss_y = diodes.core_vss_y
+    canvas.box("met4", x_pad - COLUMN / 2, diodes.db_array.outline[3] - 0.5, x_pad + COLUMN / 2, top_of["PAD"])
     canvas.box("met4", x_vss - COLUMN / 2, core_vss_y, x_vss + COLUMN / 2, top_of["VSS"])
     foot = (x_vss - COLUMN / 2, core_vss_y, x_vss + COLUMN / 2, core_vss_y + 1.0)
     for metal in METALS[METALS.index(tap_metal) + 1:METALS.index("met4")]:
@@ -758,7 +811,7 @@ def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
     for metal in METALS[METALS.index(tap_metal) + 1:METALS.index("met4") + 1]:
         canvas.cuts(metal, foot, 0.1, 0.1)
     # VDDIO's column lies between PAD's and VSS's, so it jogs on met3 past VSS's to land on the bus.
-    jog_y = vddio_bus_y + bus_height / 2
+    jog_y = diodes.vddio_bus_y + diodes.bus_height / 2
     beyond = max(x_pad, x_vss) + COLUMN / 2 + WIDE_SPACING["met4"]
     landing = (beyond, jog_y - 0.8, beyond + 3.2, jog_y + 0.8)
     canvas.box("met4", x_vddio - COLUMN / 2, jog_y - 0.2, x_vddio + COLUMN / 2, top_of["VDDIO"])
@@ -768,18 +821,9 @@ def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
         canvas.square("via3", x, jog_y, 0.2)
     canvas.cuts(plate_metal, (landing[0] + 0.8, landing[1], landing[2], landing[3]), 0.19, 0.19)
 
-    # BUSES ACROSS THE CELL
-    extent = top.dbbox()
-    for net, box in buses.items():
-        buses[net] = (extent.left, box[1], extent.right, box[3])
-        canvas.box(plate_metal, *buses[net])
+    diodes.finish()
 
-    # LABELS
-    pin = MIN_WIDTH[plate_metal]
-    for net, box in (("PAD", plate), ("VSS", buses["VSS"]), ("VDDIO", buses["VDDIO"])):
-        x, y = box[0] + pin, centre(box)[1]
-        canvas.square(plate_metal + ".pin", x, y, pin)
-        canvas.text(plate_metal + ".pin", net, x, y)
+    # CORE LABELS
     for net, (lx, ly) in labels.items():
         if net in SUPPLIES:
             continue
@@ -788,22 +832,6 @@ def build_top(layout, core, devices, topology, columns, tracks, labels, pad):
             canvas.text("met3.pin", net, lx + core_dx, ly + core_dy)
         else:
             canvas.text("met3.label", net, lx + core_dx, ly + core_dy)
-
-    # CROSS-SECTIONS OF THE 5 A PATH
-    cuts = [
-        ("DB tap plate", tap_metal, narrowest_cut(layout, regions["DB"], buses["VSS"][3], db_array.outline[3])),
-        ("DA tap plate", tap_metal, narrowest_cut(layout, regions["DA"], da_array.outline[1], buses["VDDIO"][1])),
-        ("PAD plate", plate_metal, min(plate[2] - plate[0], plate[3] - plate[1])),
-        ("VSS bus", plate_metal, bus_height),
-        ("VDDIO bus", plate_metal, bus_height),
-    ]
-    for what, metal, width in cuts:
-        area = width * THICKNESS[metal]
-        print(f"{what}: {metal}, narrowest cut {width:.2f} um, {area:.1f} um2 for {need:.1f} um2")
-        if area < need:
-            raise SystemExit(f"place.py: {what} on {metal}: the narrowest cut of {width:.2f} um carries "
-                             f"{current_ma / area:.0f} mA/um2 at {pad['current_max_a']:g} A, "
-                             f"above pad.metal_ma_per_um2 = {pad['metal_ma_per_um2']:g}")
     print(f"PAD at x = {x_pad:.2f} um and VSS at x = {x_vss:.2f} um meet DB's plates")
     return top
 

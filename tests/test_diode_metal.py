@@ -14,7 +14,10 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "met5.pin": (72, 16),
+    "nsdm": (93, 44), "psdm": (94, 20),
 }
+# diode B is N+ in the P-well with P+ taps, diode A P+ in the N-well with N+ taps
+IMPLANTS = {"DB": ("nsdm", "psdm"), "DA": ("psdm", "nsdm")}
 
 
 def box(layout, cell, layer, x1, y1, x2, y2):
@@ -26,7 +29,7 @@ def cuts(layout, cell, layer, x, ys, size=0.2):
         box(layout, cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def diode(layout, top, name, x0):
+def diode(layout, top, name, x0, implants=True):
     """One junction stripe between two tap stripes, with its straps up to met5."""
     device, straps = layout.create_cell(name), layout.create_cell("straps_" + name)
     for cell in (device, straps):
@@ -34,6 +37,11 @@ def diode(layout, top, name, x0):
 
     # junction at x = 2, taps at x = 0 and 4
     box(layout, device, "diff", 1.5, 0.0, 2.5, 10.0)
+    if implants:
+        junction, tap = IMPLANTS[name]
+        box(layout, device, junction, 1.3, -0.2, 2.7, 10.2)
+        for x in (0.0, 4.0):
+            box(layout, device, tap, x - 0.3, -0.2, x + 0.3, 10.2)
     for x in (0.0, 4.0):
         box(layout, device, "tap", x - 0.1, 0.0, x + 0.1, 10.0)
         box(layout, device, "li", x - 0.1, 0.0, x + 0.1, 10.0)
@@ -67,12 +75,12 @@ def diode(layout, top, name, x0):
     cuts(layout, straps, "via4", 2.0, [-3.5], 0.8)
 
 
-def build(path, names=("DB", "DA")):
+def build(path, names=("DB", "DA"), implants=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("negative_sensor")
     for index, name in enumerate(names):
-        diode(layout, top, name, 20.0 * index)
+        diode(layout, top, name, 20.0 * index, implants)
     box(layout, top, "met5", -2.0, 2.0, 40.0, 12.0)
     box(layout, top, "met5", -2.0, -8.0, 40.0, 0.0)
     for net, y in (("PAD", 11.0), ("VSS", -4.0)):
@@ -90,10 +98,10 @@ def test_counts_on_each_net(tmp_path):
     result = run(gds, "--out", out)
     assert result.returncode == 0, result.stderr
     diodes = json.loads(out.read_text())["diodes"]
-    for name in ("DB", "DA"):
+    for name, (junction, tap) in (("DB", ("licon_n", "licon_p")), ("DA", ("licon_p", "licon_n"))):
         nets = diodes[name]["nets"]
-        assert nets["PAD"] == {"licon": 3, "mcon": 2, "via": 4, "via2": 2, "via3": 1, "via4": 2, "role": "junction"}
-        assert nets["VSS"] == {"licon": 4, "mcon": 2, "via": 4, "via2": 4, "via3": 2, "via4": 1, "role": "tap"}
+        assert nets["PAD"] == {junction: 3, "mcon": 2, "via": 4, "via2": 2, "via3": 1, "via4": 2, "role": "junction"}
+        assert nets["VSS"] == {tap: 4, "mcon": 2, "via": 4, "via2": 4, "via3": 2, "via4": 1, "role": "tap"}
     metal = {(item["net"], item["layer"], item["kind"]): item for item in diodes["DB"]["metal"]}
     assert metal["PAD", "met2", "strip"]["width_um"] == 1.0
     assert metal["VSS", "met2", "strip"]["count"] == 2
@@ -123,3 +131,11 @@ def test_missing_diode_fails(tmp_path):
     result = run(gds, "--out", tmp_path / "metal.json")
     assert result.returncode == 1
     assert "diode DA: no cell DA" in result.stderr
+
+
+def test_licon_without_implant_fails(tmp_path):
+    gds = tmp_path / "cell.gds"
+    build(gds, implants=False)
+    result = run(gds, "--out", tmp_path / "metal.json")
+    assert result.returncode == 1
+    assert "licon of net" in result.stderr and "no N+ or P+ diffusion" in result.stderr

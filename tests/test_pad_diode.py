@@ -55,7 +55,7 @@ def test_kit_figures_by_hand(kit):
     assert kit.well_sheet("diode_b", "nom", 125.0) / kit.well_sheet("diode_b", "nom", 30.0) == pytest.approx(1.4008, abs=1e-4)
     assert kit.well_sheet("diode_a", "nom", 30.0) == pytest.approx(1700.0)
     assert kit.rs_int == {"sky130_fd_pr__diode_pw2nd_05v5": 981.0, "sky130_fd_pr__diode_pd2nw_05v5": 600.0}
-    assert kit.cut("licon", "nom", 30.0) == pytest.approx(182.0)
+    assert kit.cut("licon_n", "nom", 30.0) == pytest.approx(182.0)
     assert kit.cut("via", "nom", 30.0) == pytest.approx(4.5)
     assert kit.sheet("met1", "nom", 30.0) == pytest.approx(0.124)
     assert kit.diff_spacing == pytest.approx(0.28)
@@ -204,13 +204,63 @@ def test_missing_and_garbled_sweep_fail(tmp_path):
 
 
 def test_metal_part_of_parallel_cuts(kit):
-    nets = {"PAD": {"licon": 182, "via": 45, "role": "junction"}, "VSS": {"mcon": 93, "role": "tap"}}
+    nets = {"PAD": {"licon_n": 182, "via": 45, "role": "junction"}, "VSS": {"mcon": 93, "role": "tap"}}
     # at 30 C: 182/182 + 4.5/45 + 9.3/93
     assert pad_diode.metal_part(nets, kit, "nom", 30.0) == pytest.approx(1.2)
     with pytest.raises(pad_diode.PadDiodeError, match="no via cuts"):
         pad_diode.metal_part({"PAD": {"via": 0}}, kit, "nom", 30.0)
     with pytest.raises(pad_diode.PadDiodeError, match="unknown cut layer"):
         pad_diode.metal_part({"PAD": {"via9": 3}}, kit, "nom", 30.0)
+    # a licon counted without its implant is refused, not valued at either figure
+    with pytest.raises(pad_diode.PadDiodeError, match="unknown cut layer licon"):
+        pad_diode.metal_part({"PAD": {"licon": 3}}, kit, "nom", 30.0)
+
+
+# CONTACT FIGURES
+# Figures from the kit's resistor files (rescap/res_*__cap_*.spice) and the
+# temperature terms of its contact models, read here apart from the code.
+CONTACTS = {"nom": {"rcn": 182, "rcp": 600, "rcl1": 9.3, "rcvia": 4.5, "rcvia2": 3.41, "rcvia3": 3.41, "rcvia4": 0.38},
+            "high": {"rcn": 296.1, "rcp": 789, "rcl1": 18.61, "rcvia": 11.85, "rcvia2": 6.623, "rcvia3": 6.623,
+                     "rcvia4": 0.7377},
+            "low": {"rcn": 103.6, "rcp": 411, "rcl1": 3.91, "rcvia": 2.75, "rcvia2": 1.373, "rcvia3": 1.373,
+                    "rcvia4": 0.1224}}
+# Magic's technology file (sky130A.tech, contact section), in ohm per cut
+MAGIC_CONTACTS = {"licon_n": 185, "licon_p": 585, "mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
+
+def test_p_plus_contact_is_valued_at_rcp(kit):
+    for setting, figures in CONTACTS.items():
+        assert kit.cut("licon_p", setting, 30.0) == pytest.approx(figures["rcp"])
+        assert kit.cut("licon_n", setting, 30.0) == pytest.approx(figures["rcn"])
+        assert kit.cut("via4", setting, 30.0) == pytest.approx(figures["rcvia4"])
+    # tc1rcp = 5.25e-4 and tc2rcp = 3.544e-6 about 30 C: 1.0818 at 125 C
+    assert kit.cut("licon_p", "nom", 125.0) / kit.cut("licon_p", "nom", 30.0) == pytest.approx(1.0818, abs=1e-4)
+    assert kit.cut("licon_p", "nom", None) == pytest.approx(600.0)
+
+
+def test_metal_part_against_a_hand_sum_at_magics_figures(kit):
+    # The counts of the drawn diode B (build/pad_diodes/metal.json of the finger-diode build)
+    nets = {"PAD": {"licon_n": 17820, "mcon": 11250, "via": 18900, "via2": 1125, "via3": 1125, "via4": 1508},
+            "VSS": {"licon_p": 6388, "mcon": 5842, "via": 6624, "via2": 5290, "via3": 1296, "via4": 1272}}
+    hand = sum(MAGIC_CONTACTS[layer] / count for counts in nets.values() for layer, count in counts.items())
+    # 185/17820 + 9.3/11250 + ... + 585/6388 + ... + 0.38/1272, summed term by term
+    assert hand == pytest.approx(0.1152, abs=1e-4)
+    assert pad_diode.metal_part(nets, kit, "nom", 30.0) == pytest.approx(hand, rel=0.05)
+    # the P+ taps alone are most of it, so a swap of rcn and rcp is caught
+    swapped = {"PAD": dict(nets["PAD"], licon_p=17820), "VSS": dict(nets["VSS"], licon_n=6388)}
+    del swapped["PAD"]["licon_n"], swapped["VSS"]["licon_p"]
+    assert pad_diode.metal_part(swapped, kit, "nom", 30.0) < 0.7 * hand
+
+
+def test_netlist_expression_of_the_terms(kit):
+    nets = {"PAD": {"licon_n": 100, "via4": 4, "role": "junction"}, "VSS": {"licon_p": 50, "role": "tap"}}
+    terms = pad_diode.series_terms("diode_b", nets, FINGER, kit.diff_spacing, 0.5)
+    assert pad_diode.series_expression(terms).startswith("rcn/100+rcvia4/4+rcp/50+sw_pw_rs*")
+    # 182/100 + 0.38/4 + 600/50 + 0.5 (0.28 + 1/6) / 90 * 3816 at res nom, without temperature terms
+    assert pad_diode.series_value(terms, kit, "diode_b", "nom", None) == pytest.approx(
+        1.82 + 0.095 + 12.0 + 0.5 * 3816 * (0.28 + 1 / 6) / 90, rel=1e-6)
+    assert pad_diode.series_value(terms, kit, "diode_b", "high", None) > pad_diode.series_value(
+        terms, kit, "diode_b", "nom", None)
 
 
 def test_resistance_at_a_band_point(tmp_path):
@@ -226,8 +276,8 @@ def test_resistance_at_a_band_point(tmp_path):
 
 
 # THE STEP
-METAL = {"diodes": {cell: {"nets": {"PAD": {"licon": 17820, "via": 18900, "role": "junction"},
-                                    "VSS": {"licon": 6388, "role": "tap"}}} for cell in ("DB", "DA")}}
+METAL = {"diodes": {cell: {"nets": {"PAD": {"licon_n": 17820, "via": 18900, "role": "junction"},
+                                    "VSS": {"licon_p": 6388, "role": "tap"}}} for cell in ("DB", "DA")}}
 
 
 def write_sweep(path, corners):

@@ -45,22 +45,22 @@ def test_largest_deviation_in_either_order():
 
 def test_a_figure_without_prediction_fails():
     with pytest.raises(report.ReportError, match="no prediction of level_5a_v at tt"):
-        report.table({"tt": {"x_5a_v": 1.0}}, {"tt": {"level_5a_v": (1.5, "stand-in")}})
+        report.table({"tt": {"x_5a_v": 1.0}}, {"tt": {"level_5a_v": (1.5, "signoff")}})
     with pytest.raises(report.ReportError, match="no prediction for corner ss"):
         report.table({"tt": {}}, {"ss": {"x_5a_v": (1.0, "op")}})
 
 
-def test_missing_standin_run_fails(tmp_path):
-    with pytest.raises(report.ReportError, match="missing, run make standin first"):
-        report.standin_figures(tmp_path, {"risetime": ["tt"], "droop": ["ff_hot"]})
+def test_missing_bench_run_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing, run make signoff first"):
+        report.run_figures(tmp_path, {"risetime": ["tt"], "droop": ["ff_hot"]})
 
 
-def test_standin_log_without_the_figure_fails(tmp_path):
+def test_bench_log_without_the_figure_fails(tmp_path):
     for bench in ("risetime", "droop"):
         (tmp_path / bench / "tt").mkdir(parents=True)
         (tmp_path / bench / "tt" / "post.log").write_text("level_200p_v = 1.5\n")
     with pytest.raises(report.ReportError, match="no readout_200p_ua"):
-        report.standin_figures(tmp_path, {"risetime": ["tt"], "droop": []})
+        report.run_figures(tmp_path, {"risetime": ["tt"], "droop": []})
 
 
 def test_diode_units_for_ngspice():

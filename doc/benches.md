@@ -28,7 +28,9 @@ benches/swing.sp has three copies. The first has PAD driven by a voltage source 
 
 ## Sign-off runs and the stand-in
 
-Both benches void in signoff's own runs at every corner ("Timestep too small" at about 100 ns), the pad-diode model fault of R14 in doc/design_review.rst. The risetime copies void at their 5 A edges. The swing bench voids at the edge of its 0.5 A pulse, because the same run with the 0.5 A source set to zero completes at tt. Both rows are therefore 'tool:' rows of signoff/pending, and `make standin` reruns signoff's run folders with the pad diodes' rs_int replaced. Until the diodes were drawn as fingers the stand-in used rs_int = 0, as the kit's ESD wrappers do, and the result tables below that name no R_s were made that way. It now runs each corner at the nominal series resistance of the drawn diodes (pad-diodes.md).
+signoff now runs every pulse bench itself, on the project's extraction of the top cell with the pad diodes' drawn series resistance and with reltol = 2e-3 (pad-diodes.md, R21 and R23 in design_review.rst), and `make standin` reruns those folders only at the band's top and with R_s = 0. The paragraph below and the result tables that name the stand-in record the earlier builds.
+
+Both benches voided in signoff's own runs at every corner ("Timestep too small" at about 100 ns), the pad-diode model fault of R14 in doc/design_review.rst. The risetime copies void at their 5 A edges. The swing bench voids at the edge of its 0.5 A pulse, because the same run with the 0.5 A source set to zero completes at tt. Both rows are therefore 'tool:' rows of signoff/pending, and `make standin` reruns signoff's run folders with the pad diodes' rs_int replaced. Until the diodes were drawn as fingers the stand-in used rs_int = 0, as the kit's ESD wrappers do, and the result tables below that name no R_s were made that way. It now runs each corner at the nominal series resistance of the drawn diodes (pad-diodes.md).
 
 ## Results
 
@@ -143,7 +145,7 @@ Each pass writes its own file (tlp_nominal.txt, tlp_search.txt, tlp_chosen.txt).
 | predict_dev_pct | largest deviation of the sizing tool's 1 A and 5 A readouts, scaled to the nominal code's ratio, from the readouts at that code; 1000 where a readout is not positive |
 | readout_0p5a_ua to readout_5p0a_ua | readouts at the searched code |
 
-The tlp runs void in signoff as the other pulse benches do, so calibrated_error is a 'tool:' row, and `make standin` measures it and prints the two stretch rows beside it without gating on them.
+On those earlier builds the tlp runs voided in signoff as the other pulse benches did, so calibrated_error was a 'tool:' row, and `make standin` measured it and printed the two stretch rows beside it without gating on them.
 
 The earlier bench held one pass and stepped the shared trim pins through codes 0 to 7 after the pulses, reading code k at 390 + 100·k ns, 260 to 960 ns after its pulse. The table compares it with the present bench, both from `make standin` after `make signoff` on the extracted top cell (run folders build/standin/tlp/CORNER). The earlier figures are from `.ci/run` on a clean clone of commit bb1a142, the present ones from the build of this change, with N simulated again at 1 us.
 
