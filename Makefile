@@ -15,7 +15,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate benches rs extraction report schematics netlist views layout signoff standin crossings sensitivity test clean
+.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity test clean
 
 all: netlist layout signoff
 
@@ -118,6 +118,12 @@ views: schematics $(SIZES) $(CURVE) $(BENCHES) $(RS)
 # LAYOUT
 include layout/layout.mk
 
+# GUARD RINGS
+# The project's check of the rings around every pad-facing diffusion, on both
+# built cells. It reads the GDS only.
+guard-rings: layout
+	$(PYTHON_EXE) layout/guard_rings.py build/gds/negative_sensor_core.gds build/gds/negative_sensor.gds
+
 # PAD DIODES
 # The series resistance of the drawn pad diodes from the layout's cuts and
 # straps and the kit's sheet figures, its band at every corner and the
@@ -154,7 +160,7 @@ $(EXTRACTED): build/extracted/negative_sensor.magic.spice $(RS) allpin/extractio
 
 # SIGN-OFF
 # Every view that signoff compares with its committed copy is built first.
-signoff: netlist layout $(TRIM) $(CURVE) $(BENCHES) $(RS) $(EXTRACTED)
+signoff: netlist layout guard-rings $(TRIM) $(CURVE) $(BENCHES) $(RS) $(EXTRACTED)
 	signoff run signoff/negative_sensor.toml
 
 # BAND'S OTHER POINTS
@@ -198,7 +204,7 @@ SENSITIVITY_BANDS = zero low nominal top
 sensitivity: build/.setup $(RS)
 	for band in $(SENSITIVITY_BANDS); do \
 	  $(PYTHON) -m allpin.standin --study --band $$band --out build/sensitivity/$$band \
-	    calibrated_error rise_time droop; \
+	    calibrated_error rise_time droop || echo "sensitivity: a run of the $$band band failed"; \
 	done
 	$(PYTHON) -m allpin.sensitivity build/sensitivity
 

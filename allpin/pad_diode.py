@@ -201,7 +201,7 @@ def series_expression(terms):
 
 def metal_part(nets, kit, setting, temp):
     """Contacts and vias in the current path of one diode, in ohm."""
-    return series_value(series_terms("metal", nets, None, None, 0.0), kit, "metal", setting, temp)
+    return series_value(series_terms("the diode", nets, None, None, 0.0), kit, None, setting, temp)
 
 
 # SHAPE-ONLY ERROR

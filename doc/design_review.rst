@@ -86,8 +86,10 @@ review-cases.md.
        of it, against 0.56 % from ``make standin`` (first-pass-sizing.md,
        "Droop on the extracted cell"). ``allpin size`` predicts 0.015 % at
        ff_hot for M6 and 0.028 % for half of it (predictions.csv), against
-       1.40 % from ``make standin``, which X's recovery sets. The fault run
-       is not built yet (plan:fault:half_capacitor).
+       1.40 % from ``make standin``, which X's recovery sets. The fault
+       (tests/faults/half_capacitor.patch, M6 at 4 by 7 um) is judged by
+       signoff's own droop run on its extraction: 2.21 % at ff_hot against
+       1.28 % on the clean build, not caught, and listed in signoff/pending.
    * - R6
      - The droop bench reads V(C), and under a layout fault signoff keeps
        only nets labelled in the top cell, so the run voids.

@@ -32,7 +32,7 @@ A device with L below 0.26 um must keep one finger. For shorter gates the genera
 
 Every device that is not pad-facing keeps the generator's guard ring, which is its body tap. The body net reaches that ring through one contact stack at the ring's lower left corner. M1, MB1, MB2, DA and DB are drawn without it and get the rings below.
 
-The pad diodes have their own taps as well. The generator puts a tap stripe on both sides of every junction stripe and joins the stripes at both ends, so each array is enclosed by a tap loop of its own. For DB that loop is P+ at VSS, the same type and net as its outer ring, and guard_DB is kept anyway as the drawn ring around a pad-facing device that the planned guard-ring check and its fault will look for. For DA the loop is N+ in the nwell, and only guard_DA collects in the substrate outside it.
+The pad diodes have their own taps as well. The generator puts a tap stripe on both sides of every junction stripe and joins the stripes at both ends, so each array is enclosed by a tap loop of its own. For DB that loop is P+ at VSS, the same type and net as its outer ring, and guard_DB is kept anyway as the drawn outer ring of a pad-facing device (see "Guard-ring check"). For DA the loop is N+ in the nwell, and only guard_DA collects in the substrate outside it.
 
 | Ring | Around | Type | Net | Cell |
 |---|---|---|---|---|
@@ -103,16 +103,16 @@ The current in the strips and in the met4 PAD plate flows up and down through th
 
 The bus height is the required width on met5 rounded up to 0.1 um. The narrowest cut of a tap plate is set by the holes, 15 of them 1.34 um wide on a line.
 
-`layout/diode_metal.py` reads build/gds/negative_sensor.gds, extracts the nets of li and the metals, and writes build/pad_diodes/metal.json with the count of every contact and via of each diode's own cells on each of its two nets, and the width, length and narrowest cut of each strip, plate and bus in its path. With the present sizing:
+The pad diodes are also drawn alone from the sizing input (`layout/pad_diodes.py`, build/pad_diodes/pad_diodes.gds), with the same cells, plate, rings, buses and labels as in the top cell, so that their counts are ready before the trim study. `layout/diode_metal.py` reads that GDS, extracts the nets of li and the metals, and writes build/pad_diodes/metal.json with the count of every contact and via of each diode's own cells on each of its two nets, the licons split by the implant under them (N+ or P+), and the width, length and narrowest cut of each strip, plate and bus in its path. With the present sizing:
 
 | Diode | Net | licon | mcon | via | via2 | via3 | via4 |
 |---|---|---|---|---|---|---|---|
-| DB | PAD | 17820 | 11250 | 18900 | 1125 | 1125 | 1508 |
-| DB | VSS | 6388 | 5842 | 6624 | 5290 | 1296 | 1272 |
-| DA | PAD | 17820 | 11250 | 18900 | 1125 | 1125 | 1508 |
-| DA | VDDIO | 6388 | 5842 | 6624 | 5290 | 1272 | 1272 |
+| DB | PAD | 17820 on N+ | 11250 | 18900 | 1125 | 1125 | 1508 |
+| DB | VSS | 6388 on P+ | 5842 | 6624 | 5290 | 1296 | 1272 |
+| DA | PAD | 17820 on P+ | 11250 | 18900 | 1125 | 1125 | 1508 |
+| DA | VDDIO | 6388 on N+ | 5842 | 6624 | 5290 | 1272 | 1272 |
 
-The outer rings and the core's connections are not counted.
+The outer rings and the core's connections are not counted. tests/test_pad_diode_gds.py holds the counts of the pad-diode GDS equal to those of the top cell.
 
 ## Top cell
 
@@ -121,6 +121,22 @@ From the bottom, the top cell holds the VSS bus, DB and DA side by side under th
 DB's outer ring reaches its tap plate through contact stacks on all four sides. DA's outer ring lies under DA's VDDIO plate, so it reaches the VSS bus from its lower side, through contact stacks to a met4 bar and a via4 row. The core's PAD, VSS and VDDIO columns continue down on met4 under the VDDIO bus. VDDIO's column lies between the other two, so it jogs on met3 under the VSS column to a met4 landing with two via4 on the bus.
 
 The port labels of PAD, VSS and VDDIO are on met5, at the left end of the PAD plate and of the buses. The other ports, and the probed nets C, X, PW and Y, are labelled again in the top cell on the core's met3 tracks, so they keep their names after extraction.
+
+## Guard-ring check
+
+`layout/guard_rings.py` (`make guard-rings`, a CI step after the layout and a prerequisite of `make signoff`) reads the built GDS of both cells and finds every diffusion that lies in the isolated P-well (inside the deep N-well and outside nwell) or that touches the PAD net's metal. It needs, for each such diffusion, a ring of the type below around it. A ring counts when it is one closed tap polygon of the right implant with the diffusion inside its hole, carries licons along its whole length with no stretch of more than 2 um without one, and is joined by metal to its net's label. Rings are found by geometry and connectivity, and cell names appear only in its messages.
+
+| Diffusion | Ring it needs |
+|---|---|
+| in the isolated P-well (M1, MB1, MB2) | P+ ring at PW inside the deep N-well, and the island's N+ ring at VDDIO in the nwell |
+| N+ at PAD in the substrate (DB) | P+ ring at VSS outside nwell and deep N-well |
+| P+ at PAD in an nwell (DA) | N+ loop at VDDIO in that nwell, and P+ ring at VSS outside it |
+
+On the build of this change it found every ring of the table in "Devices and rings", 4 in negative_sensor_core and 8 in negative_sensor, with `rings_missing = 0`. The check takes about 5 s. tests/test_guard_rings.py builds small cells in the test (a gap of 0.27 um, the smallest tap spacing of the kit's deck, contacts removed on the whole ring or one side, a cut strap, the wrong implant, two devices with one ring missing in each order, missing and garbled files) and compares the count on the built top cell with the table above.
+
+The no_guard_ring fault (`tests/faults/no_guard_ring.py`) deletes guard_M1 from both built GDS files, and the check then reports the P+ ring at PW around M1 missing in each.
+
+DB's own tap loops are closed, contacted P+ rings at VSS around every stripe, so the check still passes when the outer ring guard_DB is deleted. It does not ask for one loop around a whole diode. That case is kept in tests/test_guard_rings.py as a strict expected failure.
 
 ## Where M1's source and gate connect
 

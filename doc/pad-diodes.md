@@ -83,58 +83,66 @@ signoff's configuration therefore sets reltol = 2e-3. It completed all 22 runs (
 
 ## Sensitivity of the present sensor
 
-`make sensitivity` (outside CI) reran signoff's tlp, risetime and droop runs of this build at R_s = 0 and at the band's low end, nominal and top of every corner, in build/sensitivity/BAND/BENCH/CORNER, and `python3 -m allpin.sensitivity` printed the tables below. The readouts are at the code that the tlp search chose, cal_error_a keeps N, and x_min_v, m1_vgs_max_v (the largest -V(PAD)) and well_lag_v come from the 200 ps copy of the risetime bench. Since the nominal is the low end, their rows are equal.
+`make sensitivity` (outside CI) reran the tlp, risetime and droop runs of signoff's last run of this build at R_s = 0 and at the band's low end, nominal and top of every corner, with the temperature terms, in build/sensitivity/BAND/BENCH/CORNER, and `python3 -m allpin.sensitivity` printed the tables below. The readouts are at the code that the tlp search chose, cal_error_a keeps N, and x_min_v, m1_vgs_max_v (the largest -V(PAD)) and well_lag_v come from the 200 ps copy of the risetime bench.
 
 | R_s | Corner | R_s (ohm) | r(0.5 A) (uA) | r(1.0 A) (uA) | r(2.0 A) (uA) | r(3.0 A) (uA) | r(4.0 A) (uA) | r(5.0 A) (uA) | code | cal_error_a (A) | shift_pct | x_min_v (V) | m1_vgs_max_v (V) | well_lag_v (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| zero | tt | 0.000 | 47.1 | 60.2 | 75.5 | 85.5 | 93.1 | 99.3 | 5 | 0.006 | 1.79 | 0.909 | 0.921 | 0.663 |
-| zero | ss | 0.000 | 39.1 | 49.1 | 61.4 | 69.8 | 76.3 | 81.6 | 7 | 0.055 | 1.09 | 0.907 | 0.921 | 0.686 |
-| zero | ff | 0.000 | 48.9 | 61.8 | 76.5 | 85.9 | 93.0 | 98.7 | 1 | 0.023 | 1.53 | 0.887 | 0.920 | 0.616 |
-| zero | tt_cold | 0.000 | 52.4 | 64.0 | 77.8 | 86.8 | 94.1 | 99.8 | 5 | 0.050 | 0.58 | 0.800 | 0.968 | 0.877 |
-| zero | tt_hot | 0.000 | 31.1 | 44.3 | 59.2 | 68.9 | 76.2 | 82.2 | 7 | 0.005 | 1.69 | 1.230 | 0.798 | 0.433 |
-| low | tt | 0.056 | 42.0 | 68.1 | 124.8 | 188.8 | 258.2 | 330.6 | 0 | 0.758 | 6.15 | -0.303 | 1.200 | 0.678 |
-| low | ss | 0.098 | 37.3 | 71.7 | 165.0 | 279.0 | 398.0 | 484.5 | 0 | 0.606 | 3.81 | -1.049 | 1.406 | 0.708 |
-| low | ff | 0.021 | 49.4 | 68.2 | 98.6 | 126.6 | 154.3 | 182.2 | 0 | 0.570 | 6.53 | 0.437 | 1.027 | 0.621 |
-| low | tt_cold | 0.053 | 47.4 | 75.7 | 140.8 | 215.6 | 297.1 | 382.6 | 0 | 0.773 | 6.37 | -0.393 | 1.230 | 0.880 |
-| low | tt_hot | 0.059 | 24.5 | 43.0 | 81.6 | 126.5 | 177.0 | 231.5 | 0 | 0.820 | 5.01 | 0.107 | 1.092 | 0.459 |
-| nominal | tt | 0.056 | 42.0 | 68.1 | 124.8 | 188.8 | 258.2 | 330.6 | 0 | 0.758 | 6.15 | -0.303 | 1.200 | 0.678 |
-| nominal | ss | 0.098 | 37.3 | 71.7 | 165.0 | 279.0 | 398.0 | 484.5 | 0 | 0.606 | 3.81 | -1.049 | 1.406 | 0.708 |
-| nominal | ff | 0.021 | 49.4 | 68.2 | 98.6 | 126.6 | 154.3 | 182.2 | 0 | 0.570 | 6.53 | 0.437 | 1.027 | 0.621 |
-| nominal | tt_cold | 0.053 | 47.4 | 75.7 | 140.8 | 215.6 | 297.1 | 382.6 | 0 | 0.773 | 6.37 | -0.393 | 1.230 | 0.880 |
-| nominal | tt_hot | 0.059 | 24.5 | 43.0 | 81.6 | 126.5 | 177.0 | 231.5 | 0 | 0.820 | 5.01 | 0.107 | 1.092 | 0.459 |
-| top | tt | 0.473 | voids | voids | voids | voids | voids | voids | voids | voids | 1.21 | -3.074 | 3.251 | 0.744 |
-| top | ss | 0.627 | voids | voids | voids | voids | voids | voids | voids | voids | 0.86 | -3.826 | 4.003 | 0.768 |
-| top | ff | 0.327 | 155.1 | 359.9 | 630.6 | 730.7 | 804.4 | 867.0 | 0 | 0.510 | 1.52 | -2.349 | 2.538 | 0.701 |
-| top | tt_cold | 0.384 | 190.1 | 487.4 | 742.8 | 869.4 | 967.8 | 1046.1 | 0 | 0.260 | 1.49 | -2.722 | 2.866 | 0.898 |
-| top | tt_hot | 0.649 | 163.8 | 436.1 | 595.3 | 688.4 | 762.6 | 825.3 | 0 | 0.089 | 0.73 | -3.750 | 3.987 | 0.595 |
+| zero | tt | 0.000 | 47.1 | 60.2 | 75.5 | 85.5 | 93.1 | 99.2 | 5 | 0.006 | 1.71 | 0.909 | 0.920 | 0.666 |
+| zero | ss | 0.000 | 39.1 | 49.1 | 61.4 | 69.7 | 76.2 | 81.6 | 7 | 0.056 | 1.09 | 0.907 | 0.920 | 0.688 |
+| zero | ff | 0.000 | 48.9 | 61.8 | 76.5 | 85.9 | 93.0 | 98.7 | 1 | 0.023 | 1.53 | 0.887 | 0.920 | 0.619 |
+| zero | tt_cold | 0.000 | 52.4 | 64.2 | 78.0 | 86.8 | 93.9 | 99.8 | 5 | 0.070 | 0.73 | 0.800 | 0.967 | 0.867 |
+| zero | tt_hot | 0.000 | 31.1 | 44.3 | 59.2 | 68.9 | 76.2 | 82.2 | 7 | 0.005 | 1.69 | 1.230 | 0.798 | 0.434 |
+| low | tt | 0.117 | 55.7 | 108.8 | 241.5 | 390.7 | 512.5 | 572.5 | 0 | 0.315 | 3.31 | -1.211 | 1.502 | 0.695 |
+| low | ss | 0.166 | 50.8 | 118.4 | 305.6 | 479.4 | 552.8 | 603.8 | 0 | 0.462 | 2.71 | -1.529 | 1.745 | 0.722 |
+| low | ff | 0.076 | 63.3 | 104.8 | 194.3 | 292.3 | 394.1 | 490.3 | 0 | 0.663 | 4.39 | -0.736 | 1.295 | 0.641 |
+| low | tt_cold | 0.113 | 64.5 | 128.5 | 291.5 | 474.0 | 610.1 | 674.8 | 0 | 0.279 | 3.41 | -1.292 | 1.528 | 0.876 |
+| low | tt_hot | 0.127 | 33.8 | 70.1 | 165.8 | 282.3 | 397.0 | 465.8 | 0 | 0.523 | 2.50 | -1.026 | 1.428 | 0.488 |
+| nominal | tt | 0.143 | 62.4 | 129.4 | 298.7 | 473.6 | 564.0 | 616.5 | 0 | 0.375 | 2.95 | -1.383 | 1.631 | 0.700 |
+| nominal | ss | 0.199 | 58.6 | 145.3 | 378.3 | 525.1 | 591.9 | 644.6 | 0 | 0.553 | 2.42 | -1.712 | 1.909 | 0.727 |
+| nominal | ff | 0.095 | 68.7 | 119.7 | 234.3 | 359.8 | 482.7 | 567.3 | 0 | 0.495 | 3.50 | -1.011 | 1.390 | 0.646 |
+| nominal | tt_cold | 0.134 | 71.4 | 150.1 | 350.7 | 556.8 | 657.7 | 717.7 | 0 | 0.403 | 3.16 | -1.425 | 1.631 | 0.877 |
+| nominal | tt_hot | 0.164 | 39.5 | 88.2 | 222.2 | 374.3 | 469.1 | 516.7 | 0 | 0.293 | 2.01 | -1.291 | 1.610 | 0.499 |
+| top | tt | 0.534 | 215.7 | 516.4 | 696.9 | 805.7 | 889.5 | 957.7 | 0 | 0.073 | 1.07 | -3.369 | 3.549 | 0.752 |
+| top | ss | 0.695 | voids | voids | voids | voids | voids | voids | voids | voids | 0.76 | -4.153 | 4.334 | 0.773 |
+| top | ff | 0.381 | 179.9 | 423.1 | 666.1 | 768.2 | 845.2 | 909.2 | 0 | 0.386 | 1.34 | -2.617 | 2.804 | 0.705 |
+| top | tt_cold | 0.445 | 226.2 | 563.4 | 784.3 | 916.9 | 1017.3 | 1097.7 | 0 | 0.097 | 1.29 | -3.016 | 3.162 | 0.892 |
+| top | tt_hot | 0.716 | 187.8 | 463.3 | 615.7 | 712.0 | 789.4 | 854.1 | 0 | 0.054 | 0.66 | -4.073 | 4.317 | 0.597 |
 
 | R_s | R_s at ff_hot (ohm) | droop_pct |
 |---|---|---|
 | zero | 0.000 | 1.69 |
-| low | 0.023 | 1.57 |
-| nominal | 0.023 | 1.57 |
-| top | 0.455 | 0.64 |
+| low | 0.082 | 1.32 |
+| nominal | 0.109 | 1.23 |
+| top | 0.514 | 0.59 |
 
-At the band's top the tlp runs at tt and ss void (Timestep too small at a stripe's internal node at the 5 A edge), so those cells of the table say so. Other solver settings did not mend it without breaking other runs:
-
-- abstol 1e-10 with vntol 1e-5 on the whole top band still voided tt and ss, and gave the nominal runs within 2e-5 A of cal_error_a and 0.002 % of shift_pct.
-- abstol 1e-9 with vntol 1e-4, gmin 1e-10 and a 0.1 ns step limit, each tried in a separate ngspice run of the top tt folder outside `make sensitivity`, voided as well.
-- Gear integration let the top tt run through in such a separate run, but over the bands it voided the top ff tlp and ss risetime runs and, at the nominal, the tt and tt_cold tlp runs and the ss risetime run.
-
-The stand-in therefore keeps the decks' own integration and tolerances. The risetime and droop runs complete at every point of the band.
+The tlp run at the band's top at ss voided ("Timestep too small" at 100.009 ns at a finger's internal node) with reltol = 2e-3 as well, so its cells say so. It is listed as a miss of the stand-in, which gates nothing.
 
 What the runs show:
 
-- The sensor as sized does not survive any series resistance in the band. Already at the nominal R_s, 56 mohm at tt, node X falls to -0.30 V at 5 A (-1.05 V at ss), which forward biases D1's N-well and M2B's drain into the substrate, and the 5 A readout reaches 330 uA (485 uA at ss) against a rail range near 100 uA. The code search ends at code 0, the end of the trim range, at every corner.
-- calibrated_error misses at the nominal, 0.57 to 0.82 A, because N was taken without R_s and the curve's shape moves with it. At the band's top the readout flattens above 2 A and reads 825 to 1046 uA at 5 A.
-- rise_time holds across the band, at most 6.5 % (ff, nominal), and droop falls with R_s (1.69 % at R_s = 0, 0.64 % at the top).
-- M1's gate-source voltage at 5 A follows V_B, 1.41 V at the nominal (ss) and 4.00 V at the top (ss), within its 5.0 V rating.
-- The P-well lag rises slightly with R_s, 0.46 to 0.88 V at the nominal against 0.43 to 0.88 V at R_s = 0.
+- The sensor as sized does not survive the drawn series resistance. At the nominal R_s node X falls to -1.01 V (ff) to -1.71 V (ss) at 5 A, which forward biases D1's N-well and M2B's drain into the substrate, and the 5 A readout reaches 517 to 718 uA against a rail range near 100 uA. The code search ends at code 0, the end of the trim range, at every corner.
+- calibrated_error misses at ss at the nominal (0.553 A with the temperature terms, 0.561 A in signoff's own run without them), because N was taken without R_s and the curve's shape moves with it. The temperature terms move tt_hot from 0.355 A (signoff, 0.144 ohm) to 0.293 A (0.164 ohm). At the band's top the readout flattens above 2 A, and at the low end the error reaches 0.663 A (ff).
+- rise_time holds across the band, at most 4.39 % (ff, low end), and droop falls with R_s (1.69 % at R_s = 0, 0.59 % at the top).
+- M1's gate-source voltage at 5 A follows V_B, 1.91 V at the nominal (ss) and 4.33 V at the top (ss), within its 5.0 V rating.
+- The P-well lag moves little with R_s, 0.50 to 0.88 V at the nominal against 0.43 to 0.87 V at R_s = 0.
 
 The circuit that holds the rows across this band, for example a limit of M1's drive in its drain path (R15), is the subject of the architecture study that follows.
+
+## Corner crossings
+
+`make crossings` (outside CI) ran the benches with `signoff sim` at the crossings of signoff/crossings.toml on the project's extraction, and the stand-in reran the pulse runs at each crossing's nominal R_s with the temperature terms. In this run the risetime bench was simulated one corner at a time, because its ss_cold run crawled (over 12 minutes at 150.8 ns, after the 20 ns copy's falling edge, also with reltol 3e-3 and 5e-3) and was stopped. The tlp run at ff_rc_high voided ("Timestep too small" at 100.008 ns at a finger's internal node).
+
+| Crossing | Diode B R_s, netlist (ohm) | Diode B R_s with terms (ohm) | cal_error_a, netlist (A) | cal_error_a with terms (A) | shift_pct with terms | droop_pct with terms |
+|---|---|---|---|---|---|---|
+| tt | 0.144 | 0.143 | 0.379 | 0.375 | 2.95 | 0.78 |
+| ss_cold | 0.200 | 0.186 | 0.598 | 0.562 | crawls | 0.57 |
+| ff_hot_3v0 | 0.095 | 0.109 | 0.596 | 0.462 | 2.81 | 1.23 |
+| ff_rc_high | 0.200 | 0.199 | voids | voids | 2.15 | 0.65 |
+| ss_rc_low | 0.095 | 0.095 | 0.638 | 0.647 | 3.94 | 0.93 |
+
+calibrated_error misses at ss_cold and ss_rc_low with and without the temperature terms, and at ff_hot_3v0 only without them (0.596 A against 0.462 A), for the reason given above. The rise_time and droop rows hold wherever the run finishes. The standby current is at most 0.203 uA (ff_hot_3v0, pad at 0 V).
 
 ## What the models leave out
 
 - Conductivity modulation of the well at 5 A, which lowers the well part below the estimate, and its build-up over about 0.3 ns, by which a 200 ps edge can see more than the steady R_s (R18). No bounding run is made yet.
 - Current crowding in the contacts and the plates' lateral share, which make the metal part a lower bound.
-- The extracted netlist holds no resistance of the diodes' own wiring, only the stand-in's R_s.
+- The extracted netlist holds no resistance of the diodes' own wiring beyond the cuts of R_s, and no temperature term of R_s.
