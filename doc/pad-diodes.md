@@ -24,7 +24,7 @@ The band runs from the metal part (low end) to the metal part plus the well part
 
 The P+ contacts set most of the metal part: diode B's 6388 P+ tap contacts alone are 600/6388 = 94 mohm at tt, and diode A's 17820 P+ junction contacts 34 mohm. With every licon at the N+ figure, as the band was first built, diode B's metal part was 0.056 ohm at tt.
 
-The metal part was compared with a hand sum of the same cut counts at the contact resistances of Magic's technology file (185 ohm for ndc, 585 for pdc, 9.3, 4.5, 3.41, 3.41 and 0.38 ohm), a second source. Diode B gives 0.1152 ohm by hand against 0.1171 ohm from the kit at 30 C, 1.6 % apart (tests/test_pad_diode.py, test_metal_part_against_a_hand_sum_at_magics_figures, which holds them within 5 % and a swap of rcn and rcp outside it).
+The metal part was compared with a hand sum of the same cut counts at the contact resistances of Magic's technology file (185 ohm for ndc, 585 for pdc, 9.3, 4.5, 3.41, 3.41 and 0.38 ohm), a second source. Summed term by term, diode B gives 0.1152 ohm against 0.1171 ohm from the kit at 30 C, 1.6 % apart (tests/test_pad_diode.py, test_metal_part_against_a_hand_sum_at_magics_figures, which holds them within 5 % and a swap of rcn and rcp outside it).
 
 The full table with both parts is doc/pad-diode-band.md, which `allpin rs` writes (`make rs`) and signoff holds equal to the build.
 
