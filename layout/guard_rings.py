@@ -1,8 +1,10 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+# The GDS reader of the pad diodes' metal count, in this folder
+import diode_metal
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -60,18 +62,10 @@ class CheckError(Exception):
 
 # READING
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+        return diode_metal.read(path)
+    except diode_metal.MetalError as error:
+        raise CheckError(str(error)) from None
 
 
 def flat(layout, top, name):
