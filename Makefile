@@ -120,9 +120,15 @@ include layout/layout.mk
 
 # GUARD RINGS
 # The project's check of the rings around every pad-facing diffusion, on both
-# built cells. It reads the GDS only.
-guard-rings: layout
-	$(PYTHON_EXE) layout/guard_rings.py build/gds/negative_sensor_core.gds build/gds/negative_sensor.gds
+# built cells. It reads the GDS only, and reruns only when a cell changes, as
+# under a fault that edits the built GDS.
+GUARD_RINGS = build/guard_rings.txt
+
+guard-rings: $(GUARD_RINGS)
+
+$(GUARD_RINGS): $(LAYOUT_CELLS) layout/guard_rings.py layout/diode_metal.py
+	$(PYTHON_EXE) layout/guard_rings.py $(LAYOUT_CELLS) > $@.part; status=$$?; cat $@.part; \
+	  if [ $$status -eq 0 ]; then mv $@.part $@; else rm -f $@; exit 1; fi
 
 # PAD DIODES
 # The series resistance of the drawn pad diodes from the layout's cuts and
