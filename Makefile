@@ -15,7 +15,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity test clean
+.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity architecture test clean
 
 all: netlist layout signoff
 
@@ -213,6 +213,19 @@ sensitivity: build/.setup $(RS)
 	    calibrated_error rise_time droop || echo "sensitivity: a run of the $$band band failed"; \
 	done
 	$(PYTHON) -m allpin.sensitivity build/sensitivity
+
+# ARCHITECTURE STUDY
+# Outside CI. Each candidate of design/negative_sensor/architecture/netlists.py
+# is an edit of the project's extraction, run at the band's low end, nominal
+# and top of every corner and crossing; the tables of doc/architecture-study.md
+# are printed from the run folders.
+ARCHITECTURE = design/negative_sensor/architecture
+
+architecture: build/.setup $(RS) $(EXTRACTED) $(TABLES) build/tables/diode_b.csv
+	$(PYTHON) $(ARCHITECTURE)/study.py --keep
+	$(PYTHON) $(ARCHITECTURE)/table.py $$($(PYTHON) -c "import sys; sys.path.insert(0, '$(ARCHITECTURE)'); \
+	  import netlists; print(' '.join(netlists.STUDY))")
+	$(PYTHON) $(ARCHITECTURE)/predict.py
 
 # PREDICTIONS BESIDE NGSPICE
 # Reads the run folders of signoff's last run.

@@ -258,12 +258,19 @@ review-cases.md.
        10.1 % (15 um) and 9.5 % (20 um, core 2966 um²), so it was taken out
        again. The fix must act only while RESET_N is low, which needs an
        inverted reset. Listed under the calibrated_error row of
-       signoff/pending, because the tlp bench will see it.
+       signoff/pending, because the tlp bench will see it. The architecture
+       study's chosen circuit adds MR, an NMOS of 0.42/4 um from PW to VSS
+       driven by an inverter of RESET_N, so it conducts only during the
+       reset. In its runs PW starts the second event at -0.044 V at tt
+       against -0.047 V for the first, where without MR it starts at
+       -0.33 V after +0.20 V (architecture-study.md). Open until the
+       circuit is built.
      - The review's r24_sequence_capwells and r25_powerup_capwells, and
        r24_sequence_mb3 with MB3 added. The MB3 crossings were made with
        ``make crossings`` and the stand-in at ss_cold on builds of MB3 at 10,
-       15 and 20 um that were not committed. No project bench runs two
-       events yet.
+       15 and 20 um that were not committed. ``make architecture``: the
+       pulse deck of design/negative_sensor/architecture/study.py runs a
+       second event at every point (pw_second_1_v and readout_second_1_ua).
    * - S4
      - Droop measured from the end of the pulse, not from 100 ns after it,
        is 6.0 % at ff_hot with 7.3 fF between X and C, and the readout falls
@@ -356,12 +363,15 @@ review-cases.md.
        -40 C and VDDIO 3.0 V at the band's top M1 carries about 27 mA, and
        no stack within the area row holds X against it.
      - high
-     - Open. The band is now computed from the drawn diodes before any
-       re-sizing, and the sensitivity runs measure X's least value and M1's
-       largest gate-source voltage at each point of the band. The circuit
-       that limits M1's drive is the architecture study's.
-     - ``make sensitivity`` (doc/pad-diodes.md, x_min_v and m1_vgs_max_v at
-       R_s = 0, the band's ends and its nominal), and signoff/pending,
+     - Open in part. The band is computed from the drawn diodes before any
+       re-sizing. The architecture study limits M1's drive with a
+       10-square xhigh_po resistor (25.6 kohm at tt) between M1's drain and
+       X, which keeps X at 0.089 V at ss, -40 C, VDDIO 3.0 V and the band's
+       top in its runs, with the present M1 and stack. The circuit is not
+       built yet.
+     - ``make sensitivity`` (doc/pad-diodes.md), ``make architecture``
+       (architecture-study.md, X at 5 A of every pulse point, and
+       predict.py's X beside it), and signoff/pending,
        plan:design:series_resistance.
    * - R16
      - The band ignored temperature and the resistor corner, so a stand-in
@@ -392,11 +402,14 @@ review-cases.md.
        200 ps edge V_B can peak above what a slow edge gives, and no model
        of the kit shows it.
      - high
-     - Open. The bounding run (200 ps at the band's top against 2 ns and
-       20 ns at its low end) belongs to the architecture study, and the
-       datasheet must state the risk.
-     - None yet. signoff/pending, plan:design:series_resistance and
-       plan:view:datasheet, name it.
+     - Open. The architecture study ran the bound for its chosen circuit:
+       the 5 A readout of the 200 ps edge at the band's top lies 30 to 43 %
+       above that of the 2 ns and 20 ns edges at its low end, because the
+       readout follows V_B. No model shows how much of that silicon keeps,
+       so the datasheet must state the risk.
+     - ``make architecture`` (table.py --detail, the bounding table of
+       architecture-study.md), and signoff/pending,
+       plan:design:series_resistance and plan:view:datasheet.
    * - R19
      - Two calibration points cannot absorb a change of the curve's shape,
        so a nominal R_s at one end of the band leaves a large error at the

@@ -1,0 +1,182 @@
+"""Candidate circuits as edits of the project's extracted top cell."""
+
+import re
+
+NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+POLY = "sky130_fd_pr__res_xhigh_po_0p35"
+DIFFUSION = 0.29  # source and drain length of the kit's generator, um
+
+
+class NetlistError(Exception):
+    pass
+
+
+def device(name, kind, drain, gate, source, body, width, length):
+    area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+    return (f"{name} {drain} {gate} {source} {body} {kind} ad={area:.4g} pd={perimeter:.4g} "
+            f"as={area:.4g} ps={perimeter:.4g} w={width:g} l={length:g}")
+
+
+def fields(line):
+    words = line.split()
+    return words, {word.split("=")[0]: word.split("=")[1] for word in words if "=" in word}
+
+
+def m1_fingers(lines):
+    """Indexes of M1's fingers: the 5 V NMOS at l=1 between X and PAD with its gate at VSS."""
+    found = []
+    for index, line in enumerate(lines):
+        words, parameters = fields(line)
+        if len(words) > 5 and words[5] == NMOS and parameters.get("l") == "1" \
+                and words[2] == "VSS" and {words[1], words[3]} == {"xcore_x", "PAD"} and words[4] == "xcore_pw":
+            found.append(index)
+    if not found:
+        raise NetlistError("no finger of M1 found")
+    return found
+
+
+def stack_lines(lines):
+    """Indexes of the stacked load's PMOS lines and the name of its middle net K."""
+    lower = []
+    for index, line in enumerate(lines):
+        words, _ = fields(line)
+        if len(words) > 5 and words[5] == PMOS and words[2] == "xcore_x" and words[4] not in ("xcore_x", "VDDIO"):
+            lower.append(index)
+    middles = {lines[index].split()[4] for index in lower}
+    if len(middles) != 1:
+        raise NetlistError(f"the stack's middle net is not one net ({sorted(middles)})")
+    middle = middles.pop()
+    upper = [index for index, line in enumerate(lines)
+             if len(line.split()) > 5 and line.split()[5] == PMOS and line.split()[2] == middle]
+    if not lower or not upper:
+        raise NetlistError("the stacked load is not found")
+    return lower, upper, middle
+
+
+# EDITS
+def drain_resistor(squares):
+    """A p- poly resistor of the given squares (0.35 um wide) between M1's drain and X, over the substrate."""
+    def edit(lines):
+        for index in m1_fingers(lines):
+            words = lines[index].split()
+            words[1:4] = ["xcore_d" if word == "xcore_x" else word for word in words[1:4]]
+            lines[index] = " ".join(words)
+        # at most 10 squares to a segment, so each stays a drawable length
+        segments = max(1, -(-squares // 10))
+        nodes = ["xcore_x"] + [f"rd_{index}" for index in range(1, segments)] + ["xcore_d"]
+        for index in range(segments):
+            share = squares / segments
+            lines.append(f"XRD{index} {nodes[index]} {nodes[index + 1]} VSS {POLY} l={0.35 * share:.4g}")
+        return lines
+    return edit
+
+
+def m1_kept(count):
+    def edit(lines):
+        fingers = m1_fingers(lines)
+        if count > len(fingers):
+            raise NetlistError(f"M1 has {len(fingers)} fingers, fewer than {count}")
+        return [line for index, line in enumerate(lines) if index not in fingers[count:]]
+    return edit
+
+
+def stack_width(fingers, width=4.0, length=0.5):
+    """The stack redrawn as the given number of fingers a half."""
+    def edit(lines):
+        lower, upper, middle = stack_lines(lines)
+        kept = [line for index, line in enumerate(lines) if index not in lower + upper]
+        kept += [device(f"XM2A{index}", PMOS, middle, middle, "VDDIO", "VDDIO", width, length) for index in range(fingers)]
+        kept += [device(f"XM2B{index}", PMOS, "xcore_x", "xcore_x", middle, middle, width, length)
+                 for index in range(fingers)]
+        return kept
+    return edit
+
+
+def load_resistor(squares):
+    """The stack replaced by a p- poly resistor from VDDIO to X."""
+    def edit(lines):
+        lower, upper, _ = stack_lines(lines)
+        kept = [line for index, line in enumerate(lines) if index not in lower + upper]
+        segments = max(1, -(-squares // 10))
+        nodes = ["VDDIO"] + [f"rl_{index}" for index in range(1, segments)] + ["xcore_x"]
+        for index in range(segments):
+            kept.append(f"XRL{index} {nodes[index]} {nodes[index + 1]} VSS {POLY} l={0.35 * squares / segments:.4g}")
+        return kept
+    return edit
+
+
+def bypass(width=4.0, length=0.5):
+    """A diode-connected NMOS in the isolated well from VSS to M1's drain, which takes over M1's current
+    once the drain falls one threshold below VSS, so the drain resistor limits what X carries."""
+    def edit(lines):
+        if not any(" xcore_d " in f" {line} " for line in lines):
+            raise NetlistError("the bypass needs the drain resistor's node xcore_d")
+        return lines + [device("XMBY", NMOS, "VSS", "VSS", "xcore_d", "xcore_pw", width, length)]
+    return edit
+
+
+def capacitor(width, length):
+    """M6 redrawn at the given size."""
+    def edit(lines):
+        hits = [index for index, line in enumerate(lines)
+                if line.split()[1:5] == ["VDDIO", "xcore_c", "VDDIO", "VDDIO"] and PMOS in line]
+        if len(hits) != 1:
+            raise NetlistError(f"{len(hits)} lines of M6 found")
+        lines[hits[0]] = device("XM6", PMOS, "VDDIO", "xcore_c", "VDDIO", "VDDIO", width, length)
+        return lines
+    return edit
+
+
+def well_reset(length=4.0):
+    """An NMOS from PW to VSS in the isolated well, on only while RESET_N is low, driven by a 5 V inverter."""
+    def edit(lines):
+        return lines + [
+            device("XRI0", PMOS, "rst", "RESET_N", "VDDIO", "VDDIO", 0.42, 1),
+            device("XRI1", NMOS, "rst", "RESET_N", "VSS", "VSS", 0.42, 1),
+            device("XMR", NMOS, "VSS", "rst", "xcore_pw", "xcore_pw", 0.42, length)]
+    return edit
+
+
+CANDIDATES = {
+    "present": [],
+    "drain_25k": [drain_resistor(10)],
+    "narrow_m1": [m1_kept(1), stack_width(16)],
+    "narrow_m1_limit": [m1_kept(1), drain_resistor(2), stack_width(16), bypass(4)],
+    "narrow_m1_reset": [m1_kept(1), stack_width(16), capacitor(4, 7), well_reset()],
+    "drain_25k_reset": [drain_resistor(10), well_reset()],
+}
+STUDY = list(CANDIDATES)
+
+# SWEEP
+# Run at five points only (doc/architecture-study.md), to choose the candidates above.
+for _m1 in (15, 8, 4, 2):
+    for _rd in (0, 2, 5, 10):
+        for _st in (4, 8):
+            CANDIDATES[f"sweep_m1f{_m1}_rd{_rd}_st{_st}"] = (
+                [m1_kept(_m1)] + ([drain_resistor(_rd)] if _rd else []) + [stack_width(_st)])
+for _m1, _st in ((2, 16), (1, 8), (1, 16)):
+    CANDIDATES[f"sweep_m1f{_m1}_rd0_st{_st}"] = [m1_kept(_m1), stack_width(_st)]
+for _m1, _rd, _st in ((2, 5, 8), (2, 10, 8), (2, 5, 16), (2, 10, 16), (1, 5, 8), (4, 10, 16), (2, 20, 16),
+                      (1, 1, 16), (1, 2, 16), (2, 1, 16), (2, 2, 16)):
+    CANDIDATES[f"bypass_m1f{_m1}_rd{_rd}_st{_st}"] = [m1_kept(_m1), drain_resistor(_rd), stack_width(_st), bypass(4)]
+for _m1, _st, _width, _length in ((1, 16, 4, 3.5), (2, 16, 4, 3.5), (1, 16, 4, 7), (2, 8, 4, 3.5)):
+    CANDIDATES[f"cap_m1f{_m1}_st{_st}_c{_width:g}x{_length:g}"] = [m1_kept(_m1), stack_width(_st),
+                                                                  capacitor(_width, _length)]
+
+
+def write(extracted, name, rs_b, rs_a):
+    """The candidate's netlist with diode B and diode A at the given series resistance in ohm."""
+    lines = extracted.splitlines()
+    end = [index for index, line in enumerate(lines) if line.startswith(".ends")]
+    if len(end) != 1:
+        raise NetlistError(f"{len(end)} .ends lines, expected 1")
+    body, tail = lines[:end[0]], lines[end[0]:]
+    for edit in CANDIDATES[name]:
+        body = edit(body)
+    text = "\n".join(body + tail) + "\n"
+    text, count = re.subn(r"(?m)^\.param rs_db = \{.*\}$", f".param rs_db = {rs_b:.6g}", text)
+    text, count_a = re.subn(r"(?m)^\.param rs_da = \{.*\}$", f".param rs_da = {rs_a:.6g}", text)
+    if (count, count_a) != (1, 1):
+        raise NetlistError("the extraction holds no single rs_db and rs_da parameter")
+    return text

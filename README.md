@@ -30,7 +30,7 @@ The pad diodes' series resistance is part of the netlist that signoff simulates.
 
 `make standin`, outside CI, reruns signoff's pulse runs at the band's top and with the kit's junction alone (R_s = 0), with the temperature terms, and prints every verdict. CI runs `.ci/run`, which installs the Python package, sweeps the tables, sizes the block, computes the pad diodes' series resistance, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs the guard-ring check of both cells (`make guard-rings`, layout/guard_rings.py, doc/layout.md), builds the project's extraction, runs the tests, `signoff run` and `make report`, and prints signoff/pending and the time of each step.
 
-`make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md).
+`make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note).
 
 ## Tools
 
