@@ -162,6 +162,17 @@ def drawn(model, width):
 
 
 # SIZING
+def highest_balanced(balance, low, high):
+    """The X between low and high where balance(x)[0] changes from positive to not, by bisection."""
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if balance(middle)[0] > 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 class Sizing:
     def __init__(self, data, kit, diode, corners):
         self.data, self.kit, self.diode = data, kit, diode
@@ -187,12 +198,7 @@ class Sizing:
         if balance(low)[0] < 0:
             _, i1, vsg = balance(low)
             return {"v_b": v_b, "i1": i1, "vsg": vsg, "x": low, "clamped": True}
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            if balance(middle)[0] > 0:
-                low = middle
-            else:
-                high = middle
+        low = highest_balanced(balance, low, high)
         _, i1, vsg = balance(low)
         return {"v_b": v_b, "i1": i1, "vsg": vsg, "x": low, "clamped": False}
 

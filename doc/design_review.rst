@@ -10,7 +10,9 @@ with its own decks, which are kept in design/negative_sensor/review/. A
 third review tried the project from a clean clone with an empty HOME and read
 the landed tool chain, and raised T1 to T5. The plan's own third review, of
 the series resistance of the pad diodes, raised R15 to R19, and its fourth
-review, of the finger diodes and the sign-off path, raised R20 to R25. Every
+review, of the finger diodes and the sign-off path, raised R20 to R25. The
+fresh review of the architecture study (architecture-study.md) raised A1 to
+A8, with its decks in design/negative_sensor/review/architecture/. Every
 finding stays in the table below with the test or recorded run that covers
 it, or the issue that will build that test.
 
@@ -263,8 +265,9 @@ review-cases.md.
        driven by an inverter of RESET_N, so it conducts only during the
        reset. In its runs PW starts the second event at -0.044 V at tt
        against -0.047 V for the first, where without MR it starts at
-       -0.33 V after +0.20 V (architecture-study.md). Open until the
-       circuit is built.
+       -0.33 V after +0.20 V (architecture-study.md). The review found
+       that PW drifts back within milliseconds of the reset (A4), so S3
+       stays open for an event long after a reset.
      - The review's r24_sequence_capwells and r25_powerup_capwells, and
        r24_sequence_mb3 with MB3 added. The MB3 crossings were made with
        ``make crossings`` and the stand-in at ss_cold on builds of MB3 at 10,
@@ -365,10 +368,10 @@ review-cases.md.
      - high
      - Open in part. The band is computed from the drawn diodes before any
        re-sizing. The architecture study limits M1's drive with a
-       10-square xhigh_po resistor (25.6 kohm at tt) between M1's drain and
-       X, which keeps X at 0.089 V at ss, -40 C, VDDIO 3.0 V and the band's
-       top in its runs, with the present M1 and stack. The circuit is not
-       built yet.
+       13-square xhigh_po resistor (33.1 kohm at tt) between M1's drain and
+       X, which keeps X at 0.23 V at ss, -40 C, VDDIO 3.0 V and the band's
+       top, and at 0.18 V with the smallest R_D (A2), in its runs with the
+       present M1 and stack. The circuit is not built yet.
      - ``make sensitivity`` (doc/pad-diodes.md), ``make architecture``
        (architecture-study.md, X at 5 A of every pulse point, and
        predict.py's X beside it), and signoff/pending,
@@ -403,7 +406,7 @@ review-cases.md.
        of the kit shows it.
      - high
      - Open. The architecture study ran the bound for its chosen circuit:
-       the 5 A readout of the 200 ps edge at the band's top lies 30 to 43 %
+       the 5 A readout of the 200 ps edge at the band's top lies 28 to 43 %
        above that of the 2 ns and 20 ns edges at its low end, because the
        readout follows V_B. No model shows how much of that silicon keeps,
        so the datasheet must state the risk.
@@ -511,6 +514,79 @@ review-cases.md.
      - ``signoff run`` in CI, faults: open_d1 caught by lvs, and shrunk_m1
        judged on its own extraction.
 
+   * - A1
+     - ngspice does not apply the temperature terms of the kit's xhigh_po
+       body, a voltage-dependent resistor, so the study's R_D of 10 squares
+       read 25.6 kohm at -40, 27 and 125 C. In silicon it is about 20 kohm
+       at 125 C, and cal_error_a at tt_hot and the band's low end is then
+       0.865 A against 0.5 A.
+     - high
+     - The study scales every R_D by the body's own tc1 and tc2 through its
+       drawn length (netlists.with_temperature), and the choice moved to 13
+       squares (drain_33k_reset), which gives 0.40 A there. The next
+       issue's schematic takes the kit's model as it is, so its runs will
+       hold R_D at the 25 C value; the build issue must carry the terms.
+     - tests/test_architecture.py (body factor against the model's terms),
+       the review's rd_tc_check and tc_tt_hot decks, and ``make
+       architecture`` (drain_25k_reset and drain_33k_reset rows).
+   * - A2
+     - R_D was sized at ss, -40 C, where it is largest. The smallest R_D
+       (res low, 125 C, 17.3 kohm for 10 squares) against V_B of 4.32 V at
+       3.0 V leaves X at 0.004 V.
+     - medium
+     - The sizing inequality takes R_D at the low resistor setting and
+       125 C. 13 squares leave X at 0.18 V there and 0.13 V at -40 C.
+     - The review's headroom decks, and the study's points
+       ss_hot_3v0_rc_low and ss_cold_3v0_rc_low (architecture-study.md).
+   * - A3
+     - With RESET_N low during a 5 A event, RST sits at VDDIO while PW
+       follows PAD, and MR's gate-source voltage reaches 4.92 V (tt,
+       nominal), 6.84 V (tt, top) and 7.63 V (ss, top), past the 5.5 V
+       rating of the g5v0d10v5 oxide.
+     - medium
+     - Open for the build issue: MR's gate must be held within a rating of
+       PW, for example by a series resistor and a clamp from its gate to
+       PW, or the datasheet must forbid a reset during exposure.
+     - The review's reset_held decks (mr_vgs_max_held_5).
+   * - A4
+     - MR ties PW to VSS only during the reset. Afterwards PW drifts back,
+       to +0.13 V after 1 ms and +0.19 V after 5 ms at tt, as without MR,
+       so an event long after a reset reads about 0.1 A high.
+     - medium
+     - Open for the build issue, with S3: the well needs a hold that lasts
+       between resets without the always-on path's shift at ss and -40 C,
+       and a bench station after a long idle.
+     - The review's well_idle, idle_op and long_idle decks.
+   * - A5
+     - The pedestal follows VDDIO, so through a calibration at 3.3 V a 1 A
+       pulse reads 2.22 A wrong at 3.0 V and 2.18 A at 3.6 V.
+     - medium
+     - No row covers the supply. The datasheet must state it, and the
+       next release may reference the stack to a regulated rail.
+     - The review's supply decks, and the study's ss_cold against
+       ss_cold_3v0 (1.87 A at the nominal, drain_25k_reset).
+   * - A6
+     - The second event reads 0.05 to 0.10 A high, and the note had no
+       cause. After a 5 A event X is still at 2.73 V when the reset ends,
+       against 2.985 V before the first, so D1 pulls C down before the
+       second pulse.
+     - low
+     - Stated in the note. No change in this study.
+     - The review's reset_second_tt deck.
+   * - A7
+     - A RESET_N low time of 5 ns leaves C unreset, and the next 1 A event
+       reads about 0.14 A high (0.06 A at 20 ns and 0.05 A at 49 ns).
+     - low
+     - The datasheet must give a least RESET_N low time of 50 ns.
+     - The review's reset_second_tt deck.
+   * - A8
+     - Four claims of the note did not follow from its own tables: the
+       prediction's largest gap in X (ff, 0.079 V), the knee equation
+       (V_DS1 dropped), the 0.052 A shape bound (the readout is not linear
+       in V_B) and a charging time constant of a few ns.
+     - low
+     - Corrected in architecture-study.md.
+     - The note's tables and the study's pulse runs.
 
 R14 in detail
 -------------

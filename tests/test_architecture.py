@@ -264,3 +264,40 @@ def test_drain_resistor_sets_the_current_of_a_switch():
 
 def test_without_a_drain_resistor_m1_alone_sets_the_current():
     assert predict.drain_current(Constant(current=3e-4), 1.6, 0.8, (60, 1), 0.0) == 3e-4
+
+
+def kit_body_terms():
+    """tc1 (as offset and slope in the sheet), tc2 and tnom of the xhigh_po body, read from the kit's model file."""
+    import re
+    text = (study.PDK / "continuous" / "models_resistors.spice").read_text()
+    body = text[text.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
+    body = body[:body.index(".ends")]
+    number = r"\d[\d.]*(?:e[-+]?\d+)?"
+    match = re.search(rf"\.model resbody r tc1 = \{{(-?{number})-({number})\*sw_sky130_fd_pr__res_xhigh_po_rs\}} "
+                      r"tc2 = (\S+) tnom = (\S+)", body)
+    return float(match.group(1)), -float(match.group(2)), float(match.group(3)), float(match.group(4))
+
+
+def test_resistor_body_takes_the_kits_temperature_terms():
+    offset, slope, tc2, tnom = kit_body_terms()
+    for temperature, resistor, sheet in ((125, "typical", 2000), (-40, "high", 2300), (125, "low", 1700)):
+        tc1 = offset + slope * sheet
+        expected = 1 + tc1 * (temperature - tnom) + tc2 * (temperature - tnom) ** 2
+        assert netlists.body_factor(temperature, resistor) == pytest.approx(expected)
+    line = next(line for line in netlists.write(EXTRACTED, "drain_25k", 0.1, 0.1, 125, "typical").splitlines()
+                if line.startswith("XRD0"))
+    assert float(line.split("l=")[1]) == pytest.approx(0.0592 + (3.5 - 0.0592) * 0.78, abs=1e-4)
+
+
+def test_sheet_of_each_resistor_setting_is_the_kits():
+    import re
+    for resistor, name in (("typical", "nom"), ("high", "high"), ("low", "low")):
+        text = (study.PDK / "continuous" / f"parameters_res_{name}.spice").read_text()
+        match = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{(\S+)\+corner_factor\*(\S+)\}", text)
+        assert netlists.SHEET[resistor] == pytest.approx(float(match.group(1)) + float(match.group(2)))
+
+
+def test_resistor_at_25_c_keeps_its_length():
+    line = next(line for line in netlists.write(EXTRACTED, "drain_25k", 0.1, 0.1, 25, "low").splitlines()
+                if line.startswith("XRD0"))
+    assert line.endswith("l=3.5")

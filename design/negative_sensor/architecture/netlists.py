@@ -145,6 +145,7 @@ CANDIDATES = {
     "narrow_m1_limit": [m1_kept(1), drain_resistor(2), stack_width(16), bypass(4)],
     "narrow_m1_reset": [m1_kept(1), stack_width(16), capacitor(4, 7), well_reset()],
     "drain_25k_reset": [drain_resistor(10), well_reset()],
+    "drain_33k_reset": [drain_resistor(13), well_reset()],
 }
 STUDY = list(CANDIDATES)
 
@@ -165,8 +166,31 @@ for _m1, _st, _width, _length in ((1, 16, 4, 3.5), (2, 16, 4, 3.5), (1, 16, 4, 7
                                                                   capacitor(_width, _length)]
 
 
-def write(extracted, name, rs_b, rs_a):
-    """The candidate's netlist with diode B and diode A at the given series resistance in ohm."""
+# The kit's xhigh_po body is a voltage-dependent resistor, whose tc1 and tc2 ngspice does not apply,
+# so the body's temperature terms (its .model resbody, about 25 C) go into the drawn length instead.
+SHEET = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}  # sw_sky130_fd_pr__res_xhigh_po_rs
+LENGTH_OFFSET = 0.0592  # l - leff of the kit's model, um
+
+
+def body_factor(temperature, resistor):
+    tc1 = -1.47e-3 - 5e-7 * SHEET[resistor]
+    return 1 + tc1 * (temperature - 25) + 2.7e-6 * (temperature - 25) ** 2
+
+
+def with_temperature(lines, temperature, resistor):
+    scaled = []
+    for line in lines:
+        if line.startswith(("XRD", "XRL")) and POLY in line:
+            head, length = line.rsplit(" l=", 1)
+            body = (float(length) - LENGTH_OFFSET) * body_factor(temperature, resistor)
+            line = f"{head} l={LENGTH_OFFSET + body:.5g}"
+        scaled.append(line)
+    return scaled
+
+
+def write(extracted, name, rs_b, rs_a, temperature=None, resistor="typical"):
+    """The candidate's netlist with diode B and diode A at the given series resistance in ohm, and its
+    own poly resistors at the given temperature (their drawn length where none is given)."""
     lines = extracted.splitlines()
     end = [index for index, line in enumerate(lines) if line.startswith(".ends")]
     if len(end) != 1:
@@ -174,6 +198,8 @@ def write(extracted, name, rs_b, rs_a):
     body, tail = lines[:end[0]], lines[end[0]:]
     for edit in CANDIDATES[name]:
         body = edit(body)
+    if temperature is not None:
+        body = with_temperature(body, temperature, resistor)
     text = "\n".join(body + tail) + "\n"
     text, count = re.subn(r"(?m)^\.param rs_db = \{.*\}$", f".param rs_db = {rs_b:.6g}", text)
     text, count_a = re.subn(r"(?m)^\.param rs_da = \{.*\}$", f".param rs_da = {rs_a:.6g}", text)

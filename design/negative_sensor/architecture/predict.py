@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from allpin.devices import DiodeCurve, Kit, TableError  # noqa: E402
+from allpin.size import highest_balanced  # noqa: E402
 
 NMOS5, PMOS5 = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 CORNERS = {"tt": 27, "ss": 27, "ff": 27, "tt_cold": -40, "tt_hot": 125}
@@ -46,12 +47,7 @@ def operating_point(nmos, pmos, v_b, vddio, m1, load, drain_ohm=0.0):
     low, high = 0.1 - v_b, vddio
     if balance(low)[0] < 0:
         return low, balance(low)[1], True
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if balance(middle)[0] > 0:
-            low = middle
-        else:
-            high = middle
+    low = highest_balanced(balance, low, high)
     return low, balance(low)[1], False
 
 

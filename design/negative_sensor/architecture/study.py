@@ -33,6 +33,9 @@ POINTS = {
     "ff_hot_3v0": ("ff", 3.0, 125, "low", "ff_hot_3v0"),
     "ff_rc_high": ("ff", 3.3, 27, "high", "ff_rc_high"),
     "ss_rc_low": ("ss", 3.3, 27, "low", "ss_rc_low"),
+    # the smallest R_D against the largest V_B (review finding A2), R_s of the nearest corners
+    "ss_hot_3v0_rc_low": ("ss", 3.0, 125, "low", "tt_hot"),
+    "ss_cold_3v0_rc_low": ("ss", 3.0, -40, "low", "ss_cold"),
 }
 ROWS = ["tt", "ss", "ff", "tt_cold", "tt_hot"]
 CROSSINGS = ["ss_cold", "ss_cold_3v0", "ff_hot_3v0", "ff_rc_high", "ss_rc_low"]
@@ -149,7 +152,7 @@ def run_one(out, extracted, rs, candidate, band, point, bench, code, options="re
         (folder / stale).unlink(missing_ok=True)
     resistance = {name: diode["corners"][corner][f"{band}_ohm"] for name, diode in rs["diodes"].items()}
     (folder / "cells.spice").write_text(
-        netlists.write(extracted, candidate, resistance["diode_b"], resistance["diode_a"]))
+        netlists.write(extracted, candidate, resistance["diode_b"], resistance["diode_a"], temp, res))
     body = pulses_deck(vdd, code) if bench == "pulses" else signoff_deck(bench, vdd)
     (folder / "run.sp").write_text(header(point, options) + body)
     (folder / ".spiceinit").write_text((PDK / "spinit").read_text())
