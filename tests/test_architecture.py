@@ -301,3 +301,14 @@ def test_resistor_at_25_c_keeps_its_length():
     line = next(line for line in netlists.write(EXTRACTED, "drain_25k", 0.1, 0.1, 25, "low").splitlines()
                 if line.startswith("XRD0"))
     assert line.endswith("l=3.5")
+
+
+def test_run_with_other_options_is_listed(tmp_path):
+    folder = tmp_path / "cand" / "top" / "pulses_ss"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("")
+    (folder / "post.log").write_text("readout_s1_ua = 1.0\n")
+    (folder / "run.sp").write_text("* deck\n.option seed=1 reltol=3e-3\n")
+    candidate = table.Candidate(tmp_path, "cand")
+    candidate.run("top", "pulses", "ss")
+    assert candidate.loose == {"top pulses ss (reltol=3e-3)"}

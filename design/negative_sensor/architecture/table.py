@@ -144,7 +144,6 @@ class Candidate:
                 row["tt"] = dict(readouts)
         for bench, figure, key, pick in (("risetime", "shift_pct", "shift", max),
                                          ("risetime", "x_min_v", "x_rise", min),
-                                         ("risetime", "m1_vgs_max_v", "vgs_rise", max),
                                          ("risetime", "well_lag_v", "lag", max),
                                          ("swing", "ratio", "swing", max),
                                          ("droop", "droop_pct", "droop", max),
@@ -153,7 +152,8 @@ class Candidate:
             for point in PLAN[bench]:
                 found = self.run(band, bench, point)
                 if found is None:
-                    row["voids"].append(f"{bench} {point}")
+                    if f"{bench} {point}" not in row["voids"]:
+                        row["voids"].append(f"{bench} {point}")
                     continue
                 if bench == "risetime" and key == "shift" and point not in ROWS:
                     continue
