@@ -312,3 +312,9 @@ def test_run_with_other_options_is_listed(tmp_path):
     candidate = table.Candidate(tmp_path, "cand")
     candidate.run("top", "pulses", "ss")
     assert candidate.loose == {"top pulses ss (reltol=3e-3)"}
+
+
+def test_unknown_point_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        study.main(["present", "--points", "tt,nocorner", "--out", "/nonexistent"])
+    assert "no point nocorner" in capsys.readouterr().err

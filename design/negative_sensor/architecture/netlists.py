@@ -93,19 +93,6 @@ def stack_width(fingers, width=4.0, length=0.5):
     return edit
 
 
-def load_resistor(squares):
-    """The stack replaced by a p- poly resistor from VDDIO to X."""
-    def edit(lines):
-        lower, upper, _ = stack_lines(lines)
-        kept = [line for index, line in enumerate(lines) if index not in lower + upper]
-        segments = max(1, -(-squares // 10))
-        nodes = ["VDDIO"] + [f"rl_{index}" for index in range(1, segments)] + ["xcore_x"]
-        for index in range(segments):
-            kept.append(f"XRL{index} {nodes[index]} {nodes[index + 1]} VSS {POLY} l={0.35 * squares / segments:.4g}")
-        return kept
-    return edit
-
-
 def bypass(width=4.0, length=0.5):
     """A diode-connected NMOS in the isolated well from VSS to M1's drain, which takes over M1's current
     once the drain falls one threshold below VSS, so the drain resistor limits what X carries."""
@@ -180,7 +167,7 @@ def body_factor(temperature, resistor):
 def with_temperature(lines, temperature, resistor):
     scaled = []
     for line in lines:
-        if line.startswith(("XRD", "XRL")) and POLY in line:
+        if line.startswith("XRD") and POLY in line:
             head, length = line.rsplit(" l=", 1)
             body = (float(length) - LENGTH_OFFSET) * body_factor(temperature, resistor)
             line = f"{head} l={LENGTH_OFFSET + body:.5g}"

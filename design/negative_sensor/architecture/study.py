@@ -91,10 +91,6 @@ def header(point, options="reltol=2e-3"):
         ".include cells.spice", ""])
 
 
-def end_of(amps, width):
-    return START + width * 1e-9 + RISE
-
-
 def pulses_deck(vdd, code):
     """Stations of one pulse each, read 1 us after their own falling edge, and one second event."""
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -189,6 +185,9 @@ def main(argv=None):
     parser.add_argument("--keep", action="store_true", help="skip runs that already left their figures")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
+    unknown = [point for point in (arguments.points or "").split(",") if point and point not in POINTS]
+    if unknown:
+        parser.error(f"no point {', '.join(unknown)}")
     extracted = Path(arguments.extracted).read_text()
     rs = json.loads(Path(arguments.rs).read_text())
     names = arguments.candidates or netlists.STUDY
@@ -200,8 +199,8 @@ def main(argv=None):
             for bench in arguments.benches.split(","):
                 points = arguments.points.split(",") if arguments.points else PLAN[bench]
                 # points named on the command line run even where the bench's plan leaves them out
-                runs += [(candidate, band, point, bench) for point in points if point in POINTS
-                         and not (arguments.keep and (Path(arguments.out) / candidate / band / f"{bench}_{point}"
+                runs += [(candidate, band, point, bench) for point in points
+                         if not (arguments.keep and (Path(arguments.out) / candidate / band / f"{bench}_{point}"
                                                       / "post.log").is_file())]
     # the long pulse runs first, so the pool does not end on them
     runs.sort(key=lambda run: run[3] != "pulses")
