@@ -11,6 +11,9 @@ SIZES = build/sizing/sizing.json
 UNTRIMMED = build/sizing/untrimmed.json
 CELLS = negative_sensor_core negative_sensor
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+# Used ahead of their own sections
+RS = build/pad_diodes/rs.json build/pad_diodes/rs.md
+EXTRACTED = build/extracted/negative_sensor.spice
 
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
@@ -43,17 +46,21 @@ build/tables/diode_b.csv: $(SIZING) allpin/diode.py allpin/size.py allpin/tables
 # SIZING
 size: $(UNTRIMMED)
 
-$(UNTRIMMED) build/sizing/predictions.csv &: $(SIZING) $(TABLES) build/tables/diode_b.csv allpin/size.py allpin/devices.py
-	$(ALLPIN) size --input $(SIZING) --tables build/tables --out build/sizing
+$(UNTRIMMED) build/sizing/predictions.csv &: $(SIZING) $(TABLES) build/tables/diode_b.csv $(RS) allpin/size.py \
+	  allpin/devices.py allpin/drain.py allpin/poly.py
+	$(ALLPIN) size --input $(SIZING) --tables build/tables --rs build/pad_diodes/rs.json --out build/sizing
 
 # TRIM STUDY
-# Runs on the untrimmed netlist and adds the legs, so the chain runs one way.
+# Runs on the untrimmed netlist with the pad diodes' series resistance and adds
+# the legs, so the chain runs one way.
 TRIM = build/trim/trim.json build/trim/trim-study.md
 
 trim: $(TRIM)
 
-$(TRIM) $(SIZES) &: $(UNTRIMMED) $(SIZING) allpin/trim.py allpin/size.py allpin/spice.py allpin/topology.py
-	$(ALLPIN) trim --untrimmed $(UNTRIMMED) --input $(SIZING) --out build/trim --sizing-out $(SIZES)
+$(TRIM) $(SIZES) &: $(UNTRIMMED) $(SIZING) $(RS) allpin/trim.py allpin/size.py allpin/spice.py allpin/topology.py \
+	  allpin/extraction.py
+	$(ALLPIN) trim --untrimmed $(UNTRIMMED) --input $(SIZING) --rs build/pad_diodes/rs.json --out build/trim \
+	  --sizing-out $(SIZES)
 
 # SCHEMATICS
 schematics: $(SCHEMATICS)
@@ -85,19 +92,20 @@ build/netlist/sim/%.spice: build/xschem/%.sch $(SCHEMATICS)
 	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $@"; rm -f $@; exit 1; }
 
 # NOMINAL CURVE
-# The firmware table: faults keep the committed copy.
+# The firmware table, at tt on the project's extraction with signoff's own
+# options, the cell as signoff simulates it. Faults keep the committed copy.
 CURVE = build/calibration/calibration.csv
 
 calibrate: $(CURVE)
 
-$(CURVE): $(SIM_NETLISTS) $(SIZES) $(SIZING) $(STIMULUS) benches/templates/tlp.sp.in allpin/calibrate.py \
+$(CURVE): $(EXTRACTED) $(SIZES) $(SIZING) $(STIMULUS) benches/templates/tlp.sp.in signoff/negative_sensor.toml allpin/calibrate.py \
 	  allpin/benches.py allpin/tlp.py allpin/waves.py
 	@mkdir -p build/calibration
-	$(ALLPIN) calibrate --netlist build/netlist/sim/negative_sensor.spice --sizing $(SIZES) --out $@
+	$(ALLPIN) calibrate --netlist $(EXTRACTED) --sizing $(SIZES) --out $@
 
 # BENCH DECKS
 # The tlp deck searches the code against N(5 A), so it follows the nominal curve.
-BENCH_NAMES = standby droop risetime swing tlp
+BENCH_NAMES = standby droop risetime swing tlp stress
 BENCHES = $(foreach bench,$(BENCH_NAMES),build/benches/$(bench).sp)
 
 benches: $(BENCHES)
@@ -135,7 +143,6 @@ $(GUARD_RINGS): $(LAYOUT_CELLS) layout/guard_rings.py layout/diode_metal.py
 # straps and the kit's sheet figures, its band at every corner and the
 # nominal, then diode B swept at the band's ends and nominal.
 PAD_METAL = build/pad_diodes/metal.json
-RS = build/pad_diodes/rs.json build/pad_diodes/rs.md
 BAND_SWEEP = build/pad_diodes/diode_b_band.csv
 
 rs: $(RS) $(BAND_SWEEP)
@@ -151,7 +158,6 @@ $(BAND_SWEEP): $(RS) $(SIZING) allpin/diode.py
 # The top cell's netlist that signoff simulates: Magic's extraction of the
 # flattened GDS, with rs_int on every pad-diode line from the cut counts. Paths
 # are relative, so a fault build that edits the GDS extracts its own copy.
-EXTRACTED = build/extracted/negative_sensor.spice
 
 extraction: $(EXTRACTED)
 
@@ -171,11 +177,11 @@ signoff: netlist layout guard-rings $(TRIM) $(CURVE) $(BENCHES) $(RS) $(EXTRACTE
 
 # BAND'S OTHER POINTS
 # Outside CI. signoff simulates every pulse row at the nominal R_s of the
-# project's extraction. The stand-in reruns those run folders at the band's top
+# project's extraction. The stand-in reruns those run folders at the band's low end and top
 # and with the junction alone (R_s = 0), with the temperature terms of the
 # contacts and the well, and prints every verdict without gating on it.
 PULSE_ROWS = calibrated_error rise_time droop normal_swing
-STANDIN_BANDS = top zero
+STANDIN_BANDS = low top zero
 
 standin: build/.setup $(RS)
 	for band in $(STANDIN_BANDS); do \
@@ -186,7 +192,7 @@ standin: build/.setup $(RS)
 # Outside CI. signoff sim runs the project's extraction, whose netlist has no
 # temperature terms, and the stand-in reruns those folders at the nominal R_s
 # of each crossing with them, failing on any run that is missing or voids.
-CROSSINGS = tt,ss_cold,ff_hot_3v0,ff_rc_high,ss_rc_low
+CROSSINGS = tt,ss_cold,ff_hot_3v0,ff_rc_high,ss_rc_low,ss_cold_rc_low,ss_cold_3v0_rc_low,ff_hot_rc_high
 
 crossings: netlist layout build/.setup $(RS) $(EXTRACTED)
 	signoff sim signoff/crossings.toml standby

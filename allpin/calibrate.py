@@ -2,25 +2,37 @@ import argparse
 import json
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from allpin import benches, size, tlp
-from allpin.report import with_um_units
 from allpin.spice import FAILURES, run_deck
-from allpin.standin import StandinError, with_zero_rs
+from allpin.standin import StandinError, pad_diode_lines
 
 
 class CalibrateError(Exception):
     pass
 
 
-def deck(bench, pdk_root):
-    """The tlp bench at tt on the included netlist, with the models it needs."""
+def deck(bench, pdk_root, options=""):
+    """The tlp bench at tt on the included netlist, with the models it needs and signoff's options."""
     lines = bench.splitlines()
-    return "\n".join([lines[0],
-                      f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-                      ".temp 27",
-                      ".include cells.spice"] + lines[1:]) + "\n"
+    head = [lines[0], f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27"]
+    if options:
+        head.append(f".option {options}")
+    return "\n".join(head + [".include cells.spice"] + lines[1:]) + "\n"
+
+
+def signoff_options(config):
+    """The ngspice options of signoff's runs, from the configuration's [spice] table."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CalibrateError(f"{config}: cannot read ({error})") from None
+    options = data.get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise CalibrateError(f"{config}: spice.options is not a string")
+    return options
 
 
 def curve_text(readouts, nominal, source):
@@ -32,11 +44,13 @@ def curve_text(readouts, nominal, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allpin calibrate", description="the nominal curve N at tt")
-    parser.add_argument("--netlist", default="build/netlist/sim/negative_sensor.spice")
+    # the cell as signoff simulates it, with the pad diodes' nominal series resistance
+    parser.add_argument("--netlist", default="build/extracted/negative_sensor.spice")
     parser.add_argument("--template", default="benches/templates/tlp.sp.in")
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--stimulus", default="design/negative_sensor/benches.toml")
     parser.add_argument("--sizing", default="build/sizing/sizing.json")
+    parser.add_argument("--config", default="signoff/negative_sensor.toml", help="signoff's configuration, for its options")
     parser.add_argument("--out", default="build/calibration/calibration.csv")
     arguments = parser.parse_args(argv)
 
@@ -54,8 +68,11 @@ def main(argv=None):
         readout = benches.Timing(stimulus, sizing_input["pulse"]).readout()
         folder = out.parent / "tt"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(with_zero_rs(with_um_units(netlist))[0])
-        result = run_deck(folder, "tlp.sp", deck(bench, pdk_root), pdk_root)
+        _, diodes = pad_diode_lines(netlist)
+        if not diodes or any("rs_int" not in parameters for *_, parameters in diodes):
+            raise CalibrateError(f"{arguments.netlist}: the pad diodes carry no series resistance")
+        (folder / "cells.spice").write_text(netlist)
+        result = run_deck(folder, "tlp.sp", deck(bench, pdk_root, signoff_options(arguments.config)), pdk_root)
         if result.returncode != 0 or FAILURES.search(result.stdout + result.stderr):
             raise CalibrateError(f"ngspice failed in {folder}, see run.log")
         readouts, _ = tlp.read_pass(folder / tlp.NOMINAL_FILE, readout)

@@ -9,7 +9,7 @@ from pathlib import Path
 from allpin import size
 from allpin.pad_diode import PadDiodeError, resistance_at
 from allpin.spice import run_deck
-from allpin.tables import TablesError, corners
+from allpin.tables import SIZING_CORNERS, TablesError, corners
 
 CURRENTS = [0.1, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
 POINT = re.compile(r"^v_(\d+) = (\S+)$", re.MULTILINE)
@@ -94,7 +94,7 @@ def main(argv=None):
     try:
         area, perimeter = geometry(arguments.input)
         jobs = [(name, process, temp, area, perimeter, arguments.out, pdk_root)
-                for name, process, temp in corners(arguments.limits)]
+                for name, process, temp in corners(arguments.limits) + SIZING_CORNERS]
         with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             results = list(pool.map(sweep, jobs))
     except (DiodeError, TablesError) as error:

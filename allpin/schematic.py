@@ -49,6 +49,8 @@ def number(value):
 
 
 def device_symbol(model):
+    if model in topology.RESISTOR_MODELS:
+        return f"sky130_fd_pr/{model}.sym"
     if model in DIODE_MODELS:
         return "sky130_fd_pr/diode.sym"
     return f"sky130_fd_pr/{model}.sym"
@@ -56,6 +58,8 @@ def device_symbol(model):
 
 def device_properties(name, device):
     model = device["model"]
+    if model in topology.RESISTOR_MODELS:
+        return f"name={name}\nL={number(device['l'])}\nmodel={model}\nspiceprefix=X\nmult=1\n"
     if model in DIODE_MODELS:
         # One instance for all fingers. xschem and Magic give diode area in 1e12
         # per um2 and perimeter in 1e6 per um.
@@ -69,6 +73,10 @@ def device_properties(name, device):
 
 
 def device_nets(name, model, terminals):
+    if model in topology.RESISTOR_MODELS:
+        first, second, body = terminals
+        # xschem writes the kit symbol's pins as M, P, B, so M takes the first end
+        return {"M": first, "P": second, "B": body}
     if model in DIODE_MODELS:
         anode, cathode = terminals
         return {"d0": anode, "d1": cathode}
@@ -97,15 +105,23 @@ def schematic_text(cell, devices, terminals, ports, source, extra=()):
     port_instances(lines, ports, -200, 0)
     label_count = [0]
     symbol_dir = kit_symbol_dir()
-    for index, name in enumerate(terminals):
+    instances = []
+    for name in terminals:
         if name not in devices:
             raise SchematicError(f"{source}: device {name} missing")
         device = devices[name]
+        if device["model"] in topology.RESISTOR_MODELS:
+            # one instance a segment, as the layout draws them
+            instances += [(segment, device, nets)
+                          for segment, nets in topology.segment_nets(name, terminals[name], device.get("nf", 1))]
+        else:
+            instances.append((name, device, terminals[name]))
+    for index, (name, device, terminal_nets) in enumerate(instances):
         symbol = device_symbol(device["model"])
         pins = symbol_pins(symbol_dir / symbol)
         x = (index % COLUMNS) * COLUMN_PITCH
         y = (index // COLUMNS) * ROW_PITCH
-        nets = device_nets(name, device["model"], terminals[name])
+        nets = device_nets(name, device["model"], terminal_nets)
         place_instance(lines, symbol, x, y, device_properties(name, device), nets, pins, label_count)
     for symbol, pins, properties, nets, x, y in extra:
         place_instance(lines, symbol, x, y, properties, nets, pins, label_count)

@@ -7,6 +7,7 @@ from allpin import benches, size, tlp
 from allpin.trim import code_ratio
 from allpin import tables as table_step
 from allpin.devices import DiodeCurve, Kit, TableError
+from allpin.poly import HighPo, PolyError
 
 FACTORS = [0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2, 0.15, 0.1, 0.07, 0.05, 0.035, 0.025, 0.015, 0.01]
 CORNERS = ("tt", "ss", "ff", "tt_cold", "tt_hot")
@@ -25,36 +26,27 @@ def widths_of(devices):
             "load": (devices["M2A"]["w"], devices["M2A"]["nf"])}
 
 
-def curve(sizing, corner, widths, m4_width, currents):
-    """Predicted readout in uA at a mirror ratio of 1, for each current of the tlp bench."""
-    data, pulse = sizing.data, sizing.data["pulse"]
-    vddio, top = data["supply"]["vddio_v"], data["pad"]["current_max_a"]
+def curve(drain, corner, widths, devices, currents):
+    """Predicted readout in uA at a mirror ratio of 1, for each current of the tlp bench, with the drain
+    resistor at the corner's setting and diode B's nominal series resistance."""
     w = {name: value[0] for name, value in widths.items()}
-    point = sizing.operating_point(corner, top, vddio, w["M1"], w["load"])
-    lower = sizing.operating_point(corner, 0.95 * top, vddio, w["M1"], w["load"])
-    x_rest = sizing.rest_of_x(corner, w["M1"], w["load"], vddio)
-    first = sizing.stored(corner, w, point, 30e-9, x_rest)
-    fast = sizing.effective_time(pulse["rise_fast_ns"], (lower["x"] - point["x"]) / 0.05, first["n_vt"])
-    readouts = {}
-    for current in currents:
-        here = sizing.operating_point(corner, current, vddio, w["M1"], w["load"])
-        level = sizing.stored(corner, w, here, fast, x_rest)["read"]
-        readouts[current] = 1e6 * sizing.readout(corner, level, w["M3"], m4_width, 1.0)["sense"]
-    return readouts
+    rd = devices["RD"]
+    unit = drain.readouts(corner, w, devices["M4"]["w"], 1.0, rd["nf"], rd["l"], currents)
+    return {current: 1e6 * value for current, value in unit.items()}
 
 
-def predict(sizing, devices, trim, factor, currents):
+def predict(drain, devices, trim, factor, currents):
     """Predicted cal_error_a at each corner with M1 scaled by factor, against the predicted nominal curve."""
     widths = widths_of(devices)
     code_ratios = [code_ratio(devices, code) for code in range(tlp.CODES)]
     nominal = trim["nominal_code"]
-    unit = curve(sizing, "tt", widths, devices["M4"]["w"], currents)
+    unit = curve(drain, "tt", widths, devices, currents)
     nominal_curve = [(current, value * code_ratios[nominal]) for current, value in unit.items()]
     shrunk = dict(widths, M1=(widths["M1"][0] * factor, widths["M1"][1]))
     errors = {}
     for corner in CORNERS:
         try:
-            unit = curve(sizing, corner, shrunk, devices["M4"]["w"], currents)
+            unit = curve(drain, corner, shrunk, devices, currents)
         except TableError:
             errors[corner] = (None, False)       # M1's current falls below the swept range
             continue
@@ -86,6 +78,7 @@ def main(argv=None):
     parser.add_argument("--stimulus", default="design/negative_sensor/benches.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    parser.add_argument("--rs", default="build/pad_diodes/rs.json", help="diode B's series resistance, allpin rs")
     arguments = parser.parse_args(argv)
 
     try:
@@ -98,10 +91,11 @@ def main(argv=None):
         corners = {name: temp for name, _, temp in table_step.corners(arguments.limits)}
         kit = Kit(arguments.tables, [size.NMOS5, size.PMOS5, size.NMOS18], corners)
         sizing = size.Sizing(data, kit, DiodeCurve(Path(arguments.tables) / "diode_b.csv"), corners)
+        drain = size.Drain(sizing, HighPo(), size.read_band(arguments.rs), size.corner_settings(arguments.limits))
         currents = benches.read_stimulus(arguments.stimulus)["tlp"]["currents_a"]
-        table = [(factor, predict(sizing, devices, trim, factor, currents)) for factor in [1.0] + FACTORS]
+        table = [(factor, predict(drain, devices, trim, factor, currents)) for factor in [1.0] + FACTORS]
     except (ShrinkError, size.SizingError, TableError, table_step.TablesError, tlp.TlpError,
-            benches.BenchError) as error:
+            benches.BenchError, PolyError) as error:
         print(f"allpin shrink: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from allpin import drain as drain_step
 from allpin import tables as table_step
+from allpin.drain import highest_balanced
+from allpin.poly import GREATEST, LEAST, HighPo, PolyError
 from allpin.devices import DiodeCurve, Kit, TableError
 from allpin.outputs import write_together
 
@@ -22,18 +25,22 @@ SCHEMA = {
             "metal_ma_per_um2": "positive", "plate_metal": "metal", "tap_metal": "metal"},
     "diode_b": {"finger_width_um": "positive", "finger_length_um": "positive", "fingers": "count"},
     "diode_a": {"finger_width_um": "positive", "finger_length_um": "positive", "fingers": "count"},
-    "supply": {"vddio_v": "positive", "vddio_min_v": "positive", "sense_v": "positive"},
+    "supply": {"vddio_v": "positive", "vddio_min_v": "positive", "vddio_max_v": "positive", "sense_v": "positive"},
     "pulse": {"width_ns": "positive", "rise_fast_ns": "positive", "rise_slow_ns": "positive",
               "plateau_ns": "positive", "edge_v_per_ns": "positive", "swing_v_per_ns": "positive",
               "hold_us": "positive"},
     "target": {"x_min_v": "positive", "shift_max_pct": "positive", "m3_overdrive_min_v": "positive",
                "m3_current_ua": "positive", "readout_ua": "positive", "mirror_gm_id": "positive",
                "charge_margin": "positive", "cap_parasitic_ratio": "positive", "cap_margin": "positive",
-               "droop_max_pct": "positive", "well_lag_max_v": "positive"},
+               "droop_max_pct": "positive", "well_lag_max_v": "positive", "x_min_drain_v": "positive",
+               "slope_min_ua_per_a": "positive", "gate_max_v": "positive", "reset_ns": "positive",
+               "clamp_ratio": "positive", "rst_hold_v": "positive"},
     "estimate": {"wiring_c_ff": "nonnegative", "pwell_c_ff": "positive"},
     "length": {"M1": NMOS5, "MB1": NMOS5, "MB2": NMOS5, "load": PMOS5, "D1": PMOS5, "M6": PMOS5, "M7": PMOS5,
-               "M3": PMOS5, "mirror": NMOS18, "switch": NMOS18},
-    "choice": {"load_fingers": "counts", "mb2_max_fingers": "count", "d1_widths": "widths"},
+               "M3": PMOS5, "mirror": NMOS18, "switch": NMOS18, "MR": NMOS5, "MRP": PMOS5, "MRN": NMOS5,
+               "MRC": NMOS5},
+    "choice": {"load_fingers": "counts", "mb2_max_fingers": "count", "d1_widths": "widths",
+               "rd_segment_max_um": "positive"},
     "trim": {"runs": "runs", "seed": "seed", "step_max_pct": "positive"},
 }
 
@@ -53,6 +60,11 @@ ROLES = {
     "M5": "mirror output to SENSE, base leg",
     "ML0": "trim leg of 1 unit", "ML1": "trim leg of 2 units", "ML2": "trim leg of 4 units",
     "MS0": "switch of the 1-unit leg", "MS1": "switch of the 2-unit leg", "MS2": "switch of the 4-unit leg",
+    "RD": "drain resistor from X to M1's drain, equal segments in series",
+    "MR": "ties PW to VSS while RESET_N is low",
+    "MRP": "pull-up of MR's gate, weak against MRC",
+    "MRN": "pull-down of MR's gate, in PW, strong against MRC",
+    "MRC": "clamp of MR's gate to PW while PAD is below VSS",
 }
 
 
@@ -162,17 +174,6 @@ def drawn(model, width):
 
 
 # SIZING
-def highest_balanced(balance, low, high):
-    """The X between low and high where balance(x)[0] changes from positive to not, by bisection."""
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if balance(middle)[0] > 0:
-            low = middle
-        else:
-            high = middle
-    return low
-
-
 class Sizing:
     def __init__(self, data, kit, diode, corners):
         self.data, self.kit, self.diode = data, kit, diode
@@ -504,7 +505,7 @@ def d2_corners(figures):
 
 
 # THE WHOLE SIZING
-def size(data, kit, diode, corners):
+def size(data, kit, diode, corners, band, settings, poly):
     sizing = Sizing(data, kit, diode, corners)
     choice, target = data["choice"], data["target"]
     notes, unmet = [], []
@@ -583,11 +584,45 @@ def size(data, kit, diode, corners):
     notes.append(f"full-scale readout at tt with M5 at R0 = {ratio:.3f}: {readout:.1f} uA "
                  f"(target {target['readout_ua']:g} uA)")
 
-    devices = build_devices(data, sizing, widths, m4, ratio, mb1, mb2)
+    # Drain resistor, then the predictions with it and the nominal series resistance
+    drain = Drain(sizing, poly, band, settings)
+    segments, length = drain.size(widths)
+    w = {name: value[0] for name, value in widths.items()}
+    drained = drain.figures(w, m4[0], ratio, segments, length)
+    for corner, values in drained.items():
+        # the figures of M1 without R_D and R_s would only mislead beside the runs
+        for stale in ("x_5a_low_supply_v", "rs_max_mohm", "dx_di_mv_per_a"):
+            figures[corner].pop(stale, None)
+        figures[corner].update(values)
+    tt = drained["tt"]
+    notes.append(f"RD: {segments} segments of {length:g} um of 0.35 um high_po, {tt['rd_kohm']:.1f} kohm at tt "
+                 f"({min(value['rd_least_kohm'] for value in drained.values()):.1f} to "
+                 f"{max(value['rd_greatest_kohm'] for value in drained.values()):.1f} kohm over the corners' "
+                 f"settings), the least that holds X at {data['target']['x_min_drain_v']:g} V and the knee "
+                 f"below {data['pad']['current_min_a']:g} A")
+    unmet.extend(drain.misses(drained))
+    top, vddio_min = data["pad"]["current_max_a"], data["supply"]["vddio_min_v"]
+    for corner, crossing in LEAST_POINT.items():
+        least = segments * drain.poly.resistance(length, 0.35, "ss", "low", -40.0)
+        point = drain.point(corner, w, top, least, vddio_min, "top")
+        notes.append(f"RD at its least ({crossing}, {least / 1e3:.1f} kohm): X at {top:g} A, the band's top and "
+                     f"{vddio_min:g} V is {point['x']:.3f} V")
+
+    # Reset of the well
+    v_b_max = max(drain.v_b(corner, "top", top) for corner in settings)
+    reset, reset_figures = size_reset(sizing, v_b_max)
+    for corner, values in reset_figures.items():
+        figures[corner].update(values)
+    onset = data["target"]["gate_max_v"] - data["supply"]["vddio_max_v"]
+    notes.append(f"MR gate drive: MRC {reset['MRC'][0]:g} um sinks {data['target']['clamp_ratio']:g} times MRP's "
+                 f"current from {onset:.2f} V of diode B's drop, MRN {reset['MRN'][0]:g} um holds RST within "
+                 f"{data['target']['rst_hold_v']:g} V of VSS against MRC at {v_b_max:.2f} V")
+
+    devices = build_devices(data, sizing, widths, m4, ratio, mb1, mb2, (segments, length), reset)
     return devices, {"r0": round(ratio, 4)}, figures, notes, unmet
 
 
-def build_devices(data, sizing, widths, m4, ratio, mb1, mb2):
+def build_devices(data, sizing, widths, m4, ratio, mb1, mb2, rd, reset):
     """Every device but the trim legs, with M5 at the untrimmed ratio R0."""
     length = sizing.length
     diode_b, diode_a = diode_geometry(data, "diode_b"), diode_geometry(data, "diode_a")
@@ -597,8 +632,13 @@ def build_devices(data, sizing, widths, m4, ratio, mb1, mb2):
         "DB": (DIODES["diode_b"], diode_b["finger_width_um"], diode_b["finger_length_um"], diode_b["fingers"]),
         "DA": (DIODES["diode_a"], diode_a["finger_width_um"], diode_a["finger_length_um"], diode_a["fingers"]),
         "M1": (NMOS5, widths["M1"][0], length["M1"], widths["M1"][1]),
+        "RD": ("res_high_po_0p35", 0.35, rd[1], rd[0]),
         "MB1": (NMOS5, mb1[0], length["MB1"], mb1[1]),
         "MB2": (NMOS5, mb2[0], length["MB2"], mb2[1]),
+        "MR": (NMOS5, reset["MR"][0], length["MR"], reset["MR"][1]),
+        "MRP": (PMOS5, reset["MRP"][0], length["MRP"], reset["MRP"][1]),
+        "MRN": (NMOS5, reset["MRN"][0], length["MRN"], reset["MRN"][1]),
+        "MRC": (NMOS5, reset["MRC"][0], length["MRC"], reset["MRC"][1]),
         "M2A": (PMOS5, widths["load"][0], length["load"], widths["load"][1]),
         "M2B": (PMOS5, widths["load"][0], length["load"], widths["load"][1]),
         "D1": (PMOS5, widths["D1"][0], length["D1"], 1),
@@ -619,8 +659,207 @@ def mirror_leg(width):
     return round(count * finger, 4), count
 
 
+# DRAIN RESISTOR
+def read_band(path):
+    """Diode B's series resistance at each corner: the band's low end, the netlist's nominal and the top."""
+    try:
+        corners = json.loads(Path(path).read_text())["diodes"]["diode_b"]["corners"]
+        return {corner: {"low": float(part["low_ohm"]), "nominal": float(part["netlist_ohm"]),
+                         "top": float(part["top_ohm"])} for corner, part in corners.items()}
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"{path}: no band of diode B ({error!r})") from None
+
+
+# The drain resistor's least point, a crossing: its table corner and the band's corner of the same
+# resistor setting and temperature
+LEAST_POINT = {"ss_cold": "ss_cold_rc_low"}
+
+
+class Drain:
+    """The drain resistor and M1 with diode B's series resistance, after the rest is sized."""
+
+    def __init__(self, sizing, poly, band, settings):
+        self.sizing, self.poly = sizing, poly
+        self.settings = settings            # corner: (process, resistor setting, temperature)
+        self.band = dict(band)
+        for corner, crossing in LEAST_POINT.items():
+            if crossing in band:
+                self.band[corner] = band[crossing]
+        missing = [corner for corner in list(settings) + list(LEAST_POINT) if corner not in self.band]
+        if missing:
+            raise SizingError(f"no series resistance of diode B at {', '.join(missing)}")
+
+    def v_b(self, corner, point, amps):
+        return self.sizing.diode.drop(corner, amps) + amps * self.band[corner][point]
+
+    def size(self, widths):
+        data = self.sizing.data
+        corners = {corner: (process, temperature) for corner, (process, _, temperature) in self.settings.items()}
+        corners.update({corner: ("ss", -40.0) for corner in LEAST_POINT})
+        try:
+            return drain_step.size_drain(
+                self.poly, self.sizing.kit, corners, self.v_b, data["supply"]["vddio_min_v"],
+                data["supply"]["vddio_max_v"], (widths["M1"][0], self.sizing.length["M1"]),
+                (widths["load"][0], self.sizing.length["load"]), data["target"]["x_min_drain_v"],
+                data["choice"]["rd_segment_max_um"], low_a=data["pad"]["current_min_a"],
+                top_a=data["pad"]["current_max_a"], headroom_only=tuple(LEAST_POINT))
+        except drain_step.DrainError as error:
+            raise SizingError(str(error)) from None
+
+    def resistance(self, segments, length, corner, setting=None):
+        process, own, temperature = self.settings[corner]
+        return segments * self.poly.resistance(length, 0.35, process, setting or own, temperature)
+
+    def point(self, corner, widths, amps, ohm, vddio, band="nominal"):
+        sizing = self.sizing
+        nmos, pmos = sizing.kit(NMOS5, corner), sizing.kit(PMOS5, corner)
+        v_b = self.v_b(corner, band, amps)
+        m1 = (widths["M1"], sizing.length["M1"])
+        load = (widths["load"], sizing.length["load"])
+        x, i1, vds, clamped = drain_step.operating_point(nmos, pmos, v_b, vddio, m1, load, ohm)
+        vsg = pmos.vgs_for(i1, load[1], load[0])
+        return {"v_b": v_b, "i1": i1, "vsg": vsg, "x": x, "vds": vds, "clamped": clamped}
+
+    def readouts(self, corner, widths, m4_width, ratio, segments, length, currents):
+        """Predicted SENSE current in A at each pad current, R_D at the corner's setting."""
+        sizing, data = self.sizing, self.sizing.data
+        vddio = data["supply"]["vddio_v"]
+        fast = sizing.effective_time(data["pulse"]["rise_fast_ns"], 0.0, 1.0)
+        ohm = self.resistance(segments, length, corner)
+        x_rest = sizing.rest_of_x(corner, widths["M1"], widths["load"], vddio)
+        found = {}
+        for amps in currents:
+            level = sizing.stored(corner, widths, self.point(corner, widths, amps, ohm, vddio), fast, x_rest)
+            found[amps] = sizing.readout(corner, level["read"], widths["M3"], m4_width, ratio)["sense"]
+        return found
+
+    def figures(self, widths, m4_width, ratio, segments, length):
+        """Predictions at each corner with the nominal series resistance and R_D at the corner's setting."""
+        sizing, data = self.sizing, self.sizing.data
+        vddio, vddio_min = data["supply"]["vddio_v"], data["supply"]["vddio_min_v"]
+        low, top = data["pad"]["current_min_a"], data["pad"]["current_max_a"]
+        fast = sizing.effective_time(data["pulse"]["rise_fast_ns"], 0.0, 1.0)
+        plateau = data["pulse"]["plateau_ns"] * 1e-9
+        found = {}
+        for corner in self.settings:
+            ohm = self.resistance(segments, length, corner)
+            greatest = self.resistance(segments, length, corner, "high")
+            least = self.resistance(segments, length, corner, "low")
+            x_rest = sizing.rest_of_x(corner, widths["M1"], widths["load"], vddio)
+            figure = {"rd_kohm": ohm / 1e3, "rd_least_kohm": least / 1e3, "rd_greatest_kohm": greatest / 1e3}
+            readouts, levels = {}, {}
+            for amps in (0.5, low, top):
+                point = self.point(corner, widths, amps, ohm, vddio)
+                level = sizing.stored(corner, widths, point, fast, x_rest)
+                levels[amps] = level
+                readouts[amps] = sizing.readout(corner, level["read"], widths["M3"], m4_width, ratio)["sense"]
+                if amps == top:
+                    figure.update({"v_b_5a_v": point["v_b"], "x_5a_v": point["x"], "i_m1_5a_ua": point["i1"] * 1e6,
+                                   "vsg_load_5a_v": point["vsg"], "level_5a_v": level["read"]})
+                elif amps == low:
+                    figure.update({"x_1a_v": point["x"], "i_m1_1a_ua": point["i1"] * 1e6, "level_1a_v": level["read"]})
+            figure.update({"readout_0p5a_ua": readouts[0.5] * 1e6, "readout_1a_ua": readouts[low] * 1e6,
+                           "readout_5a_ua": readouts[top] * 1e6,
+                           "slope_ua_per_a": (readouts[top] - readouts[low]) / (top - low) * 1e6})
+
+            # headroom and knee at the least R_D, slope and charge at the greatest
+            headroom = self.point(corner, widths, top, least, vddio_min, "top")
+            figure["x_5a_top_low_supply_v"] = headroom["x"]
+            nmos, pmos = sizing.kit(NMOS5, corner), sizing.kit(PMOS5, corner)
+            m1 = (widths["M1"], sizing.length["M1"])
+            load = (widths["load"], sizing.length["load"])
+            bend = drain_step.knee(nmos, pmos, lambda amps: self.v_b(corner, "low", amps),
+                                   data["supply"]["vddio_max_v"], m1, load, least, top)
+            figure["knee_low_end_a"] = top if bend is None else bend
+            steep = [self.point(corner, widths, amps, greatest, vddio) for amps in (low, top)]
+            sense = [sizing.readout(corner, sizing.stored(corner, widths, point, fast, x_rest)["read"],
+                                    widths["M3"], m4_width, ratio)["sense"] for point in steep]
+            figure["slope_greatest_ua_per_a"] = (sense[1] - sense[0]) / (top - low) * 1e6
+            weak = self.point(corner, widths, low, greatest, vddio, "low")
+            total = levels[low]["capacitor"] + levels[low]["rest"]
+            figure["charge_margin_1a"] = weak["i1"] * plateau / (total * levels[low]["read"])
+            found[corner] = figure
+        return found
+
+    def misses(self, figures):
+        target, data = self.sizing.data["target"], self.sizing.data
+        missed = []
+        for corner, figure in figures.items():
+            if figure["x_5a_top_low_supply_v"] < target["x_min_drain_v"] - 1e-6:
+                missed.append(f"X at 5 A, the band's top and {data['supply']['vddio_min_v']:g} V at {corner} is "
+                              f"{figure['x_5a_top_low_supply_v']:.3f} V with R_D at its least, target "
+                              f"{target['x_min_drain_v']:g} V or more")
+            if figure["knee_low_end_a"] >= data["pad"]["current_min_a"]:
+                missed.append(f"the knee at the band's low end at {corner} is {figure['knee_low_end_a']:.2f} A, "
+                              f"target below {data['pad']['current_min_a']:g} A")
+            if figure["slope_greatest_ua_per_a"] < target["slope_min_ua_per_a"]:
+                missed.append(f"the readout's slope at {corner} with R_D at its greatest is "
+                              f"{figure['slope_greatest_ua_per_a']:.2f} uA/A, target "
+                              f"{target['slope_min_ua_per_a']:g} uA/A or more")
+            if figure["charge_margin_1a"] < target["charge_margin"]:
+                missed.append(f"M1's charge at 1 A within the plateau at {corner} with R_D at its greatest is "
+                              f"{figure['charge_margin_1a']:.2f} times what C needs, target "
+                              f"{target['charge_margin']:g}")
+        return missed
+
+
+def corner_settings(limits):
+    """Each corner's process, resistor setting and temperature, from the limits file."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+        return {corner["name"]: (corner["process"], corner.get("res", "typical"), float(corner["temp"]))
+                for corner in data["corner"]}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{limits}: cannot read the corners ({error!r})") from None
+
+
+# WELL RESET
+def size_reset(sizing, v_b_max):
+    """MR, its weak pull-up MRP, the clamp MRC and the pull-down MRN, as (width, fingers) each.
+
+    With RESET_N low during an event, MRC (gate at VSS) must sink clamp_ratio times MRP's current once
+    VDDIO plus diode B's drop would pass the gate rating, that is at a gate drive of the rating minus the
+    highest VDDIO. With RESET_N high, MRN must carry MRC's current at the largest drop with RST no more
+    than rst_hold_v below VSS. The tables end at 3.3 V, so a larger drop is taken at 3.3 V.
+    """
+    data, length = sizing.data, sizing.length
+    target, supply = data["target"], data["supply"]
+    onset = target["gate_max_v"] - supply["vddio_max_v"]
+    figures, widths = {}, {"MR": 0.42, "MRP": 0.42}
+
+    def least_width(model, need):
+        for steps in range(1, 41):
+            width = 0.42 if steps == 1 else 0.5 * steps
+            if all(need(corner, width) for corner in sizing.corners):
+                return width
+        raise SizingError(f"no {model} up to 20 um holds the gate drive")
+
+    def pull_up(corner):
+        return sizing.kit(PMOS5, corner).current(length["MRP"], widths["MRP"], 3.3, supply["vddio_max_v"])
+
+    def clamp(corner, width, vgs):
+        return sizing.kit(NMOS5, corner).current(length["MRC"], width, 3.3, min(vgs, 3.3))
+
+    widths["MRC"] = least_width("MRC", lambda corner, width: clamp(corner, width, onset)
+                                >= target["clamp_ratio"] * pull_up(corner))
+    widths["MRN"] = least_width("MRN", lambda corner, width: sizing.kit(NMOS5, corner).current(
+        length["MRN"], width, target["rst_hold_v"], supply["vddio_min_v"]) >= clamp(corner, widths["MRC"], v_b_max))
+    charge = data["estimate"]["pwell_c_ff"] * 1e-15 * target["well_lag_max_v"]
+    for corner in sizing.corners:
+        reset = sizing.kit(NMOS5, corner).current(length["MR"], widths["MR"], 0.1, supply["vddio_min_v"])
+        figures[corner] = {"mrp_ua": pull_up(corner) * 1e6, "mrc_onset_ua": clamp(corner, widths["MRC"], onset) * 1e6,
+                           "mrn_hold_ua": sizing.kit(NMOS5, corner).current(length["MRN"], widths["MRN"],
+                                                                           target["rst_hold_v"],
+                                                                           supply["vddio_min_v"]) * 1e6,
+                           "mrc_top_ua": clamp(corner, widths["MRC"], v_b_max) * 1e6,
+                           "mr_reset_margin": reset * target["reset_ns"] * 1e-9 / charge}
+    return {name: drawn(NMOS5 if name != "MRP" else PMOS5, width) for name, width in widths.items()}, figures
+
+
 # OUTPUT
-FIGURE_UNITS = {"_ua": "uA", "_v": "V", "_mv": "mV", "_pct": "%", "_mohm": "mohm", "_ff": "fF", "_pa": "pA",
+FIGURE_UNITS = {"_kohm": "kohm", "_ua_per_a": "uA/A", "_a": "A", "_ua": "uA", "_v": "V", "_mv": "mV", "_pct": "%", "_mohm": "mohm", "_ff": "fF", "_pa": "pA",
                 "_mv_per_a": "mV/A"}
 
 
@@ -652,19 +891,23 @@ def main(argv=None):
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    parser.add_argument("--rs", default="build/pad_diodes/rs.json", help="diode B's series resistance, allpin rs")
     parser.add_argument("--out", default="build/sizing")
     arguments = parser.parse_args(argv)
 
     try:
         data = read_input(arguments.input)
         corners = {name: temp for name, _, temp in table_step.corners(arguments.limits)}
+        settings = corner_settings(arguments.limits)
         for needed in ("tt", "ss", "tt_cold", "ff_hot"):
             if needed not in corners:
                 raise SizingError(f"{arguments.limits}: corner {needed}: missing")
-        kit = Kit(arguments.tables, [NMOS5, PMOS5, NMOS18], corners)
+        kit = Kit(arguments.tables, [NMOS5, PMOS5, NMOS18],
+                  dict(corners, **{name: temp for name, _, temp in table_step.SIZING_CORNERS}))
         diode = DiodeCurve(Path(arguments.tables) / "diode_b.csv")
-        devices, trim, figures, notes, unmet = size(data, kit, diode, corners)
-    except (SizingError, TableError, table_step.TablesError) as error:
+        devices, trim, figures, notes, unmet = size(data, kit, diode, corners, read_band(arguments.rs), settings,
+                                                    HighPo())
+    except (SizingError, TableError, table_step.TablesError, PolyError) as error:
         print(f"allpin size: {error}", file=sys.stderr)
         return 1
 

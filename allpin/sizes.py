@@ -8,7 +8,7 @@ from allpin import size, topology
 
 KNOWN_MODELS = {
     "nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8",
-    "diode_pw2nd_05v5", "diode_pd2nw_05v5",
+    "diode_pw2nd_05v5", "diode_pd2nw_05v5", "res_high_po_0p35", "res_high_po_0p69",
 }
 KNOWN_KITS = {"sky130"}
 
@@ -20,7 +20,11 @@ MINIMUM = {
     "pfet_01v8": (0.42, 0.15),
     "diode_pw2nd_05v5": (0.45, 0.45),
     "diode_pd2nw_05v5": (0.45, 0.45),
+    "res_high_po_0p35": (0.35, 0.5),
+    "res_high_po_0p69": (0.69, 0.5),
 }
+# The fixed-width resistors are drawn at exactly their width
+FIXED_WIDTH = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69}
 
 
 MOS_MODELS = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8"}
@@ -71,6 +75,8 @@ def check(path, name, device):
             raise SizesError(f"{path}: device.{name}.{key}: not a number")
         if value < least:
             raise SizesError(f"{path}: device.{name}.{key}: {value} is below the minimum {least}")
+    if model in FIXED_WIDTH and abs(device["w"] - FIXED_WIDTH[model]) > 1e-9:
+        raise SizesError(f"{path}: device.{name}.w: {model} is {FIXED_WIDTH[model]} um wide, not {device['w']}")
     fingers = device.setdefault("nf", 1)
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise SizesError(f"{path}: device.{name}.nf: not a whole number of fingers")

@@ -34,6 +34,11 @@ class TablesError(Exception):
     pass
 
 
+# The drain resistor is least at ss, -40 C and the low resistor setting, a crossing of the
+# specification's ranges, so the sizing needs ss at -40 C too.
+SIZING_CORNERS = [("ss_cold", "ss", -40.0)]
+
+
 def corners(limits):
     try:
         data = tomllib.loads(Path(limits).read_text())
@@ -186,7 +191,8 @@ def main(argv=None):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         jobs = [(model, name, process, temp, arguments.out, pdk_root)
-                for model in list(DEVICES) + ["diode"] for name, process, temp in corners(arguments.limits)]
+                for model in list(DEVICES) + ["diode"]
+                for name, process, temp in corners(arguments.limits) + SIZING_CORNERS]
     except TablesError as error:
         print(f"allpin tables: {error}", file=sys.stderr)
         return 1

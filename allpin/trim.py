@@ -91,29 +91,43 @@ def junctions(width, fingers):
             f"pd={2 * drain * (finger + 0.29):g} ps={2 * source * (finger + 0.29):g}")
 
 
-def untrimmed_netlist(devices, wiring_ff):
+def untrimmed_netlist(devices, wiring_ff, series):
     """The core with M5 at R0 and no legs, and the pad's diodes, as one subcircuit.
 
     The cell has no layout, so the MOS junctions follow the kit's symbols and
     the X to C wiring is the sizing input's estimate. Without them the gains
-    at tt_cold and ss missed the extracted cell's by 0.56 and 0.11.
+    at tt_cold and ss missed the extracted cell's by 0.56 and 0.11. The pad
+    diodes carry their series resistance as the project's extraction does,
+    series being {model: (parameter, expression)} from allpin rs.
     """
+    # standin reaches trim again through pad_diode and tlp
+    from allpin.standin import StandinError, with_series_rs
+
     lines = [".subckt negative_sensor_untrimmed PAD VDDIO VSS SENSE RESET_N"]
+    lines += [f".param {parameter} = {{{expression}}}" for parameter, expression in series.values()]
+    diodes = []
     terminals = dict(topology.CORE_TERMINALS, **topology.TOP_TERMINALS)
     for name, nets in terminals.items():
         if name in LEGS + SWITCHES:
             continue
         device = devices[name]
         model = f"sky130_fd_pr__{device['model']}"
+        fingers = device.get("nf", 1)
         if name in topology.TOP_TERMINALS:
-            fingers = device.get("nf", 1)
             area, perimeter = fingers * device["w"] * device["l"], fingers * 2 * (device["w"] + device["l"])
-            # um2 and um, and rs_int = 0 as the kit's ESD wrappers give it
-            lines.append(f"X{name} {' '.join(nets)} {model} area={area:g} perim={perimeter:g} rs_int=0")
+            # um2 and um
+            diodes.append(f"X{name} {' '.join(nets)} {model} area={area:g} perim={perimeter:g}")
+        elif device["model"] in topology.RESISTOR_MODELS:
+            lines += [f"X{segment} {' '.join(segment_nets)} {model} l={device['l']:g}"
+                      for segment, segment_nets in topology.segment_nets(name, nets, fingers)]
         else:
-            fingers = device.get("nf", 1)
             lines.append(f"X{name} {' '.join(nets)} {model} L={device['l']:g} W={device['w']:g} "
                          f"nf={fingers} {junctions(device['w'], fingers)}")
+    try:
+        diode_lines, _ = with_series_rs("\n".join(diodes), {model: parameter for model, (parameter, _) in series.items()})
+    except StandinError as error:
+        raise TrimError(str(error)) from None
+    lines += diode_lines.splitlines()
     lines.append(f"CXC X C {wiring_ff:g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -192,6 +206,7 @@ def main(argv=None):
     parser.add_argument("--untrimmed", default="build/sizing/untrimmed.json")
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--limits", default="signoff/negative_sensor.limits.toml")
+    parser.add_argument("--rs", default="build/pad_diodes/rs.json", help="the pad diodes' series resistance, allpin rs")
     parser.add_argument("--out", default="build/trim")
     parser.add_argument("--sizing-out", default="build/sizing/sizing.json")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -212,7 +227,12 @@ def main(argv=None):
         if missing:
             raise TrimError(f"{arguments.limits}: corners missing: {', '.join(missing)}")
         vddio = data["supply"]["vddio_v"]
-        netlist = untrimmed_netlist(devices, data["estimate"]["wiring_c_ff"])
+        from allpin import extraction
+        try:
+            series = extraction.read_rs(arguments.rs)
+        except extraction.ExtractionError as error:
+            raise TrimError(str(error)) from None
+        netlist = untrimmed_netlist(devices, data["estimate"]["wiring_c_ff"], series)
         settings = data["trim"]
         jobs = [(name, None, corners[name]["process"], corners[name]["temp"], vddio, netlist, arguments.out, pdk_root)
                 for name in SWEEP_CORNERS]

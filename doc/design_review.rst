@@ -12,7 +12,10 @@ the landed tool chain, and raised T1 to T5. The plan's own third review, of
 the series resistance of the pad diodes, raised R15 to R19, and its fourth
 review, of the finger diodes and the sign-off path, raised R20 to R25. The
 fresh review of the architecture study (architecture-study.md) raised A1 to
-A8, with its decks in design/negative_sensor/review/architecture/. Every
+A8, with its decks in design/negative_sensor/review/architecture/. The
+plan's fifth review raised R26 to R31, and a fresh review of the build's
+plan (negative-sensor-build.md) raised B1 to B6, and a fresh review of the
+built cell raised C1 to C8, with its decks kept outside the project. Every
 finding stays in the table below with the test or recorded run that covers
 it, or the issue that will build that test.
 
@@ -496,14 +499,14 @@ review-cases.md.
        while signoff simulates the drawn R_s, and the trim came before the
        layout in the flow.
      - high
-     - Open in part. The pad diodes are drawn from the sizing input alone
+     - The pad diodes are drawn from the sizing input alone
        (layout/pad_diodes.py), so their GDS, cut counts and R_s are built
-       ahead of the trim study, and .ci/run makes them there. The trim
-       study and N are still at rs_int = 0 and move with the architecture
-       study.
-     - tests/test_pad_diode_gds.py (the counts of the pad-diode GDS equal
-       those of the top cell, and a newer sizing.json remakes nothing of
-       them), and signoff/pending, calibrated_error.
+       ahead of the trim study. The trim study's netlist carries the same
+       rs_int expressions as the project's extraction (allpin extract's
+       read_rs), and N is simulated on that extraction at tt.
+     - tests/test_pad_diode_gds.py, tests/test_trim.py (the untrimmed
+       netlist's rs_int), tests/test_calibrate.py (a netlist without it
+       is refused), and ``signoff run``, calibrated_error at every corner.
    * - R25
      - signoff refuses a given netlist that is not an extraction of the cell
        as built, so a fault that edits the layout would end in an error.
@@ -523,9 +526,8 @@ review-cases.md.
      - high
      - The study scales every R_D by the body's own tc1 and tc2 through its
        drawn length (netlists.with_temperature), and the choice moved to 13
-       squares (drain_33k_reset), which gives 0.40 A there. The next
-       issue's schematic takes the kit's model as it is, so its runs will
-       hold R_D at the 25 C value; the build issue must carry the terms.
+       squares (drain_33k_reset), which gives 0.40 A there. The build
+       takes high_po, whose terms ngspice applies (R26).
      - tests/test_architecture.py (body factor against the model's terms),
        the review's rd_tc_check and tc_tt_hot decks, and ``make
        architecture`` (drain_25k_reset and drain_33k_reset rows).
@@ -544,19 +546,22 @@ review-cases.md.
        nominal), 6.84 V (tt, top) and 7.63 V (ss, top), past the 5.5 V
        rating of the g5v0d10v5 oxide.
      - medium
-     - Open for the build issue: MR's gate must be held within a rating of
-       PW, for example by a series resistor and a clamp from its gate to
-       PW, or the datasheet must forbid a reset during exposure.
-     - The review's reset_held decks (mr_vgs_max_held_5).
+     - MRC, gate at VSS, clamps RST to PW while PAD is below VSS, with
+       MRN in PW holding RST with RESET_N high (negative-sensor-build.md).
+       With the tool's first sizes the built cell's MR still reached
+       5.38 V on the event's edge, and the sizing now gives the clamp six
+       times the pull-up (MRC 2/0.5, MRN 4/0.5).
+     - The review's reset_held decks (mr_vgs_max_held_5), and stress.py on
+       the built cell.
    * - A4
      - MR ties PW to VSS only during the reset. Afterwards PW drifts back,
        to +0.13 V after 1 ms and +0.19 V after 5 ms at tt, as without MR,
        so an event long after a reset reads about 0.1 A high.
      - medium
-     - Open for the build issue, with S3: the well needs a hold that lasts
-       between resets without the always-on path's shift at ss and -40 C,
-       and a bench station after a long idle.
-     - The review's well_idle, idle_op and long_idle decks.
+     - Measured, not mended: idle.py reads a 1 A event from the operating
+       point with RESET_N high, where C rests below VDDIO as well, and the
+       figure is listed for the datasheet (R30).
+     - The review's well_idle, idle_op and long_idle decks, and idle.py.
    * - A5
      - The pedestal follows VDDIO, so through a calibration at 3.3 V a 1 A
        pulse reads 2.22 A wrong at 3.0 V and 2.18 A at 3.6 V.
@@ -587,6 +592,189 @@ review-cases.md.
      - low
      - Corrected in architecture-study.md.
      - The note's tables and the study's pulse runs.
+   * - R26
+     - The study's R_D was xhigh_po, whose body's temperature terms ngspice
+       drops, so every signed-off run would hold R_D at its 25 C value.
+     - high
+     - R_D is the kit's high_po (res_high_po_0p35), five segments of
+       8.21 um from allpin size, whose body terms ngspice applies. The
+       built netlist's RD reads 44.46, 45.66 and 48.24 kohm at -40, 27
+       and 125 C at tt.
+     - tests/test_drain.py (allpin.poly against ngspice at tt at -40, 27
+       and 125 C, at ss, low, -40 C and at ff, high, 125 C, within 0.2 %),
+       and an ngspice deck of the extraction's five RD lines
+       (negative-sensor-build.md).
+   * - R27
+     - signoff's corners run at 3.3 V, the nominal R_s and a reset that is
+       over before the event, so a gate or headroom check there never
+       reaches the cases that bind.
+     - medium
+     - stress.py runs 126 cases a cell (seven corners, 3.0, 3.3 and
+       3.6 V, the nominal and top R_s, a negative event with RESET_N high
+       and held low, and a positive event), and signoff's stress bench
+       prints the same figures at the nominal case, where [[goal]]
+       entries bound them.
+     - stress.py on the built cell (negative-sensor-build.md), and
+       ``signoff run``, goals on the stress bench.
+   * - R28
+     - A positive 5 A event puts VDDIO plus diode A's drop on the gates of
+       M1, MB1 and MB2.
+     - high
+     - Not mended in this build. PAD reaches 5.03 V at 3.3 V and the
+       nominal R_s (ss_cold) and 6.28 V at 3.6 V and the top, past the
+       5.0 V rating and the 5.5 V limit. Diode A's straps are not drawn
+       again yet, so the overstress is listed in signoff/pending
+       (plan:design:series_resistance and plan:view:datasheet).
+     - stress.py, positive cases (negative-sensor-build.md), and the
+       stress bench's m1_gate_v at signoff's corners.
+   * - R29
+     - R_D's worst case was taken where it is largest, while a smaller R_D
+       lowers X and raises the knee, and high_po is least at the low
+       setting and -40 C, which no crossing ran.
+     - high
+     - allpin size holds the headroom at every corner with R_D at the low
+       setting and the corner's own poly and temperature, and at high_po's
+       least point (ss, -40 C, low setting, ss_cold_rc_low), and the knee
+       at each corner at 3.6 V. The crossings gain ss_cold_rc_low,
+       ss_cold_3v0_rc_low and ff_hot_rc_high.
+     - tests/test_drain.py (the sized length holds and 0.05 um less does
+       not, the same length with the corners in either order), and the
+       study's and the crossings' runs at those points.
+   * - R30
+     - A long idle cannot be simulated in signoff's tlp run at its 0.5 ns
+       step.
+     - medium
+     - idle.py starts the event from the operating point with RESET_N
+       high. The built cell then reads a 1 A event 0.11 to 0.29 A high,
+       mostly because C rests below VDDIO, and the figure is listed for
+       the datasheet.
+     - idle.py runs (negative-sensor-build.md).
+   * - R31
+     - A replica of the stack at rest carries no current, and one biased
+       at the knee would draw about 100 uA against the 2 uA standby row.
+     - low
+     - No change in this build. The next study's reference needs a bias
+       that exists at rest and an enable outside the readout.
+     - The next release's pedestal study, with a standby column.
+   * - B1
+     - The review of the build's plan ran X at ss, -40 C, 3.0 V and 5 A
+       with R_D at its least (low setting) and diode B's top R_s at the
+       high setting (V_B 3.87 V), and found 0.135 V against the sizing's
+       0.2 V, at a point that the sizing did not hold.
+     - medium
+     - The sizing now holds the headroom at high_po's least point with the
+       tables at ss and -40 C. The kit's corners move the poly and the
+       well sheets together, and with diode B's top R_s at the same low
+       setting the tool gives 0.266 V and the study's run 0.260 V for four
+       segments of 9.43 um. The mixed case, a well sheet at its high and
+       poly at its low setting, is stated in the build note and not sized
+       for; X stays above VSS there.
+     - tests/test_drain.py, and the study's pulses at ss_cold_3v0_rc_low.
+   * - B2
+     - The knee binds at the hot corners and at VDDIO 3.6 V, not at R_D's
+       least, and the rule named no VDDIO for it.
+     - low
+     - The knee is held at 3.6 V at each corner, which took R_D from four
+       segments of 9.43 um to five of 8.21 um.
+     - tests/test_drain.py, and the predictions' knee_low_end_a.
+   * - B3
+     - With RESET_N low during an event, RST does not follow PW: MRN
+       conducts in reverse once RST falls below VSS, so RST sits near
+       -2.2 V while PW is at -4.4 V, and MR stays on at 2.2 V.
+     - medium
+     - The note now describes it. The gates hold, and MR's margin is
+       recorded from the built cell's runs.
+     - The review's gate_dc_sweep and gate_tran_sweep, and stress.py.
+   * - B4
+     - With RESET_N high during an event MRC is fully on, and MRN and MRC
+       carry 0.42 to 0.63 mA from VSS into PW.
+     - low
+     - The pulse rows are judged with it. signoff's risetime runs give the
+       well's lag on the built cell.
+     - ``signoff run``, rise_time and calibrated_error.
+   * - B5
+     - The end of the reset kicks PW to about -0.09 V, more than the
+       study's inverter, through the junctions on RST.
+     - low
+     - The tlp bench's events follow the same reset, so the curve and the
+       calibration see the kick. stress.py measured -0.10 V on the built
+       cell.
+     - ``signoff run``, calibrated_error, and stress.py.
+   * - B6
+     - A full positive 5 A event puts up to 6.3 V on M1's and MB1's gates.
+     - low
+     - The same as R28.
+     - stress.py, positive cases.
+   * - C1
+     - A positive 5 A event takes PAD, and with it the gates of M1, MB1
+       and MB2, to 5.07 V at ss_cold and 3.3 V and 5.37 V at ss_cold and
+       3.6 V at the nominal R_s, and signoff's stress bench leaves ss at
+       3.3 V with 0.05 V to spare.
+     - high
+     - Not mended in this build, as R28: diode A's straps are not drawn
+       again, and the overstress is listed in signoff/pending.
+     - The review's stress.sp, stress.py on the built cell, and the stress
+       bench's goals in ``signoff run`` (4.95 V at ss).
+   * - C2
+     - calibrated_error at crossings of a hot corner with the low resistor
+       setting: 0.434 A at tt_hot_rc_low and 3.3 V, 0.599 A there at
+       3.6 V, 0.526 A at ss_cold_rc_low and 3.6 V and 1.27 A at
+       ss_hot_rc_low and 3.3 V, where diode B's low R_s moves the knee to
+       about 1 A.
+     - high
+     - Not mended: a larger R_D lowers the knee but misses the tool's own
+       charge margin at 1 A further. Listed in signoff/pending
+       (plan:design:series_resistance) with the crossings' figures.
+     - The review's sweep.sh with tlp_single.sp, and ``make crossings``.
+   * - C3
+     - With RESET_N held low, MR's gate-source voltage peaks on the
+       event's edge at 4.21 V (tt, 3.3 V) and 4.68 V (ss_cold, 3.6 V),
+       while RST takes about 3.5 ns to follow PW; the note said near zero.
+     - medium
+     - The note is corrected. The review read the first built cell (MRC
+       0.42/0.5, MRN 3/0.5); the cell as signed off has MRC 2/0.5 and MRN
+       4/0.5, which give at most 4.65 V over stress.py's cases.
+     - The review's stress.sp (resetlow=1), stress.py on the final cell,
+       and the stress bench's mr_gate goal.
+   * - C4
+     - After a long idle C rests at 2.42 to 2.80 V and PW up to +0.43 V,
+       and a 1 A event reads 0.14 to 0.29 A high through the corner's own
+       calibration.
+     - medium
+     - Measured and listed for the datasheet (R30). The well's own part is
+       about 0.03 A; C's droop over the idle is the rest.
+     - The review's idle.sp and drift.sp, and idle.py.
+   * - C5
+     - The readout moves by about 6.5 uA for 0.3 V of VDDIO at tt, about
+       2.3 A uncalibrated, and the stretch row untrimmed_error misses
+       (4.55 A at tt_cold).
+     - medium
+     - No row covers the supply; the datasheet must state that the part
+       is calibrated at its own VDDIO (A5).
+     - The review's supply runs, and ``signoff run``, untrimmed_error.
+   * - C6
+     - MRN's gate-to-body voltage reaches 5.55 V at ss_cold and 3.6 V with
+       RESET_N high and PW at -1.95 V.
+     - low
+     - The rating is held between gate and source or drain. MRN is on
+       there, so its channel sits near its source and drain; the note
+       states the figure.
+     - The review's stress.sp.
+   * - C7
+     - The extraction has no junction between PW and the deep N-well, only
+       a linear 52 fF to VDDIO, so the idle runs leave out its leakage.
+     - low
+     - Stated beside the idle figure and in the datasheet row.
+     - The review's idle runs.
+   * - C8
+     - The ten-station tlp deck stopped with "Timestep too small" at some
+       points off signoff's corners (3.0 V at tt_cold, tt_hot, ss and
+       ss_cold, and ff_cold at 3.3 V), where single stations ran through.
+     - low
+     - signoff's runs now take gear integration (reltol 3e-3), with which
+       every corner's run finishes; a void at a crossing is listed by
+       ``make crossings``.
+     - ``signoff run``, calibrated_error at every corner.
 
 R14 in detail
 -------------

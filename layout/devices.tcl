@@ -24,7 +24,14 @@ dict for {name device} $devices {
     box values 0 0 0 0
 
     set values [dict create w $w l $l guard $guard]
-    if {[string match "diode_*" $model]} {
+    if {[string match "res_*" $model]} {
+        # One segment with its own end contacts. place.py puts nf of them in series, and the
+        # body is the substrate, tied to VSS by the taps around it.
+        dict set values nx 1
+        dict set values m 1
+        dict set values guard 0
+        dict set values vias 1
+    } elseif {[string match "diode_*" $model]} {
         # One row of junction stripes, w by l each, and neighbours share the tap
         # stripe between them. The via options put mcon and met1 along every tap
         # stripe. Those across the ends would crowd the mcon at the corners.

@@ -28,21 +28,25 @@ CLOSING = 1.0                # um
 
 # RING KINDS, FROM THE RING TABLE OF doc/layout.md
 class Kind:
-    def __init__(self, implant, net, where, text):
+    def __init__(self, implant, net, where, text, around):
         self.implant = implant
         self.net = net
         self.where = where    # "pwell", "nwell" or "substrate"
         self.text = text
+        self.around = around  # "diffusion", "device" or "own", what one loop of the ring must hold
 
     def __str__(self):
         return f"{self.implant} ring at {self.net}"
 
 
+# A body ring holds one device alone, and the island's ring and an outer ring in the substrate
+# hold every diffusion of a device in one loop, so the generator's loops around each stripe of a
+# pad diode do not stand in for its outer ring. The nwell's N+ loops may hold one diffusion each.
 KINDS = {
-    "well": Kind("P+", "PW", "pwell", "in the isolated P-well"),
-    "island": Kind("N+", "VDDIO", "nwell", "in the island's nwell"),
-    "nwell": Kind("N+", "VDDIO", "nwell", "in the diffusion's nwell"),
-    "substrate": Kind("P+", "VSS", "substrate", "in the substrate"),
+    "well": Kind("P+", "PW", "pwell", "in the isolated P-well", "own"),
+    "island": Kind("N+", "VDDIO", "nwell", "in the island's nwell", "device"),
+    "nwell": Kind("N+", "VDDIO", "nwell", "in the diffusion's nwell", "diffusion"),
+    "substrate": Kind("P+", "VSS", "substrate", "in the substrate", "device"),
 }
 
 # Each pad-facing diffusion falls in one class, and every kind of its class must enclose it.
@@ -233,6 +237,7 @@ class Ring:
         self.closed = closed
         self.gap = gap        # box and length of the bridged gap of an open ring
         self.encloses = {}    # device label -> enclosed units
+        self.held = []        # device label -> enclosed units, for each loop
         self.loops = 0
         self.kinds = set()    # kinds it is accepted as
 
@@ -259,18 +264,19 @@ def holes(polygon):
 
 
 def enclosed_units(devices, outlines):
-    """Units of each device that lie inside one of the outlines, and how many outlines hold one."""
-    found, loops = {}, 0
+    """Units of each device inside the outlines, the units that each outline holds, and how many hold one."""
+    found, held = {}, []
     for outline in outlines:
         box, area = outline.bbox(), db.Region(outline)
-        held = False
+        inside = {}
         for device in devices:
             for polygon, kind in device.units:
                 if polygon.bbox().inside(box) and db.Region(polygon).inside(area).count() == 1:
                     found.setdefault(device.label, []).append((polygon, kind))
-                    held = True
-        loops += held
-    return found, loops
+                    inside.setdefault(device.label, []).append(polygon)
+        if inside:
+            held.append(inside)
+    return found, held, len(held)
 
 
 def longest_stretch(region, contacts, dbu):
@@ -316,7 +322,7 @@ def find_rings(layers, devices):
             if not polygon.holes():
                 continue
             ring = Ring(polygon, implant, True)
-            ring.encloses, ring.loops = enclosed_units(devices, holes(polygon))
+            ring.encloses, ring.held, ring.loops = enclosed_units(devices, holes(polygon))
             if ring.encloses:
                 rings.append(ring)
     return rings, taps
@@ -352,6 +358,29 @@ def guarded(polygon, label, kind, rings):
         if kind in ring.kinds and any(polygon == unit for unit, _ in ring.encloses.get(label, [])):
             return True
     return False
+
+
+def loop_fault(units, label, kind, rings):
+    """Why no accepted loop of the kind holds the device as the kind asks, or None."""
+    scope = KINDS[kind].around
+    if scope == "diffusion":
+        return None
+    whole, others = [], set()
+    for ring in rings:
+        if kind not in ring.kinds:
+            continue
+        for inside in ring.held:
+            if all(any(polygon == unit for unit in inside.get(label, [])) for polygon in units):
+                whole.append(inside)
+    if scope == "own":
+        if any(set(inside) == {label} for inside in whole):
+            return None
+        others = sorted({name for inside in whole for name in inside} - {label})
+    elif whole:
+        return None
+    if others:
+        return f"shares its loop with {', '.join(others)}"
+    return f"no one loop around its {plural(len(units), 'diffusion')}"
 
 
 # REPORT
@@ -418,9 +447,13 @@ def check(path):
         for kind in device.kinds():
             units = [polygon for polygon, name in device.units if kind in CLASSES[name][1]]
             bare = [polygon for polygon in units if not guarded(polygon, device.label, kind, rings)]
-            if not bare:
-                continue
             what = CLASSES[next(name for polygon, name in device.units if kind in CLASSES[name][1])][0]
+            if not bare:
+                fault = loop_fault(units, device.label, kind, rings)
+                if fault:
+                    missing.append(f"  missing: {KINDS[kind]} {KINDS[kind].text} around {device.label} "
+                                   f"({what}, {fault})")
+                continue
             if len(units) > 1:
                 what += f", {len(bare)} of {len(units)} not enclosed"
             missing.append(f"  missing: {KINDS[kind]} {KINDS[kind].text} around {device.label} ({what})")

@@ -17,9 +17,9 @@ TOP = "negative_sensor"
 LINK = "d1_c_link"
 
 # ROWS OF THE CORE, BOTTOM TO TOP
-PMOS_ROW = ["M2A", "M2B", "D1", "M7", "M3", "M6"]
-NMOS_ROW = ["M4", "M5", "ML0", "ML1", "ML2", "MS0", "MS1", "MS2"]
-ISLAND_ROW = ["M1", "MB1", "MB2"]
+PMOS_ROW = ["M2A", "M2B", "D1", "M7", "M3", "M6", "MRP"]
+NMOS_ROW = ["M4", "M5", "ML0", "ML1", "ML2", "MS0", "MS1", "MS2", "RD"]
+ISLAND_ROW = ["M1", "MB1", "MB2", "MR", "MRN", "MRC"]
 SUPPLIES = ["PAD", "VSS", "VDDIO"]
 
 LAYERS = {
@@ -51,6 +51,7 @@ DNWELL_INSIDE = 1.1          # nwell ring reaches this far inside the deep nwell
 PMOS_GAP = 2.05              # HV nwell spacing 2.0
 NMOS_GAP = 0.6
 DNWELL_TO_NWELL = 4.6        # rule 4.5
+SEGMENT_PITCH = 0.83         # the generator's own pitch for nx > 1, poly 0.48 apart
 
 # METAL STACK
 METALS = ["met1", "met2", "met3", "met4", "met5"]
@@ -228,6 +229,13 @@ class Device:
         self.taps = shapes("tap")
         self.met1 = shapes("met1")
         self.li = shapes("li")
+        self.psdm = shapes("psdm")
+        if model in connectivity.RESISTOR_MODELS:
+            # the generator draws the segment along y with one met1 strip on each end contact
+            if len(self.met1) != 2:
+                raise SystemExit(f"place.py: {name} has {len(self.met1)} met1 shapes, expected its two end contacts")
+            self.ends = sorted(self.met1, key=lambda b: b[1])
+            return
         if model.startswith("diode"):
             self.junctions = sorted(shapes("diff"), key=lambda b: b[0])
             return
@@ -267,9 +275,10 @@ class Terminal:
 class Block:
     """Something placed in a row, with an outline relative to its own origin."""
 
-    def __init__(self, outline, draw):
+    def __init__(self, outline, draw, well=None):
         self.outline = outline
         self.draw = draw      # draw(canvas, dx, dy) returns the terminals
+        self.well = well      # net of the nwell that the block's outline bounds
 
 
 def mos_block(device, terminals):
@@ -293,11 +302,64 @@ def mos_block(device, terminals):
                 result.append(Terminal(net, x, y, "up" if kind == "gate" else "down", group))
         return result
 
-    return Block(device.outline, draw)
+    well = body if device.model.startswith("pfet") else None
+    return Block(device.outline, draw, well)
+
+
+def resistor_block(device, terminals, segments):
+    """Segments lying along x, stacked at the generator's pitch and joined end to end on met1."""
+    first, last, _ = terminals
+    rotation = db.DTrans(db.DTrans.R90, db.DVector())
+
+    def turned(b):
+        box = rotation * db.DBox(*b)
+        return (box.left, box.bottom, box.right, box.top)
+
+    outline = turned(device.outline)
+    ends = [turned(b) for b in device.ends]
+    ends.sort(key=lambda b: b[0])
+    implant = turned(union(device.psdm))
+    span = (segments - 1) * SEGMENT_PITCH
+    block = (outline[0], outline[1], outline[2], outline[3] + span)
+
+    def draw(canvas, dx, dy):
+        dx, dy = grid(dx), grid(dy)
+        result = []
+        # Separate segments would leave psdm slivers 0.26 um apart, so one box covers them all.
+        canvas.box("psdm", implant[0] + dx, implant[1] + dy, implant[2] + dx, implant[3] + span + dy)
+        pads = []
+        for index in range(segments):
+            y = grid(dy + index * SEGMENT_PITCH)
+            placement = db.DTrans(db.DTrans.R90, db.DVector(dx, y))
+            canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), placement))
+            # met1 wide enough to enclose a via1 along the whole end strip
+            left, right = (shifted(b, dx, y) for b in ends)
+            for pad in (left, right):
+                middle = centre(pad)[1]
+                canvas.box("met1", pad[0], middle - 0.13, pad[2], middle + 0.13)
+            pads.append((left, right))
+
+        # segment i runs from its start to its far end, and the ends alternate sides
+        for index in range(segments - 1):
+            side = 1 if index % 2 == 0 else 0
+            lower, upper = pads[index][side], pads[index + 1][side]
+            canvas.box("met1", lower[0], centre(lower)[1] - 0.13, lower[2], centre(upper)[1] + 0.13)
+
+        start = pads[0][0]
+        finish = pads[-1][1 if segments % 2 else 0]
+        # On a shared side the far end drops at the inner end of its strip, clear of the start's wire.
+        spots = [(first, start[0] + 0.3, centre(start)[1]),
+                 (last, finish[2] - 0.3 if segments % 2 == 0 else centre(finish)[0], centre(finish)[1])]
+        for net, x, y in spots:
+            canvas.square("via1", x, y, 0.15)
+            result.append(Terminal(net, x, y, "down"))
+        return result
+
+    return Block(block, draw)
 
 
 def island_block(devices, terminals):
-    """M1 and the well-bias pair, each in its own P+ ring, inside the deep nwell."""
+    """The devices of the isolated P-well, each in its own P+ ring, inside the deep nwell."""
     sizes = [(d.outline[2] - d.outline[0] + 2 * (RING_CLEARANCE + TAP_WIDTH),
               d.outline[3] - d.outline[1] + 2 * (RING_CLEARANCE + TAP_WIDTH)) for d in devices]
     height = max(h for _, h in sizes)
@@ -357,6 +419,38 @@ def ring_sides(outer, inner):
 
 
 # ROUTING
+def inner_columns(nets, channels, right):
+    """met4 columns of the inner nets over the rows, each where its tracks need the least extension."""
+    spans = {net: [] for net in nets}
+    for channel in channels:
+        xs = {}
+        for t in channel.terminals:
+            xs.setdefault(t.net, []).append(t.x)
+        for net in nets:
+            if net in xs:
+                spans[net].append((min(xs[net]), max(xs[net])))
+
+    def extension(net, x):
+        return sum(max(low - x, 0.0, x - high) for low, high in spans[net])
+
+    # nets with the narrowest choice first
+    def room(net):
+        return min(high for _, high in spans[net]) - max(low for low, _ in spans[net])
+
+    taken = []
+    placed = {}
+    candidates = [grid(0.5 + index * 0.05) for index in range(int((right - 1.0) / 0.05) + 1)]
+    for net in sorted(nets, key=lambda net: (room(net), net)):
+        middle = sum(low + high for low, high in spans[net]) / (2 * len(spans[net]))
+        free = [x for x in candidates if all(abs(x - other) >= COLUMN_PITCH - 1e-6 for other in taken)]
+        if not free:
+            raise SystemExit(f"place.py: no room for the met4 column of {net}")
+        x = min(free, key=lambda x: (round(extension(net, x), 3), abs(x - middle)))
+        placed[net] = x
+        taken.append(x)
+    return placed
+
+
 class Channel:
     def __init__(self, name):
         self.name = name
@@ -422,9 +516,16 @@ def build_core(layout, devices, topology):
     nets = topology.CORE_TERMINALS
 
     island, dnwell_local = island_block([devices[n] for n in ISLAND_ROW], nets)
+
+    def block(name):
+        device = devices[name]
+        if device.model in topology.RESISTOR_MODELS:
+            return resistor_block(device, nets[name], device.segments)
+        return mos_block(device, nets[name])
+
     rows = [
-        ("pmos", [mos_block(devices[n], nets[n]) for n in PMOS_ROW], PMOS_GAP),
-        ("nmos", [mos_block(devices[n], nets[n]) for n in NMOS_ROW], NMOS_GAP),
+        ("pmos", [block(n) for n in PMOS_ROW], PMOS_GAP),
+        ("nmos", [block(n) for n in NMOS_ROW], NMOS_GAP),
         ("island", [island], 0.0),
     ]
 
@@ -433,10 +534,13 @@ def build_core(layout, devices, topology):
     for name, blocks, gap in rows:
         x = 0.0
         spots = []
-        for block in blocks:
+        for block, following in zip(blocks, blocks[1:] + [None]):
             o = block.outline
             spots.append((x - o[0], -o[1]))
-            x += (o[2] - o[0]) + gap
+            x += o[2] - o[0]
+            # Wells on one net abut and merge, with the generators' N+ rings 0.66 um apart.
+            if not (block.well and following and following.well == block.well):
+                x += gap
         height = max(b.outline[3] - b.outline[1] for b in blocks)
         placed.append((name, blocks, spots, height))
 
@@ -464,9 +568,9 @@ def build_core(layout, devices, topology):
             for net in {t.net for t in channel.terminals}:
                 usage.setdefault(net, []).append(channel.name)
     right = max(spots[-1][0] + blocks[-1].outline[2] for _, blocks, spots, _ in placed)
-    column_nets = [n for n in usage if len(usage[n]) > 1 or n in SUPPLIES]
-    column_nets.sort(key=lambda n: (n not in SUPPLIES, n))
-    columns = {net: right + 1.5 + i * COLUMN_PITCH for i, net in enumerate(column_nets)}
+    columns = {net: right + 1.5 + i * COLUMN_PITCH for i, net in enumerate(sorted(SUPPLIES))}
+    inner = [net for net in usage if len(usage[net]) > 1 and net not in SUPPLIES]
+    columns.update(inner_columns(inner, [c for pair in channels for c in pair], right))
 
     # second pass: stack rows and channels from the bottom
     y = 0.0
@@ -862,6 +966,8 @@ def main():
     for name in sizes:
         layout.read(str(DEVICE_DIR / f"{name}.gds"))
     devices = {name: Device(layout, name, entry["model"]) for name, entry in sizes.items()}
+    for name, entry in sizes.items():
+        devices[name].segments = entry.get("nf", 1)
 
     core, columns, tracks, labels = build_core(layout, devices, topology)
     top = build_top(layout, core, devices, topology, columns, tracks, labels, pad)

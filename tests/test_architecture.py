@@ -187,28 +187,6 @@ def test_slow_corner_takes_the_high_resistor_file():
 
 
 # PREDICTION
-class Constant:
-    def __init__(self, current=None, vsg=None):
-        self.value, self.vsg = current, vsg
-
-    def current(self, length, width, vds, vgs):
-        return self.value
-
-    def vgs_for(self, current, length, width, vds=None):
-        return self.vsg
-
-
-def test_operating_point_by_hand():
-    x, current, clamped = predict.operating_point(Constant(current=1e-4), Constant(vsg=1.2), 1.6, 3.3,
-                                                  (4, 1), (64, 0.5))
-    assert x == pytest.approx(0.9, abs=1e-6) and current == 1e-4 and not clamped
-
-
-def test_operating_point_below_the_table_is_clamped():
-    x, _, clamped = predict.operating_point(Constant(current=1e-4), Constant(vsg=3.0), 1.6, 3.3, (4, 1), (64, 0.5))
-    assert clamped and x == pytest.approx(0.1 - 1.6)
-
-
 def test_drain_resistor_against_magics_sheet(tmp_path):
     # Magic's technology file gives xhigh_po 2 kohm a square; the kit's model at 0.35 um reads a little higher
     line = next(line for line in netlists.write(EXTRACTED, "drain_25k", 0.1, 0.1).splitlines()
@@ -247,23 +225,6 @@ def test_bounding_shift_of_a_voided_run_is_marked(tmp_path):
     risetime_runs(tmp_path, (90.0, 112.0))
     (tmp_path / "cand" / "top" / "risetime_tt" / "post.log").unlink()
     assert "| tt | voids |" in table.bounding_table(tmp_path, "cand")
-
-
-class Switch:
-    """An M1 that carries whatever its drain resistor lets through once it has 0.1 V across it."""
-
-    def current(self, length, width, vds, vgs):
-        return 1.0 if vds > 0.1 else 0.0
-
-
-def test_drain_resistor_sets_the_current_of_a_switch():
-    # (X + V_B - 0.1 V) / R_D = (0.8 + 1.6 - 0.1) / 25.6 kohm
-    current = predict.drain_current(Switch(), 1.6, 0.8, (60, 1), 25.6e3)
-    assert current == pytest.approx(2.3 / 25.6e3, rel=1e-6)
-
-
-def test_without_a_drain_resistor_m1_alone_sets_the_current():
-    assert predict.drain_current(Constant(current=3e-4), 1.6, 0.8, (60, 1), 0.0) == 3e-4
 
 
 def kit_body_terms():

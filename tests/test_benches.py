@@ -172,3 +172,64 @@ def test_deck_and_post_step_choose_the_same_code(tmp_path, stimulus, sizing_inpu
     assert figures["code"] == code
     assert (tmp_path / "run" / tlp.CHOSEN_FILE).exists() == (code != 3)
     assert figures["readout_5p0a_ua"] == pytest.approx(250 * (1 + 0.1 * code), rel=1e-3)
+
+
+# GATE STRESS
+STRESS_CELL = """* resistors in place of the cell, with the probed nets as dividers
+.subckt negative_sensor PAD VDDIO VSS SENSE RESET_N TRIM0 TRIM1 TRIM2
+xcore PAD VDDIO VSS RESET_N fake_core
+.ends
+.subckt fake_core PAD VDDIO VSS RESET_N
+rup PAD VDDIO 1
+rdown PAD VSS 1
+rd1 PAD d 1k
+rd2 d VSS 1k
+rpw PAD pw 1m
+rr1 RESET_N rst 1k
+rr2 rst pw 1k
+rx1 VDDIO x 1k
+rx2 x PAD 1k
+.ends
+"""
+
+
+def stress_by_hand(vdd=3.3, amps=5.0, line=50.0):
+    """Largest |gate - source| and |gate - drain| of each device over the three cases, and X's least."""
+    conductance = 1 / 1 + 1 / 1 + 1 / line
+    cases = []
+    for reset_during, sign in ((vdd, -1), (0.0, -1), (vdd, 1)):
+        for pad, reset in (((vdd / 1 + sign * amps) / conductance, reset_during), (vdd / 1 / conductance, reset_during)):
+            pw, d, x = pad, pad / 2, (vdd + pad) / 2
+            rst = (reset + pw) / 2
+            cases.append({"pad": pad, "pw": pw, "d": d, "x": x, "rst": rst, "reset": reset, "vddio": vdd})
+    nodes = {"m1": ("0", "pad", "d"), "mb1": ("pad", "0", "pw"), "mb2": ("0", "pad", "pw"), "mr": ("rst", "pw", "0"),
+             "mrp": ("reset", "vddio", "rst"), "mrn": ("reset", "0", "rst"), "mrc": ("0", "pw", "rst")}
+    found = {}
+    for device, (gate, source, drain) in nodes.items():
+        found[f"{device}_gate_v"] = max(max(abs(case.get(gate, 0.0) - case.get(source, 0.0)),
+                                            abs(case.get(gate, 0.0) - case.get(drain, 0.0))) for case in cases)
+    found["x_min_v"] = min(case["x"] for case in cases[:2])
+    return found
+
+
+def test_stress_deck_against_a_hand_calculation(tmp_path, stimulus, sizing_input):
+    deck = render("stress", stimulus, sizing_input)
+    (tmp_path / "cells.spice").write_text(STRESS_CELL)
+    lines = deck.splitlines()
+    (tmp_path / "run.sp").write_text("\n".join([lines[0], ".include cells.spice"] + lines[1:]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    printed = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = float(words[2])
+    expected = stress_by_hand()
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-3, abs=1e-3), name
+
+
+def test_stress_cases_drive_the_pad_both_ways(stimulus, sizing_input):
+    lines = render("stress", stimulus, sizing_input).splitlines()
+    sources = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("ipad")}
+    assert sources == {"ipad1": ["pad1", "0"], "ipad2": ["pad2", "0"], "ipad3": ["0", "pad3"]}
+    assert "vreset2 reset2 0 0" in lines

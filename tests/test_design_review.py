@@ -5,7 +5,9 @@ import pytest
 REVIEW = Path(__file__).parents[1] / "doc" / "design_review.rst"
 FINDINGS = ([f"R{number}" for number in range(1, 15)] + ["Case 1", "Case 2", "D1 well"]
             + ["ss_cold", "X at 3.0 V", "0.5 A at ss"] + [f"S{number}" for number in range(1, 8)] + [f"T{number}" for number in range(1, 6)]
-            + [f"R{number}" for number in range(15, 26)] + [f"A{number}" for number in range(1, 9)])
+            + [f"R{number}" for number in range(15, 26)] + [f"A{number}" for number in range(1, 9)]
+            + [f"R{number}" for number in range(26, 32)] + [f"B{number}" for number in range(1, 7)]
+            + [f"C{number}" for number in range(1, 9)])
 SEVERITIES = {"high", "medium", "low", "none"}
 
 

@@ -58,6 +58,26 @@ def test_probed_nets_take_the_schematic_names():
     assert "X9 w_1518_26896# xcore_c VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 ad=0.58" in text
 
 
+# The drain resistor's segments as Magic writes them from the kit's high_po generator
+SEGMENTS = """X15 D a_9418_31044# VSS sky130_fd_pr__res_high_po_0p35 l=9.43
+X47 X a_9418_30712# VSS sky130_fd_pr__res_high_po_0p35 l=9.43
+"""
+
+
+def test_resistor_segments_keep_three_nodes_and_their_length():
+    text, count = written(MAGIC.replace("C0 C", SEGMENTS + "C0 C"))
+    assert count == 3
+    lines = text.splitlines()
+    assert "X15 xcore_d a_9418_31044# VSS sky130_fd_pr__res_high_po_0p35 l=9.43" in lines
+    assert "X47 xcore_x a_9418_30712# VSS sky130_fd_pr__res_high_po_0p35 l=9.43" in lines
+
+
+def test_resistor_segment_without_its_model_fails():
+    garbled = SEGMENTS.replace(" sky130_fd_pr__res_high_po_0p35", "", 1)
+    with pytest.raises(extraction.ExtractionError, match="line 9: cannot read 'X15 D a_9418_31044# VSS l=9.43'"):
+        written(MAGIC.replace("C0 C", garbled + "C0 C"))
+
+
 def test_refuses_m_and_mult():
     for extra in (" m=2", " mult=3"):
         with pytest.raises(extraction.ExtractionError, match="m or mult"):

@@ -26,6 +26,7 @@ TAP = 0.29
 IMPLANT = 0.125
 GAP = 0.27                   # difftap.3, the smallest tap spacing
 PITCH = 0.51
+STRIPE_PITCH = 6.0           # between the diffusions of one device cell
 
 # met3 buses below and above the cells, one per net
 BUSES = {"PAD": 12.0, "PW": -10.0, "VSS": -12.0, "VDDIO": -14.0}
@@ -43,22 +44,24 @@ class Drawing:
     def square(self, layer, x, y, size, cell=None):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
 
-    def device(self, name, x0, junction, width=2.0, gate=False):
-        """A diffusion in its own cell with licons, li and a met2 riser to the PAD bus."""
+    def device(self, name, x0, junction, width=2.0, gate=False, stripes=1):
+        """Diffusions in their own cell, each with licons, li and a met2 riser to the PAD bus."""
         cell = self.layout.create_cell(name)
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, 0.0)))
-        self.box("diff", 0.0, 0.0, width, 4.0, cell)
-        self.box(junction, -IMPLANT, -IMPLANT, width + IMPLANT, 4.0 + IMPLANT, cell)
-        if gate:
-            self.box("poly", width - 0.75, -0.5, width - 0.25, 4.5, cell)
-        self.box("li", 0.2, 0.5, 0.8, 3.5, cell)
-        for y in (1.0, 1.5, 2.0, 2.5, 3.0):
-            self.square("licon", 0.5, y, 0.17, cell)
-        self.square("mcon", 0.5, 2.0, 0.17, cell)
-        self.box("met1", 0.3, 1.7, 0.7, 2.3, cell)
-        self.square("via", 0.5, 2.0, 0.15, cell)
-        self.box("met2", 0.3, 1.7, 0.7, BUSES["PAD"] + 0.3, cell)
-        self.square("via2", 0.5, BUSES["PAD"], 0.2, cell)
+        for index in range(stripes):
+            x = index * STRIPE_PITCH
+            self.box("diff", x, 0.0, x + width, 4.0, cell)
+            self.box(junction, x - IMPLANT, -IMPLANT, x + width + IMPLANT, 4.0 + IMPLANT, cell)
+            if gate:
+                self.box("poly", x + width - 0.75, -0.5, x + width - 0.25, 4.5, cell)
+            self.box("li", x + 0.2, 0.5, x + 0.8, 3.5, cell)
+            for y in (1.0, 1.5, 2.0, 2.5, 3.0):
+                self.square("licon", x + 0.5, y, 0.17, cell)
+            self.square("mcon", x + 0.5, 2.0, 0.17, cell)
+            self.box("met1", x + 0.3, 1.7, x + 0.7, 2.3, cell)
+            self.square("via", x + 0.5, 2.0, 0.15, cell)
+            self.box("met2", x + 0.3, 1.7, x + 0.7, BUSES["PAD"] + 0.3, cell)
+            self.square("via2", x + 0.5, BUSES["PAD"], 0.2, cell)
 
     def ring(self, inner, implant, net, gap=False, contacts=True, strap=True, bare_side=False):
         """Closed tap ring drawn as place.py draws it, strapped at its lower left corner to a bus."""
@@ -134,12 +137,32 @@ def junction_case(path, rings=({},), labelled=None, junction="nsdm"):
     return drawing.write(path)
 
 
-def island_case(path, ring=None, labelled=None):
-    """An NMOS-like diffusion with its source at PAD in an isolated P-well, in its P+ ring and the island's N+ ring."""
+def striped_case(path, outer=False):
+    """One device of two N+ stripes at PAD in the substrate, each in a P+ ring at VSS, as the generator draws DB."""
+    drawing = Drawing()
+    drawing.device("DEVA", 0.0, "nsdm", stripes=2)
+    for index in range(2):
+        x0 = index * STRIPE_PITCH
+        drawing.ring((x0 - 1.0, -1.0, x0 + 3.0, 5.0), "psdm", "VSS")
+    if outer:
+        drawing.ring((-3.0, -3.0, STRIPE_PITCH + 5.0, 7.0), "psdm", "VSS")
+    drawing.buses(["PAD", "VSS"])
+    return drawing.write(path)
+
+
+def island_case(path, ring=None, labelled=None, shared=False):
+    """An NMOS-like diffusion with its source at PAD in an isolated P-well, in its P+ ring and the island's N+ ring.
+
+    A shared case puts a second device in the same P+ ring.
+    """
     drawing = Drawing()
     drawing.device("MN", 0.0, "nsdm", width=3.0, gate=True)
-    drawing.ring((-1.0, -1.0, 4.0, 5.0), **{"implant": "psdm", "net": "PW", **(ring or {})})
-    hole = (-2.09, -2.09, 5.09, 6.09)
+    right = 4.0
+    if shared:
+        drawing.device("MM", 5.0, "nsdm", width=3.0, gate=True)
+        right += 5.0
+    drawing.ring((-1.0, -1.0, right, 5.0), **{"implant": "psdm", "net": "PW", **(ring or {})})
+    hole = (-2.09, -2.09, right + 1.09, 6.09)
     outer = (hole[0] - 1.7, hole[1] - 1.7, hole[2] + 1.7, hole[3] + 1.7)
     drawing.box("dnwell", hole[0] - 1.1, hole[1] - 1.1, hole[2] + 1.1, hole[3] + 1.1)
     for side in [(outer[0], hole[3], outer[2], outer[3]), (outer[0], outer[1], outer[2], hole[1]),
@@ -250,6 +273,27 @@ def test_two_devices_one_ring_missing_names_the_device(tmp_path, bare):
     name = "DEV" + "AB"[bare]
     assert missing(result) == [f"missing: P+ ring at VSS in the substrate around {name} "
                                f"(N+ diffusion at PAD in the substrate)"]
+
+
+def test_stripes_in_their_own_loops_without_an_outer_ring_fail(tmp_path):
+    result = run(striped_case(tmp_path / "cell.gds"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert missing(result) == ["missing: P+ ring at VSS in the substrate around DEVA "
+                               "(N+ diffusion at PAD in the substrate, no one loop around its 2 diffusions)"]
+
+
+def test_stripes_with_an_outer_ring_pass(tmp_path):
+    result = run(striped_case(tmp_path / "cell.gds", outer=True))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "rings_found = 3" in result.stdout
+
+
+def test_two_devices_in_one_body_ring_fail(tmp_path):
+    result = run(island_case(tmp_path / "cell.gds", shared=True))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert missing(result) == [f"missing: P+ ring at PW in the isolated P-well around {name} "
+                               f"(diffusion in the isolated P-well, shares its loop with {other})"
+                               for name, other in (("MN", "MM"), ("MM", "MN"))]
 
 
 def test_pad_diffusion_that_no_rule_covers_fails(tmp_path):
@@ -370,18 +414,21 @@ def test_fault_step_removes_the_ring_around_m1(tmp_path):
     assert "no guard_M1" in again.stderr
 
 
-# Listed miss: DB's own tap loops are closed, contacted P+ rings at VSS around
-# every stripe, so the rule per diffusion still holds when the drawn outer ring
-# guard_DB is gone. The check does not yet ask for one loop around the whole diode.
-@pytest.mark.xfail(strict=True, reason="the check passes DB without its drawn outer ring guard_DB")
-def test_removed_outer_ring_of_diode_b_fails(tmp_path):
+# DB's own tap loops hold one stripe each, so only guard_DB holds the whole diode.
+# Needs make layout first.
+@pytest.mark.parametrize("ring", ["guard_DB", "guard_DA"])
+def test_removed_outer_ring_of_a_pad_diode_fails(tmp_path, ring):
     top = BUILT["negative_sensor"]
     if not top.is_file():
         pytest.fail(f"{top.relative_to(ROOT)} missing, run make layout first")
     layout = db.Layout()
     layout.read(str(top))
-    layout.delete_cell(layout.cell("guard_DB").cell_index())
+    layout.delete_cell(layout.cell(ring).cell_index())
     copy = tmp_path / top.name
     layout.write(str(copy))
     result = run(copy)
     assert result.returncode == 1, result.stdout + result.stderr
+    assert rings_missing(result) == 1
+    name = ring.removeprefix("guard_")
+    expected = f"P+ ring at VSS in the substrate around {name} "
+    assert [line for line in missing(result) if expected in line], result.stdout

@@ -99,8 +99,11 @@ def test_diode_entries_carry_the_fingers():
     data = size.read_input(INPUT)
     sizing = size.Sizing(data, None, None, {})
     devices = size.build_devices(data, sizing, {"M1": (40.0, 10), "load": (16.0, 4), "D1": (1.0, 1), "M6": (7.0, 1),
-                                                "M7": (0.42, 1), "M3": (2.0, 1)}, (1.0, 1), 4.0, (1.0, 1), (20.0, 5))
+                                                "M7": (0.42, 1), "M3": (2.0, 1)}, (1.0, 1), 4.0, (1.0, 1), (20.0, 5),
+                                 (4, 9.43), {name: (0.42, 1) for name in ("MR", "MRP", "MRN", "MRC")})
     assert {key: devices["DB"][key] for key in ("w", "l", "nf")} == {"w": 1.0, "l": 45.0, "nf": 45}
+    assert {key: devices["RD"][key] for key in ("model", "w", "l", "nf")} == {
+        "model": "res_high_po_0p35", "w": 0.35, "l": 9.43, "nf": 4}
     assert devices["DA"]["model"] == "diode_pd2nw_05v5"
 
 

@@ -8,7 +8,7 @@ import pytest
 from allpin import schematic, sizes, topology
 
 ROOT = Path(__file__).parents[1]
-FIRST_PASS = ROOT / "design" / "negative_sensor" / "first_pass.toml"
+FIRST_PASS = ROOT / "tests" / "cases" / "sizes.toml"
 
 
 def edited(tmp_path, old, new):
@@ -42,7 +42,7 @@ def test_wrong_kit_fails(tmp_path):
 
 
 def test_unknown_model_fails(tmp_path):
-    with pytest.raises(sizes.SizesError, match=r"device\.M2A\.model"):
+    with pytest.raises(sizes.SizesError, match=r"device\.MRP\.model"):
         sizes.load(edited(tmp_path, 'model = "pfet_g5v0d10v5"', 'model = "pfet_g5v0d99v9"'))
 
 
@@ -90,6 +90,12 @@ def test_netlist_sizes_equal_the_sizes_file(tmp_path):
     subprocess.run(command, check=True, env={**os.environ, "HOME": str(home)})
     netlist = (tmp_path / "top.spice").read_text()
     for name, device in devices.items():
+        if device["model"] in topology.RESISTOR_MODELS:
+            for segment, nets in topology.segment_nets(name, topology.CORE_TERMINALS[name], device["nf"]):
+                line = re.search(rf"(?m)^X{segment} (.*)$", netlist)
+                assert line and tuple(line.group(1).split()[:3]) == nets, segment
+                assert f"sky130_fd_pr__{device['model']} L={device['l']:.6g} " in line.group(1), segment
+            continue
         line = re.search(rf"(?m)^X{name} (.*)$", netlist)
         assert line, name
         if device["model"].startswith("diode"):

@@ -228,7 +228,7 @@ def test_deviation_picks_the_larger_in_either_order():
 
 # A CALIBRATED FIGURE AGAINST A SEPARATE CALCULATION
 def test_printed_ss_figure_against_a_separate_calculation():
-    # tests/cases/tlp/ss_post.txt is the stand-in's post output at ss on the extracted cell.
+    # tests/cases/tlp/ss_post.txt is the post output of signoff's ss run of the built cell, with the committed curve.
     printed = {}
     for line in (CASES / "ss_post.txt").read_text().splitlines():
         name, _, value = line.partition(" = ")

@@ -148,3 +148,25 @@ def test_failed_rename_leaves_the_study_and_sizing_as_they_were(tmp_path, monkey
     assert [target.read_text() for target in targets] == [f"old {target.name}\n" for target in targets]
     assert sorted(path.name for path in out.iterdir()) == ["trim-study.md", "trim.json"]
     assert [path.name for path in sizing_out.parent.iterdir()] == ["sizing.json"]
+
+
+# UNTRIMMED NETLIST
+def test_untrimmed_netlist_carries_the_series_resistance_and_the_segments():
+    devices = json.loads((ROOT / "design" / "negative_sensor" / "sizing.json").read_text())["device"]
+    series = {"sky130_fd_pr__diode_pw2nd_05v5": ("rs_db", "rcn/100+rcp/200"),
+              "sky130_fd_pr__diode_pd2nw_05v5": ("rs_da", "rcp/100")}
+    netlist = trim.untrimmed_netlist(devices, 7.3, series)
+    assert ".param rs_db = {rcn/100+rcp/200}" in netlist and ".param rs_da = {rcp/100}" in netlist
+    diode = next(line for line in netlist.splitlines() if line.startswith("XDB "))
+    area = devices["DB"]["nf"] * devices["DB"]["w"] * devices["DB"]["l"]
+    assert diode.endswith(f"rs_int={{rs_db*{area:g}}}")
+    segments = [line.split() for line in netlist.splitlines() if "res_high_po" in line]
+    assert len(segments) == devices["RD"]["nf"]
+    assert segments[0][1] == "X" and segments[-1][2] == "D"
+    assert all(words[3] == "VSS" and words[-1] == f"l={devices['RD']['l']:g}" for words in segments)
+
+
+def test_untrimmed_netlist_without_a_diodes_resistance_fails():
+    devices = json.loads((ROOT / "design" / "negative_sensor" / "sizing.json").read_text())["device"]
+    with pytest.raises(trim.TrimError, match="no series resistance"):
+        trim.untrimmed_netlist(devices, 7.3, {"sky130_fd_pr__diode_pw2nd_05v5": ("rs_db", "1")})

@@ -5,6 +5,7 @@ import re
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 POLY = "sky130_fd_pr__res_xhigh_po_0p35"
+HIGH_PO = "sky130_fd_pr__res_high_po_0p35"
 DIFFUSION = 0.29  # source and drain length of the kit's generator, um
 
 
@@ -72,6 +73,20 @@ def drain_resistor(squares):
     return edit
 
 
+def drain_high_po(segments, length):
+    """The kit's high_po resistor (0.35 um wide) between M1's drain and X as equal segments in series."""
+    def edit(lines):
+        for index in m1_fingers(lines):
+            words = lines[index].split()
+            words[1:4] = ["xcore_d" if word == "xcore_x" else word for word in words[1:4]]
+            lines[index] = " ".join(words)
+        nodes = ["xcore_x"] + [f"rd_{index}" for index in range(1, segments)] + ["xcore_d"]
+        lines += [f"XRD{index} {nodes[index]} {nodes[index + 1]} VSS {HIGH_PO} l={length:g}"
+                  for index in range(segments)]
+        return lines
+    return edit
+
+
 def m1_kept(count):
     def edit(lines):
         fingers = m1_fingers(lines)
@@ -125,6 +140,23 @@ def well_reset(length=4.0):
     return edit
 
 
+def well_reset_clamped(reset_length=4.0, pull_down=(4.0, 0.5), clamp=(1.0, 0.5), pull_up=(0.42, 4.0)):
+    """MR as in well_reset, with its gate drive held within the oxide's rating during an event.
+
+    The inverter's NMOS (MRN) and a clamp NMOS (MRC, gate at VSS, from RST to PW) sit in the isolated
+    well. While PAD is below VSS the clamp pulls RST towards PW against the weak pull-up MRP, so MR's
+    gate never sees VDDIO plus diode B's drop, and MRN, far stronger than the clamp, holds RST near VSS
+    while RESET_N is high.
+    """
+    def edit(lines):
+        return lines + [
+            device("XMRP", PMOS, "rst", "RESET_N", "VDDIO", "VDDIO", *pull_up),
+            device("XMRN", NMOS, "rst", "RESET_N", "VSS", "xcore_pw", *pull_down),
+            device("XMRC", NMOS, "rst", "VSS", "xcore_pw", "xcore_pw", *clamp),
+            device("XMR", NMOS, "VSS", "rst", "xcore_pw", "xcore_pw", 0.42, reset_length)]
+    return edit
+
+
 CANDIDATES = {
     "present": [],
     "drain_25k": [drain_resistor(10)],
@@ -133,6 +165,12 @@ CANDIDATES = {
     "narrow_m1_reset": [m1_kept(1), stack_width(16), capacitor(4, 7), well_reset()],
     "drain_25k_reset": [drain_resistor(10), well_reset()],
     "drain_33k_reset": [drain_resistor(13), well_reset()],
+    # high_po, as allpin size gives it (4 segments of 9.43 um, 41.4 kohm at tt and 27 C)
+    "drain_hp_reset": [drain_high_po(4, 9.43), well_reset_clamped()],
+    # the same with the headroom held at high_po's least point too (ss, -40 C, low setting)
+    # the built cell's MRP with a wider clamp and pull-down, which hold MR's gate in the built layout
+    "drain_hp_reset_clamp2": [drain_high_po(4, 9.43),
+                              well_reset_clamped(pull_down=(4.0, 0.5), clamp=(2.0, 0.5), pull_up=(0.42, 2.0))],
 }
 STUDY = list(CANDIDATES)
 

@@ -9,46 +9,10 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from allpin.devices import DiodeCurve, Kit, TableError  # noqa: E402
-from allpin.size import highest_balanced  # noqa: E402
+from allpin.drain import operating_point  # noqa: E402
 
 NMOS5, PMOS5 = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 CORNERS = {"tt": 27, "ss": 27, "ff": 27, "tt_cold": -40, "tt_hot": 125}
-BISECTIONS = 40
-FLOOR = 1e-9  # A
-
-
-def drain_current(nmos, v_b, x, m1, drain_ohm):
-    """M1's current with a resistor between its drain and X, by bisection on the drain's height above PAD."""
-    if drain_ohm == 0:
-        return nmos.current(m1[1], m1[0], x + v_b, v_b)
-    low, high = 0.1, max(x + v_b, 0.1)
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if nmos.current(m1[1], m1[0], middle, v_b) > (x + v_b - middle) / drain_ohm:
-            high = middle
-        else:
-            low = middle
-    return (x + v_b - low) / drain_ohm
-
-
-def operating_point(nmos, pmos, v_b, vddio, m1, load, drain_ohm=0.0):
-    """X and M1's current where M1 (gate at VSS, source at PAD) meets the two-PMOS stack, by bisection on X.
-
-    m1 and load are (width, length) in um. M1's drain may fall to 0.1 V above PAD, the table's least VDS,
-    and the point is then returned as clamped.
-    """
-    def balance(x):
-        current = drain_current(nmos, v_b, x, m1, drain_ohm)
-        # below the table's least current the stack drops less than any tabled VSG, so X lies higher
-        if current < FLOOR:
-            return vddio - x, current
-        return vddio - 2 * pmos.vgs_for(current, load[1], load[0]) - x, current
-
-    low, high = 0.1 - v_b, vddio
-    if balance(low)[0] < 0:
-        return low, balance(low)[1], True
-    low = highest_balanced(balance, low, high)
-    return low, balance(low)[1], False
 
 
 def predictions(tables, rs_path, m1, load, drain_ohm=0.0, amps=5.0, vddio=3.3):
@@ -60,8 +24,8 @@ def predictions(tables, rs_path, m1, load, drain_ohm=0.0, amps=5.0, vddio=3.3):
         for point in ("low", "nominal", "top"):
             ohm = band[corner][f"{point}_ohm"]
             v_b = diode.drop(corner, amps) + ohm * amps
-            x, current, clamped = operating_point(kit(NMOS5, corner), kit(PMOS5, corner), v_b, vddio, m1, load,
-                                                     drain_ohm)
+            x, current, _, clamped = operating_point(kit(NMOS5, corner), kit(PMOS5, corner), v_b, vddio, m1, load,
+                                                        drain_ohm)
             rows.append((corner, point, ohm, v_b, x, current, clamped))
     return rows
 

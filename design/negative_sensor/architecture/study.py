@@ -35,10 +35,14 @@ POINTS = {
     "ss_rc_low": ("ss", 3.3, 27, "low", "ss_rc_low"),
     # the smallest R_D against the largest V_B (review finding A2), R_s of the nearest corners
     "ss_hot_3v0_rc_low": ("ss", 3.0, 125, "low", "tt_hot"),
-    "ss_cold_3v0_rc_low": ("ss", 3.0, -40, "low", "ss_cold"),
+    "ss_cold_3v0_rc_low": ("ss", 3.0, -40, "low", "ss_cold_3v0_rc_low"),
+    # high_po's least (low setting, -40 C) and its greatest (high setting, 125 C, ff's narrow poly)
+    "ss_cold_rc_low": ("ss", 3.3, -40, "low", "ss_cold_rc_low"),
+    "ff_hot_rc_high": ("ff", 3.3, 125, "high", "ff_hot_rc_high"),
 }
 ROWS = ["tt", "ss", "ff", "tt_cold", "tt_hot"]
-CROSSINGS = ["ss_cold", "ss_cold_3v0", "ff_hot_3v0", "ff_rc_high", "ss_rc_low"]
+CROSSINGS = ["ss_cold", "ss_cold_3v0", "ff_hot_3v0", "ff_rc_high", "ss_rc_low", "ss_cold_rc_low",
+             "ss_cold_3v0_rc_low", "ff_hot_rc_high"]
 BANDS = ["nominal", "low", "top"]
 
 # BENCHES
@@ -47,7 +51,7 @@ PLAN = {
     "pulses": ROWS + CROSSINGS,
     # The risetime runs at -40 C on the ss models crawl (doc/architecture-study.md), so the
     # crossings run it at the warm points only, and X at -40 C comes from the pulse stations.
-    "risetime": ROWS + ["ff_hot_3v0", "ff_rc_high", "ss_rc_low"],
+    "risetime": ROWS + ["ff_hot_3v0", "ff_rc_high", "ss_rc_low", "ff_hot_rc_high"],
     "swing": ROWS,
     "droop": ["ff_hot", "ff_hot_3v0"],
     "standby": ["ff_hot", "ff_hot_3v0", "tt"],

@@ -22,7 +22,7 @@ make         # tables, sizing, trim study, schematics, netlists, nominal curve, 
 make test    # the pytest tests, after the tables, diode B's sweep, the layouts and the extraction that some of them read
 ```
 
-Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml and the tables, and writes build/sizing/untrimmed.json and predictions.csv. `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration. `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of signoff's bench runs (doc/sizing-tool.md).
+Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml, the tables and diode B's series resistance (build/pad_diodes/rs.json), and writes build/sizing/untrimmed.json and predictions.csv. It sizes the drain resistor RD (the kit's high_po poly between M1's drain and X) and the gate drive of the well's reset switch MR, and predicts the readouts with RD and the nominal series resistance (doc/negative-sensor-build.md). `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, with the pad diodes' nominal series resistance, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration, on the project's extraction at tt, the cell as signoff simulates it. `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of signoff's bench runs (doc/sizing-tool.md).
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -30,7 +30,7 @@ The pad diodes' series resistance is part of the netlist that signoff simulates.
 
 `make standin`, outside CI, reruns signoff's pulse runs at the band's top and with the kit's junction alone (R_s = 0), with the temperature terms, and prints every verdict. CI runs `.ci/run`, which installs the Python package, sweeps the tables, sizes the block, computes the pad diodes' series resistance, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs the guard-ring check of both cells (`make guard-rings`, layout/guard_rings.py, doc/layout.md), builds the project's extraction, runs the tests, `signoff run` and `make report`, and prints signoff/pending and the time of each step.
 
-`make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note).
+`make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note). `python3 design/negative_sensor/architecture/stress.py` and `idle.py` run the gate-stress and headroom cases that signoff's corners do not reach (VDDIO 3.0 and 3.6 V, the band's top, RESET_N held low, a positive event) and a 1 A event after a long idle, on a candidate or on the built cell (`--candidate built`); signoff's own stress bench prints the same gate figures at the nominal case.
 
 ## Tools
 

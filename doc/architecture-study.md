@@ -96,6 +96,7 @@ Every pulse station is read at the nominal code 3. The trim only scales the read
 | drain_25k | R_D of 10 squares between M1's drain and X |
 | drain_25k_reset | drain_25k with the reset path MRP, MRN and MR |
 | drain_33k_reset | R_D of 13 squares, as two segments, with the reset path |
+| drain_hp_reset | R_D of the kit's high_po, four segments of 9.43 um (41.4 kohm at tt and 27 C), with the clamped reset path of the build (negative-sensor-build.md) |
 | narrow_m1 | M1 at one finger of 4 / 1, each stack half at 64 / 0.5 (16 fingers of 4 um) |
 | narrow_m1_limit | narrow_m1 with R_D of 2 squares and a diode-connected NMOS of 4 / 0.5 from VSS to M1's drain in the isolated P-well, which takes M1's current once the drain falls a threshold below VSS |
 | narrow_m1_reset | narrow_m1 with M6 at 4 / 7 and the reset path |
@@ -130,6 +131,9 @@ Only the present cell's area is measured (signoff's 2312.7 um²). The others are
 | drain_33k_reset | nominal | 70.5, 76.8, 92.5 | 34.2 (tt_hot) | 0.13 (tt_hot) | 0.60 (ss_rc_low) | 0.50, 5.00, 0.50, 5.00 | 4.50 (w10_5 tt) | 0.08 (tt_cold) |
 | drain_33k_reset | low | 65.7, 75.9, 89.4 | 38.4 (tt_hot) | 0.40 (tt_hot) | 1.42 (ss_rc_low) | 0.50, 5.00, 0.50, 5.00 | 4.50 (w10_5 tt) | 0.10 (tt_cold) |
 | drain_33k_reset | top | 79.4, 86.6, 136.1 | 1.3 (tt_cold) | 0.14 (tt_hot) | 0.12 (ff_rc_high) | 0.50, 2.25, 2.46, 5.00 | 3.34 (w10_5 tt_cold) | 0.03 (tt_cold) |
+| drain_hp_reset | nominal | 63.3, 66.9, 79.8 | 22.0 (tt_hot) | 0.06 (ff) | 0.50 (ss_cold_rc_low) | 0.50, 5.00, 0.50, 5.00 | 4.50 (w10_5 tt) | 0.10 (ff) |
+| drain_hp_reset | low | 61.8, 66.2, 77.3 | 32.5 (tt_hot) | 0.15 (tt_hot) | 1.31 (ss_cold_rc_low) | 0.50, 5.00, 0.50, 5.00 | 4.50 (w10_5 tt) | 0.12 (ff) |
+| drain_hp_reset | top | 69.0, 74.9, 115.7 | 1.4 (tt_cold) | 0.09 (tt) | 0.08 (ss_rc_low) | 0.50, 2.51, 2.08, 5.00 | 3.57 (w10_5 ff) | 0.03 (tt_cold) |
 | narrow_m1 | nominal | -0.0, 3.8, 53.2 | 10.8 (tt_hot) | 0.26 (tt_hot) | 0.50 (ff_hot_3v0) | 0.50, 1.67, 3.37, 5.00 | 2.09 (w10_5 ff) | 0.09 (ff) |
 | narrow_m1 | low | -0.0, 1.9, 43.6 | 14.3 (tt_hot) | 0.41 (tt_hot) | 0.62 (ff_hot_3v0) | 0.71, 1.74, 3.17, 5.00 | 2.41 (w10_5 ff) | 0.10 (ff) |
 | narrow_m1 | top | 11.7, 34.7, 212.7 | 2.4 (tt_hot) | 0.30 (tt_hot) | 0.25 (ff_hot_3v0) | 0.50, 1.23, 4.30, 5.00 | 0.88 (w10_5 ff) | 0.02 (ff) |
@@ -154,6 +158,9 @@ Only the present cell's area is measured (signoff's 2312.7 um²). The others are
 | drain_33k_reset | nominal | 4.15 (tt_cold) | 1.38 (ff_hot_3v0) | 0.0000047 (tt_hot) | 0.203 (ff_hot_3v0) | 0.40 (ss_cold_3v0) | 0.75 (ss_rc_low) | 1.91 (ss) | 0.59 (ss) | none | droop ff_hot (reltol=3e-3), droop ff_hot_3v0 (reltol=3e-3), pulses ss (reltol=3e-3), risetime ff (reltol=3e-3), risetime ff_hot_3v0 (reltol=3e-3), risetime ff_rc_high (reltol=3e-3), risetime ss (reltol=3e-3), risetime ss_rc_low (reltol=3e-3), risetime tt (reltol=3e-3), risetime tt_cold (reltol=3e-3), risetime tt_hot (reltol=3e-3) |
 | drain_33k_reset | low | 4.91 (tt_cold) | 1.41 (ff_hot_3v0) | 0.0000054 (tt_hot) | 0.203 (ff_hot_3v0) | 0.41 (ss_cold_3v0) | 0.77 (ss_rc_low) | 1.76 (ss_cold_3v0) | 0.57 (ss) | none | droop ff_hot (reltol=3e-3), droop ff_hot_3v0 (reltol=3e-3), pulses ss_rc_low (reltol=3e-3), risetime ff (reltol=3e-3), risetime ff_hot_3v0 (reltol=3e-3), risetime ff_rc_high (reltol=3e-3), risetime ss (reltol=3e-3), risetime ss_rc_low (reltol=3e-3), risetime tt (reltol=3e-3), risetime tt_cold (reltol=3e-3), risetime tt_hot (reltol=3e-3) |
 | drain_33k_reset | top | 5.37 (ss) | 1.29 (ff_hot_3v0) | 0.0000027 (tt_hot) | 0.203 (ff_hot_3v0) | 0.23 (ss_cold_3v0) | 0.54 (ss) | 4.34 (ff_rc_high) | 0.73 (ss) | none | droop ff_hot (reltol=3e-3), droop ff_hot_3v0 (reltol=3e-3), risetime ff (reltol=3e-3), risetime ff_hot_3v0 (reltol=3e-3), risetime ff_rc_high (reltol=3e-3), risetime ss (reltol=3e-3), risetime ss_rc_low (reltol=3e-3), risetime tt (reltol=3e-3), risetime tt_cold (reltol=3e-3), risetime tt_hot (reltol=3e-3) |
+| drain_hp_reset | nominal | 4.43 (tt_cold) | 1.58 (ff_hot_3v0) | 0.0000048 (tt_hot) | 0.202 (ff_hot_3v0) | 0.38 (ss_cold_3v0_rc_low) | 0.78 (tt_cold) | 1.92 (ff_hot_rc_high) | 0.58 (ss) | none | pulses ff_rc_high (reltol=3e-3), pulses ss_rc_low (reltol=3e-3) |
+| drain_hp_reset | low | 5.19 (tt_cold) | 1.59 (ff_hot_3v0) | 0.0000055 (tt_hot) | 0.202 (ff_hot_3v0) | 0.39 (ss_cold_3v0_rc_low) | 0.79 (tt_cold) | 1.77 (ss_cold) | 0.57 (tt_cold) | none | pulses ff_rc_high (reltol=3e-3), pulses ss (reltol=3e-3), pulses ss_rc_low (reltol=3e-3) |
+| drain_hp_reset | top | 4.90 (ss) | 1.50 (ff_hot_3v0) | 0.0000038 (tt_hot) | 0.202 (ff_hot_3v0) | 0.23 (ss_cold_3v0) | 0.62 (ss) | 5.35 (ff_hot_rc_high) | 0.72 (ss) | none | pulses ss_cold_3v0 (reltol=3e-3), risetime ss (reltol=2e-3 method=gear) |
 | narrow_m1 | nominal | 12.46 (tt) | 5.56 (ff_hot_3v0) | 10.00 (tt) | 0.201 (ff_hot) | 0.36 (ss_cold_3v0) | 0.87 (tt_cold) | 1.91 (ss) | 0.89 (tt_cold) | none | risetime tt (reltol=2e-3 method=gear) |
 | narrow_m1 | low | 12.86 (tt_hot) | 6.59 (ff_hot_3v0) | 10.00 (tt) | 0.201 (ff_hot) | 0.42 (ss_cold_3v0) | 0.92 (tt_cold) | 1.76 (ss_cold) | 0.89 (tt_cold) | none | risetime tt (reltol=2e-3 method=gear) |
 | narrow_m1 | top | 9.29 (ff) | 2.30 (ff_hot_3v0) | 0.0000345 (tt_hot) | 0.201 (ff_hot) | -0.33 (ss_cold_3v0) | -0.00 (ss) | 4.34 (ss) | 0.91 (tt_cold) | none | pulses ss (reltol=3e-3) |
@@ -192,6 +199,12 @@ Its misses are listed, and each goes to the build issue or stays in signoff/pend
 - MR's gate oxide sees up to 7.6 V when RESET_N is low during a 5 A event at the band's top (A3).
 
 The narrow-M1 candidates give a readout without pedestal (0 uA at 0.5 A and 53 uA at 5 A at tt) whose calibrated error stays within 0.46 A over the band at the five corners, but the 0.5 A pulse reads nothing, so normal_swing fails (ratio 10, the bench's ceiling, at tt), the 20 ns rise moves the 5 A readout by 11.8 to 13.5 %, and X falls to -0.33 V at ss, -40 C, 3.0 V and the band's top. narrow_m1_limit holds X there (0.14 V), but its limit flattens the top of the curve and cal_error_a reaches 0.96 A at the band's top. The present cell misses calibrated_error at every point of the band (0.50 to 0.81 A) and leaves X at -4.15 V at the top.
+
+## The build's resistor: high_po
+
+The build takes R_D from the kit's high_po (0.35 um wide) in place of xhigh_po, because ngspice applies the temperature terms of high_po's body and drops those of xhigh_po's (A1, R26). R_D then rises with temperature, so it is least at the low setting, ss's wide poly and -40 C, and the crossings gain ss_cold_rc_low, ss_cold_3v0_rc_low and ff_hot_rc_high. We ran drain_hp_reset, the first length that `allpin size` gave (four segments of 9.43 um, 41.4 kohm at tt and 27 C), with the clamped reset path of the build, before anything was drawn: `study.py drain_hp_reset`, on the extraction of cf258ed's layout, with no length scaling since ngspice carries the terms itself. The runs that voided at reltol 2e-3 finished at 3e-3, and the crawling top risetime run at ss with gear (last column above).
+
+drain_hp_reset holds every binding row at the five corners at the band's low end, nominal and top, as drain_33k_reset does, and holds calibrated_error with more room (0.15 A against 0.40 A at the low end, both at tt_hot), because R_D now rises at 125 C where xhigh_po fell. It holds the same rows, so the build takes it. At its least R_D the crossings miss calibrated_error as drain_33k_reset's did at its own least: 0.50 A at the nominal and 1.31 A at the low end at ss_cold_rc_low, where V_B(1 A) lies at the knee. X at 5 A stays at 0.23 V or more at every pulse point. M1's gate-source voltage reaches 5.35 V at ff_hot_rc_high and the band's top, past the 5.0 V rating, because diode B's top R_s is largest at the high setting and 125 C, a point that no earlier crossing ran. The build then resized R_D to five segments of 8.21 um (45.7 kohm) once the sizing held the knee at 3.6 V (review finding B2); its figures are signoff's, in negative-sensor-build.md.
 
 ## The P-well between events
 

@@ -30,13 +30,13 @@ A device with L below 0.26 um must keep one finger. For shorter gates the genera
 
 ## Devices and rings
 
-Every device that is not pad-facing keeps the generator's guard ring, which is its body tap. The body net reaches that ring through one contact stack at the ring's lower left corner. M1, MB1, MB2, DA and DB are drawn without it and get the rings below.
+Every MOS device that is not pad-facing keeps the generator's guard ring, which is its body tap. The body net reaches that ring through one contact stack at the ring's lower left corner. M1, MB1, MB2, MR, MRN, MRC, DA and DB are drawn without it and get the rings below. The drain resistor RD has no ring of its own, because its body is the substrate at VSS (see "Drain resistor").
 
 The pad diodes have their own taps as well. The generator puts a tap stripe on both sides of every junction stripe and joins the stripes at both ends, so each array is enclosed by a tap loop of its own. For DB that loop is P+ at VSS, the same type and net as its outer ring, and guard_DB is kept anyway as the drawn outer ring of a pad-facing device (see "Guard-ring check"). For DA the loop is N+ in the nwell, and only guard_DA collects in the substrate outside it.
 
 | Ring | Around | Type | Net | Cell |
 |---|---|---|---|---|
-| Body ring in the isolated P-well | M1, MB1, MB2, one each | P+ tap | PW | guard_M1, guard_MB1, guard_MB2 |
+| Body ring in the isolated P-well | M1, MB1, MB2, MR, MRN, MRC, one each | P+ tap | PW | guard_M1, guard_MB1, guard_MB2, guard_MR, guard_MRN, guard_MRC |
 | Deep N-well tap ring | the island | N+ tap in the nwell ring | VDDIO | negative_sensor_core |
 | Tap stripes and end lines (generator) | every junction stripe of DB | P+ tap | VSS | DB |
 | Outer ring | DB | P+ tap | VSS | guard_DB |
@@ -51,17 +51,27 @@ The island is a deep N-well whose nwell ring reaches 1.1 um inside and 0.6 um ou
 
 The core has three rows, from the bottom:
 
-- the PMOS row (M2A, M2B, D1, M7, M3, M6), with 2.05 um between nwells because HV nwells need 2.0 um. M2B's nwell is at K and D1's at X, the others at VDDIO.
-- the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2 and switches MS0 to MS2)
-- the deep N-well island with M1, MB1 and MB2 side by side.
+- the PMOS row (M2A, M2B, D1, M7, M3, M6, MRP). HV nwells on different nets are 2.05 um apart because the rule is 2.0 um. M2B's nwell is at K and D1's at X, the others at VDDIO. Neighbours whose nwells are both at VDDIO (M7, M3, M6 and MRP) abut, so their wells merge and the generators' N+ rings stay 0.66 um apart.
+- the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2, switches MS0 to MS2, and the drain resistor RD at its right end)
+- the deep N-well island with M1, MB1, MB2, MR, MRN and MRC side by side.
 
-The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes (the gap is 21.5 um). The script adds space if a larger PMOS row ever needs it.
+The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes (the gap is 20.0 um). The script adds space if a larger PMOS row ever needs it.
 
-The island is sized from its devices. Each of M1, MB1 and MB2 sits 0.4 um inside its own P+ ring, the rings are 0.7 um apart and centred on the tallest one, and the nwell ring follows 0.8 um outside them. With the present sizes the island's nwell ring is 30.16 um by 11.03 um, and M6 in the PMOS row sets the width of the core.
+The island is sized from its devices. Each device sits 0.4 um inside its own P+ ring, the rings are 0.7 um apart and centred on the tallest one, and the nwell ring follows 0.8 um outside them. With the provisional sizing the island's nwell ring is 50.70 um by 11.03 um and sets the width of the core.
 
-Each row has a routing channel below it for sources, drains and body rings, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel, and each of PAD, VSS and VDDIO, has a met4 column at the right edge of the core that connects its tracks. The columns are 0.4 um wide at a 0.8 um pitch.
+Each row has a routing channel below it for sources, drains, body rings and the resistor's ends, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel has a met4 column that connects its tracks. Nothing else in the core uses met4, so these columns run over the rows, each placed where its tracks need the least extension and 0.8 um from the others. PAD, VSS and VDDIO have their columns at the right edge of the core, because they continue down into the top cell. The columns are 0.4 um wide.
 
-With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing and the trim study's legs (M1 of 15 fingers) it is 2312.7 um2 (signoff run, figure negative_sensor_core.area_um2). M1's fifteenth finger came with the fingered diode B, whose larger perimeter lowers its drop in the diode sweep, and with 14 fingers the core was 2308.9 um2.
+### Drain resistor
+
+RD is drawn as `nf` segments of the kit's sky130_fd_pr__res_high_po_0p35, each one call of `sky130::sky130_fd_pr__res_high_po_0p35_draw` with `nx` = 1, no guard ring and its own end contacts (licon, li, mcon and met1 over each 2 um end). The generator draws one segment, RD.gds, and `place.py` places it `nf` times, turned to lie along x and stacked at 0.83 um, the generator's own pitch for `nx` > 1 (poly 0.48 um apart). The rpm layers of neighbouring segments overlap, and one psdm box covers the stack, because separate psdm boxes would be 0.26 um apart against a rule of 0.38 um.
+
+Each segment's far end is joined to the next one's on met1, on alternate sides, so Magic extracts `nf` resistors in series that LVS matches one to one with RD0 to RD{nf-1} of the schematic. X lands on the outer end of the lowest segment and D on the far end of the highest, both on via1 into the channel below the NMOS row. With an even count both ends are on the left, and D then drops at the inner end of its strip to keep clear of X's wire. The segments lie over the substrate outside any well, so Magic gives every segment its body at VSS through the NMOS row's guard rings.
+
+The stack is the segment length plus 4.56 um long and (nf - 1) x 0.83 + 1.27 um tall. With 4 segments of 9.43 um it is 13.99 um by 3.76 um and fits below the height of M5 in the NMOS row.
+
+With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing and the trim study's legs (M1 of 15 fingers) it was 2312.7 um2 (signoff run, figure negative_sensor_core.area_um2). M1's fifteenth finger came with the fingered diode B, whose larger perimeter lowers its drop in the diode sweep, and with 14 fingers the core was 2308.9 um2.
+
+The drain resistor and the reset devices widen the island by 20.5 um. With the columns still at the right edge the core was 59.79 um by 53.06 um (3172 um2). Placing the inner columns over the rows and merging the VDDIO wells brought it to 54.19 um by 48.23 um, or 2613.3 um2 (signoff run of drc and lvs, figure negative_sensor_core.area_um2), with the provisional sizing build/provisional/sizing.json (RD 4 segments of 9.43 um, MR 0.42/4, MRP 0.42/2, MRN 3/0.5, MRC 0.42/0.5). The same placement with 6 segments of 12 um and MRN, MRC and MRP 4 um wide (MRP 4/4) gave 55.42 um by 49.47 um (2741 um2) and no Magic DRC error in the core.
 
 D1's source (node C) reaches a short met2 bar below D1. One met2 wire with its via2 leaves that bar for the C track. That wire is the cell `d1_c_link`, so it is the only path from D1 to C. D1's well is at X and goes to the X track on its own. `tests/faults/open_d1.py` deletes that cell from both built GDS files for the open_d1 fault.
 
@@ -116,11 +126,11 @@ The outer rings and the core's connections are not counted. tests/test_pad_diode
 
 ## Top cell
 
-From the bottom, the top cell holds the VSS bus, DB and DA side by side under the PAD plate, the VDDIO bus and the core. Both buses run the full width of the cell. DB's tap plate reaches down under the VSS bus and DA's up under the VDDIO bus, so DB's current leaves the cell on VSS and DA's on VDDIO without crossing the other diode. The cell is 172.94 um by 178.51 um.
+From the bottom, the top cell holds the VSS bus, DB and DA side by side under the PAD plate, the VDDIO bus and the core. Both buses run the full width of the cell. DB's tap plate reaches down under the VSS bus and DA's up under the VDDIO bus, so DB's current leaves the cell on VSS and DA's on VDDIO without crossing the other diode. The cell is 172.94 um by 178.21 um.
 
 DB's outer ring reaches its tap plate through contact stacks on all four sides. DA's outer ring lies under DA's VDDIO plate, so it reaches the VSS bus from its lower side, through contact stacks to a met4 bar and a via4 row. The core's PAD, VSS and VDDIO columns continue down on met4 under the VDDIO bus. VDDIO's column lies between the other two, so it jogs on met3 under the VSS column to a met4 landing with two via4 on the bus.
 
-The port labels of PAD, VSS and VDDIO are on met5, at the left end of the PAD plate and of the buses. The other ports, and the probed nets C, X, PW and Y, are labelled again in the top cell on the core's met3 tracks, so they keep their names after extraction.
+The port labels of PAD, VSS and VDDIO are on met5, at the left end of the PAD plate and of the buses. The other ports, and the probed nets C, X, PW, Y, D and RST, are labelled again in the top cell on the core's met3 tracks, so they keep their names after extraction.
 
 ## Guard-ring check
 
@@ -128,33 +138,37 @@ The port labels of PAD, VSS and VDDIO are on met5, at the left end of the PAD pl
 
 | Diffusion | Ring it needs |
 |---|---|
-| in the isolated P-well (M1, MB1, MB2) | P+ ring at PW inside the deep N-well, and the island's N+ ring at VDDIO in the nwell |
+| in the isolated P-well (M1, MB1, MB2, MR, MRN, MRC) | P+ ring at PW inside the deep N-well, and the island's N+ ring at VDDIO in the nwell |
 | N+ at PAD in the substrate (DB) | P+ ring at VSS outside nwell and deep N-well |
 | P+ at PAD in an nwell (DA) | N+ loop at VDDIO in that nwell, and P+ ring at VSS outside it |
 
-On the build of this change it found every ring of the table in "Devices and rings", 4 in negative_sensor_core and 8 in negative_sensor, with `rings_missing = 0`. The check takes about 5 s. tests/test_guard_rings.py builds small cells in the test (a gap of 0.27 um, the smallest tap spacing of the kit's deck, contacts removed on the whole ring or one side, a cut strap, the wrong implant, two devices with one ring missing in each order, missing and garbled files) and compares the count on the built top cell with the table above.
+A device is the instance that holds the diffusions, and the check also asks how one loop of each ring holds it, as the ring table in "Devices and rings" draws them:
 
-The no_guard_ring fault (`tests/faults/no_guard_ring.py`) deletes guard_M1 from both built GDS files, and the check then reports the P+ ring at PW around M1 missing in each.
+- A P+ ring at PW must hold all of its device in one loop and no other device, so every device in the island has a body ring of its own.
+- The island's N+ ring and a P+ ring at VSS must hold all diffusions of the device in one loop, and may hold other devices too. DB's and DA's own tap loops hold one stripe each, so only guard_DB and guard_DA pass as the rings at VSS.
+- The N+ loops in a diode's nwell may hold one diffusion each.
 
-DB's own tap loops are closed, contacted P+ rings at VSS around every stripe, so the check still passes when the outer ring guard_DB is deleted. It does not ask for one loop around a whole diode. That case is kept in tests/test_guard_rings.py as a strict expected failure.
+On the build of this change it found every ring of the table in "Devices and rings", 7 in negative_sensor_core and 11 in negative_sensor, with `rings_missing = 0`. The check takes about 5 s. tests/test_guard_rings.py builds small cells in the test (a gap of 0.27 um, the smallest tap spacing of the kit's deck, contacts removed on the whole ring or one side, a cut strap, the wrong implant, two devices with one ring missing in each order, two devices in one body ring, a device of two stripes with and without an outer loop, missing and garbled files) and compares the count on the built top cell with the table above.
+
+The no_guard_ring fault (`tests/faults/no_guard_ring.py`) deletes guard_M1 from both built GDS files, and the check then reports the P+ ring at PW around M1 missing in each. With guard_DB or guard_DA deleted from the built top cell, the check reports the P+ ring at VSS around that diode missing.
 
 ## Where M1's source and gate connect
 
-M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column at x = 42.56 um. The column meets DB's met4 PAD plate at the top edge of the array.
+M1's source (PAD) goes down on met2 to the PAD track below the island and along met3 to the core's PAD column at x = 52.29 um in the top cell. The column meets DB's met4 PAD plate at the top edge of the array.
 
-M1's gate (VSS) goes up to the VSS track above the island and reaches the core's VSS column at x = 44.16 um. The column ends above DB's outer ring and lands on DB's tap plate through two via3.
+M1's gate (VSS) goes up to the VSS track above the island and reaches the core's VSS column at x = 53.89 um. The column ends above DB's outer ring and lands on DB's tap plate through two via3.
 
 In a negative event DB's current enters its tap plate from the VSS bus below the array and leaves it into the tap stripes, so the plate carries none of it above the array, where M1's gate lands. M1 therefore sees DB's junction voltage, the drops in DB's contacts and via stacks, and the plate's drop across the array, and none of the bus. M1's source sees the PAD plate at DB's top edge. The pad's own metal should land on the PAD plate over DB, because any PAD plate between the landing and DB adds its drop to the sensed voltage during a negative event.
 
 ## Status
 
-Sign-off of DRC and LVS from `make signoff` (`signoff run signoff/negative_sensor.toml`) with the tool's sizing:
+Sign-off of DRC and LVS from `signoff run signoff/negative_sensor.toml --only drc,lvs` on the build from the provisional sizing build/provisional/sizing.json:
 
 | Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
 |---|---|---|---|
-| negative_sensor_core | 0 violations | 17 devices and 8 ports match | 2313 um2 |
-| negative_sensor | 0 violations | 19 devices and 8 ports match | 30870 um2 |
+| negative_sensor_core | 0 violations | 25 devices and 8 ports match | 2613 um2 |
+| negative_sensor | 0 violations | 27 devices and 8 ports match | 30818 um2 |
 
-The device counts take the parallel fingers of a device as one, also the 45 diodes of each pad diode. The spec row core_area passed at 2312.7 um2 in the same run, with the tool's sizing and the trim study's legs. The pad plates and buses raise the extracted wiring capacitance of the top cell from 604 fF to 4038 fF. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
+The device counts take the parallel fingers of a device as one, also the 45 diodes of each pad diode, and count each of RD's 4 segments. Before the drain resistor and the reset devices, `make signoff` with the tool's sizing gave 17 and 19 devices, a core of 2313 um2 and a top cell of 30870 um2, and the spec row core_area passed at 2312.7 um2. In that run the pad plates and buses raised the extracted wiring capacitance of the top cell from 604 fF to 4038 fF. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
 
-With `tests/faults/open_d1.py` applied, LVS fails on both cells: node C splits into C and a net that holds only D1's source. The faults check of the same run caught it.
+With `tests/faults/open_d1.py` applied, LVS failed on both cells in that run: node C splits into C and a net that holds only D1's source, and the faults check caught it. On the present build, Magic's extraction of the faulted core again leaves D1's source on a net of its own.

@@ -20,6 +20,9 @@ The junction edge of 4140 um carries 1.21 mA/um at 5 A. The kit's rs_int read pe
 | ff_hot_3v0 | 0.4326 | 0.0816 | 0.0816 | 0.1087 | 0.5142 |
 | ff_rc_high | 0.5293 | 0.1662 | 0.1662 | 0.1993 | 0.6955 |
 | ss_rc_low | 0.3056 | 0.0755 | 0.0755 | 0.0946 | 0.3811 |
+| ss_cold_rc_low | 0.2434 | 0.0733 | 0.0733 | 0.0885 | 0.3168 |
+| ss_cold_3v0_rc_low | 0.2434 | 0.0733 | 0.0733 | 0.0885 | 0.3168 |
+| ff_hot_rc_high | 0.7493 | 0.1800 | 0.1800 | 0.2268 | 0.9292 |
 
 ## diode_a (sky130_fd_pr__diode_pd2nw_05v5, 2025 um2)
 
@@ -37,6 +40,9 @@ The junction edge of 4140 um carries 1.21 mA/um at 5 A. The kit's rs_int read pe
 | ff_hot_3v0 | 0.1841 | 0.0475 | 0.0475 | 0.0590 | 0.2317 |
 | ff_rc_high | 0.2220 | 0.1169 | 0.1169 | 0.1308 | 0.3390 |
 | ss_rc_low | 0.1513 | 0.0447 | 0.0447 | 0.0542 | 0.1960 |
+| ss_cold_rc_low | 0.1420 | 0.0430 | 0.0430 | 0.0519 | 0.1851 |
+| ss_cold_3v0_rc_low | 0.1420 | 0.0430 | 0.0430 | 0.0519 | 0.1851 |
+| ff_hot_rc_high | 0.2702 | 0.1245 | 0.1245 | 0.1413 | 0.3946 |
 
 ## Diode B at the band's ends
 
@@ -48,3 +54,4 @@ The junction edge of 4140 um carries 1.21 mA/um at 5 A. The kit's rs_int read pe
 | tt_cold | 0.001 | 0.048 | 3.191 |
 | tt_hot | 0.029 | 0.047 | 4.379 |
 | ff_hot |  |  | 3.369 |
+| ss_cold |  |  | 3.871 |

@@ -1,0 +1,114 @@
+# Build of the chosen negative sensor
+
+We build the circuit that the architecture study chose (drain_33k_reset in architecture-study.md) with two changes: the drain resistor RD is the kit's high_po poly in place of xhigh_po, and MR's gate drive holds every gate within its rating during an event with RESET_N low. The trim study and the nominal curve N are taken with the pad diodes' nominal series resistance, as signoff simulates the cell.
+
+## Circuit
+
+| Device | Kit device | D G S B (resistor: ends, body) | Size (W/L um) |
+|---|---|---|---|
+| M1 | nfet_g5v0d10v5 | D, VSS, PAD, PW | 60/1, 15 fingers (unchanged) |
+| RD | res_high_po_0p35, five segments in series | X to D, body VSS | 0.35/8.21 each |
+| MR | nfet_g5v0d10v5 | VSS, RST, PW, PW | 0.42/4 |
+| MRP | pfet_g5v0d10v5 | RST, RESET_N, VDDIO, VDDIO | 0.42/2 |
+| MRN | nfet_g5v0d10v5, in PW | RST, RESET_N, VSS, PW | 4/0.5 |
+| MRC | nfet_g5v0d10v5, in PW | RST, VSS, PW, PW | 2/0.5 |
+
+Every other device keeps its size (design/negative_sensor/sizing.json). MR, MRN and MRC sit in the isolated P-well, each inside its own P+ ring, and RD lies over the substrate in the NMOS row (layout.md).
+
+## Drain resistor
+
+ngspice applies the temperature terms of high_po's body, a plain resistor model (tc1 0.514e-3/K, tc2 1.22e-6/K² about 30 C), and drops those of xhigh_po's voltage-dependent body. With high_po every signed-off run carries RD at its own temperature. RD rises with temperature, so its least value is at the low resistor setting, the widest poly (ss) and -40 C, and its greatest at the high setting, ff's narrow poly and 125 C (0.80 and 1.24 times its tt value at 27 C). `allpin.poly` evaluates the kit's subcircuit (one head and the body) from the kit's model and parameter files, within 0.2 % of ngspice at those three points and at tt at -40 and 125 C (tests/test_drain.py).
+
+`allpin size` takes the least total length of 0.35 um poly for which, with RD at the low setting, the corner's poly width and the corner's temperature:
+
+- X at 5 A, the band's top R_s and VDDIO 3.0 V stays at or above 0.2 V (the headroom) at every corner of the specification and at RD's least point (ss, -40 C, the low setting, with diode B's R_s at the same setting, ss_cold_rc_low), and
+- M1 is already below its saturation voltage at 1 A, the band's low end R_s and VDDIO 3.6 V at every corner of the specification, so the knee where RD takes over lies below 1 A.
+
+A larger RD raises X and lowers the knee, so the least length that holds both is found by bisection and split into equal segments of at most 10 um. The knee at 3.6 V binds at the hot corners and sets five segments of 8.21 um. The headroom alone would have taken four of 9.43 um, the first length, which the study ran (architecture-study.md). RD's least point then leaves X at 0.293 V by the tool.
+
+| RD (kohm) | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt, built netlist in ngspice | 44.46 | 45.66 | 48.24 |
+| tt, allpin.poly | 44.46 | 45.66 | 48.24 |
+
+The built netlist's figures are an ngspice deck of the extraction's five RD lines at tt. Over the corners' own settings RD spans 37.8 to 56.7 kohm, and 36.8 kohm at the least point.
+
+The readout's slope from 1 A to 5 A and M1's charge at 1 A within the 10 ns plateau bound RD from above. The tool reports both at RD's greatest (the high setting), and both miss its own targets at some corners: M1 delivers 1.14 to 1.47 times the charge that C needs at tt, ss and tt_cold against a margin of 1.5, and the slope is 1.64 and 1.89 uA/A at ff_hot and ff against 2 uA/A (build/sizing/untrimmed.json, unmet). The rows judge what that costs: rise_time and calibrated_error hold at every corner in signoff's runs below.
+
+The review of this plan (B1) ran X at ss, -40 C and 3.0 V with RD at its least but diode B's top R_s at the high setting (V_B 3.87 V), and found 0.135 V. The kit's corners move the poly and the well sheets together, and at the same low setting the tool gives 0.266 V and the study's run 0.260 V for four segments of 9.43 um. We do not size for the mixed case, a well sheet at its high and poly at its low setting. X stays above VSS there.
+
+## MR's gate drive
+
+The study drove MR's gate RST from an inverter of RESET_N between VDDIO and VSS. With RESET_N low during a negative event, RST sits at VDDIO while PW follows PAD down, so MR's gate-source voltage reached VDDIO plus diode B's drop (7.6 V at the band's top, A3).
+
+In the build MRC (gate at VSS, drain RST, source PW) turns on once PAD falls a threshold below VSS, as MB2 does, and pulls RST down against the weak pull-up MRP. RST does not follow PW all the way: once RST falls below VSS, MRN conducts from VSS into RST, so RST settles near -2.2 V while PW is at -4.4 V, and MR stays on at about 2.2 V (review finding B3). With RESET_N high MRN, stronger than MRC, holds RST near VSS, which keeps MRP's gate-drain voltage near VDDIO, while MRC and MRN carry 0.4 to 0.6 mA from VSS into PW (B4). MRN's body is PW, so its drain junction cannot forward bias when RST falls below VSS. At rest and during a normal swing PW sits at VSS, MRC is off and the inverter works as before.
+
+`allpin size` gives MRC six times MRP's current at the onset of the overstress (diode B's drop at the rating less the highest VDDIO, 1.4 V), because RST lags PW on a 200 ps edge: with a clamp of 1.6 times the pull-up (0.42/0.5) the first built cell let MR's gate reach 5.38 V. MRN carries MRC's current at the largest drop (4.40 V, taken at the tables' 3.3 V) with RST within 0.6 V of VSS. MR is the least width at 0.42/4 um, which discharges the well's 12 fC in the 50 ns reset with a margin of 6 to 14.
+
+The gate rating is 5.0 V between gate and source or drain in every case run, for every g5v0d10v5 device, and 5.5 V the device's limit.
+
+## Gate stress and headroom
+
+`design/negative_sensor/architecture/stress.py` drives one 5 A event (30 ns, 200 ps edges, 50 ohm from PAD to ground) into a single sensor and reads, for each 5 V device, the largest |VGS| and |VGD| over the 200 ns run, and X's least voltage. It runs at tt, ss, ff, tt_cold, tt_hot, ff_hot and ss_cold, at VDDIO 3.0, 3.3 and 3.6 V, and at the nominal and top R_s of rs.json, for three events:
+
+- negative: current pulled out of PAD at 100 ns, RESET_N low until 50 ns
+- negative_reset: the same with RESET_N held low until 170 ns, past the event
+- positive: current pushed into PAD, through diode A to VDDIO, RESET_N low until 50 ns
+
+The edges are given to ngspice as breakpoints 5 ps apart. As M1 turns on, its drain D rises by about 1.4 V for some 40 ps, and ngspice's own step misses most of that peak (M1's VGD at tt, 3.3 V and the top R_s reads 3.96 V without the breakpoints in build/stress/edge_check and 4.37 V with them).
+
+We ran drain_hp_reset on the present cell's extraction as the study had it (build/stress/present_extraction.spice, which writes the same candidate netlists as the study's runs) and the built cell on a copy of its extraction (build/stress/built_extraction.spice, `--candidate built`). The largest of |VGS| and |VGD| over the 126 cases:
+
+| Device | drain_hp_reset (V) | Built cell (V) | Built cell, MRC 2/0.5 and MRN 4/0.5 (V) |
+|---|---|---|---|
+| M1, negative events | 4.78 (VGD, negative, tt_hot, 3.6 V, top) | 4.34 (VGS, negative_reset, ss, 3.3 V, top) | 4.34 |
+| M1, MB1, MB2, positive event | 6.28 (ss_cold, 3.6 V, top) | 6.28 (ss_cold, 3.6 V, top) | 6.28 |
+| MB1, MB2, negative events | 4.34 (VGS, negative_reset, ss, 3.0 V, top) | 4.34 (VGS, negative_reset, ss, 3.3 V, top) | 4.34 |
+| MR | 4.55 (VGS, negative_reset, ss, 3.6 V, top) | 5.38 (VGS, negative_reset, tt_hot, 3.6 V, top) | 4.65 (negative_reset, ss, 3.6 V, top) |
+| MRP | 4.01 (VGD, negative, tt_hot, 3.6 V, top) | 3.97 (same case) | 4.35 (same case) |
+| MRN | 4.01 (VGD, negative, tt_hot, 3.6 V, top) | 3.97 (same case) | 4.35 (same case) |
+| MRC | 4.29 (VGS, negative_reset, ss, 3.0 V, top) | 4.32 (VGS, negative_reset, ss, 3.3 V, top) | 4.26 (negative_reset, ss, 3.6 V, top) |
+| X's least | 0.233 (negative, ss_cold, 3.0 V, top) | 0.262 (same case) | 0.262 |
+
+Every case is listed in stress.md of each run folder (build/stress/drain_hp_reset, build/stress/built, build/stress/sizes/full/built_c2_n4).
+
+With the sizes of well_reset_clamped the gate drive holds every case, with 0.45 V to spare on MR. The built cell draws MRP at 0.42/2, MRN at 3/0.5 and MRC at 0.42/0.5, and there MR's gate-source voltage reaches 5.38 V. The peak sits on the event's leading edge. PW follows PAD within the 200 ps edge, while RST, which the extraction loads with about 5 fF to VSS, 3 fF to RESET_N and 1.2 fF to VDDIO, lags behind the narrow clamp. The same sizes on the candidate read only 4.62 V in the negative_reset cases at 3.6 V and the top R_s (build/stress/sizes/x_built_sizes), so the layout's own wiring on RST is what takes the built cell past the rating. In the built netlist with MRC widened to 2/0.5 MR stays at 4.65 V. A wider clamp pulls RST below VSS with RESET_N high, so MRN must grow with it: MRP's and MRN's gate-drain voltage is 4.60 V with MRN at 3/0.5 and 4.35 V with MRN at 4/0.5 (build/stress/sizes, explore_built2.py). We therefore propose MRC at 2/0.5 and MRN at 4/0.5 with MRP kept at 0.42/2. These runs edit the sizes in the built netlist and keep its extracted wiring, so the cell must be run again once it is redrawn. The candidate drain_hp_reset_clamp2 holds the same sizes for the study (MR 4.36 V, MRP and MRN 4.34 V, MRC 4.25 V, build/stress/drain_hp_reset_clamp2).
+
+The positive event takes M1, MB1 and MB2 past the rating in every version. PAD rises to VDDIO plus diode A's drop, and M1's gate, MB2's gate and MB1's source sit at VSS, so each sees the whole pad voltage. The peak of PAD in the positive event of drain_hp_reset:
+
+| VDDIO (V) | Nominal R_s (V) | Top R_s (V) |
+|---|---|---|
+| 3.0 | 4.73 | 5.68 |
+| 3.3 | 5.03 | 5.98 |
+| 3.6 | 5.33 | 6.28 |
+
+The highest is at ss_cold and the least at ff_hot (4.09 V at 3.0 V and nominal, 5.53 V at 3.6 V and top). These devices and their connections are those of the present cell, and no size of the gate drive acts on them.
+
+An ordinary reset (RESET_N low from 0 to 50 ns, PAD at 0 V) brings PW to VSS in time. Starting from the operating point with RESET_N low, as the benches do, PW is at VSS from the start. Starting from PW forced to +0.5 V or -0.5 V, beyond its long-idle level below, PW is within 10 mV of VSS from:
+
+| PW at 0 ns | tt, drain_hp_reset | ss_cold, drain_hp_reset | tt, built | ss_cold, built |
+|---|---|---|---|---|
+| +0.5 V | 29.5 ns | 25.6 ns | 32.9 ns | 28.3 ns |
+| -0.5 V | 26.5 ns | 22.9 ns | 29.9 ns | 25.6 ns |
+
+The end of the reset then kicks PW to -0.070 V in drain_hp_reset and to -0.098 to -0.101 V in the built cell, as RST falls.
+
+Standby current at ff_hot and VDDIO 3.3 V is 0.202 uA with PAD at 0 V and 0.00017 uA with PAD at 3.3 V (built cell 0.202 and 0.00034 uA), well below 2 uA.
+
+## The well after a long idle
+
+`design/negative_sensor/architecture/idle.py` reads a 1 A event (30 ns, 200 ps edges) 1 us after its falling edge at code 3 and the nominal R_s, once from the operating point with RESET_N high from the start, which is the sensor's state after a long idle, and once as the tlp bench runs it, with RESET_N low until 50 ns and the event at 100 ns. A 1.5 A event after a reset gives the local slope, which turns the difference into amperes. A fourth run repeats the long idle with C held at VDDIO for the operating point, as a reset leaves it, to separate C's part from the well's. For drain_hp_reset (build/idle/drain_hp_reset):
+
+| Point | r(1 A), long idle (uA) | r(1 A), after a reset (uA) | r(1.5 A), after a reset (uA) | PW before, idle and reset (V) | C before, idle and reset (V) | Difference (A) | Difference with C at VDDIO (A) |
+|---|---|---|---|---|---|---|---|
+| tt | 67.67 | 66.85 | 68.84 | +0.177, -0.070 | 2.623, 3.319 | +0.205 | +0.019 |
+| ss | 64.05 | 63.07 | 65.42 | +0.213, -0.072 | 2.562, 3.319 | +0.207 | +0.014 |
+| ff | 72.99 | 72.38 | 74.05 | +0.112, -0.068 | 2.699, 3.320 | +0.183 | +0.020 |
+| tt_cold | 79.83 | 78.51 | 80.57 | +0.430, -0.068 | 2.420, 3.317 | +0.322 | +0.022 |
+| tt_hot | 59.10 | 58.54 | 60.71 | +0.006, -0.071 | 2.743, 3.321 | +0.129 | +0.008 |
+| ff_hot | 61.98 | 61.47 | 63.43 | +0.003, -0.068 | 2.799, 3.321 | +0.131 | +0.011 |
+| ss_cold | 73.77 | 72.32 | 74.74 | +0.434, -0.070 | 2.361, 3.316 | +0.300 | +0.015 |
+
+A part that waits armed for a long time reads a 1 A event 0.13 to 0.32 A high against its calibration after a reset, which takes much of the 0.5 A of calibrated_error. The well is not the main cause. With RESET_N high, C rests between 2.36 and 2.80 V instead of at VDDIO, and C follows the peak over tens of ns (architecture-study.md), so the lower start leaves C lower after the event. Held at VDDIO, C removes all but 0.008 to 0.022 A, which is the part of PW's long-idle level (up to +0.43 V at -40 C). The built cell gives +0.114 to +0.285 A, and +0.017 to +0.042 A with C held (build/idle/built).
+
+These long-idle levels are the operating point, and the runs do not show how long C and PW take to reach them. At 27 C and below they also depend on ngspice's gmin, because the extraction has no junction between PW and the deep N-well and only the small junction leakages of the devices in the well and on C act against it. With gmin at 1e-15 S PW rests at 0.000 V at tt and +0.090 V at tt_cold, C at 2.655 V and 2.650 V, and the difference is +0.201 A and +0.249 A (build/idle/gmin_1e-15). C's part holds with either gmin.
