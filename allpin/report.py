@@ -14,7 +14,7 @@ FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 DIODE = re.compile(r"(?i)\b(area|perim)=(\S+)")
 
 # Figures of the operating-point runs, and where signoff's bench runs print the others
-OWN = ["v_b_5a_v", "i_m1_1a_ua", "i_m1_5a_ua", "vsg_load_5a_v", "x_1a_v", "x_5a_v", "x_5a_low_supply_v"]
+OWN = ["v_b_5a_v", "i_m1_1a_ua", "i_m1_5a_ua", "vsg_load_5a_v", "x_1a_v", "x_5a_v"]
 BENCH_FIGURES = {
     "level_5a_v": ("risetime", "level_200p_v"),
     "readout_5a_ua": ("risetime", "readout_200p_ua"),
@@ -74,6 +74,22 @@ def with_um_units(netlist):
     return "\n".join(lines) + "\n"
 
 
+def with_series_resistance(netlist, series):
+    """The pad diodes of the top cell with the series resistance of the project's extraction, series being
+    {model: (parameter, expression)} from allpin rs."""
+    from allpin.standin import StandinError, with_series_rs
+    try:
+        text, _ = with_series_rs(netlist, {model: parameter for model, (parameter, _) in series.items()})
+    except StandinError as error:
+        raise ReportError(str(error)) from None
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt negative_sensor ")]
+    if len(heads) != 1:
+        raise ReportError(f"{len(heads)} subcircuits negative_sensor in the netlist, expected 1")
+    parameters = [f".param {parameter} = {{{expression}}}" for parameter, expression in series.values()]
+    return "\n".join(lines[:heads[0] + 1] + parameters + lines[heads[0] + 1:]) + "\n"
+
+
 def op_deck(netlist, process, temp, vddio, vddio_min, pdk_root):
     name = "sky130_fd_pr__nfet_g5v0d10v5"
     lines = [f"operating points of the schematic, {process} {temp}",
@@ -88,7 +104,7 @@ def op_deck(netlist, process, temp, vddio, vddio_min, pdk_root):
              "xdut pad vddio 0 sense reset trim0 trim1 trim2 negative_sensor",
              ".control", "set num_threads=1"]
     probe = f"@m.xdut.xcore.xm1.m{name}[id]"
-    for current, supply, suffix in ((5, vddio, "5a"), (1, vddio, "1a"), (5, vddio_min, "5a_low_supply")):
+    for current, supply, suffix in ((5, vddio, "5a"), (1, vddio, "1a")):
         lines += [f"alter ipad dc = {current}", f"alter vddio dc = {supply}", "op",
                   f"let x_{suffix}_v = v(xdut.xcore.x)",
                   f'echo "x_{suffix}_v = $&x_{suffix}_v"']
@@ -106,7 +122,7 @@ def run_op(job):
     corner, process, temp, vddio, vddio_min, netlist, out, pdk_root = job
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(with_um_units(netlist))
+    (folder / "cells.spice").write_text(netlist)
     result = run_deck(folder, "op.sp", op_deck(netlist, process, temp, vddio, vddio_min, pdk_root), pdk_root)
     found = figures_in(result.stdout, folder)
     missing = [name for name in OWN if name not in found]
@@ -196,6 +212,7 @@ def main(argv=None):
     parser.add_argument("--input", default="design/negative_sensor/sizing.toml")
     parser.add_argument("--runs", default="build/signoff/negative_sensor/spec", help="signoff's bench run folders")
     parser.add_argument("--signoff", default="build/signoff/negative_sensor/report.json")
+    parser.add_argument("--rs", default="build/pad_diodes/rs.json", help="the pad diodes' series resistance, allpin rs")
     parser.add_argument("--out", default="build/report")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
@@ -213,6 +230,13 @@ def main(argv=None):
             supply = tomllib.loads(Path(arguments.input).read_text())["supply"]
         except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
             raise ReportError(f"cannot read the inputs ({error})") from None
+        # the predictions take diode B's nominal series resistance, as the project's extraction does
+        from allpin import extraction
+        try:
+            series = extraction.read_rs(arguments.rs)
+        except extraction.ExtractionError as error:
+            raise ReportError(str(error)) from None
+        netlist = with_series_resistance(with_um_units(netlist), series)
         corners = [(corner["name"], corner["process"], corner["temp"]) for corner in limits.get("corner", [])]
         jobs = [(name, process, temp, supply["vddio_v"], supply["vddio_min_v"], netlist, arguments.out, pdk_root)
                 for name, process, temp in corners]

@@ -241,3 +241,22 @@ def test_table_lists_a_point_without_slope():
     text, failures = idle.table({"tt": good, "ss": flat})
     assert "| tt |" in text and "+0.500" in text and "68.20, +0.050" in text
     assert failures and failures[0].startswith("ss")
+
+
+def event_figures(vgs, vgd, x):
+    return {"x_min_v": x, "devices": {name: {"vgs": vgs, "vgd": vgd} for name in stress.DEVICES}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_grouped_table_takes_the_worst_corner_in_either_order(order):
+    results = [("positive, tt, 3.3 V, top", event_figures(4.1, 4.9, 0.8)),
+               ("positive, ss, 3.3 V, top", event_figures(5.2, 1.0, 0.3)),
+               ("negative, ss, 3.3 V, top", event_figures(1.0, 1.0, 0.1))][::order]
+    rows = {line.split("|")[1].strip(): line for line in stress.grouped_table(results).splitlines()[2:]}
+    assert "| 5.20 (ss) |" in rows["positive"] and rows["positive"].endswith("| 0.300 (ss) |")
+    assert rows["negative"].endswith("| 0.100 (ss) |")
+
+
+def test_grouped_table_of_a_garbled_case_fails():
+    with pytest.raises(ValueError):
+        stress.grouped_table([("positive, tt, 3.3 V", event_figures(1.0, 1.0, 1.0))])

@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 import netlists  # noqa: E402
 import stress  # noqa: E402
 import study  # noqa: E402
-from allpin.spice import FAILURES  # noqa: E402
 
 POINTS = ["tt", "ss", "ff", "tt_cold", "tt_hot", "ff_hot", "ss_cold"]
 BAND = "nominal"
@@ -95,15 +93,8 @@ def run_case(out, extracted, rs, candidate, case, point, options):
     stress.find_devices(cells, renamed)
     (folder / "cells.spice").write_text(cells)
     title = f"* {case} at {point}, {process}, VDDIO {vdd} V, {temp} C, res {res}, R_s {BAND}, code 3, {candidate}"
-    (folder / "run.sp").write_text(title + "\n" + study.header(point, options).split("\n", 1)[1]
-                                   + deck(vdd, amps, reset, held, renamed))
-    (folder / ".spiceinit").write_text((study.PDK / "spinit").read_text())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failed = FAILURES.search(log)
-    if result.returncode != 0 or failed:
-        raise IdleError(f"{folder}: voids ({failed.group(0).strip() if failed else result.returncode})")
+    log = stress.run_ngspice(folder, title + "\n" + study.header(point, options).split("\n", 1)[1]
+                             + deck(vdd, amps, reset, held, renamed), IdleError)
     figures = read_figures(log)
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
@@ -141,15 +132,7 @@ def main(argv=None):
     parser.add_argument("--options", default="reltol=2e-3")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
-    if arguments.candidate != "built" and arguments.candidate not in netlists.CANDIDATES:
-        parser.error(f"no candidate {arguments.candidate}")
-    points = arguments.points.split(",")
-    unknown = [point for point in points if point not in study.POINTS]
-    if unknown:
-        parser.error(f"no point {', '.join(unknown)}")
-    extracted = Path(arguments.extracted).read_text()
-    rs = json.loads(Path(arguments.rs).read_text())
-    out = Path(arguments.out)
+    points, extracted, rs, out = study.run_inputs(parser, arguments)
 
     results, failures = {point: {} for point in points}, []
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

@@ -219,6 +219,19 @@ def case_name(kind, point, vdd, band):
     return f"{kind}, {point}, {vdd:.1f} V, {band}"
 
 
+def run_ngspice(folder, deck, error=None):
+    """ngspice on one deck in its own folder with the kit's spinit; the log, or the error raised on a void."""
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text((study.PDK / "spinit").read_text())
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = FAILURES.search(log)
+    if result.returncode != 0 or failed:
+        raise (error or StressError)(f"{folder}: voids ({failed.group(0).strip() if failed else result.returncode})")
+    return log
+
+
 def run_case(out, extracted, rs, candidate, kind, point, vdd, band, options):
     process, _, temp, res, corner = study.POINTS[point]
     renamed = nets(candidate)
@@ -237,14 +250,7 @@ def run_case(out, extracted, rs, candidate, kind, point, vdd, band, options):
     else:
         body = standby_deck(vdd)
     title = f"* {kind} at {point}, {process}, VDDIO {vdd} V, {temp} C, res {res}, R_s {band}, {candidate}"
-    (folder / "run.sp").write_text(title + "\n" + study.header(point, options).split("\n", 1)[1] + body)
-    (folder / ".spiceinit").write_text((study.PDK / "spinit").read_text())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failed = FAILURES.search(log)
-    if result.returncode != 0 or failed:
-        raise StressError(f"{folder}: voids ({failed.group(0).strip() if failed else result.returncode})")
+    log = run_ngspice(folder, title + "\n" + study.header(point, options).split("\n", 1)[1] + body)
     figures = figures_of(folder, kind, log, renamed)
     figures.update(folder=str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder),
                    kind=kind, point=point, vdd=vdd, band=band)
@@ -313,6 +319,27 @@ def summary(results):
     return rows, (x_case, x_value)
 
 
+def grouped_table(results):
+    """Worst of VGS and VGD of each device and X's least voltage over the corners, for each event,
+    supply and point of the band."""
+    groups = {}
+    for case, figures in results:
+        kind, point, vdd, band = [part.strip() for part in case.split(",")]
+        groups.setdefault((kind, vdd, band), []).append((point, figures))
+    head = ["Event", "VDDIO", "R_s"] + list(DEVICES) + ["X's least (V)"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for (kind, vdd, band), members in sorted(groups.items()):
+        cells = [kind, vdd, band]
+        for name in DEVICES:
+            point, value = worst([(point, max(figures["devices"][name]["vgs"], figures["devices"][name]["vgd"]))
+                                  for point, figures in members], name)
+            cells.append(f"{value:.2f} ({point})")
+        point, value = least([(point, figures["x_min_v"]) for point, figures in members], "x_min_v")
+        cells.append(f"{value:.3f} ({point})")
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def past_rating(rows):
     return [f"{name} {key} {value:.2f} V ({case})" for name, key, value, case in rows if value > RATING]
 
@@ -347,15 +374,7 @@ def main(argv=None):
     parser.add_argument("--options", default="reltol=2e-3")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
-    if arguments.candidate != "built" and arguments.candidate not in netlists.CANDIDATES:
-        parser.error(f"no candidate {arguments.candidate}")
-    points = arguments.points.split(",")
-    unknown = [point for point in points if point not in study.POINTS]
-    if unknown:
-        parser.error(f"no point {', '.join(unknown)}")
-    extracted = Path(arguments.extracted).read_text()
-    rs = json.loads(Path(arguments.rs).read_text())
-    out = Path(arguments.out)
+    points, extracted, rs, out = study.run_inputs(parser, arguments)
 
     runs = [(kind, point, float(vdd), band) for kind in arguments.events.split(",") if kind
             for point in points for vdd in arguments.supplies.split(",") for band in arguments.bands.split(",")]
@@ -380,8 +399,9 @@ def main(argv=None):
     report = [f"# Gate stress of {arguments.candidate}", "", f"ngspice options: {arguments.options}", ""]
     if events:
         rows, x_least = summary(events)
-        report += ["## Worst per device", "", summary_table(rows, x_least), "", "## Every case", "",
-                   stress_table(events), ""]
+        report += ["## Worst per device", "", summary_table(rows, x_least), "",
+                   "## Worst per event, supply and R_s, over the corners", "", grouped_table(events), "",
+                   "## Every case", "", stress_table(events), ""]
         print(stress_table(events), summary_table(rows, x_least), sep="\n\n")
         failed_rating = past_rating(rows)
     else:

@@ -174,6 +174,19 @@ def run_one(out, extracted, rs, candidate, band, point, bench, code, options="re
     return f"{candidate} {band} {bench} {point}: done"
 
 
+def run_inputs(parser, arguments):
+    """Points, extracted netlist, series resistances and output folder of a run list on a candidate or on
+    the built cell ("built"), refusing an unknown candidate or point."""
+    if arguments.candidate != "built" and arguments.candidate not in netlists.CANDIDATES:
+        parser.error(f"no candidate {arguments.candidate}")
+    points = arguments.points.split(",")
+    unknown = [point for point in points if point not in POINTS]
+    if unknown:
+        parser.error(f"no point {', '.join(unknown)}")
+    return (points, Path(arguments.extracted).read_text(), json.loads(Path(arguments.rs).read_text()),
+            Path(arguments.out))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("candidates", nargs="*")

@@ -57,7 +57,7 @@ The core has three rows, from the bottom:
 
 The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes (the gap is 20.0 um). The script adds space if a larger PMOS row ever needs it.
 
-The island is sized from its devices. Each device sits 0.4 um inside its own P+ ring, the rings are 0.7 um apart and centred on the tallest one, and the nwell ring follows 0.8 um outside them. With the provisional sizing the island's nwell ring is 50.70 um by 11.03 um and sets the width of the core.
+The island is sized from its devices. Each device sits 0.4 um inside its own P+ ring, the rings are 0.7 um apart and centred on the tallest one, and the nwell ring follows 0.8 um outside them. With the provisional sizing the island's nwell ring was 50.70 um by 11.03 um and set the width of the core.
 
 Each row has a routing channel below it for sources, drains, body rings and the resistor's ends, and one above it for gates. Every diffusion strip and every gate contact drops straight into its channel on its own met2 line and lands on its net's met3 track, so the fingers of a device are joined on the track. Tracks share a line where their spans do not overlap. A net that uses more than one channel has a met4 column that connects its tracks. Nothing else in the core uses met4, so these columns run over the rows, each placed where its tracks need the least extension and 0.8 um from the others. PAD, VSS and VDDIO have their columns at the right edge of the core, because they continue down into the top cell. The columns are 0.4 um wide.
 
@@ -162,13 +162,13 @@ In a negative event DB's current enters its tap plate from the VSS bus below the
 
 ## Status
 
-Sign-off of DRC and LVS from `signoff run signoff/negative_sensor.toml --only drc,lvs` on the build from the provisional sizing build/provisional/sizing.json:
+Sign-off of DRC and LVS from `signoff run signoff/negative_sensor.toml` on the build from the tool's sizing (RD 5 segments of 8.21 um, MR 0.42/4, MRP 0.42/2, MRN 4/0.5, MRC 2/0.5, negative-sensor-build.md):
 
 | Cell | DRC (kit KLayout deck and Magic full rules) | LVS (Magic and netgen) | Area |
 |---|---|---|---|
-| negative_sensor_core | 0 violations | 25 devices and 8 ports match | 2613 um2 |
-| negative_sensor | 0 violations | 27 devices and 8 ports match | 30818 um2 |
+| negative_sensor_core | 0 violations | 26 devices and 8 ports match | 2592.2 um2 (54.19 um by 47.84 um) |
+| negative_sensor | 0 violations | 28 devices and 8 ports match | 30750 um2 |
 
-The device counts take the parallel fingers of a device as one, also the 45 diodes of each pad diode, and count each of RD's 4 segments. Before the drain resistor and the reset devices, `make signoff` with the tool's sizing gave 17 and 19 devices, a core of 2313 um2 and a top cell of 30870 um2, and the spec row core_area passed at 2312.7 um2. In that run the pad plates and buses raised the extracted wiring capacitance of the top cell from 604 fF to 4038 fF. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
+The device counts take the parallel fingers of a device as one, also the 45 diodes of each pad diode, and count each of RD's 5 segments. The provisional sizing of the layout work (build/provisional/sizing.json, RD 4 segments of 9.43 um, MRN 3/0.5, MRC 0.42/0.5) gave 25 and 27 devices and a core of 2613 um2. Before the drain resistor and the reset devices, `make signoff` with the tool's sizing gave 17 and 19 devices, a core of 2313 um2 and a top cell of 30870 um2, and the spec row core_area passed at 2312.7 um2. In that run the pad plates and buses raised the extracted wiring capacitance of the top cell from 604 fF to 4038 fF. With the first pass's single M2 the same run gave 16 and 18 devices and a core of 1767 um2.
 
 With `tests/faults/open_d1.py` applied, LVS failed on both cells in that run: node C splits into C and a net that holds only D1's source, and the faults check caught it. On the present build, Magic's extraction of the faulted core again leaves D1's source on a net of its own.

@@ -47,7 +47,115 @@ In the build MRC (gate at VSS, drain RST, source PW) turns on once PAD falls a t
 
 The gate rating is 5.0 V between gate and source or drain in every case run, for every g5v0d10v5 device, and 5.5 V the device's limit.
 
-## Gate stress and headroom
+## Sign-off
+
+`signoff run signoff/negative_sensor.toml` judges the cell on the project's extraction of the built layout (`.ci/run` on a clean clone of commit 967a626 with an empty HOME on 2 cores, SIGNOFF OPEN with half_capacitor the only open item; a run on 8 cores before that commit gave the same figures), with diode B's nominal series resistance in every pad-diode line and gear integration at reltol 3e-3 for every run (see "Simulator options" below). Every binding row holds at every corner:
+
+| Row | tt | ss | ff | tt_cold | tt_hot | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| calibrated_error, cal_error_a (A) | 0.00002 | 0.039 | 0.063 | 0.027 | 0.103 | | 0.5 |
+| rise_time, shift_pct (%) | 2.71 | 1.39 | 3.60 | 3.50 | 1.57 | | 10 |
+| droop, droop_pct (%) | | | | | | 0.751 | 10 |
+| normal_swing, ratio | 5.3e-07 | 5.5e-07 | 5.0e-07 | 4.2e-07 | 4.8e-06 | | 1 |
+| standby_current, idd_ua (uA) | 0.0003 | 0.0003 | 0.0004 | 0.0003 | 0.2016 | 0.2015 | 2 |
+| trim code chosen | 3 | 3 | 2 | 0 | 6 | | |
+| raw_error_a, untrimmed (A) | 0.00002 | 0.935 | 1.721 | 3.676 | 3.128 | | 1 (stretch) |
+| predict_dev_pct (%) | 7.98 | 23.13 | 4.48 | 86.87 | 11.57 | | 15 (stretch) |
+
+The core's area is 2592.2 um² (signoff's negative_sensor_core.area_um2) against 3000 um², and DRC, LVS (25 devices in the core, 27 in the top cell) and the extraction pass. The well's lag on the 200 ps edge (risetime bench, well_lag_v) is 0.47 to 0.56 V. N is the tt readout of the same extraction with the same options, so raw_error_a at tt is 0.00002 A. Elsewhere the untrimmed curve misses the stretch row because the pedestal moves with the corner (3.68 A at tt_cold), and the tool's readout prediction misses by up to 86.9 % at tt_cold, where its stored-level model is known to be off at -40 C (plan, "The tool's transient model").
+
+The faults are built again on this cell:
+
+| Fault | Planted as | Verdict |
+|---|---|---|
+| shrunk_m1 | M1 at 0.3 of its width, 18 um in 5 fingers, the mildest factor that `allpin shrink` predicts at twice the row (1.56 A at tt_hot) | caught: cal_error_a 1.559 A at tt_hot and 1.060 A at ff (0.458, 0.205 and 0.320 A at tt, ss and tt_cold); a run with 0.4 (24 um, predicted 0.97 A) gave 0.904 A at tt_hot |
+| half_capacitor | M6 at 4 by 7 um | not caught: droop_pct 1.32 % against 0.751 % clean and the 10 % row, listed in signoff/pending |
+| open_d1 | D1's link to C deleted from the GDS | caught by lvs |
+| no_guard_ring | M1's ring deleted from the GDS | caught by the guard-ring check |
+| swapped_worst_case | min and max swapped in the trim's worst case | caught by tests/test_trim.py |
+
+The shrink table of `allpin shrink` now takes RD and the nominal R_s at each corner (allpin/shrink.py).
+
+### Gate stress at the nominal case
+
+signoff's stress bench (benches/stress.sp) runs one 5 A event of each kind at each corner of the limits: a negative event after the reset, a negative event with RESET_N held low and a positive event through diode A. Each device's figure is its largest gate-source or gate-drain voltage, and [[goal]] entries hold each to 5.0 V and X's least voltage to 0 V or above:
+
+| Figure (V) | tt | ss | ff | tt_cold | tt_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| M1 | 4.731 | 4.946 | 4.570 | 4.852 | 4.524 | 4.363 |
+| MB1 | 4.733 | 4.948 | 4.572 | 4.855 | 4.525 | 4.363 |
+| MB2 | 4.731 | 4.946 | 4.570 | 4.852 | 4.524 | 4.363 |
+| MR | 3.979 | 4.053 | 3.911 | 3.989 | 3.929 | 3.850 |
+| MRP | 3.400 | 3.445 | 3.375 | 3.396 | 3.396 | 3.373 |
+| MRN | 3.400 | 3.445 | 3.375 | 3.396 | 3.396 | 3.373 |
+| MRC | 3.469 | 3.481 | 3.445 | 3.483 | 3.434 | 3.419 |
+| X's least | 0.966 | 0.855 | 1.068 | 0.794 | 1.226 | 1.326 |
+
+M1, MB1 and MB2 are set by the positive event, whose pad voltage is VDDIO plus diode A's drop, and ss leaves 0.05 V to the rating. signoff runs a bench only for a row, so each figure has a stretch row of the project's own (signoff/negative_sensor.toml), which the goal bounds.
+
+### Where the rating binds
+
+stress.py (below) ran the signed-off cell (`--candidate built`, build/stress/built_final) at tt, ss, ff, tt_cold, tt_hot, ff_hot and ss_cold. The worst over those corners, each device's larger of |VGS| and |VGD| in V, as stress.py writes it (stress.md, with the first corner named on a tie):
+
+| Event | VDDIO | R_s | M1 | MB1 | MB2 | MR | MRP | MRN | MRC | X's least (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| negative | 3.0 V | nominal | 3.07 (ff_hot) | 1.91 (ss) | 1.91 (ss) | 3.21 (ss_cold) | 3.15 (ss) | 3.15 (ss) | 3.21 (ss_cold) | 0.415 (ss_cold) |
+| negative | 3.0 V | top | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 3.46 (ss) | 3.87 (tt_hot) | 3.87 (tt_hot) | 4.24 (ss) | 0.262 (ss_cold) |
+| negative | 3.3 V | nominal | 3.37 (ff_hot) | 1.91 (ss) | 1.91 (ss) | 3.51 (ss_cold) | 3.45 (ss) | 3.45 (ss) | 3.51 (ss_cold) | 0.688 (ss_cold) |
+| negative | 3.3 V | top | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 3.53 (ss) | 4.11 (tt_hot) | 4.11 (tt_hot) | 4.24 (ss) | 0.541 (ss_cold) |
+| negative | 3.6 V | nominal | 3.67 (ff_hot) | 1.91 (ss) | 1.91 (ss) | 3.81 (ss_cold) | 3.74 (ss) | 3.74 (ss) | 3.81 (ss_cold) | 0.963 (ss_cold) |
+| negative | 3.6 V | top | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 3.81 (ss_cold) | 4.35 (tt_hot) | 4.35 (tt_hot) | 4.24 (ss) | 0.821 (ss_cold) |
+| negative_reset | 3.0 V | nominal | 3.09 (ff_hot) | 1.91 (ss) | 1.91 (ss) | 3.81 (ss_cold) | 3.01 (ss_cold) | 3.01 (ss_cold) | 3.21 (ss_cold) | 0.542 (ss_cold) |
+| negative_reset | 3.0 V | top | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 4.03 (ss) | 3.01 (ss_cold) | 3.01 (ss_cold) | 4.26 (ss) | 0.356 (ss_cold) |
+| negative_reset | 3.3 V | nominal | 3.39 (ff_hot) | 1.91 (ss) | 1.91 (ss) | 4.12 (ss_cold) | 3.31 (ss_cold) | 3.31 (ss_cold) | 3.51 (ss_cold) | 0.838 (ss_cold) |
+| negative_reset | 3.3 V | top | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 3.31 (ss_cold) | 3.31 (ss_cold) | 4.26 (ss) | 0.655 (ss_cold) |
+| negative_reset | 3.6 V | nominal | 3.69 (ff_hot) | 1.91 (ss) | 1.91 (ss) | 4.42 (ss_cold) | 3.61 (ss_cold) | 3.61 (ss_cold) | 3.81 (ss_cold) | 1.132 (ss_cold) |
+| negative_reset | 3.6 V | top | 4.34 (ss) | 4.34 (ss) | 4.34 (ss) | 4.65 (ss) | 3.61 (ss_cold) | 3.61 (ss_cold) | 4.26 (ss) | 0.954 (ss_cold) |
+| positive | 3.0 V | nominal | 4.73 (ss_cold) | 4.73 (ss_cold) | 4.73 (ss_cold) | 3.21 (ss_cold) | 3.01 (tt_hot) | 3.01 (tt_hot) | 3.21 (ss_cold) | 2.492 (ss_cold) |
+| positive | 3.0 V | top | 5.68 (ss_cold) | 5.69 (ss_cold) | 5.68 (ss_cold) | 3.21 (ss_cold) | 3.02 (tt_hot) | 3.02 (tt_hot) | 3.21 (ss_cold) | 2.492 (ss_cold) |
+| positive | 3.3 V | nominal | 5.03 (ss_cold) | 5.03 (ss_cold) | 5.03 (ss_cold) | 3.51 (ss_cold) | 3.31 (tt_hot) | 3.31 (tt_hot) | 3.51 (ss_cold) | 2.791 (ss_cold) |
+| positive | 3.3 V | top | 5.98 (ss_cold) | 5.98 (ss_cold) | 5.98 (ss_cold) | 3.51 (ss_cold) | 3.32 (tt_hot) | 3.32 (tt_hot) | 3.51 (ss_cold) | 2.791 (ss_cold) |
+| positive | 3.6 V | nominal | 5.33 (ss_cold) | 5.33 (ss_cold) | 5.33 (ss_cold) | 3.81 (ss_cold) | 3.62 (tt_hot) | 3.62 (tt_hot) | 3.81 (ss_cold) | 3.090 (ss_cold) |
+| positive | 3.6 V | top | 6.28 (ss_cold) | 6.28 (ss_cold) | 6.28 (ss_cold) | 3.81 (ss_cold) | 3.62 (tt_hot) | 3.62 (tt_hot) | 3.81 (ss_cold) | 3.090 (ss_cold) |
+
+Every negative event holds the rating, with MR at 4.65 V at the most (RESET_N held low, ss, 3.6 V, the band's top), and X stays at 0.262 V or above. The positive event passes it from 3.3 V at the nominal R_s (5.03 V at ss_cold) and reaches 6.28 V at 3.6 V and the top, past the 5.5 V limit. Diode A's straps are not drawn again in this build, so the overstress is listed in signoff/pending and the datasheet row.
+
+### Simulator options
+
+With the drain resistor, signoff's droop run at ff_hot crawled for over 12 minutes at reltol 2e-3 and was stopped, and a copy of its folder finished in 10 s at 3e-3 and with gear at 2e-3, both with droop_pct 0.7520 %. At 3e-3 the shrunk_m1 fault's tlp run at ff then voided at the pulse edge, and finished with gear (cal_error_a 0.4218 A, against 0.4239 A at 2e-3 with either method). Every run now takes gear integration at 3e-3, and the calibration takes signoff's options too. The two methods at 3e-3 on the clean cell, where both finish (build/signoff_trap3e-3 against signoff's run before the calibration took the options):
+
+| Figure | Trapezoidal | Gear |
+|---|---|---|
+| cal_error_a, tt, ss, ff, tt_cold, tt_hot (A) | 0.0005, 0.038, 0.063, 0.025, 0.100 | 0.0007, 0.039, 0.064, 0.027, 0.104 |
+| shift_pct, tt, ss, ff, tt_cold, tt_hot (%) | 2.715, 1.389, 3.604, 3.497, 1.568 | 2.714, 1.385, 3.605, 3.495, 1.569 |
+| droop_pct, ff_hot (%) | 0.7514 | 0.7514 |
+
+## Across the band and at the crossings
+
+`make standin` reruns signoff's run folders of the clean cell at the band's low end and top and with the junction alone (R_s = 0), and `make crossings` runs the standby, droop, risetime and tlp benches at the crossings of signoff/crossings.toml through `signoff sim` and reruns them at each crossing's nominal R_s. Both take the temperature terms of the contacts and the well, which signoff's netlist leaves out, and both print every verdict without gating on it (build/standin and build/crossings, 2026-12-23).
+
+| Point | calibrated_error (A) | rise_time (%) | droop at ff_hot (%) | normal_swing |
+|---|---|---|---|---|
+| Band's low end | 0.157 (tt_hot) | 4.49 (tt_cold) | 0.754 | 5.1e-06 |
+| Band's top | 0.098 (tt) | 4.92 (ss) | 0.710 | 3.8e-06 |
+| R_s = 0 | 1.89 (tt), misses as expected | 7.16 (ff) | 0.837 | 9.2e-06 |
+
+At the low end the tlp run at ss voided at the pulse edge ("Timestep too small" at a finger's internal node) and the risetime run at ss was stopped after 10 minutes without finishing. A copy of each folder with reltol 2e-3 and gear finished: cal_error_a 0.007 A and shift_pct 2.29 % at ss. The junction alone misses calibrated_error, because without R_s V_B barely moves from 1 A to 5 A (plan, "Pad diodes and their series resistance", step 4).
+
+| Crossing | cal_error_a (A) | shift_pct (%) | droop_pct (%) |
+|---|---|---|---|
+| tt | 0.001 | 2.73 | 0.54 |
+| ss_cold | 0.047 | 3.23 | 0.40 |
+| ff_hot_3v0 | 0.129 | 2.48 | 0.78 |
+| ff_rc_high | 0.061 | 2.04 | 0.57 |
+| ss_rc_low | 0.331 (reltol 2e-3 and gear) | 3.02 | 0.51 |
+| ss_cold_rc_low | 0.439 | 4.64 | 0.39 |
+| ss_cold_3v0_rc_low | 0.278 | 4.92 | 0.40 |
+| ff_hot_rc_high | 0.034 | 0.90 | 0.80 |
+
+The tlp run at ss_rc_low voided in `signoff sim` and in the rerun, at the same node as the low end's ss run, and a copy of the rerun's folder finished with reltol 2e-3 and gear. The crossings at RD's least point come closest to the row, because diode B's R_s is low there too and the knee moves towards 1 A, as the study found. The build's review (C2) ran points that no crossing holds, a hot corner with the low setting, and found 0.434 A at tt_hot_rc_low, 0.599 A there at 3.6 V and 1.27 A at ss_hot_rc_low. Those misses stand in signoff/pending.
+
+## Gate stress and headroom of the study's candidate and the first built cell
 
 `design/negative_sensor/architecture/stress.py` drives one 5 A event (30 ns, 200 ps edges, 50 ohm from PAD to ground) into a single sensor and reads, for each 5 V device, the largest |VGS| and |VGD| over the 200 ns run, and X's least voltage. It runs at tt, ss, ff, tt_cold, tt_hot, ff_hot and ss_cold, at VDDIO 3.0, 3.3 and 3.6 V, and at the nominal and top R_s of rs.json, for three events:
 
@@ -109,6 +217,6 @@ Standby current at ff_hot and VDDIO 3.3 V is 0.202 uA with PAD at 0 V and 0.0001
 | ff_hot | 61.98 | 61.47 | 63.43 | +0.003, -0.068 | 2.799, 3.321 | +0.131 | +0.011 |
 | ss_cold | 73.77 | 72.32 | 74.74 | +0.434, -0.070 | 2.361, 3.316 | +0.300 | +0.015 |
 
-A part that waits armed for a long time reads a 1 A event 0.13 to 0.32 A high against its calibration after a reset, which takes much of the 0.5 A of calibrated_error. The well is not the main cause. With RESET_N high, C rests between 2.36 and 2.80 V instead of at VDDIO, and C follows the peak over tens of ns (architecture-study.md), so the lower start leaves C lower after the event. Held at VDDIO, C removes all but 0.008 to 0.022 A, which is the part of PW's long-idle level (up to +0.43 V at -40 C). The built cell gives +0.114 to +0.285 A, and +0.017 to +0.042 A with C held (build/idle/built).
+A part that waits armed for a long time reads a 1 A event 0.13 to 0.32 A high against its calibration after a reset, which takes much of the 0.5 A of calibrated_error. The well is not the main cause. With RESET_N high, C rests between 2.36 and 2.80 V instead of at VDDIO, and C follows the peak over tens of ns (architecture-study.md), so the lower start leaves C lower after the event. Held at VDDIO, C removes all but 0.008 to 0.022 A, which is the part of PW's long-idle level (up to +0.43 V at -40 C). The first built cell (MRC 0.42/0.5, MRN 3/0.5) gives +0.114 to +0.285 A, and +0.017 to +0.042 A with C held (build/idle/built). The signed-off cell gives +0.115 (tt_hot) to +0.286 A (tt_cold), and +0.018 to +0.043 A with C held (build/idle/built_final). Added to signoff's calibrated error at each corner this stays within the row's 0.5 A (0.31 A at tt_cold, 0.22 A at tt_hot), but no change of the cell removes it without a hold on C, which would act against the stored level, so the figure is listed for the datasheet: a part that waits armed for a long time reads up to 0.29 A high, and firmware that resets before arming removes C's part.
 
 These long-idle levels are the operating point, and the runs do not show how long C and PW take to reach them. At 27 C and below they also depend on ngspice's gmin, because the extraction has no junction between PW and the deep N-well and only the small junction leakages of the devices in the well and on C act against it. With gmin at 1e-15 S PW rests at 0.000 V at tt and +0.090 V at tt_cold, C at 2.655 V and 2.650 V, and the difference is +0.201 A and +0.249 A (build/idle/gmin_1e-15). C's part holds with either gmin.

@@ -27,7 +27,9 @@ The table agrees with a direct operating point. For M1's finger (4/1 um) at tt w
 
 ## Sizing
 
-`allpin size` reads the targets in design/negative_sensor/sizing.toml and the tables, and writes untrimmed.json (every device but the trim legs, M5 at the untrimmed ratio R0, the choices with their reasons, and every unmet target) and predictions.csv (every predicted figure at every corner). Both files say that they were generated and from what. Make writes them to build/sizing/. The trim study then writes sizing.json with the legs, and `make views` copies sizing.json and predictions.csv to design/negative_sensor/, where signoff checks that the committed copies equal the built ones.
+`allpin size` reads the targets in design/negative_sensor/sizing.toml, the tables and diode B's band of series resistance (build/pad_diodes/rs.json), and writes untrimmed.json (every device but the trim legs, M5 at the untrimmed ratio R0, the choices with their reasons, and every unmet target) and predictions.csv (every predicted figure at every corner). Both files say that they were generated and from what. Make writes them to build/sizing/. The trim study then writes sizing.json with the legs, and `make views` copies sizing.json and predictions.csv to design/negative_sensor/, where signoff checks that the committed copies equal the built ones.
+
+After the devices of the first pass it sizes the drain resistor RD, the kit's high_po, for X's headroom and the knee at RD's least, and the gate drive of the well's reset switch MR, and it predicts V_B, X, M1's current and the readouts at 0.5, 1 and 5 A with RD at each corner's setting and diode B's nominal R_s at that corner (negative-sensor-build.md). The first pass's own figures of X at VDDIO 3.0 V without RD are no longer written, since they describe another circuit.
 
 The input holds no device size. It holds the pad's diodes (they belong to the I/O cell), the supply, the event, the targets, two capacitances that the tables do not hold, a length for each device, and the choices that the tool picks from.
 
@@ -76,24 +78,24 @@ A missing, garbled or out-of-range input stops the tool with one line that names
 
 ## Predictions beside ngspice
 
-`make report` (`allpin report`) runs operating points of the schematic netlist at every corner (5 A and 1 A at VDDIO 3.3 V, 5 A at 3.0 V), reads the stand-in's risetime and droop runs on the extracted cell, and prints each figure beside its prediction with the deviation in percent. It also lists the spec items of signoff's report.json that did not pass, which is why the stand-in runs are used. CI prints the report.
+`make report` (`allpin report`) runs operating points of the schematic netlist at every corner (5 A and 1 A at VDDIO 3.3 V), with the pad diodes' rs_int taken from the same expression as the project's extraction, reads signoff's risetime and droop runs on the extracted cell, and prints each figure beside its prediction with the deviation in percent. It also lists the spec items of signoff's report.json that did not pass. CI prints the report.
 
-Largest deviation at each corner, from `make report` after `make standin` on the tool's sizing with the trim study's legs:
+Largest deviation at each corner, from `make report` after signoff's run of the built cell (negative-sensor-build.md):
 
 | Corner | Figure | Predicted | ngspice | Deviation | Run |
 |---|---|---|---|---|---|
-| tt | shift_pct | 2.73 % | 1.79 % | +53 % | stand-in risetime tt |
-| ss | shift_pct | 2.76 % | 1.09 % | +153 % | stand-in risetime ss |
-| ff | shift_pct | 2.80 % | 1.53 % | +83 % | stand-in risetime ff |
-| tt_cold | shift_pct | 1.93 % | 0.58 % | +235 % | stand-in risetime tt_cold |
-| tt_hot | shift_pct | 2.61 % | 1.69 % | +55 % | stand-in risetime tt_hot |
-| ff_hot | droop_pct | 0.015 % | 1.69 % | -99 % | stand-in droop ff_hot |
+| tt | readout_5a_ua | 84.76 uA | 78.89 uA | +7.4 % | signoff risetime tt |
+| ss | shift_pct | 2.76 % | 1.39 % | +99.3 % | signoff risetime ss |
+| ff | shift_pct | 2.80 % | 3.61 % | -22.3 % | signoff risetime ff |
+| tt_cold | readout_5a_ua | 163.1 uA | 91.6 uA | +78.0 % | signoff risetime tt_cold |
+| tt_hot | shift_pct | 2.61 % | 1.57 % | +66.6 % | signoff risetime tt_hot |
+| ff_hot | droop_pct | 0.015 % | 0.751 % | -97.9 % | signoff droop ff_hot |
 
-The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely. X at 5 A is within 0.6 % at every corner, also at VDDIO 3.0 V, and M1's current within 3.3 % (ss). The load's VSG at 5 A is 1.196 V in the tool and 1.197 V in the schematic's operating point at tt, and tests/test_size.py repeats that check against a separate operating point of M1, the stack and diode B. The stored level is within 7.5 % except at tt_cold (+17.4 %), and the readout follows it with a larger error (+20 % at tt, +97 % at tt_cold), because M3's overdrive is only 0.6 to 0.8 V. The shift is small on both sides, but the model overstates it by up to a factor of 3.4.
+The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely: X at 5 A within 1.1 % and M1's current, now set by RD, within 4.9 % (ss) at every corner. The operating points take the kit library's section of each process, whose resistor setting is the typical one, so V_B at ss and ff differs from the prediction by the R_s of the corner's own setting (+17 % at ss, -15 % at ff), while it agrees to 0.1 % at tt, tt_cold and tt_hot. The stored level and the readout at -40 C are the model's known weakness (+78 % at tt_cold), and droop is predicted from the leakage on C alone, while X's recovery coupling into C sets it.
 
 ## Trim study
 
-`allpin trim` (`make trim`) reads untrimmed.json and runs the untrimmed cell at the five sweep corners and in 40 Monte Carlo runs of the kit's process and mismatch variation (the mc library with MC_MM_SWITCH = 1, at 27 C). Each Monte Carlo run has its own fixed seed (`.options seed`), from sizing.toml's seed upwards, and one folder and one thread, and a process pool spreads the runs over the cores. A run reads SENSE 250 ns after a 5 A pulse of 200 ps edges, and its gain is that readout over the one at tt.
+`allpin trim` (`make trim`) reads untrimmed.json and runs the untrimmed cell at the five sweep corners and in 40 Monte Carlo runs of the kit's process and mismatch variation (the mc library with MC_MM_SWITCH = 1, at 27 C). Each Monte Carlo run has its own fixed seed (`.options seed`), from sizing.toml's seed upwards, and one folder and one thread, and a process pool spreads the runs over the cores. A run reads SENSE 250 ns after a 5 A pulse of 200 ps edges, and its gain is that readout over the one at tt. The pad diodes carry rs_int as the same expression of the corner's contact parameters that the project's extraction carries (allpin extract's read_rs), so the trim sees diode B's nominal R_s.
 
 The untrimmed cell has no layout. Its netlist therefore carries the MOS junctions that the kit's xschem symbols give in a simulation netlist, and the X to C wiring estimate of sizing.toml (7.3 fF). Without them the gain at tt_cold was 1.50 against 0.94 for the extracted cell, mostly because D1's source junction was missing (S2 in design_review.rst). With them the gains of ss, ff, tt_cold and tt_hot lie within 0.04 of the extracted cell's (stand-in risetime runs at code 2 before the trim, divided by tt's).
 
@@ -107,7 +109,7 @@ The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min a
 
 ## Nominal curve
 
-`allpin calibrate` (`make calibrate`) runs the tlp bench (benches.md) at tt on the simulation netlist of the top cell, with rs_int = 0 on the pad diodes, and writes the readouts at the nominal code from 0.5 A to 5 A to build/calibration/calibration.csv. That is N, the firmware table, committed as design/negative_sensor/calibration.csv and held equal to the built one by signoff. The simulation netlist is xschem's netlist of the same schematic without the LVS option, so it carries the MOS junction areas of the kit's symbols. A fault build keeps the committed N and trim.
+`allpin calibrate` (`make calibrate`) runs the tlp bench (benches.md) at tt on the project's extraction of the top cell, whose pad diodes carry the nominal R_s, with the ngspice options of signoff's configuration, and writes the readouts at the nominal code from 0.5 A to 5 A to build/calibration/calibration.csv. That is N, the firmware table, committed as design/negative_sensor/calibration.csv and held equal to the built one by signoff. It refuses a netlist whose pad diodes carry no series resistance. A fault build keeps the committed N and trim.
 
 ## M1's width against the calibrated error
 
