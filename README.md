@@ -28,7 +28,7 @@ Both install the Python package first. The device sizes come from `allpin size`,
 
 The pad diodes' series resistance is part of the netlist that signoff simulates. `allpin rs` (`make rs`) estimates it from the contacts and vias of the drawn diodes and the kit's contact and sheet figures, and gives its band and nominal at every corner (doc/pad-diode-band.md, doc/pad-diodes.md). The pad diodes are drawn from the sizing input alone (build/pad_diodes/pad_diodes.gds), so their cut counts and R_s are ready before the trim study. `make extraction` extracts the flattened top cell in Magic (layout/extract.tcl), and `allpin extract` writes build/extracted/negative_sensor.spice, in which every pad-diode line carries rs_int as an expression of the corner's own contact parameters. signoff signs the top cell off on that netlist (its `extracted` setting), so every pulse row is judged by signoff itself at the nominal R_s. The netlist cannot carry the contacts' and the well's temperature terms, because ngspice does not evaluate temper in a subcircuit parameter. `allpin diode --rs` sweeps diode B at the band's ends and nominal.
 
-`make standin`, outside CI, reruns signoff's pulse runs at the band's top and with the kit's junction alone (R_s = 0), with the temperature terms, and prints every verdict. CI runs `.ci/run`, which installs the Python package, sweeps the tables, sizes the block, computes the pad diodes' series resistance, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs the guard-ring check of both cells (`make guard-rings`, layout/guard_rings.py, doc/layout.md), builds the project's extraction, runs the tests, `signoff run` and `make report`, and prints signoff/pending and the time of each step.
+`make standin`, outside CI, reruns signoff's pulse runs at the band's low end and top and with the kit's junction alone (R_s = 0), with the temperature terms, and prints every verdict. CI runs `.ci/run`, which installs the Python package, sweeps the tables, sizes the block, computes the pad diodes' series resistance, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs the guard-ring check of both cells (`make guard-rings`, layout/guard_rings.py, doc/layout.md), builds the project's extraction, runs the tests, `signoff run` and `make report`, and prints signoff/pending and the time of each step.
 
 `make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note). `python3 design/negative_sensor/architecture/stress.py` and `idle.py` run the gate-stress and headroom cases that signoff's corners do not reach (VDDIO 3.0 and 3.6 V, the band's top, RESET_N held low, a positive event) and a 1 A event after a long idle, on a candidate or on the built cell (`--candidate built`); signoff's own stress bench prints the same gate figures at the nominal case.
 
