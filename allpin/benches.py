@@ -198,6 +198,21 @@ def droop_values(stimulus, values, timing):
                      "HOLD": spoken(timing.hold), "STOP": stop(timing.start + timing.hold)}
 
 
+def reset_of(values):
+    return f"pwl(0 0 {values['RESET_FALL']} 0 {values['RESET_END']} {{vdd}})"
+
+
+def copy_lines(index, title, values, reset, ends, rise):
+    """One copy of the cell on its own TLP line, supplies and trim pins, pulsed through ends."""
+    lines = [f"* {title}", f"vddio{index} vddio{index} 0 {{vdd}}", f"vsense{index} sense{index} 0 {{vsense}}",
+             f"vreset{index} reset{index} 0 {reset}"]
+    lines += [f"vtrim{bit}{index} trim{bit}{index} 0 {values[f'TRIM{bit}']}" for bit in range(3)]
+    return lines + [f"ipad{index} {ends} pulse(0 {{ipeak}} {values['START']} {rise} {rise} {{width - {rise}}} 10u)",
+                    f"rline{index} pad{index} 0 {{rline}}",
+                    f"xdut{index} pad{index} vddio{index} 0 sense{index} reset{index} trim0{index} trim1{index} "
+                    f"trim2{index} negative_sensor", ""]
+
+
 def risetime_values(stimulus, values, timing):
     rises = [rise * 1e-9 for rise in stimulus["risetime"]["rises_ns"]]
     if len(rises) < 2:
@@ -208,16 +223,7 @@ def risetime_values(stimulus, values, timing):
     blocks, vectors, columns = [], [], []
     for index, rise in enumerate(rises):
         name = seconds(rise)
-        blocks += [f"* {spoken(rise).upper()} RISE",
-                   f"vddio{index} vddio{index} 0 {{vdd}}",
-                   f"vsense{index} sense{index} 0 {{vsense}}",
-                   f"vreset{index} reset{index} 0 pwl(0 0 {values['RESET_FALL']} 0 {values['RESET_END']} {{vdd}})"]
-        blocks += [f"vtrim{bit}{index} trim{bit}{index} 0 {values[f'TRIM{bit}']}" for bit in range(3)]
-        blocks += [f"ipad{index} pad{index} 0 pulse(0 {{ipeak}} {values['START']} {name} {name} "
-                   f"{{width - {name}}} 10u)",
-                   f"rline{index} pad{index} 0 {{rline}}",
-                   f"xdut{index} pad{index} vddio{index} 0 sense{index} reset{index} trim0{index} trim1{index} "
-                   f"trim2{index} negative_sensor", ""]
+        blocks += copy_lines(index, f"{spoken(rise).upper()} RISE", values, reset_of(values), f"pad{index} 0", name)
         vectors += [f"let sense_{name} = -i(vsense{index})"]
         columns += [f"sense_{name}"]
     vectors += [f"let level_{seconds(rise)} = v(vddio{index}) - v(xdut{index}.xcore.c)"
@@ -234,19 +240,10 @@ def stress_values(stimulus, values, timing):
     settings = stimulus["stress"]
     blocks, vectors = [], []
     for index, case in STRESS_CASES.items():
-        reset = "0" if index == 2 else f"pwl(0 0 {values['RESET_FALL']} 0 {values['RESET_END']} {{vdd}})"
+        reset = "0" if index == 2 else reset_of(values)
         # the positive event pushes the current into PAD, through diode A to VDDIO
         ends = f"0 pad{index}" if index == 3 else f"pad{index} 0"
-        blocks += [f"* {case.upper()}",
-                   f"vddio{index} vddio{index} 0 {{vdd}}",
-                   f"vsense{index} sense{index} 0 {{vsense}}",
-                   f"vreset{index} reset{index} 0 {reset}"]
-        blocks += [f"vtrim{bit}{index} trim{bit}{index} 0 {values[f'TRIM{bit}']}" for bit in range(3)]
-        blocks += [f"ipad{index} {ends} pulse(0 {{ipeak}} {values['START']} {values['RISE']} {values['RISE']} "
-                   f"{{width - {values['RISE']}}} 10u)",
-                   f"rline{index} pad{index} 0 {{rline}}",
-                   f"xdut{index} pad{index} vddio{index} 0 sense{index} reset{index} trim0{index} trim1{index} "
-                   f"trim2{index} negative_sensor", ""]
+        blocks += copy_lines(index, case.upper(), values, reset, ends, values["RISE"])
     for device, (gate, source, drain) in GATES.items():
         terms = []
         for index in STRESS_CASES:

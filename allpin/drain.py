@@ -1,7 +1,5 @@
 import math
 
-from allpin.poly import GREATEST, LEAST
-
 BISECTIONS = 40
 FLOOR = 1e-9   # A, below the tables' least current
 KNEE_STEP = 0.05  # A
@@ -124,12 +122,3 @@ def size_drain(poly, kit, corners, v_b_of, vddio_min, vddio, m1, load, target, s
     # each segment on the 0.01 um grid, rounded up so the whole stays at or above the bound
     length = math.ceil(100 * high / segments - 1e-9) / 100
     return segments, length
-
-
-def resistance_table(poly, segments, length, width=0.35):
-    """The drain resistor at tt for -40, 27 and 125 C, and at its least and greatest, in ohm."""
-    rows = {f"tt_{temperature:g}c": segments * poly.resistance(length, width, "tt", "typical", temperature)
-            for temperature in (-40.0, 27.0, 125.0)}
-    rows["least"] = segments * poly.resistance(length, width, *LEAST)
-    rows["greatest"] = segments * poly.resistance(length, width, *GREATEST)
-    return rows

@@ -16,6 +16,13 @@ class PolyError(Exception):
     pass
 
 
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise PolyError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def _corner_value(text, name, source):
     found = re.search(CORNER_PARAMETER.format(name=re.escape(name)), text)
     if not found:
@@ -46,10 +53,7 @@ class HighPo:
     def __init__(self, pdk_root=None):
         root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / COMBINED / "continuous"
         models = root / "models_resistors.spice"
-        try:
-            text = models.read_text()
-        except OSError as error:
-            raise PolyError(f"{models}: cannot read ({error.strerror})") from None
+        text = _read(models)
         block = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_high_po\s.*?^\.ends", text)
         if not block:
             raise PolyError(f"{models}: no subcircuit sky130_fd_pr__res_high_po")
@@ -62,19 +66,11 @@ class HighPo:
         self.sheet, self.head_factor, self.polycd = {}, {}, {}
         for setting in set(SETTINGS.values()):
             path = root / f"parameters_res_{setting}.spice"
-            try:
-                values = path.read_text()
-            except OSError as error:
-                raise PolyError(f"{path}: cannot read ({error.strerror})") from None
-            self.sheet[setting] = _corner_value(values, "sw_sky130_fd_pr__res_high_po_rs", path)
-            self.head_factor[setting] = _corner_value(values, "sw_poly_head_res", path)
+            self.sheet[setting] = _corner_value(_read(path), "sw_sky130_fd_pr__res_high_po_rs", path)
+            self.head_factor[setting] = _corner_value(_read(path), "sw_poly_head_res", path)
         for process in PROCESSES:
             path = root / f"parameters_fet_{process}.spice"
-            try:
-                values = path.read_text()
-            except OSError as error:
-                raise PolyError(f"{path}: cannot read ({error.strerror})") from None
-            self.polycd[process] = _corner_value(values, "sw_polycd", path)
+            self.polycd[process] = _corner_value(_read(path), "sw_polycd", path)
 
     def width_effective(self, width, process):
         polycd = self.polycd[process]
@@ -98,20 +94,6 @@ class HighPo:
         body = self.sheet[files] * (length + self.LENGTH_ADDER) / weff * self.body_factor(temperature)
         return head + body
 
-    def length_for(self, ohm, width=0.35, process="tt", setting="typical", temperature=27.0):
-        """The drawn length of one resistor that gives ohm."""
-        files = SETTINGS[setting]
-        weff = self.width_effective(width, process)
-        head = self.head_sheet * self.head_factor[files] / (weff + self.HEAD_WIDTH_ADDER)
-        per_um = self.sheet[files] / weff * self.body_factor(temperature)
-        return (ohm - head) / per_um - self.LENGTH_ADDER
 
-
-# Extremes of a drain resistor: the least at the low setting, the widest poly and -40 C,
-# the greatest at the high setting, the narrowest poly and 125 C
+# The least drain resistor: the low setting, the widest poly and -40 C
 LEAST = ("ss", "low", -40.0)
-GREATEST = ("ff", "high", 125.0)
-
-
-def series(poly, segments, length, width=0.35, process="tt", setting="typical", temperature=27.0):
-    return segments * poly.resistance(length, width, process, setting, temperature)

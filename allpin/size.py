@@ -8,7 +8,7 @@ from pathlib import Path
 from allpin import drain as drain_step
 from allpin import tables as table_step
 from allpin.drain import highest_balanced
-from allpin.poly import GREATEST, LEAST, HighPo, PolyError
+from allpin.poly import LEAST, HighPo, PolyError
 from allpin.devices import DiodeCurve, Kit, TableError
 from allpin.outputs import write_together
 
@@ -603,7 +603,7 @@ def size(data, kit, diode, corners, band, settings, poly):
     unmet.extend(drain.misses(drained))
     top, vddio_min = data["pad"]["current_max_a"], data["supply"]["vddio_min_v"]
     for corner, crossing in LEAST_POINT.items():
-        least = segments * drain.poly.resistance(length, 0.35, "ss", "low", -40.0)
+        least = segments * drain.poly.resistance(length, 0.35, *LEAST)
         point = drain.point(corner, w, top, least, vddio_min, "top")
         notes.append(f"RD at its least ({crossing}, {least / 1e3:.1f} kohm): X at {top:g} A, the band's top and "
                      f"{vddio_min:g} V is {point['x']:.3f} V")
@@ -697,7 +697,8 @@ class Drain:
     def size(self, widths):
         data = self.sizing.data
         corners = {corner: (process, temperature) for corner, (process, _, temperature) in self.settings.items()}
-        corners.update({corner: ("ss", -40.0) for corner in LEAST_POINT})
+        process, _, temperature = LEAST
+        corners.update({corner: (process, temperature) for corner in LEAST_POINT})
         try:
             return drain_step.size_drain(
                 self.poly, self.sizing.kit, corners, self.v_b, data["supply"]["vddio_min_v"],

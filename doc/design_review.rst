@@ -491,7 +491,10 @@ review-cases.md.
        2e-3, with which all 22 runs finish on two orderings of the
        extraction, within 0.003 A of cal_error_a and 0.002 % of shift_pct
        of the default where both finish. The trials are listed in
-       doc/pad-diodes.md.
+       doc/pad-diodes.md. With the drain resistor the droop run crawled at
+       2e-3 and a fault's ff tlp run voided at 3e-3, so every run now
+       takes gear at reltol 3e-3, with both methods' figures side by side
+       in negative-sensor-build.md.
      - ``signoff run`` in CI, with a value at every corner of every pulse
        row.
    * - R24

@@ -112,11 +112,6 @@ def test_high_po_unknown_setting_fails():
         HighPo().resistance(9.43, 0.35, "tt", "nokit")
 
 
-def test_length_for_inverts_resistance():
-    poly = HighPo()
-    assert poly.resistance(poly.length_for(40e3)) == pytest.approx(40e3)
-
-
 # SIZING OF THE DRAIN RESISTOR
 @pytest.fixture(scope="module")
 def sized():
