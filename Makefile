@@ -18,7 +18,7 @@ EXTRACTED = build/extracted/negative_sensor.spice
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity architecture test clean
+.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity architecture mismatch-study test clean
 
 all: netlist layout signoff
 
@@ -105,13 +105,13 @@ $(CURVE): $(EXTRACTED) $(SIZES) $(SIZING) $(STIMULUS) benches/templates/tlp.sp.i
 
 # BENCH DECKS
 # The tlp deck searches the code against N(5 A), so it follows the nominal curve.
-BENCH_NAMES = standby droop risetime swing tlp stress
+BENCH_NAMES = standby droop risetime swing tlp stress mismatch
 BENCHES = $(foreach bench,$(BENCH_NAMES),build/benches/$(bench).sp)
 
 benches: $(BENCHES)
 
 $(BENCHES) &: $(SIZES) $(SIZING) $(STIMULUS) $(CURVE) $(foreach bench,$(BENCH_NAMES),benches/templates/$(bench).sp.in) \
-	  allpin/benches.py allpin/tlp.py build/.setup
+	  allpin/benches.py allpin/tlp.py allpin/mismatch.py build/.setup
 	$(ALLPIN) benches --sizing $(SIZES) --curve $(CURVE) --out build/benches
 
 # Committed copies of the generated schematics, sizing and benches
@@ -233,14 +233,22 @@ architecture: build/.setup $(RS) $(EXTRACTED) $(TABLES) build/tables/diode_b.csv
 	  import netlists; print(' '.join(netlists.STUDY))")
 	$(PYTHON) $(ARCHITECTURE)/predict.py
 
+# MISMATCH SPREAD
+# Outside CI. signoff's 30 samples of the mismatch bench, then the same seeds
+# with mismatch on one device group at a time and each sample trimmed to its
+# own code at 5 A, every run in its own folder.
+mismatch-study: build/.setup $(EXTRACTED) $(BENCHES)
+	signoff sim signoff/negative_sensor.toml mismatch
+	$(PYTHON) -m allpin.spread --runs build/signoff/negative_sensor.sim.mismatch/spec/mismatch --out build/spread
+
 # PREDICTIONS BESIDE NGSPICE
 # Reads the run folders of signoff's last run.
 report: $(SIZES) build/netlist/negative_sensor.spice build/.setup
 	$(ALLPIN) report --predictions build/sizing/predictions.csv --out build/report
 
-# Some tests read the device tables, diode B's sweep, the layout and the
-# project's extraction.
-test: build/.setup $(TABLES) build/tables/diode_b.csv layout $(EXTRACTED)
+# Some tests read the device tables, diode B's sweep, the untrimmed sizing, the
+# layout and the project's extraction.
+test: build/.setup $(TABLES) build/tables/diode_b.csv $(UNTRIMMED) layout $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

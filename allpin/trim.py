@@ -6,10 +6,9 @@ import re
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from allpin import size, topology
+from allpin import executor, size, topology
 from allpin.outputs import write_together
 from allpin.spice import FAILURES, run_deck
 
@@ -178,6 +177,15 @@ def simulate(job):
     return run, values
 
 
+def run_list(corners, settings, vddio, netlist, out, pdk_root):
+    """The sweep corners, then the Monte Carlo runs with their fixed seeds."""
+    jobs = [(name, None, corners[name]["process"], corners[name]["temp"], vddio, netlist, str(out), pdk_root)
+            for name in SWEEP_CORNERS]
+    jobs += [(f"mc{index:02d}", settings["seed"] + index, None, 27, vddio, netlist, str(out), pdk_root)
+             for index in range(settings["runs"])]
+    return jobs
+
+
 # TRIMMED SIZING
 def code_ratio(devices, code):
     """The drawn mirror ratio of a trim code: M5 and the legs that the code switches in, over M4."""
@@ -209,7 +217,7 @@ def main(argv=None):
     parser.add_argument("--rs", default="build/pad_diodes/rs.json", help="the pad diodes' series resistance, allpin rs")
     parser.add_argument("--out", default="build/trim")
     parser.add_argument("--sizing-out", default="build/sizing/sizing.json")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    executor.add_arguments(parser)
     arguments = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -234,26 +242,22 @@ def main(argv=None):
             raise TrimError(str(error)) from None
         netlist = untrimmed_netlist(devices, data["estimate"]["wiring_c_ff"], series)
         settings = data["trim"]
-        jobs = [(name, None, corners[name]["process"], corners[name]["temp"], vddio, netlist, arguments.out, pdk_root)
-                for name in SWEEP_CORNERS]
-        jobs += [(f"mc{index:02d}", settings["seed"] + index, None, 27, vddio, netlist, arguments.out, pdk_root)
-                 for index in range(settings["runs"])]
+        jobs = run_list(corners, settings, vddio, netlist, Path(arguments.out).resolve(), pdk_root)
+        start, finished = time.monotonic(), []
 
-        readouts, figures, start = {}, {}, time.monotonic()
-        with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            futures = [pool.submit(simulate, job) for job in jobs]
-            for done, future in enumerate(as_completed(futures), start=1):
-                run, values = future.result()
-                figures[run] = values
-                readouts[run] = values["readout_ua"]
-                print(f"[{done}/{len(jobs)}] {run} {readouts[run]:.3f} uA ({time.monotonic() - start:.0f} s)",
-                      flush=True)
+        def done(index, result):
+            finished.append(index)
+            print(f"[{len(finished)}/{len(jobs)}] {result[0]} {result[1]['readout_ua']:.3f} uA "
+                  f"({time.monotonic() - start:.0f} s)", flush=True)
+
+        figures = dict(executor.from_arguments(arguments).run(simulate, jobs, done))
+        readouts = {run: values["readout_ua"] for run, values in figures.items()}
 
         typical = readouts["tt"]
         gains = {run: round(readouts[run] / typical, 6) for run, _, *_ in jobs}
         least, greatest = worst_case(gains)
         chosen = trim_range(r0, least[1], greatest[1], settings["step_max_pct"])
-    except (TrimError, size.SizingError) as error:
+    except (TrimError, size.SizingError, executor.ExecutorError) as error:
         print(f"allpin trim: {error}", file=sys.stderr)
         return 1
 

@@ -3,7 +3,6 @@ import json
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 import netlists  # noqa: E402
 import stress  # noqa: E402
 import study  # noqa: E402
+from allpin import executor  # noqa: E402
 
 POINTS = ["tt", "ss", "ff", "tt_cold", "tt_hot", "ff_hot", "ss_cold"]
 BAND = "nominal"
@@ -80,6 +80,14 @@ def difference_amps(idle_ua, reset_ua, reset_high_ua, step=CASES["reset_1p5"][0]
     return (idle_ua - reset_ua) / slope, slope
 
 
+def attempt(job):
+    """run_case's figures and None, or None and the reason where the case cannot be run."""
+    try:
+        return run_case(*job), None
+    except (IdleError, stress.StressError, netlists.NetlistError) as error:
+        return None, str(error)
+
+
 def run_case(out, extracted, rs, candidate, case, point, options):
     process, vdd, temp, res, corner = study.POINTS[point]
     amps, reset, held = CASES[case]
@@ -130,21 +138,20 @@ def main(argv=None):
     parser.add_argument("--rs", default=str(ROOT / "build/pad_diodes/rs.json"))
     parser.add_argument("--points", default=",".join(POINTS))
     parser.add_argument("--options", default="reltol=2e-3")
-    parser.add_argument("--jobs", type=int, default=2)
+    executor.add_arguments(parser)
+    parser.set_defaults(jobs=2)
     arguments = parser.parse_args(argv)
     points, extracted, rs, out = study.run_inputs(parser, arguments)
 
     results, failures = {point: {} for point in points}, []
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [(case, point, pool.submit(run_case, out, extracted, rs, arguments.candidate, case, point,
-                                             arguments.options))
-                   for point in points for case in CASES]
-        for case, point, future in futures:
-            try:
-                results[point][case] = future.result()
-            except (IdleError, stress.StressError, netlists.NetlistError) as error:
-                failures.append(f"{case} at {point}: {error}")
-                print(failures[-1], flush=True)
+    runs = [(case, point) for point in points for case in CASES]
+    jobs = [(out, extracted, rs, arguments.candidate, case, point, arguments.options) for case, point in runs]
+    for (case, point), (figures, error) in zip(runs, executor.from_arguments(arguments).run(attempt, jobs)):
+        if error is None:
+            results[point][case] = figures
+        else:
+            failures.append(f"{case} at {point}: {error}")
+            print(failures[-1], flush=True)
 
     complete = {point: cases for point, cases in results.items() if len(cases) == len(CASES)}
     report = [f"# A 1 A event after a long idle, {arguments.candidate}", "", f"ngspice options: {arguments.options}", ""]

@@ -3,7 +3,6 @@ import json
 import math
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import netlists  # noqa: E402
 import study  # noqa: E402
+from allpin import executor  # noqa: E402
 from allpin.spice import FAILURES  # noqa: E402
 
 RATING = 5.0  # gate to source or drain, every g5v0d10v5 device, V
@@ -232,6 +232,14 @@ def run_ngspice(folder, deck, error=None):
     return log
 
 
+def attempt(job):
+    """run_case's figures and None, or None and the reason where the case cannot be run."""
+    try:
+        return run_case(*job), None
+    except (StressError, netlists.NetlistError) as error:
+        return None, str(error)
+
+
 def run_case(out, extracted, rs, candidate, kind, point, vdd, band, options):
     process, _, temp, res, corner = study.POINTS[point]
     renamed = nets(candidate)
@@ -372,7 +380,8 @@ def main(argv=None):
     parser.add_argument("--events", default=",".join(EVENTS))
     parser.add_argument("--checks", default="reset,standby", help="reset, standby or none")
     parser.add_argument("--options", default="reltol=2e-3")
-    parser.add_argument("--jobs", type=int, default=2)
+    executor.add_arguments(parser)
+    parser.set_defaults(jobs=2)
     arguments = parser.parse_args(argv)
     points, extracted, rs, out = study.run_inputs(parser, arguments)
 
@@ -385,15 +394,13 @@ def main(argv=None):
         runs += [("standby", "ff_hot", 3.3, "nominal")]
 
     results, failures = [], []
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [(run, pool.submit(run_case, out, extracted, rs, arguments.candidate, *run, arguments.options))
-                   for run in runs]
-        for run, future in futures:
-            try:
-                results.append((case_name(run[0], run[1], run[2], run[3]), future.result()))
-            except (StressError, netlists.NetlistError) as error:
-                failures.append(f"{case_name(*run)}: {error}")
-                print(failures[-1], flush=True)
+    jobs = [(out, extracted, rs, arguments.candidate, *run, arguments.options) for run in runs]
+    for run, (figures, error) in zip(runs, executor.from_arguments(arguments).run(attempt, jobs)):
+        if error is None:
+            results.append((case_name(*run), figures))
+        else:
+            failures.append(f"{case_name(*run)}: {error}")
+            print(failures[-1], flush=True)
 
     events = [(case, figures) for case, figures in results if figures["kind"] in EVENTS]
     report = [f"# Gate stress of {arguments.candidate}", "", f"ngspice options: {arguments.options}", ""]

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -15,6 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import netlists  # noqa: E402
+from allpin import executor  # noqa: E402
 from allpin.spice import FAILURES  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -200,7 +200,7 @@ def main(argv=None):
     parser.add_argument("--options", default="reltol=2e-3",
                         help="ngspice options, as signoff's runs by default; others are listed in the tables")
     parser.add_argument("--keep", action="store_true", help="skip runs that already left their figures")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    executor.add_arguments(parser)
     arguments = parser.parse_args(argv)
     unknown = [point for point in (arguments.points or "").split(",") if point and point not in POINTS]
     if unknown:
@@ -221,15 +221,13 @@ def main(argv=None):
                                                       / "post.log").is_file())]
     # the long pulse runs first, so the pool does not end on them
     runs.sort(key=lambda run: run[3] != "pulses")
-    failed = False
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [pool.submit(run_one, Path(arguments.out), extracted, rs, *run, arguments.code, arguments.options)
-                   for run in runs]
-        for future in futures:
-            message = future.result()
-            failed = failed or not message.endswith("done")
-            print(message, flush=True)
-    return 1 if failed else 0
+    jobs = [(Path(arguments.out), extracted, rs, *run, arguments.code, arguments.options) for run in runs]
+    messages = executor.from_arguments(arguments).run(run_job, jobs, lambda index, message: print(message, flush=True))
+    return 0 if all(message.endswith("done") for message in messages) else 1
+
+
+def run_job(job):
+    return run_one(*job)
 
 
 if __name__ == "__main__":

@@ -30,7 +30,21 @@ The pad diodes' series resistance is part of the netlist that signoff simulates.
 
 `make standin`, outside CI, reruns signoff's pulse runs at the band's low end and top and with the kit's junction alone (R_s = 0), with the temperature terms, and prints every verdict. CI runs `.ci/run`, which installs the Python package, sweeps the tables, sizes the block, computes the pad diodes' series resistance, runs the trim study, builds the netlists, the nominal curve, the bench decks and the layouts, runs the guard-ring check of both cells (`make guard-rings`, layout/guard_rings.py, doc/layout.md), builds the project's extraction, runs the tests, `signoff run` and `make report`, and prints signoff/pending and the time of each step.
 
+signoff's mismatch bench (benches/mismatch.sp) reads one sensor a run after a 1 A pulse at the nominal code, untrimmed through N, for the stretch row mismatch_spread over its 30 fixed-seed samples. `make mismatch-study`, outside CI, runs those samples with `signoff sim`, then reruns the same seeds with mismatch on one device group at a time and with each sample trimmed to its own code at 5 A, and prints each group's share of the spread (`python3 -m allpin.spread`, doc/mismatch.md).
+
 `make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note). `python3 design/negative_sensor/architecture/stress.py` and `idle.py` run the gate-stress and headroom cases that signoff's corners do not reach (VDDIO 3.0 and 3.6 V, the band's top, RESET_N held low, a positive event) and a 1 A event after a long idle, on a candidate or on the built cell (`--candidate built`); signoff's own stress bench prints the same gate figures at the nominal case.
+
+## Runs on a Dask cluster
+
+The trim study (`allpin trim`), the nominal curve (`allpin calibrate`), the mismatch study (`python3 -m allpin.spread`) and the architecture study scripts run their ngspice runs through one executor, a process pool on the local cores by default (`--jobs N`). To send the same run list to a Dask cluster, start a scheduler and workers and give its address:
+
+```
+dask scheduler --port 8786
+dask worker tcp://HOST:8786 --nworkers 8 --nthreads 1     # on every machine, in the project's folder
+allpin trim --scheduler tcp://HOST:8786                     # or export ALLPIN_SCHEDULER=tcp://HOST:8786
+```
+
+Each run writes its own folder, so every worker must see the project's build folder and $PDK_ROOT at the same paths as the machine that starts the list, and have the `allpin` package and ngspice installed. The architecture scripts need design/negative_sensor/architecture on the workers' PYTHONPATH too. A run that fails on a worker fails the list. The Dask executor needs `pip install ".[dask]"` (the `distributed` package of PyPI), which `make setup` installs with the test tools.
 
 ## Tools
 
@@ -42,6 +56,7 @@ The pad diodes' series resistance is part of the netlist that signoff simulates.
 | Magic | draws every device with the PDK's generators and extracts the top cell for signoff |
 | KLayout (klayout.db in $PYTHON_EXE) | placement, rings, routing and labels |
 | Python 3.11 with pytest and numpy | the `allpin` package and its tests |
+| dask.distributed (`distributed` on PyPI) | the executor that sends a run list to a Dask cluster, and its test |
 
 The PDK is sky130A under $PDK_ROOT. Nothing of the PDK is copied into this repository.
 
