@@ -86,7 +86,7 @@ def test_no_run_folder_fails():
 
 
 # A SAMPLE OF SIGNOFF'S RUN BY A SECOND ROUTE
-def test_printed_sample_against_a_separate_calculation():
+def test_printed_sample_against_a_separate_calculation(tmp_path):
     # tests/cases/mismatch holds sample 1 of signoff's mismatch run of the built cell (make_case.py).
     rows = [line.split() for line in (CASES / "sample_sense.txt").read_text().splitlines()[1:]]
     times, values = [float(row[0]) for row in rows], [float(row[1]) for row in rows]
@@ -100,7 +100,12 @@ def test_printed_sample_against_a_separate_calculation():
                                             if one[1] <= readout <= two[1])
     reading = low_i + (readout - low_r) / (high_r - low_r) * (high_i - low_i)
 
+    # the figures of signoff's run, and of the post step run again on the same rows
+    (tmp_path / mismatch.SENSE_FILE).write_text((CASES / "sample_sense.txt").read_text())
+    result, again = post(tmp_path, "--curve", str(CASES / "nominal.csv"))
+    assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in (CASES / "sample_post.txt").read_text().splitlines() if " = " in line)
-    assert readout == pytest.approx(float(printed["readout_1a_ua"]), abs=1e-4)
-    assert reading == pytest.approx(float(printed["reading_1a_a"]), abs=1e-5)
-    assert reading - 1.0 == pytest.approx(float(printed["estimate_1a_a"]), abs=1e-5)
+    for figures in ({name: float(value) for name, value in printed.items()}, again):
+        assert readout == pytest.approx(figures["readout_1a_ua"], abs=1e-4)
+        assert reading == pytest.approx(figures["reading_1a_a"], abs=1e-5)
+        assert reading - 1.0 == pytest.approx(figures["estimate_1a_a"], abs=1e-5)

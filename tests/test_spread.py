@@ -67,21 +67,34 @@ def test_every_device_is_wrapped_and_only_the_loud_keep_mismatch():
     assert "xkit d g s b sky130_fd_pr__nfet_01v8 l={l} w={w}" in quiet
 
 
+def test_lines_of_one_model_with_other_parameters_fail():
+    netlist = "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.2\nX1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+    with pytest.raises(spread.SpreadError, match="line 2: sky130_fd_pr__nfet_01v8 with parameters other"):
+        spread.grouped_netlist(netlist, {0: "m3", 1: "m3"}, set())
+
+
+def test_resistor_between_nets_of_no_segment_fails():
+    with pytest.raises(spread.SpreadError, match="no core device"):
+        spread.groups_of("X1 PAD SENSE VSS sky130_fd_pr__res_high_po_0p35 l=8\n", MODELS)
+    assert spread.groups_of("X1 xcore_x a_1_2# VSS sky130_fd_pr__res_high_po_0p35 l=8\n", MODELS) == {0: "m1_rd"}
+
+
 def test_device_with_an_unreadable_parameter_fails():
     with pytest.raises(spread.SpreadError, match="cannot read its parameters"):
         spread.grouped_netlist("X0 a b c d sky130_fd_pr__nfet_01v8 w= l=1\n", {0: "m3"}, set())
 
 
 # FIGURES
-def results(readouts, trim_codes=None, nominal=3):
-    """Study results whose whole cell reads readouts[seed] and whose groups split each shift evenly."""
+def results(readouts, trim_codes=None, nominal=3, split=None):
+    """Study results whose whole cell reads readouts[seed], with each group taking split[group] of every
+    shift from the readout without mismatch (the mirror all of it by default)."""
     off = 20.0
+    split = split or {"mirror": 1.0}
     found = [{"case": spread.NONE, "seed": 1, "readout_ua": off}]
     for seed, readout in readouts.items():
         found.append({"case": spread.ALL, "seed": seed, "readout_ua": readout})
         for group in spread.GROUPS:
-            share = 1.0 if group == "mirror" else 0.0
-            found.append({"case": group, "seed": seed, "readout_ua": off + share * (readout - off)})
+            found.append({"case": group, "seed": seed, "readout_ua": off + split.get(group, 0.0) * (readout - off)})
         low = [readout] * 8
         code = (trim_codes or {}).get(seed, nominal)
         high = [100.0 + abs(each - code) for each in range(8)]
@@ -92,17 +105,33 @@ def results(readouts, trim_codes=None, nominal=3):
 
 
 def test_summary_of_a_known_spread():
-    readouts = {1: 18.0, 2: 22.0, 3: 20.0, 4: 24.0, 5: 16.0}
-    figures = spread.summary(results(readouts, {1: 5, 2: 5, 3: 5, 4: 5, 5: 5}), NOMINAL, readouts, 3, 0.3)
+    # N gives 20 uA per A, so a readout of 17 uA reads 0.85 A, an error of -0.15 A
+    readouts = {1: 17.0, 2: 21.0, 3: 19.0, 4: 23.0, 5: 15.0}
+    split = {"mirror": 0.75, "stack": 0.25}
+    figures = spread.summary(results(readouts, {1: 5, 2: 5, 3: 5, 4: 5, 5: 5}, split=split), NOMINAL, readouts, 3, 0.3)
     errors = [value / 20.0 - 1.0 for value in readouts.values()]
-    assert figures["cases"]["signoff"]["three_sigma_a"] == pytest.approx(3 * statistics.stdev(errors))
-    assert figures["cases"]["signoff"]["signoff_a"] == pytest.approx(3 * statistics.stdev(errors), abs=1e-12)
+    mean, width = statistics.fmean(errors), 3 * statistics.stdev(errors)
+    whole = figures["cases"]["signoff"]
+    assert mean == pytest.approx(-0.05) and whole["mean_error_a"] == pytest.approx(mean)
+    assert whole["three_sigma_a"] == pytest.approx(width)
+    assert whole["upper_a"] == pytest.approx(mean + width) and whole["bound_a"] == pytest.approx(-mean + width)
     assert figures["cases"]["trim"]["three_sigma_a"] == 0.0
     assert set(figures["codes"].values()) == {5}
-    mirror = figures["shares"]["mirror"]
-    assert mirror["variance"] == pytest.approx(1.0) and mirror["covariance"] == pytest.approx(1.0)
-    assert mirror["factor"] == pytest.approx(0.3 / (3 * statistics.stdev(errors)))
+    shares = figures["shares"]
+    # own variances 0.75^2 and 0.25^2 of the whole, over their sum
+    assert shares["mirror"]["variance"] == pytest.approx(0.9) and shares["stack"]["variance"] == pytest.approx(0.1)
+    assert shares["mirror"]["covariance"] == pytest.approx(0.75) and shares["stack"]["covariance"] == pytest.approx(0.25)
+    assert shares["hold"]["covariance"] == 0.0
+    assert shares["mirror"]["factor"] == pytest.approx(0.3 / (0.75 * width))
     assert figures["residue_ua"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_groups_that_do_not_add_up_fail():
+    # every group moving with the whole cell, as where switching the mismatch off had no effect
+    readouts = {1: 17.0, 2: 21.0, 3: 19.0}
+    split = dict.fromkeys(spread.GROUPS, 1.0)
+    with pytest.raises(spread.SpreadError, match="did not act by group"):
+        spread.summary(results(readouts, split=split), NOMINAL, readouts, 3, 0.3)
 
 
 def test_largest_share_in_either_order():
@@ -170,7 +199,37 @@ def test_trim_control_reads_every_code_at_both_currents():
     sizing_input = size.read_input(ROOT / "design" / "negative_sensor" / "sizing.toml")
     text = spread.trim_control(stimulus, sizing_input, 1130.2e-9)
     assert text.count("\nrun\n") == 16
-    # code 5 is TRIM0 and TRIM2 high
-    before = text[:text.index(f"wrdata {spread.pass_file(5.0, 5)}")].splitlines()
-    assert before[-6:] == ["alter vtrim0 = 1.8", "alter vtrim1 = 0", "alter vtrim2 = 1.8",
-                           "alter @ipad[pulse] = [ 0 5 100n 200p 200p 29.8n 10u ]", "run", "let sense = -i(vsense)"]
+    # code 1 is TRIM0 high, code 4 TRIM2 and code 6 TRIM1 and TRIM2
+    for current, code, pins in ((5.0, 1, ("1.8", "0", "0")), (1.0, 4, ("0", "0", "1.8")), (5.0, 6, ("0", "1.8", "1.8"))):
+        before = text[:text.index(f"wrdata {spread.pass_file(current, code)}")].splitlines()
+        assert before[-6:] == [f"alter vtrim{bit} = {pin}" for bit, pin in enumerate(pins)] + [
+            f"alter @ipad[pulse] = [ 0 {current:g} 100n 200p 200p 29.8n 10u ]", "run", "let sense = -i(vsense)"]
+
+
+def test_trim_pass_missing_or_without_its_column_fails(tmp_path):
+    for current in (5.0, 1.0):
+        for code in range(8):
+            (tmp_path / spread.pass_file(current, code)).write_text(
+                "time sense\n0 2e-5\n1e-6 2e-5\n1.14e-6 2e-5\n")
+    passes = spread.trim_passes(tmp_path, 1130.2e-9)
+    assert passes[5.0] == [pytest.approx(20.0)] * 8
+    (tmp_path / spread.pass_file(1.0, 7)).write_text("time other\n0 2e-5\n1e-6 2e-5\n1.14e-6 2e-5\n")
+    with pytest.raises(spread.SpreadError, match="no column sense"):
+        spread.trim_passes(tmp_path, 1130.2e-9)
+    (tmp_path / spread.pass_file(1.0, 7)).unlink()
+    with pytest.raises(spread.SpreadError, match="cannot read"):
+        spread.trim_passes(tmp_path, 1130.2e-9)
+
+
+def test_signoffs_readout_missing_or_garbled_fails(tmp_path):
+    (tmp_path / "post.log").write_text("readout_1a_ua = 66.9959\nestimate_1a_a = 0.08\n")
+    assert spread.signoff_readout(tmp_path) == 66.9959
+    (tmp_path / "post.log").write_text("readout_1a_ua = sixty\n")
+    with pytest.raises(spread.SpreadError, match="is not a number"):
+        spread.signoff_readout(tmp_path)
+    (tmp_path / "post.log").write_text("estimate_1a_a = 0.08\n")
+    with pytest.raises(spread.SpreadError, match="no readout_1a_ua"):
+        spread.signoff_readout(tmp_path)
+    (tmp_path / "post.log").unlink()
+    with pytest.raises(spread.SpreadError, match="cannot read"):
+        spread.signoff_readout(tmp_path)

@@ -44,7 +44,7 @@ dask worker tcp://HOST:8786 --nworkers 8 --nthreads 1     # on every machine, in
 allpin trim --scheduler tcp://HOST:8786                     # or export ALLPIN_SCHEDULER=tcp://HOST:8786
 ```
 
-Each run writes its own folder, so every worker must see the project's build folder and $PDK_ROOT at the same paths as the machine that starts the list, and have the `allpin` package and ngspice installed. The architecture scripts need design/negative_sensor/architecture on the workers' PYTHONPATH too. A run that fails on a worker fails the list. The Dask executor needs `pip install ".[dask]"` (the `distributed` package of PyPI), which `make setup` installs with the test tools.
+Each run writes its own folder, so every worker must see the project's build folder and $PDK_ROOT at the same paths as the machine that starts the list, and have the `allpin` package and ngspice installed. The architecture scripts have been run on the local pool only, and on a cluster their folder design/negative_sensor/architecture must be importable by the workers. A run that fails on a worker fails the list. The Dask executor needs `pip install ".[dask]"` (the `distributed` package of PyPI), which `make setup` installs with the test tools.
 
 ## Tools
 

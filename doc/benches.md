@@ -26,6 +26,10 @@ benches/swing.sp has three copies. The first has PAD driven by a voltage source 
 
 `python3 -m allpin.swing` prints readout_swing_ua, readout_pulse_ua, floor_ua, level_pulse_v (the stored level after 0.5 A) and ratio, the swing readout over the 0.5 A readout. Where the 0.5 A readout exceeds the floor by no more than the floor itself, the ratio is undefined. The bench then prints ratio = 10, which fails the row, and a line with the reason.
 
+## mismatch
+
+benches/mismatch.sp holds one sensor, since every instance draws its own mismatch, and reads it 1 us after one 1 A pulse at the nominal code. signoff runs it for the 30 samples of the stretch row mismatch_spread. `python3 -m allpin.mismatch` prints readout_1a_ua, reading_1a_a (N^-1 of the readout, clamped into N as raw_error_a maps it) and estimate_1a_a, the reading less 1 A. The bench, its figures and the study of what sets the spread are in mismatch.md.
+
 ## Sign-off runs and the stand-in
 
 signoff now runs every pulse bench itself, on the project's extraction of the top cell with the pad diodes' drawn series resistance and with reltol = 2e-3 (pad-diodes.md, R21 and R23 in design_review.rst), and `make standin` reruns those folders only at the band's top and with R_s = 0. The paragraph below and the result tables that name the stand-in record the earlier builds.

@@ -14,7 +14,7 @@ signoff runs the deck for the row's 30 samples at tt with the kit's mismatch sec
 | reading_1a_a | N^-1(readout) through the committed nominal curve, with a = 1 and b = 0 and the readout clamped into N's range, as raw_error_a maps a readout |
 | estimate_1a_a | reading_1a_a less the 1 A injected, the figure of the row |
 
-signoff's 3sigma statistic is the mean plus and minus three sigma, each held to the row's max, and a lower value that meets the max only by its sign fails too. The estimate is therefore printed as its error against the injected current, so the row holds where abs(mean) + 3-sigma of that error is within 0.3 A. With the reading itself every sample would sit near 1 A and no cell could meet 0.3 A. At tt the mean error is near zero, because N is taken at tt on the nominal cell, so the judged figure is close to the 3-sigma that the row names.
+signoff's 3sigma statistic is the mean plus and minus three sigma, each held to the row's max, and a lower value that meets the max only by its sign fails too, unless the bench lists the figure in as_printed, which the mismatch bench does not. The estimate is therefore printed as its error against the injected current, so the row holds where abs(mean) + 3-sigma of that error is within 0.3 A. With the reading itself every sample would sit near 1 A and no cell could meet 0.3 A. At tt the mean error is near zero, because N is taken at tt on the nominal cell, so the judged figure is close to the 3-sigma that the row names.
 
 ## Figures of the built cell
 
@@ -49,13 +49,13 @@ The groups and their figures (sigma of the readout in uA, 3-sigma of the estimat
 | well | MB1, MB2, MR, MRP, MRN, MRC | 0.003 | 0.001 | 0.000 | 0.000 |
 | whole cell, wrapped | | 2.417 | 1.612 | | |
 
-MR's gate drive (MRP, MRN and MRC) is placed with the well, so that every device of the core is in one group. The pad diodes carry no mismatch in the kit's models. The first share is the group's variance over the sum of the groups' variances, which holds for independent groups. The second is the group's covariance with the whole cell over the whole cell's variance, which sums to 1 where the groups' shifts add up. With 30 samples the two differ by up to 0.12.
+MR's gate drive (MRP, MRN and MRC) is placed with the well, so that every device of the core is in one group. The pad diodes carry no mismatch in the kit's models. The first share is the group's variance over the sum of the groups' variances, which holds for independent groups. The second is the group's covariance with the whole cell over the whole cell's variance, which sums to 1 where the groups' shifts add up. With 30 samples the two differ by up to 0.09 (m3).
 
 The study checks itself in three ways.
 
-- The groups' shifts from the readout without mismatch (66.666 uA), summed sample by sample, differ from the wrapped whole cell's by 0.028 uA rms, against a sigma of 2.42 uA, so the contributions add linearly.
-- The trim runs use signoff's own netlist and seeds, and their first pass at the nominal code reproduces signoff's readout of every sample within 1e-5. The study stops otherwise.
-- Over 100 samples the wrapped whole cell gave a readout sigma of 2.63 uA and signoff's unwrapped cell 3.02 uA. A single nfet_01v8 drew exactly the same numbers wrapped and unwrapped over 600 seeds, so we take the difference for the sampling spread of two draws, which is about 7 % of sigma for each at 100 samples.
+- The groups' shifts from the readout without mismatch (66.666 uA), summed sample by sample, differ from the wrapped whole cell's by 0.028 uA rms, against a sigma of 2.42 uA, so the contributions add linearly. The study stops where this misfit exceeds a tenth of the sigma, as it would if the wrappers left the mismatch on.
+- The trim runs use signoff's own netlist and seeds, and their 1 A pass at the nominal code reproduces signoff's readout of every sample within 1e-5. The study stops otherwise.
+- The wrapped cell's readout sigma is below signoff's in both sets that were run: 2.42 against 3.00 uA over the 30 samples, and 2.63 against 3.02 uA over 100 samples (seeds 1 to 100, the study's wrapped case run on the folders of `signoff sim ... --samples 100`). The 100 seeds hold the 30, so this is one comparison, and its cause is not known. A deck with a single nfet_01v8, run outside the project, drew the same numbers wrapped and unwrapped. The shares are therefore given against the wrapped cell, and the row's figure is signoff's.
 
 ## What a later attempt must aim at
 
@@ -67,12 +67,12 @@ The other way is the signal. At the readout's present sigma of 3.0 uA the row ne
 
 The same 30 samples of signoff, each trimmed to the code whose 5 A readout is nearest N(5 A) as the tlp bench searches it (the lower code on a tie), and then read at 1 A at that code, give:
 
-| Case | Mean error (A) | 3-sigma (A) | abs(mean) + 3-sigma (A) | Readouts outside N |
-|---|---|---|---|---|
-| untrimmed, code 3 | -0.020 | 1.770 | 1.790 | 6 |
-| each at its own code | -0.024 | 0.416 | 0.440 | 0 |
+| Case | Mean error (A) | 3-sigma (A) | Mean + 3-sigma (A) | abs(mean) + 3-sigma (A) | Readouts outside N |
+|---|---|---|---|---|---|
+| untrimmed, code 3 | -0.020 | 1.770 | 1.750 | 1.790 | 6 |
+| each at its own code | -0.024 | 0.416 | 0.392 | 0.440 | 0 |
 
-The samples took codes 1 to 5. The trim at 5 A is a gain correction, and it removes most of the spread at 1 A because the mismatch of the mirror, M3 and the stack acts on the readout mostly as a gain. What remains, 0.42 A, is still past the row. Each sample's trim is run in one ngspice session, with the trim pins and the pulse amplitude changed by `alter` between the 16 passes (5 A and 1 A at every code), so the sample keeps its mismatch.
+The samples took codes 1 to 5. The trim at 5 A is a gain correction, and it removes most of the spread at 1 A because the mismatch of the mirror, M3 and the stack acts on the readout mostly as a gain. What remains, a 3-sigma of 0.42 A, is still past the row. Each sample's trim is run in one ngspice session, with the trim pins and the pulse amplitude changed by `alter` between the 16 passes (5 A and 1 A at every code), so the sample keeps its mismatch.
 
 ## Runs on more than one machine
 
@@ -80,7 +80,7 @@ The trim study, the nominal curve, the mismatch study and the architecture study
 
 tests/test_executor.py runs the trim study's first three runs (tt, mc00 and mc01) on a local Dask cluster of two worker processes and on the process pool, and finds the figures equal.
 
-In one session on this 8-core machine, `allpin trim` (45 runs) was timed three times with a process pool of 8 and three times against a `dask scheduler` with 8 single-thread workers on the same machine. Every trim.json was the same as the committed one.
+In one session on this 8-core machine, `allpin trim` (45 runs) was timed three times with a process pool of 8 and three times against a `dask scheduler` with 8 single-thread workers on the same machine. Every trim.json was the same as the committed one. The times are those printed by the shell around each command, and they are not kept in the repository.
 
 | Executor | Times (s) | Mean (s) |
 |---|---|---|

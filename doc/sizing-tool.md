@@ -95,7 +95,7 @@ The readout is predicted at R0, and the report scales it to the drawn ratio at t
 
 ## Trim study
 
-`allpin trim` (`make trim`) reads untrimmed.json and runs the untrimmed cell at the five sweep corners and in 40 Monte Carlo runs of the kit's process and mismatch variation (the mc library with MC_MM_SWITCH = 1, at 27 C). Each Monte Carlo run has its own fixed seed (`.options seed`), from sizing.toml's seed upwards, and one folder and one thread, and a process pool spreads the runs over the cores. A run reads SENSE 250 ns after a 5 A pulse of 200 ps edges, and its gain is that readout over the one at tt. The pad diodes carry rs_int as the same expression of the corner's contact parameters that the project's extraction carries (allpin extract's read_rs), so the trim sees diode B's nominal R_s.
+`allpin trim` (`make trim`) reads untrimmed.json and runs the untrimmed cell at the five sweep corners and in 40 Monte Carlo runs of the kit's process and mismatch variation (the mc library with MC_MM_SWITCH = 1, at 27 C). Each Monte Carlo run has its own fixed seed (`.options seed`), from sizing.toml's seed upwards, and one folder and one thread, and the runs go to allpin.executor, a process pool on the local cores or a Dask cluster given by `--scheduler` (README). A run reads SENSE 250 ns after a 5 A pulse of 200 ps edges, and its gain is that readout over the one at tt. The pad diodes carry rs_int as the same expression of the corner's contact parameters that the project's extraction carries (allpin extract's read_rs), so the trim sees diode B's nominal R_s.
 
 The untrimmed cell has no layout. Its netlist therefore carries the MOS junctions that the kit's xschem symbols give in a simulation netlist, and the X to C wiring estimate of sizing.toml (7.3 fF). Without them the gain at tt_cold was 1.50 against 0.94 for the extracted cell, mostly because D1's source junction was missing (S2 in design_review.rst). With them the gains of ss, ff, tt_cold and tt_hot lie within 0.04 of the extracted cell's (stand-in risetime runs at code 2 before the trim, divided by tt's).
 
