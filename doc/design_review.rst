@@ -15,7 +15,9 @@ fresh review of the architecture study (architecture-study.md) raised A1 to
 A8, with its decks in design/negative_sensor/review/architecture/. The
 plan's fifth review raised R26 to R31, and a fresh review of the build's
 plan (negative-sensor-build.md) raised B1 to B6, and a fresh review of the
-built cell raised C1 to C8, with its decks kept outside the project. Every
+built cell raised C1 to C8, with its decks kept outside the project. A
+fresh read of the mismatch bench and its study (mismatch.md) raised M1 to
+M9, with its scripts and mutations kept outside the project. Every
 finding stays in the table below with the test or recorded run that covers
 it, or the issue that will build that test.
 
@@ -778,6 +780,79 @@ review-cases.md.
        every corner's run finishes; a void at a crossing is listed by
        ``make crossings``.
      - ``signoff run``, calibrated_error at every corner.
+   * - M1
+     - The mismatch bench listed estimate_1a_a in as_printed, which turns
+       off signoff's refusal of a value that meets a lone max only by its
+       sign, so a cell whose 1 A estimate sits 1 A low with a 3-sigma of
+       0.2 A (values -1.2 and -0.8 A) would have met mismatch_spread.
+     - high
+     - The figure is out of as_printed, so the row holds only where
+       abs(mean) + 3-sigma of the estimate's error is within 0.3 A.
+     - ``signoff run``, mismatch_spread (1.75 A, missed and listed), and
+       signoff's own check of a figure inside a lone max by its sign,
+       called on mean -1.0 A with 3-sigma 0.2 A, which it refuses.
+   * - M2
+     - allpin.spread printed the misfit of the groups' summed shifts but
+       never held it, so a wrapper whose mismatch_factor had no effect
+       gave a report with a share of 0.167 for every group.
+     - medium
+     - The study stops where the misfit exceeds a tenth of the whole
+       cell's sigma (0.028 against 2.42 uA in make mismatch-study).
+     - tests/test_spread.py, test_groups_that_do_not_add_up_fail.
+   * - M3
+     - The test of a printed sample against a second route read only
+       committed files and never ran allpin.mismatch.
+     - medium
+     - The test runs the post step again on the case's rows and holds
+       both sets of figures to the hand route.
+     - tests/test_mismatch.py,
+       test_printed_sample_against_a_separate_calculation.
+   * - M4
+     - The summary test had a mean error of zero and one moving group, so
+       a flipped error sign, a dropped abs() and a zero covariance share
+       all passed.
+     - medium
+     - The case has a mean error of -0.05 A and two groups at 0.75 and
+       0.25 of every shift.
+     - tests/test_spread.py, test_summary_of_a_known_spread.
+   * - M5
+     - The trim-pin test checked code 5 only, which reads the same with
+       the bit order reversed.
+     - medium
+     - Codes 1, 4 and 6 are checked.
+     - tests/test_spread.py,
+       test_trim_control_reads_every_code_at_both_currents.
+   * - M6
+     - The wrapper subcircuit defaulted every parameter to 1, so a line
+       that lacked ad or pd beside one that had them would run with 1.
+     - low
+     - Lines of one model with other parameter sets are refused. No line
+       of the present extraction differs.
+     - tests/test_spread.py,
+       test_lines_of_one_model_with_other_parameters_fail.
+   * - M7
+     - A resistor line was matched on its body net alone, so a high_po
+       between PAD and SENSE went to RD without error.
+     - low
+     - Each end must be one of RD's ends or an unlabelled net.
+     - tests/test_spread.py,
+       test_resistor_between_nets_of_no_segment_fails.
+   * - M8
+     - mismatch.md gave the two shares' largest difference as 0.12 (it is
+       0.09), called the checked trim pass the first, and took the lower
+       sigma of the wrapped cell for sampling spread, while the 100 seeds
+       hold the 30 and the comparison is one.
+     - low
+     - The note gives 0.09 and the 1 A pass at the nominal code, and
+       states the sigma difference as unexplained, with the row's figure
+       taken from signoff's own samples.
+     - make mismatch-study.
+   * - M9
+     - The pending row said the trimmed samples read 0.42 A, which is
+       their 3-sigma; mean + 3-sigma is 0.39 A.
+     - low
+     - The row gives both.
+     - make mismatch-study.
 
 R14 in detail
 -------------
