@@ -9,7 +9,6 @@ from pathlib import Path
 
 from allpin import benches, executor, mismatch, size, tlp, topology
 from allpin.spice import FAILURES, run_deck
-from allpin.waves import WaveError, read_columns, value_at
 
 # DEVICE GROUPS
 # MR's gate drive (MRP, MRN, MRC) goes with the well, so that every device of
@@ -163,32 +162,22 @@ def pass_file(current, code):
 def trim_passes(folder, moment):
     """SENSE in uA at every code, at the high and at the low calibration current."""
     def read(current, code):
-        time, columns = mismatch_columns(Path(folder) / pass_file(current, code))
-        return 1e6 * value(time, columns["sense"], moment)
+        path = Path(folder) / pass_file(current, code)
+        try:
+            values = tlp.columns_at(path, moment)
+        except tlp.TlpError as error:
+            raise SpreadError(str(error)) from None
+        if "sense" not in values:
+            raise SpreadError(f"{path}: no column sense")
+        return values["sense"]
 
     return {current: [read(current, code) for code in range(benches.CODES)] for current in (tlp.HIGH, tlp.LOW)}
 
 
-def mismatch_columns(path):
-    try:
-        time, columns = read_columns(path)
-    except WaveError as error:
-        raise SpreadError(str(error)) from None
-    if "sense" not in columns:
-        raise SpreadError(f"{path}: no column sense")
-    return time, columns
-
-
-def value(time, values, moment):
-    try:
-        return value_at(time, values, moment)
-    except WaveError as error:
-        raise SpreadError(str(error)) from None
-
-
 # RUNS
 def simulate(job):
-    """One sample of one case, in its own folder; its 1 A readout in uA, and for the trim case the code."""
+    """One sample of one case, in its own folder: its 1 A readout in uA, or for the trim case the readouts
+    at every code."""
     case, seed, folder, deck, netlist, spiceinit, moment = job
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
