@@ -18,7 +18,7 @@ EXTRACTED = build/extracted/negative_sensor.spice
 SCHEMATICS = $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity architecture mismatch-study test clean
+.PHONY: all setup tables size trim calibrate benches rs extraction guard-rings report schematics netlist views layout signoff standin crossings sensitivity architecture mismatch-study readout-study test clean
 
 all: netlist layout signoff
 
@@ -240,6 +240,25 @@ architecture: build/.setup $(RS) $(EXTRACTED) $(TABLES) build/tables/diode_b.csv
 mismatch-study: build/.setup $(EXTRACTED) $(BENCHES)
 	signoff sim signoff/negative_sensor.toml mismatch
 	$(PYTHON) -m allpin.spread --runs build/signoff/negative_sensor.sim.mismatch/spec/mismatch --out build/spread
+
+# READOUT STUDY
+# Outside CI. Each candidate of netlists.READOUT is an edit of the built cell's
+# extraction, screened at tt_hot and tt, then run at the five corners, the
+# band's ends and the crossings, on signoff's 30 mismatch samples and in the
+# gate-stress cases; doc/readout-study.md takes its tables from the last step.
+READOUT_CANDIDATES = $$($(PYTHON) -c "import sys; sys.path.insert(0, '$(ARCHITECTURE)'); \
+  import netlists; print(' '.join(netlists.READOUT))")
+
+readout-study: build/.setup $(RS) $(EXTRACTED) $(BENCHES)
+	signoff sim signoff/negative_sensor.toml mismatch
+	$(PYTHON) $(ARCHITECTURE)/readout.py --screen --keep
+	$(PYTHON) $(ARCHITECTURE)/readout.py --keep
+	$(PYTHON) $(ARCHITECTURE)/readout.py --tail --keep
+	failed=0; for candidate in $(READOUT_CANDIDATES); do \
+	  $(PYTHON) $(ARCHITECTURE)/stress.py --candidate $$candidate --out build/readout-stress --checks standby \
+	    --options "reltol=3e-3 method=gear" > /dev/null || failed=1; \
+	done; \
+	$(PYTHON) $(ARCHITECTURE)/readout_table.py > doc/readout-study-tables.md && exit $$failed
 
 # PREDICTIONS BESIDE NGSPICE
 # Reads the run folders of signoff's last run.

@@ -17,7 +17,11 @@ plan's fifth review raised R26 to R31, and a fresh review of the build's
 plan (negative-sensor-build.md) raised B1 to B6, and a fresh review of the
 built cell raised C1 to C8, with its decks kept outside the project. A
 fresh read of the mismatch bench and its study (mismatch.md) raised M1 to
-M9, with its scripts and mutations kept outside the project. Every
+M9, with its scripts and mutations kept outside the project. The plan's
+sixth review, of the readout's signal and the hand-over views, raised R32
+to R36, and a fresh review of the readout study's change of the plan (readout-study.md),
+given only the specification and the changed plan, raised E1 to E11 with
+its decks kept outside the project. Every
 finding stays in the table below with the test or recorded run that covers
 it, or the issue that will build that test.
 
@@ -853,6 +857,164 @@ review-cases.md.
      - low
      - The row gives both.
      - make mismatch-study.
+   * - R32
+     - The plan's first direction for the signal put X on VSS, while C
+       follows X through D1 and M3 reads the level against VDDIO, so the
+       stored level would move one for one with VDDIO: 0.3 V of supply
+       at 100 mV/A reads as 3 A.
+     - high
+     - VDDIO leaves M1's current only (MC between X and R_D with its gate
+       at VSS), while the load, M6's plate and M3's source stay on VDDIO,
+       and every candidate is screened by d(level)/dVDDIO times 0.3 V
+       over its signal, held to 0.25 A, before its full run.
+     - tests/test_signal.py, test_supply_screen_just_past and
+       test_supply_screen_by_hand; the screen and supply rows of
+       readout-study.md (make readout-study).
+   * - R33
+     - Once X moves with the current, the peak detector's tail moves the
+       stored level by about 39 mV at 125 C between a 200 ps and a 20 ns
+       rise, which broke rise_time in the reviewer's deck, and a stronger
+       D1 cannot shorten the tail that sets the width.
+     - high
+     - shift_pct at tt_hot is the first screen of every candidate, and the
+       width is not sought through D1's strength. The study measured the
+       tail in the probe (readout-study.md, "What moves the level after X
+       has settled").
+     - The screen column of readout-study.md (make readout-study,
+       readout.py --screen); tests/test_readout_study.py for the decks.
+   * - R34
+     - A user symbol drawn with its pins in drawing order reorders the
+       .subckt that xschem writes, and a test that compares the instance
+       with that .subckt passes it.
+     - high
+     - Every pin of the symbol carries its port's sim_pinnumber, and the
+       test compares against signoff's [[cell]] ports and the bench
+       templates, with a planted symbol of two swapped pins.
+     - Not built yet: the symbol issue of the hand-over views builds the
+       test and its planted case (plan:view:symbol stays in
+       signoff/pending until then).
+   * - R35
+     - signoff's lef check does not ask that every port have a pin, so a
+       LEF without SENSE, RESET_N or the trim pins passes it.
+     - medium
+     - All eight ports are pins on their labelled metal, and the
+       project's own test compares the LEF's pin names with the [[cell]]
+       ports, with a planted LEF lacking SENSE.
+     - Not built yet: the LEF issue of the hand-over views builds it
+       (plan:view:lef stays in signoff/pending).
+   * - R36
+     - A bench that only tabulates the Verilog-A model's error passes a
+       model with half the slope or with SENSE sourcing, and a fit taken
+       from signoff's own results would lag a redesign.
+     - medium
+     - The model is fitted from characterisation runs that CI makes
+       before signoff, and a goal bounds its error, with two planted
+       patches that must fail it.
+     - Not built yet: the Verilog-A issue builds the goal and the two
+       patches (plan:view:verilog_a stays in signoff/pending).
+   * - E1
+     - X falls below VSS in a negative 5 A event at R_D's least (ss, low
+       resistor setting, -40 C) crossed with diode B's R_s of ss at the
+       band's top, VDDIO 3.0 V: -0.236 V for MC 160/1 with R_D of five
+       1.6 um segments, against +0.127 V for the built cell. The study's
+       stress cases held R_D and R_s at the same resistor setting and
+       missed it (0.008 V at ss_cold and the high setting).
+     - high
+     - The stress cases now run ss_cold_rc_low and ss_cold_rc_low_rs_ss
+       (R_D's least, alone and crossed with ss's R_s). The choice takes
+       the stack at eight fingers a half (cascode_wide_stack8), which
+       keeps X above VSS there, at the price of signal.
+     - design/negative_sensor/architecture/stress.py at both points
+       (make readout-study), the X row of readout-study-tables.md.
+   * - E2
+     - The P-well lag on the 200 ps edge grows once M1's drain D rests
+       near VSS instead of at X (0.725 V against 0.524 V at tt in the
+       reviewer's deck), and MC's drain puts X in the P-well, where the
+       lateral NPN that the kit does not model would reach it without R_D.
+     - high
+     - Not fixed in the study, which draws nothing. The lag is a column of
+       the study's tables for every candidate, and the build takes it up
+       with MC in a well of its own or a stronger pull-down, and states
+       the NPN risk in the datasheet.
+     - risetime bench's well_lag_v in readout-study-tables.md (make
+       readout-study); the build issue of the chosen candidate.
+   * - E3
+     - normal_swing took a ratio of two leakages in the reviewer's deck
+       (0.5 A reading -0.045 nA against a swing of 0.029 nA passes 1.0).
+     - none
+     - The project's swing post step already prints 10 in place of the
+       ratio when the 0.5 A readout lies within the leakage floor of the
+       station without a pulse, so the row fails there.
+     - tests/test_swing.py,
+       test_pulse_at_the_floor_prints_a_failing_ratio_and_its_reason.
+   * - E4
+     - raw_error_a clamps a readout into N, so a 5 A readout above N(5 A)
+       scores 0 A. MC 160/1 met untrimmed_error with 0.99 A (tt_cold) only
+       through the clamp; through N extended past its ends it is 1.16 A in
+       the reviewer's deck and 1.18 A in the study.
+     - medium
+     - The study prints the untrimmed error both ways and judges the row by
+       the extended one. signoff's row keeps its own definition.
+     - tests/test_signal.py, test_extended_error_sees_what_the_clamp_hides;
+       the untrimmed rows of readout-study-tables.md.
+   * - E5
+     - At ff the slope (9.69 uA/A) and the 0.5 A readout (15.3 % of the
+       5 A readout) miss the plan's targets of 10 uA/A and 10 %, and the
+       change's table left the pedestal out.
+     - low
+     - readout-study.md lists every target of the plan with its worst
+       corner, met or not.
+     - The slope and pedestal rows of readout-study-tables.md.
+   * - E6
+     - The change gave the width as readout currents, which hides how far
+       the reading is off (a 10 ns, 5 A pulse reads 1.55 A, -69 %).
+     - low
+     - The study gives each width figure as an estimate in A through the
+       corner's own calibration.
+     - The width rows of readout-study-tables.md.
+   * - E7
+     - A positive 5 A event puts 5.03 V (tt, 3.6 V, nominal R_s) to 6.36 V
+       (band's top of diode A) on M1's and MB1's gates, with or without
+       MC.
+     - high
+     - Not caused by the change and not fixed by it. It stays in
+       signoff/pending (plan:design:series_resistance).
+     - stress.py's positive event in readout-study-tables.md.
+   * - E8
+     - Three of the reviewer's decks voided at a pad diode's edge, and a
+       void could be read as a pass.
+     - low
+     - A study run that voids with signoff's options is run again with
+       reltol 2e-3 and 1e-3, named in the tables, and listed as void where
+       every option fails. The table refuses a run that was not run.
+     - tests/test_readout_study.py, test_voided_run_is_listed,
+       test_run_with_other_options_is_listed and
+       test_run_that_was_not_run_fails.
+   * - E9
+     - The core area of 2934 um² is reasoned from outlines, and MC must
+       sit in the isolated P-well, whose deep N-well and rings the
+       estimate leaves out.
+     - low
+     - Stated as an estimate, with no margin claimed. The build draws MC
+       and signoff measures the area.
+     - The build issue of the chosen candidate (core_area row).
+   * - E10
+     - T, D and PW stay 0.36 to 0.6 V below VSS for the microsecond before
+       the readout, MC holds X about 1 V below its rest, and D1 keeps
+       charging C: the 0.5 A level rises from 0.91 V at the pulse's end to
+       1.08 V at the readout.
+     - low
+     - Part of the width analysis of readout-study.md, which measures the
+       level and D1's current along a 100 ns plateau.
+     - The tail bench of readout.py (make readout-study).
+   * - E11
+     - Checked and found within the rows: calibrated_error at the corners
+       and band ends, rise_time, droop at ff_hot, normal_swing, standby,
+       supply, MR's and MC's gates and an event long after the reset.
+     - none
+     - No change.
+     - The reviewer's decks; the study's own runs in
+       readout-study-tables.md.
 
 R14 in detail
 -------------

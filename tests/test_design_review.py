@@ -7,7 +7,8 @@ FINDINGS = ([f"R{number}" for number in range(1, 15)] + ["Case 1", "Case 2", "D1
             + ["ss_cold", "X at 3.0 V", "0.5 A at ss"] + [f"S{number}" for number in range(1, 8)] + [f"T{number}" for number in range(1, 6)]
             + [f"R{number}" for number in range(15, 26)] + [f"A{number}" for number in range(1, 9)]
             + [f"R{number}" for number in range(26, 32)] + [f"B{number}" for number in range(1, 7)]
-            + [f"C{number}" for number in range(1, 9)] + [f"M{number}" for number in range(1, 10)])
+            + [f"C{number}" for number in range(1, 9)] + [f"M{number}" for number in range(1, 10)]
+            + [f"R{number}" for number in range(32, 37)] + [f"E{number}" for number in range(1, 12)])
 SEVERITIES = {"high", "medium", "low", "none"}
 
 

@@ -9,6 +9,9 @@ HIGH_PO = "sky130_fd_pr__res_high_po_0p35"
 DIFFUSION = 0.29  # source and drain length of the kit's generator, um
 
 
+LENGTH_WORD = re.compile(r"\s+l=\S+")
+
+
 class NetlistError(Exception):
     pass
 
@@ -157,6 +160,78 @@ def well_reset_clamped(reset_length=4.0, pull_down=(4.0, 0.5), clamp=(1.0, 0.5),
     return edit
 
 
+# EDITS OF THE BUILT CELL
+def high_po_lines(lines):
+    """Indexes of R_D's high_po segments."""
+    found = [index for index, line in enumerate(lines)
+             if len(line.split()) > 4 and line.split()[4] == HIGH_PO]
+    if not found:
+        raise NetlistError("no segment of R_D found")
+    return found
+
+
+def drain_device(width, length, fingers=1):
+    """MC, a 5 V NMOS in the isolated P-well with its gate at VSS, between X and the top of R_D (xcore_t).
+
+    MC's source sits about one threshold below VSS, so R_D carries V_B less MC's V_GS and VDDIO leaves
+    M1's current.
+    """
+    def edit(lines):
+        tops = [index for index in high_po_lines(lines) if "xcore_x" in lines[index].split()[1:3]]
+        if len(tops) != 1:
+            raise NetlistError(f"{len(tops)} segments of R_D touch X")
+        words = lines[tops[0]].split()
+        words[1:3] = ["xcore_t" if word == "xcore_x" else word for word in words[1:3]]
+        lines[tops[0]] = " ".join(words)
+        return lines + [device(f"XMC{index}", NMOS, "xcore_x", "VSS", "xcore_t", "xcore_pw", width / fingers, length)
+                        for index in range(fingers)]
+    return edit
+
+
+def drain_segments(length):
+    """Every segment of R_D at the given length, um."""
+    def edit(lines):
+        for index in high_po_lines(lines):
+            head = LENGTH_WORD.sub("", lines[index])
+            lines[index] = f"{head} l={length:g}"
+        return lines
+    return edit
+
+
+def junction_d1(width, length):
+    """D1 as the kit's pd2nw junction (anode C, cathode X) of the given outline, um, in place of the PMOS.
+
+    rs_int is 0, as in the kit's own wrappers, because its per-area reading voids the transient.
+    """
+    def edit(lines):
+        hits = [index for index, line in enumerate(lines)
+                if len(line.split()) > 5 and line.split()[5] == PMOS
+                and line.split()[1:5] == ["xcore_x", "xcore_x", "xcore_c", "xcore_x"]]
+        if len(hits) != 1:
+            raise NetlistError(f"{len(hits)} lines of D1 found")
+        lines[hits[0]] = (f"XD1 xcore_c xcore_x sky130_fd_pr__diode_pd2nw_05v5 "
+                          f"area={width * length:g} perim={2 * (width + length):g} rs_int=0")
+        return lines
+    return edit
+
+
+
+def d1_ammeter(text):
+    """A zero-volt source VD1 between C and D1, so a deck can read D1's current (from C into D1)."""
+    lines = text.splitlines()
+    hits = [index for index, line in enumerate(lines)
+            if (len(line.split()) > 5 and line.split()[5] == PMOS
+                and line.split()[1:5] == ["xcore_x", "xcore_x", "xcore_c", "xcore_x"])
+            or line.startswith("XD1 xcore_c xcore_x ")]
+    if len(hits) != 1:
+        raise NetlistError(f"{len(hits)} lines of D1 found")
+    words = lines[hits[0]].split()
+    position = 3 if words[0] != "XD1" else 1
+    words[position] = "xcore_cd"
+    lines[hits[0]] = " ".join(words)
+    lines.insert(hits[0] + 1, "VD1 xcore_c xcore_cd 0")
+    return "\n".join(lines) + "\n"
+
 CANDIDATES = {
     "present": [],
     "drain_25k": [drain_resistor(10)],
@@ -173,6 +248,48 @@ CANDIDATES = {
                               well_reset_clamped(pull_down=(4.0, 0.5), clamp=(2.0, 0.5), pull_up=(0.42, 2.0))],
 }
 STUDY = list(CANDIDATES)
+
+# READOUT STUDY
+# Edits of the built cell (doc/readout-study.md); "built" is the extraction as it is.
+READOUT = {
+    "built": [],
+    "probe": [drain_device(40, 1), drain_segments(1.6)],
+    "cascode_2u": [drain_device(40, 1), drain_segments(2.0)],
+    "cascode_stack3": [drain_device(40, 1), drain_segments(2.4), stack_width(3)],
+    "cascode_junction": [drain_device(40, 1), drain_segments(1.6), junction_d1(2, 2)],
+    "cascode_wide": [drain_device(160, 1, 4), drain_segments(1.6)],
+    "cascode_wide_2u": [drain_device(160, 1, 4), drain_segments(2.0)],
+    "cascode_wide_stack8": [drain_device(160, 1, 4), drain_segments(1.6), stack_width(8)],
+}
+# EXPLORATION
+# first screen of the directions around the probe, at five points only
+EXPLORE = {
+    "x_rd2": [drain_device(40, 1), drain_segments(2.0)],
+    "x_rd1p2": [drain_device(40, 1), drain_segments(1.2)],
+    "x_c4": [drain_device(40, 1), drain_segments(1.6), capacitor(4, 7)],
+    "x_c2": [drain_device(40, 1), drain_segments(1.6), capacitor(2, 7)],
+    "x_j": [drain_device(40, 1), drain_segments(1.6), junction_d1(2, 2)],
+    "x_st2": [drain_device(40, 1), drain_segments(1.6), stack_width(2)],
+    "x_mc10": [drain_device(10, 1), drain_segments(1.6)],
+    "x_c4_j": [drain_device(40, 1), drain_segments(1.6), capacitor(4, 7), junction_d1(2, 2)],
+    "x_st3_rd2": [drain_device(40, 1), drain_segments(2.0), stack_width(3)],
+    "x_st3_rd2p4": [drain_device(40, 1), drain_segments(2.4), stack_width(3)],
+    "x_st2_rd3p2": [drain_device(40, 1), drain_segments(3.2), stack_width(2)],
+    "x_mc20_rd2": [drain_device(20, 1), drain_segments(2.0)],
+    "cascode_20": [drain_device(20, 1), drain_segments(2.0)],
+    "x_mc120": [drain_device(120, 1, 3), drain_segments(1.6)],
+    "x_mc160_rd2": [drain_device(160, 1, 4), drain_segments(2.0)],
+    "x_mc160": [drain_device(160, 1, 4), drain_segments(1.6)],
+    "x_mc240": [drain_device(240, 1, 6), drain_segments(1.6)],
+    "x_mc120_l05": [drain_device(120, 0.5, 3), drain_segments(1.6)],
+    "x_mc80_l05": [drain_device(80, 0.5, 2), drain_segments(1.6)],
+    "x_mc160_st3_rd2": [drain_device(160, 1, 4), drain_segments(2.0), stack_width(3)],
+    "x_mc160_st6": [drain_device(160, 1, 4), drain_segments(1.6), stack_width(6)],
+    "x_mc160_st8": [drain_device(160, 1, 4), drain_segments(1.6), stack_width(8)],
+}
+CANDIDATES.update(EXPLORE)
+ON_BUILT = {**READOUT, **EXPLORE}
+CANDIDATES.update(READOUT)
 
 # SWEEP
 # Run at five points only (doc/architecture-study.md), to choose the candidates above.
@@ -213,9 +330,8 @@ def with_temperature(lines, temperature, resistor):
     return scaled
 
 
-def write(extracted, name, rs_b, rs_a, temperature=None, resistor="typical"):
-    """The candidate's netlist with diode B and diode A at the given series resistance in ohm, and its
-    own poly resistors at the given temperature (their drawn length where none is given)."""
+def split(extracted, name):
+    """The candidate's edit of the extraction's one subcircuit: its lines up to .ends, and the rest."""
     lines = extracted.splitlines()
     end = [index for index, line in enumerate(lines) if line.startswith(".ends")]
     if len(end) != 1:
@@ -223,6 +339,19 @@ def write(extracted, name, rs_b, rs_a, temperature=None, resistor="typical"):
     body, tail = lines[:end[0]], lines[end[0]:]
     for edit in CANDIDATES[name]:
         body = edit(body)
+    return body, tail
+
+
+def edited(extracted, name):
+    """The candidate's edit with the extraction's own series resistance expressions."""
+    body, tail = split(extracted, name)
+    return "\n".join(body + tail) + "\n"
+
+
+def write(extracted, name, rs_b, rs_a, temperature=None, resistor="typical"):
+    """The candidate's netlist with diode B and diode A at the given series resistance in ohm, and its
+    own poly resistors at the given temperature (their drawn length where none is given)."""
+    body, tail = split(extracted, name)
     if temperature is not None:
         body = with_temperature(body, temperature, resistor)
     text = "\n".join(body + tail) + "\n"

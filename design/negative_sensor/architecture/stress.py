@@ -16,7 +16,8 @@ from allpin import executor  # noqa: E402
 from allpin.spice import FAILURES  # noqa: E402
 
 RATING = 5.0  # gate to source or drain, every g5v0d10v5 device, V
-POINTS = ["tt", "ss", "ff", "tt_cold", "tt_hot", "ff_hot", "ss_cold"]
+# ss_cold_rc_low holds R_D at its least, and ss_cold_rc_low_rs_ss crosses it with diode B's R_s of ss
+POINTS = ["tt", "ss", "ff", "tt_cold", "tt_hot", "ff_hot", "ss_cold", "ss_cold_rc_low", "ss_cold_rc_low_rs_ss"]
 SUPPLIES = [3.0, 3.3, 3.6]
 BANDS = ["nominal", "top"]
 
@@ -31,6 +32,8 @@ DEVICES = {
     "MRN": (netlists.NMOS, "rst", "RESET_N", "VSS", "xcore_pw"),
     "MRC": (netlists.NMOS, "rst", "VSS", "xcore_pw", "xcore_pw"),
 }
+# devices that only some candidates hold
+EXTRA = {"MC": (netlists.NMOS, "xcore_x", "VSS", "xcore_t", "xcore_pw")}
 BUILT = {"rst": "xcore_rst"}  # the built cell's names where they differ
 PORTS = {"PAD": "pad", "VDDIO": "vddio", "RESET_N": "reset", "VSS": "0"}
 
@@ -57,7 +60,13 @@ class StressError(Exception):
 
 
 def nets(candidate):
-    return BUILT if candidate == "built" else {}
+    return BUILT if candidate in netlists.ON_BUILT else {}
+
+
+def add_extra(candidate):
+    """MC joins the devices where the candidate draws it."""
+    if any(edit.__qualname__.startswith("drain_device.") for edit in netlists.CANDIDATES[base(candidate)]):
+        DEVICES.update(EXTRA)
 
 
 def base(candidate):
@@ -242,6 +251,7 @@ def attempt(job):
 
 def run_case(out, extracted, rs, candidate, kind, point, vdd, band, options):
     process, _, temp, res, corner = study.POINTS[point]
+    add_extra(candidate)
     renamed = nets(candidate)
     folder = out / candidate / kind / f"{point}_{vdd:.1f}_{band}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -384,6 +394,7 @@ def main(argv=None):
     parser.set_defaults(jobs=2)
     arguments = parser.parse_args(argv)
     points, extracted, rs, out = study.run_inputs(parser, arguments)
+    add_extra(arguments.candidate)
 
     runs = [(kind, point, float(vdd), band) for kind in arguments.events.split(",") if kind
             for point in points for vdd in arguments.supplies.split(",") for band in arguments.bands.split(",")]

@@ -39,6 +39,8 @@ POINTS = {
     # high_po's least (low setting, -40 C) and its greatest (high setting, 125 C, ff's narrow poly)
     "ss_cold_rc_low": ("ss", 3.3, -40, "low", "ss_cold_rc_low"),
     "ff_hot_rc_high": ("ff", 3.3, 125, "high", "ff_hot_rc_high"),
+    # high_po's least against diode B's R_s of ss at 27 C and the high setting (readout review E1)
+    "ss_cold_rc_low_rs_ss": ("ss", 3.3, -40, "low", "ss"),
 }
 ROWS = ["tt", "ss", "ff", "tt_cold", "tt_hot"]
 CROSSINGS = ["ss_cold", "ss_cold_3v0", "ff_hot_3v0", "ff_rc_high", "ss_rc_low", "ss_cold_rc_low",

@@ -32,7 +32,7 @@ The pad diodes' series resistance is part of the netlist that signoff simulates.
 
 signoff's mismatch bench (benches/mismatch.sp) reads one sensor a run after a 1 A pulse at the nominal code, untrimmed through N, for the stretch row mismatch_spread over its 30 fixed-seed samples. `make mismatch-study`, outside CI, runs those samples with `signoff sim`, then reruns the same seeds with mismatch on one device group at a time and with each sample trimmed to its own code at 5 A, and prints each group's share of the spread (`python3 -m allpin.spread`, doc/mismatch.md).
 
-`make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note). `python3 design/negative_sensor/architecture/stress.py` and `idle.py` run the gate-stress and headroom cases that signoff's corners do not reach (VDDIO 3.0 and 3.6 V, the band's top, RESET_N held low, a positive event) and a 1 A event after a long idle, on a candidate or on the built cell (`--candidate built`); signoff's own stress bench prints the same gate figures at the nominal case.
+`make crossings` runs the standby, droop, risetime and tlp benches outside CI at the corner crossings of signoff/crossings.toml on the project's extraction, and the stand-in reruns the pulse benches there with the temperature terms (doc/benches.md). `make sensitivity`, also outside CI, reruns the tlp, risetime and droop benches of the last `signoff run` at R_s = 0 and at the band's low end, nominal and top, and `python3 -m allpin.sensitivity` tabulates them (doc/pad-diodes.md). `make architecture` runs the candidate circuits of design/negative_sensor/architecture/ as edits of the project's extraction at the band's low end, nominal and top, at the corners and the crossings, and prints the tables of doc/architecture-study.md. It takes about an hour on 8 cores, and some of its runs need looser options than signoff's (listed in the note). `python3 design/negative_sensor/architecture/stress.py` and `idle.py` run the gate-stress and headroom cases that signoff's corners do not reach (VDDIO 3.0 and 3.6 V, the band's top, RESET_N held low, a positive event) and a 1 A event after a long idle, on a candidate or on the built cell (`--candidate built`); signoff's own stress bench prints the same gate figures at the nominal case. `make readout-study`, outside CI, runs the readout study (doc/readout-study.md): each candidate of the READOUT list as an edit of the built cell's extraction, its signal, supply and width stations at the five corners, its binding rows at the band's ends and the crossings, signoff's 30 mismatch samples with its own netlist and the gate-stress cases, and writes doc/readout-study-tables.md. The measures it takes (signal, slope, pedestal, supply and width estimates through a corner's own calibration, the untrimmed reading with and without N's clamp) are `allpin.signal`.
 
 ## Runs on a Dask cluster
 
