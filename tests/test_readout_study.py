@@ -262,3 +262,12 @@ def test_review_check_without_mismatch_samples_fails(tmp_path):
         post(tmp_path / "built" / "signoff" / f"signal_{point}", curve_stations())
     with pytest.raises(SignalError, match="mismatch"):
         readout_table.review_check(readout_table.Candidate(tmp_path, "built"))
+
+
+def test_mismatch_sample_without_signoffs_spiceinit_fails(tmp_path):
+    source = tmp_path / "sim" / "spec" / "mismatch" / "tt_sample_1"
+    source.mkdir(parents=True)
+    (source / "run.sp").write_text("* deck\n")
+    (source / "cells.spice").write_text(BUILT)
+    message = readout.mismatch_one(tmp_path / "out", source, "built")
+    assert message.endswith("is missing")

@@ -208,8 +208,9 @@ def mismatch_one(out, source, candidate):
     shutil.copy(source / "run.sp", folder / "run.sp")
     (folder / "cells.spice").write_text(netlists.edited((source / "cells.spice").read_text(), candidate))
     spiceinit = source.parents[3] / "spice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text() if spiceinit.is_file()
-                                        else (study.PDK / "spinit").read_text())
+    if not spiceinit.is_file():
+        return f"{candidate} mismatch {source.name}: signoff's {spiceinit} is missing"
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
