@@ -174,6 +174,50 @@ def calibrate(at_nominal, at_code, floor, curve, code):
             "offset_ua": None if mapping is None else mapping[1], "cal_error_a": calibrated, "raw_error_a": raw}
 
 
+# TRIM LADDER
+def ladder(search, base, unit):
+    """The drawn step and range of the 5 A readouts over code 0, and how far each lies from the trim's
+    picks (unit over base, and seven of it), in picked steps."""
+    if not (base > 0 and unit > 0):
+        raise TlpError(f"the trim's picks are not positive (base {base:g}, unit {unit:g})")
+    if not search[0] > 0:
+        raise TlpError(f"the 5 A readout at code 0 is {search[0]:g} uA")
+    pick = unit / base
+    step = search[1] / search[0] - 1
+    span = search[CODES - 1] / search[0] - 1
+    return {"trim_step_pct": 100 * step, "trim_range_pct": 100 * span,
+            "trim_step_error": abs(step - pick) / pick, "trim_range_error": abs(span - (CODES - 1) * pick) / pick}
+
+
+def reach(search, curve, base, unit, nominal):
+    """The searched code's 5 A readout against N(5 A), over half a picked step at this corner's gain.
+
+    The gain is the nominal code's readout over N(5 A), and next to it the codes lie gain times
+    unit / (base + nominal · unit) of N apart, so a ladder that reaches N leaves at most 1.
+    """
+    target = curve_at(curve, HIGH)
+    code = search_code(search, curve)
+    left = search[code] / target - 1
+    half = search[nominal] / target * unit / (2 * (base + nominal * unit))
+    if not half > 0:
+        raise TlpError(f"the 5 A readout at the nominal code {nominal} is {search[nominal]:g} uA")
+    return {"trim_left_pct": 100 * left, "trim_half_step_pct": 100 * half, "trim_reach": abs(left) / half}
+
+
+def read_picks(path):
+    """Base ratio, unit leg and nominal code of the trim section of a sizing.json."""
+    try:
+        picks = json.loads(Path(path).read_text())["trim"]
+        values = float(picks["base_ratio"]), float(picks["unit_leg"]), picks["nominal_code"]
+    except OSError as error:
+        raise TlpError(f"{path}: cannot read ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise TlpError(f"{path}: no trim picks ({error!r})") from None
+    if not isinstance(values[2], int) or isinstance(values[2], bool) or not 0 <= values[2] < CODES:
+        raise TlpError(f"{path}: the nominal code {values[2]!r} is not a code")
+    return values
+
+
 # PREDICTIONS
 def predicted_readouts(predictions_path, sizing_path, corner):
     """The sizing tool's 1 A and 5 A readouts at the nominal code's drawn ratio, in uA, or None at a
@@ -223,9 +267,11 @@ def main(argv=None):
         if not arguments.corner:
             raise TlpError("no corner (--corner or SIGNOFF_CORNER)")
         curve = read_curve(arguments.curve)
-        nominal = json.loads(Path(arguments.sizing).read_text())["trim"]["nominal_code"]
+        base, unit, nominal = read_picks(arguments.sizing)
         at_nominal, at_code, floor, code = read_run(arguments.folder, arguments.readout, curve, nominal)
         result = calibrate(at_nominal, at_code, floor, curve, code)
+        search, _ = read_search(Path(arguments.folder) / SEARCH_FILE, arguments.readout)
+        trim_figures = ladder(search, base, unit) | reach(search, curve, base, unit, nominal)
         predicted = predicted_readouts(arguments.predictions, arguments.sizing, arguments.corner)
         deviation = None if predicted is None else deviation_pct(predicted, (at_nominal[LOW], at_nominal[HIGH]))
     except (TlpError, OSError, ValueError, KeyError) as error:
@@ -247,6 +293,10 @@ def main(argv=None):
         print(f"predict_dev_pct = {deviation:.6g}")
     for current, readout in at_code.items():
         print(f"readout_{column_name(current)[1:]}a_ua = {readout:.6g}")
+    for code, readout in enumerate(search):
+        print(f"code{code}_5a_ua = {readout:.6g}")
+    for name, value in trim_figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

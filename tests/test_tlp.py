@@ -269,3 +269,146 @@ def test_predictions_with_one_readout_fail(tmp_path):
     path.write_text("corner,figure,value,unit\ntt,readout_5a_ua,100,uA\n")
     with pytest.raises(tlp.TlpError, match="no 1 A and 5 A readouts at tt"):
         tlp.predicted_readouts(path, ROOT / "design/negative_sensor/sizing.json", "tt")
+
+
+# TRIM LADDER
+# Picks of a ladder with a base of 5 units, so a step is 20 % of code 0
+BASE, UNIT, NOMINAL_CODE = 5.0, 1.0, 3
+
+
+def ladder_readouts(code0=50.0, step=0.2, last=None):
+    readouts = [code0 * (1 + step * code) for code in range(tlp.CODES)]
+    if last is not None:
+        readouts[-1] = code0 * (1 + last)
+    return readouts
+
+
+def test_exact_ladder_has_no_error():
+    figures = tlp.ladder(ladder_readouts(), BASE, UNIT)
+    assert figures["trim_step_pct"] == pytest.approx(20.0)
+    assert figures["trim_range_pct"] == pytest.approx(140.0)
+    assert figures["trim_step_error"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["trim_range_error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_error_just_past_a_tenth_of_a_step_in_either_sense():
+    # a step of 0.2 missed by 0.02 is a tenth of a step
+    for step, above in ((0.22002, True), (0.21998, False), (0.17998, True), (0.18002, False)):
+        figures = tlp.ladder(ladder_readouts(step=step, last=1.4), BASE, UNIT)
+        assert (figures["trim_step_error"] > 0.1) is above
+        assert figures["trim_range_error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_range_error_is_counted_in_steps():
+    # code 7 at +138 % against a picked +140 % lies a tenth of a 20 % step short
+    for last, above in ((1.37998, True), (1.38002, False), (1.42002, True), (1.41998, False)):
+        figures = tlp.ladder(ladder_readouts(last=last), BASE, UNIT)
+        assert (figures["trim_range_error"] > 0.1) is above
+
+
+def test_short_legs_of_the_issue_are_caught():
+    # 4.62 % and 31.1 % drawn against 5.61 % and 39.3 % picked
+    readouts = [100.0, 104.62] + [110.0] * 5 + [131.1]
+    figures = tlp.ladder(readouts, 4.869876, 0.273179)
+    assert figures["trim_step_error"] == pytest.approx((5.6096 - 4.62) / 5.6096, rel=1e-3)
+    assert figures["trim_range_error"] == pytest.approx((39.267 - 31.1) / 5.6096, rel=1e-3)
+
+
+def test_ladder_without_a_code_0_readout_fails():
+    with pytest.raises(tlp.TlpError, match="code 0 is 0"):
+        tlp.ladder([0.0] + ladder_readouts()[1:], BASE, UNIT)
+    with pytest.raises(tlp.TlpError, match="not positive"):
+        tlp.ladder(ladder_readouts(), BASE, 0.0)
+
+
+def test_reach_of_a_part_inside_the_ladder():
+    # N(5 A) = 100 uA; this corner reads 100 uA at code 3 and so lies on N
+    readouts = ladder_readouts(code0=100.0 / 1.6)
+    figures = tlp.reach(readouts, NOMINAL, BASE, UNIT, NOMINAL_CODE)
+    assert figures["trim_reach"] == pytest.approx(0.0, abs=1e-12)
+    # half of a 1/8 step at a gain of 1
+    assert figures["trim_half_step_pct"] == pytest.approx(6.25)
+
+
+def test_reach_just_past_half_a_step_at_either_end():
+    # With code 3 at 1.6 times code 0, half a step at this gain is a tenth of code 0's readout,
+    # so code 0 above N reaches it up to 100 / 0.9 uA
+    for code0, above in ((111.12, True), (111.10, False)):
+        figures = tlp.reach(ladder_readouts(code0=code0), NOMINAL, BASE, UNIT, NOMINAL_CODE)
+        assert figures["trim_left_pct"] == pytest.approx(code0 - 100.0)
+        assert figures["trim_half_step_pct"] == pytest.approx(code0 / 10)
+        assert (figures["trim_reach"] > 1) is above
+    # code 7 below N, at 2.4 times code 0, where half a step is code 7's readout / 24
+    for code7, above in ((95.99, True), (96.01, False)):
+        readouts = ladder_readouts(code0=code7 / 2.4)
+        figures = tlp.reach(readouts, NOMINAL, BASE, UNIT, NOMINAL_CODE)
+        assert figures["trim_left_pct"] == pytest.approx(code7 - 100.0)
+        assert (figures["trim_reach"] > 1) is above
+
+
+def test_reach_takes_the_code_nearest_n_in_either_order():
+    rising = ladder_readouts(code0=100.0 / 1.6)
+    falling = list(reversed(rising))
+    assert tlp.reach(rising, NOMINAL, BASE, UNIT, NOMINAL_CODE)["trim_reach"] == pytest.approx(0.0, abs=1e-12)
+    assert tlp.reach(falling, NOMINAL, BASE, UNIT, 4)["trim_reach"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_reach_of_tt_cold_in_the_issue_is_caught():
+    # code 0 reads 81.6 uA against N(5 A) = 79.0 uA, code 3 reads 92.9 uA
+    curve = [(1.0, 20.0), (5.0, 79.0)]
+    readouts = [81.6, 85.4, 89.1, 92.9, 96.6, 100.4, 104.2, 107.0]
+    figures = tlp.reach(readouts, curve, 4.869876, 0.273179, 3)
+    assert figures["trim_left_pct"] == pytest.approx(3.29, abs=0.01)
+    assert figures["trim_half_step_pct"] == pytest.approx(92.9 / 79.0 * 0.273179 / (2 * 5.689413) * 100, rel=1e-6)
+    assert figures["trim_reach"] > 1
+
+
+def test_picks_of_a_sizing_without_a_trim_fail(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"trim": {"base_ratio": 5.0, "unit_leg": 1.0}}')
+    with pytest.raises(tlp.TlpError, match="no trim picks"):
+        tlp.read_picks(path)
+    path.write_text('{"trim": {"base_ratio": 5.0, "unit_leg": 1.0, "nominal_code": 8}}')
+    with pytest.raises(tlp.TlpError, match="is not a code"):
+        tlp.read_picks(path)
+    path.write_text('{"trim": ')
+    with pytest.raises(tlp.TlpError, match="no trim picks"):
+        tlp.read_picks(path)
+    with pytest.raises(tlp.TlpError, match="cannot read"):
+        tlp.read_picks(tmp_path / "none.json")
+
+
+def test_post_step_prints_the_trim_figures(tmp_path):
+    write_run(tmp_path, part())
+    result, figures = run_measure("allpin.tlp", tmp_path, "--readout", str(READOUT), "--corner", "tt",
+                                  "--curve", str(CASES / "nominal.csv"))
+    assert result.returncode == 0, result.stderr
+    assert {"trim_step_error", "trim_range_error", "trim_reach", "code0_5a_ua", "code7_5a_ua"} <= set(figures)
+    # the written ladder goes 0.85 to 1.2 of code 3 in steps of 0.05
+    assert figures["trim_step_pct"] == pytest.approx(100 * 0.05 / 0.85, rel=1e-5)
+    assert figures["trim_reach"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_printed_trim_figures_against_a_separate_calculation():
+    # tests/cases/tlp/tt_cold_post.txt is the post output of signoff's tt_cold run of the cell with
+    # the short legs, whose trim picked a base ratio of 4.869876 and a unit leg of 0.273179 at
+    # code 3, with N(5 A) at 79.0064 uA.
+    printed = {}
+    for line in (CASES / "tt_cold_post.txt").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        printed[name] = float(value)
+    codes = [printed[f"code{code}_5a_ua"] for code in range(8)]
+    picked_step = 0.273179 / 4.869876
+
+    drawn_step = codes[1] / codes[0] - 1
+    drawn_range = codes[7] / codes[0] - 1
+    assert 100 * drawn_step == pytest.approx(printed["trim_step_pct"], rel=1e-4)
+    assert abs(drawn_step - picked_step) / picked_step == pytest.approx(printed["trim_step_error"], rel=1e-4)
+    assert abs(drawn_range - 7 * picked_step) / picked_step == pytest.approx(printed["trim_range_error"], rel=1e-4)
+
+    # code 0 is the nearest to N; half a step at this corner's gain, read at code 3
+    left = codes[0] / 79.0064 - 1
+    half = codes[3] / 79.0064 * 0.273179 / (2 * (4.869876 + 3 * 0.273179))
+    assert printed["code"] == 0
+    assert 100 * left == pytest.approx(printed["trim_left_pct"], rel=1e-4)
+    assert left / half == pytest.approx(printed["trim_reach"], rel=1e-4)

@@ -132,7 +132,7 @@ Every row holds at every crossing. At ss and -40 C the search ends at code 7, th
 
 ## tlp
 
-benches/tlp.sp is the bench of the calibrated_error row and the stretch rows untrimmed_error and prediction_error. It has eleven stations, each a TLP line in Norton form on its own copy of the top cell with its own VDDIO, SENSE and trim sources, so each station holds its own code. Every station takes one pulse of 200 ps edges and 30 ns width from 100 ns, and the eleventh stays idle and gives the leakage floor. Every readout is taken 1 us after the end of its own pulse (1130.2 ns), at the code it is judged at, so the deck runs up to three passes, with `alterparam` and `reset` between them:
+benches/tlp.sp is the bench of the calibrated_error row, the stretch rows untrimmed_error and prediction_error, and the project's rows of the trim ladder (trim_step, trim_range and trim_reach). It has eleven stations, each a TLP line in Norton form on its own copy of the top cell with its own VDDIO, SENSE and trim sources, so each station holds its own code. Every station takes one pulse of 200 ps edges and 30 ns width from 100 ns, and the eleventh stays idle and gives the leakage floor. Every readout is taken 1 us after the end of its own pulse (1130.2 ns), at the code it is judged at, so the deck runs up to three passes, with `alterparam` and `reset` between them:
 
 1. Every station at the nominal code, with 0.5 A to 5 A in 0.5 A steps. These readouts give raw_error_a and, at tt on the schematic, the nominal curve N (`allpin calibrate` runs this pass alone).
 2. Stations 0 to 7 at 5 A, each at its own code 0 to 7. The deck picks the code whose readout is nearest N(5 A), the lower code on a tie, from the target that `allpin benches` wrote into it.
@@ -148,6 +148,12 @@ Each pass writes its own file (tlp_nominal.txt, tlp_search.txt, tlp_chosen.txt).
 | raw_error_a | the same at the nominal code with a = 1 and b = 0 |
 | predict_dev_pct | largest deviation of the sizing tool's 1 A and 5 A readouts, scaled to the nominal code's ratio, from the readouts at that code; 1000 where a readout is not positive |
 | readout_0p5a_ua to readout_5p0a_ua | readouts at the searched code |
+| code0_5a_ua to code7_5a_ua | the 5 A readout of pass 2 at each code |
+| trim_step_pct, trim_range_pct | the drawn step, code 1 over code 0, and range, code 7 over code 0, at 5 A |
+| trim_step_error, trim_range_error | how far the drawn step and range lie from the trim's picks (unit_leg / base_ratio and seven of it, sizing.json), in picked steps |
+| trim_left_pct | the searched code's 5 A readout against N(5 A) |
+| trim_half_step_pct | half a picked step at the corner's gain: g · unit_leg / (2 · (base_ratio + n · unit_leg)), with g the nominal code n's 5 A readout over N(5 A) |
+| trim_reach | \|trim_left_pct\| over trim_half_step_pct; at most 1 wherever the ladder reaches N(5 A) |
 
 On those earlier builds the tlp runs voided in signoff as the other pulse benches did, so calibrated_error was a 'tool:' row, and `make standin` measured it and printed the two stretch rows beside it without gating on them.
 
