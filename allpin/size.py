@@ -41,7 +41,7 @@ SCHEMA = {
                "MRC": NMOS5},
     "choice": {"load_fingers": "counts", "mb2_max_fingers": "count", "d1_widths": "widths",
                "rd_segment_max_um": "positive"},
-    "trim": {"runs": "runs", "seed": "seed", "step_max_pct": "positive"},
+    "trim": {"runs": "runs", "seed": "seed", "step_max_pct": "positive", "switch_ratio": "positive"},
 }
 
 ROLES = {

@@ -16,7 +16,7 @@ from allpin.spice import run_deck
 DEVICES = {
     "nfet_g5v0d10v5": {"polarity": 1, "width": 4.0, "lengths": [0.5, 1.0, 2.0, 4.0], "vmax": 3.3},
     "pfet_g5v0d10v5": {"polarity": -1, "width": 4.0, "lengths": [0.5, 1.0, 2.0, 7.0], "vmax": 3.3},
-    "nfet_01v8": {"polarity": 1, "width": 3.0, "lengths": [0.15, 0.5, 1.0, 2.0], "vmax": 1.8},
+    "nfet_01v8": {"polarity": 1, "width": 3.0, "lengths": [0.15, 0.26, 0.5, 1.0, 2.0], "vmax": 1.8},
     "pfet_01v8": {"polarity": -1, "width": 3.0, "lengths": [0.15, 0.5, 1.0, 2.0], "vmax": 1.8},
 }
 # D1 is a PMOS with gate, drain and body at X, so its body sits below its

@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from allpin import executor, size, topology
+from allpin import executor, size, sizes, topology
 from allpin.outputs import write_together
 from allpin.spice import FAILURES, run_deck
 
@@ -186,6 +186,46 @@ def run_list(corners, settings, vddio, netlist, out, pdk_root):
     return jobs
 
 
+# DRAWN LADDER
+# M4, M5 and the legs are fingers of one width and length, so every code's
+# ratio is a ratio of finger counts at every corner. Narrower leg fingers beside
+# M5's carried less current per um, and less again when cold.
+FINGER_MIN, FINGER_MAX = sizes.MINIMUM[size.NMOS18][0], size.FINGER[size.NMOS18]
+
+
+def ladder(m4_width, r0, least, greatest, step_max_pct):
+    """Finger counts of M4, M5 and the unit leg, M4 keeping its width.
+
+    Code 0 brings the greatest gain to at most 1 and code 7 the least to at
+    least 1. Of the counts that do, the finest step wins, then the fewest
+    fingers.
+    """
+    if not (m4_width >= FINGER_MIN and r0 > 0 and 0 < least <= greatest):
+        raise TrimError(f"no ladder for M4 at {m4_width:g} um, R0 = {r0:g} and gains {least:g} to {greatest:g}")
+    best = None
+    for fingers in range(1, int(m4_width / FINGER_MIN) + 1):
+        finger = round(m4_width / fingers, 2)
+        if not FINGER_MIN <= finger <= FINGER_MAX:
+            continue
+        base = math.floor(fingers * r0 / greatest + 1e-9)
+        unit = max(1, math.ceil((fingers * r0 / least - base) / (CODES - 1) - 1e-9))
+        step_pct = 100 * unit / (fingers * r0)
+        if base < 1 or step_pct > step_max_pct:
+            continue
+        if best is None or (step_pct, fingers) < (best["step_pct"], best["mirror_fingers"]):
+            best = {"mirror_fingers": fingers, "finger_um": finger, "base_fingers": base, "unit_fingers": unit,
+                    "step_pct": step_pct}
+    if best is None:
+        raise TrimError(f"M4 at {m4_width:g} um gives no ladder of equal fingers for the gains {least:.4f} to "
+                        f"{greatest:.4f} within a step of {step_max_pct:g} %")
+    fingers = best["mirror_fingers"]
+    best["base_ratio"] = best["base_fingers"] / fingers
+    best["unit_leg"] = best["unit_fingers"] / fingers
+    best["nominal_code"] = min(range(CODES), key=lambda code: (abs(best["base_ratio"] + code * best["unit_leg"] - r0),
+                                                                code))
+    return best
+
+
 # TRIMMED SIZING
 def code_ratio(devices, code):
     """The drawn mirror ratio of a trim code: M5 and the legs that the code switches in, over M4."""
@@ -193,19 +233,24 @@ def code_ratio(devices, code):
     return width / devices["M4"]["w"]
 
 
-def with_legs(untrimmed, base, unit):
-    """The sizing with M5 at the base ratio and three binary legs of the unit leg."""
+def with_legs(untrimmed, drawn, switch_ratio, switch_length):
+    """The sizing with M4, M5 and three binary legs in the ladder's fingers, and each leg's switch
+    switch_ratio times its width."""
     devices = {name: dict(device) for name, device in untrimmed["device"].items()}
-    m4 = devices["M4"]["w"]
-    mirror_length, switch_length = devices["M4"]["l"], 0.15
-    devices["M5"].update(zip(("w", "nf"), size.mirror_leg(base * m4)))
-    unit_width, unit_fingers = size.mirror_leg(unit * m4)
+    finger, length = drawn["finger_um"], devices["M4"]["l"]
+
+    def mirror(name, count):
+        return {"model": size.NMOS18, "role": size.ROLES[name], "w": round(count * finger, 4), "l": length,
+                "nf": count}
+
+    devices["M4"] = mirror("M4", drawn["mirror_fingers"])
+    devices["M5"] = mirror("M5", drawn["base_fingers"])
     for bit, (leg, switch) in enumerate(zip(LEGS, SWITCHES)):
-        copies = 2 ** bit
-        devices[leg] = {"model": size.NMOS18, "role": size.ROLES[leg], "w": round(copies * unit_width, 4),
-                        "l": mirror_length, "nf": copies * unit_fingers}
-        devices[switch] = {"model": size.NMOS18, "role": size.ROLES[switch],
-                           "w": max(0.42, round(copies * unit_width / 3, 2)), "l": switch_length, "nf": 1}
+        count = 2 ** bit * drawn["unit_fingers"]
+        devices[leg] = mirror(leg, count)
+        width, fingers = size.mirror_leg(max(FINGER_MIN, switch_ratio * count * finger))
+        devices[switch] = {"model": size.NMOS18, "role": size.ROLES[switch], "w": width, "l": switch_length,
+                           "nf": fingers}
     return devices
 
 
@@ -256,13 +301,14 @@ def main(argv=None):
         typical = readouts["tt"]
         gains = {run: round(readouts[run] / typical, 6) for run, _, *_ in jobs}
         least, greatest = worst_case(gains)
-        chosen = trim_range(r0, least[1], greatest[1], settings["step_max_pct"])
+        needed = trim_range(r0, least[1], greatest[1], settings["step_max_pct"])
+        chosen = ladder(devices["M4"]["w"], r0, least[1], greatest[1], settings["step_max_pct"])
     except (TrimError, size.SizingError, executor.ExecutorError) as error:
         print(f"allpin trim: {error}", file=sys.stderr)
         return 1
 
     base, unit = chosen["base_ratio"], chosen["unit_leg"]
-    trimmed = with_legs(untrimmed, base, unit)
+    trimmed = with_legs(untrimmed, chosen, settings["switch_ratio"], data["length"]["switch"])
     stamp = f"generated by allpin trim from {arguments.untrimmed} and {arguments.input}; do not edit"
     left = {run: residual(gain, r0, base, unit) for run, gain in gains.items()}
     result = {
@@ -271,9 +317,14 @@ def main(argv=None):
         "x_min_v": {run: round(figures[run]["x_min_v"], 4) for run in SWEEP_CORNERS},
         "vov3_v": {run: round(figures[run]["vov3_v"], 4) for run in SWEEP_CORNERS},
         "gains": gains, "least": list(least), "greatest": list(greatest),
+        "needed": {"base_ratio": round(needed["base_ratio"], 6), "unit_leg": round(needed["unit_leg"], 6),
+                   "step_pct": round(needed["step_pct"], 4)},
+        "m4_um": devices["M4"]["w"], "finger_um": chosen["finger_um"],
+        "fingers": {"M4": chosen["mirror_fingers"], "M5": chosen["base_fingers"], "unit": chosen["unit_fingers"]},
         "base_ratio": round(base, 6), "unit_leg": round(unit, 6), "nominal_code": chosen["nominal_code"],
-        "step_pct": round(chosen["step_pct"], 4),
-        "legs_um": {name: {"w": trimmed[name]["w"], "nf": trimmed[name]["nf"]} for name in ("M5",) + LEGS},
+        "step_pct": round(chosen["step_pct"], 4), "switch_ratio": settings["switch_ratio"],
+        "legs_um": {name: {"w": trimmed[name]["w"], "nf": trimmed[name]["nf"]}
+                    for name in ("M4", "M5") + LEGS + SWITCHES},
         "codes": {run: code for run, (code, _) in left.items()},
         "residual_pct": {run: round(100 * value, 4) for run, (_, value) in left.items()},
         "seeds": {f"mc{index:02d}": data["trim"]["seed"] + index for index in range(data["trim"]["runs"])},
@@ -284,8 +335,10 @@ def main(argv=None):
                       "nominal_code": result["nominal_code"], "step_pct": result["step_pct"]}
 
     written = write_results(arguments.out, arguments.sizing_out, result, sizing, stamp)
-    print(f"gains {least[1]:.4f} ({least[0]}) to {greatest[1]:.4f} ({greatest[0]}), base ratio {base:.4f}, "
-          f"unit leg {unit:.4f}, nominal code {chosen['nominal_code']}, step {chosen['step_pct']:.2f} %")
+    print(f"gains {least[1]:.4f} ({least[0]}) to {greatest[1]:.4f} ({greatest[0]}), M4, M5 and unit leg in "
+          f"{chosen['mirror_fingers']}, {chosen['base_fingers']} and {chosen['unit_fingers']} fingers of "
+          f"{chosen['finger_um']:g} um, base ratio {base:.4f}, unit leg {unit:.4f}, nominal code "
+          f"{chosen['nominal_code']}, step {chosen['step_pct']:.2f} %")
     for path in written:
         print(f"wrote {path}")
     return 0
@@ -311,9 +364,18 @@ def report(result, stamp):
         f"({result['typical_readout_ua']:g} uA). The Monte Carlo runs use the kit's process and mismatch "
         f"variation at 27 C, each with its own fixed seed ({runs[0]} has seed {result['seeds'][runs[0]]}).", "",
         f"The gains span {result['least'][1]:.4f} ({result['least'][0]}) to {result['greatest'][1]:.4f} "
-        f"({result['greatest'][0]}). The base ratio is {result['base_ratio']:.4f} and the unit leg "
-        f"{result['unit_leg']:.4f}, a step of {result['step_pct']:.2f} % of R0, and the nominal code is "
-        f"{result['nominal_code']}.", "",
+        f"({result['greatest'][0]}), which need a base ratio of at most {result['needed']['base_ratio']:.4f} and a "
+        f"unit leg of at least {result['needed']['unit_leg']:.4f}, a step of {result['needed']['step_pct']:.2f} % "
+        f"of R0.", "",
+        f"M4, M5 and the legs are drawn as fingers of {result['finger_um']:g} um, so each code's ratio is a ratio of "
+        f"finger counts. M4 keeps its width in {result['fingers']['M4']} fingers, M5 has "
+        f"{result['fingers']['M5']} and the unit leg {result['fingers']['unit']}. These are the counts with the "
+        f"finest step whose code 0 brings the greatest gain to at most 1 and whose code 7 brings the least to at "
+        f"least 1. The base ratio is {result['base_ratio']:.4f} and the unit leg {result['unit_leg']:.4f}, a step "
+        f"of {result['step_pct']:.2f} % of R0 and {100 * result['unit_leg'] / result['base_ratio']:.2f} % of code "
+        f"0, and a range of {700 * result['unit_leg'] / result['base_ratio']:.2f} % of code 0. The nominal code is "
+        f"{result['nominal_code']}. Each leg's switch is {result['switch_ratio']:g} times as wide as the leg, so "
+        f"that its on-resistance takes little from the leg's current.", "",
         "| Run | Gain | Code | Gain left after trim (%) | X at 5 A (V) | M3 overdrive at 5 A (V) |",
         "|---|---|---|---|---|---|"]
     for run in corners:

@@ -1015,6 +1015,13 @@ review-cases.md.
      - No change.
      - The reviewer's decks; the study's own runs in
        readout-study-tables.md.
+   * - L1
+     - The drawn legs gave 82 % of their step, so code 0 left tt_cold above
+       N(5 A).
+     - low
+     - M4, M5 and the legs drawn as equal fingers, switches nine times a
+       leg's width.
+     - Goals on trim_step, trim_range and trim_reach.
 
 R14 in detail
 -------------

@@ -17,8 +17,9 @@ TOP = "negative_sensor"
 LINK = "d1_c_link"
 
 # ROWS OF THE CORE, BOTTOM TO TOP
-PMOS_ROW = ["M2A", "M2B", "D1", "M7", "M3", "M6", "MRP"]
-NMOS_ROW = ["M4", "M5", "ML0", "ML1", "ML2", "MS0", "MS1", "MS2", "RD"]
+# RD ends the PMOS row, because the mirror's equal fingers fill the NMOS row.
+PMOS_ROW = ["M2A", "M2B", "D1", "M7", "M3", "M6", "MRP", "RD"]
+NMOS_ROW = ["M4", "M5", "ML0", "ML1", "ML2", "MS0", "MS1", "MS2"]
 ISLAND_ROW = ["M1", "MB1", "MB2", "MR", "MRN", "MRC"]
 SUPPLIES = ["PAD", "VSS", "VDDIO"]
 

@@ -81,16 +81,93 @@ def test_garbled_gains_fail(name, word):
         trim.read_gains(CASES / name)
 
 
+# DRAWN LADDER
+def covers(drawn, r0, least, greatest):
+    return (greatest * drawn["base_ratio"] <= r0 * (1 + 1e-12)
+            and least * (drawn["base_ratio"] + 7 * drawn["unit_leg"]) >= r0 * (1 - 1e-12))
+
+
+def test_ladder_of_the_study_gains():
+    drawn = trim.ladder(2.5, 5.8014, 0.855395, 1.191283, 12.5)
+    assert (drawn["mirror_fingers"], drawn["base_fingers"], drawn["unit_fingers"]) == (3, 14, 1)
+    assert drawn["finger_um"] == 0.83
+    assert drawn["step_pct"] == pytest.approx(100 / 3 / 5.8014)
+    assert covers(drawn, 5.8014, 0.855395, 1.191283)
+
+
+@pytest.mark.parametrize("least, greatest", [(0.75, 1.3), (0.9, 1.1), (0.855, 0.856), (0.6, 1.0)])
+def test_ladder_reaches_both_ends_within_half_a_step(least, greatest):
+    drawn = trim.ladder(3.0, 6.0, least, greatest, 12.5)
+    assert covers(drawn, 6.0, least, greatest)
+    for gain in (least, (least + greatest) / 2, greatest):
+        _, left = trim.residual(gain, 6.0, drawn["base_ratio"], drawn["unit_leg"])
+        assert abs(left) <= gain * drawn["step_pct"] / 200 + 1e-9
+
+
+def test_ladder_step_just_past_the_limit_is_refused():
+    # M4 of 0.5 um is one finger, so the unit leg is a whole M4 and the step 1 / R0
+    edge = 100 / 6.0
+    assert trim.ladder(0.5, 6.0, 1.0, 1.2, edge * 1.0001)["step_pct"] == pytest.approx(edge)
+    with pytest.raises(trim.TrimError, match="no ladder of equal fingers"):
+        trim.ladder(0.5, 6.0, 1.0, 1.2, edge * 0.9999)
+
+
+def test_ladder_base_just_past_the_greatest_gain():
+    # 12 fingers of M5 at R0 = 6 and two M4 fingers bring a gain of exactly 1 to 1
+    assert trim.ladder(0.84, 6.0, 0.9, 1.0, 50)["base_fingers"] == 12
+    assert trim.ladder(0.84, 6.0, 0.9, 1.0001, 50)["base_fingers"] == 11
+
+
+def test_ladder_takes_the_finest_step_at_either_end_of_the_counts():
+    # M4 of 2.5 um can be 1 to 5 fingers. Gains of 0.95 to 1.05 at R0 = 6 step by 3.33 % at 5
+    # fingers and by more at fewer; gains of 0.8 to 1.3 step by 16.7, 8.33, 11.1, 8.33 and 10 %.
+    assert trim.ladder(2.5, 6.0, 0.95, 1.05, 12.5)["mirror_fingers"] == 5
+    drawn = trim.ladder(2.5, 6.0, 0.8, 1.3, 100)
+    assert drawn["mirror_fingers"] == 2 and drawn["step_pct"] == pytest.approx(100 / 12)
+
+
+def test_ladder_of_equal_steps_takes_the_fewest_fingers():
+    # Gains of 0.5 to 1.2 at R0 = 5 step by 20 % at every count of M4's fingers
+    drawn = trim.ladder(2.5, 5.0, 0.5, 1.2, 100)
+    assert drawn["mirror_fingers"] == 1 and drawn["step_pct"] == pytest.approx(20.0)
+
+
+def test_ladder_of_an_m4_below_one_finger_fails():
+    with pytest.raises(trim.TrimError, match="no ladder for M4 at 0.4 um"):
+        trim.ladder(0.4, 6.0, 0.9, 1.1, 12.5)
+    with pytest.raises(trim.TrimError, match="no ladder"):
+        trim.ladder(2.5, 6.0, 1.1, 0.9, 12.5)
+
+
+def test_legs_are_drawn_in_the_ladder_fingers():
+    untrimmed = {"device": {"M4": {"model": "nfet_01v8", "role": "mirror input", "w": 2.5, "l": 1.0, "nf": 1},
+                            "M5": {"model": "nfet_01v8", "role": "mirror output", "w": 14.5, "l": 1.0, "nf": 5}}}
+    drawn = trim.ladder(2.5, 5.8014, 0.855395, 1.191283, 12.5)
+    devices = trim.with_legs(untrimmed, drawn, 5.0, 0.26)
+    for name in ("M4", "M5") + trim.LEGS:
+        assert devices[name]["w"] / devices[name]["nf"] == pytest.approx(0.83)
+        assert devices[name]["l"] == 1.0
+    assert [devices[leg]["nf"] for leg in trim.LEGS] == [1, 2, 4]
+    assert devices["M5"]["nf"] == 14 and devices["M4"]["nf"] == 3
+    for leg, switch in zip(trim.LEGS, trim.SWITCHES):
+        assert devices[switch]["w"] == pytest.approx(5 * devices[leg]["w"], abs=0.01 * devices[switch]["nf"])
+        assert devices[switch]["w"] / devices[switch]["nf"] <= 3.0 and devices[switch]["l"] == 0.26
+    assert trim.code_ratio(devices, 7) == pytest.approx(21 / 3)
+
+
 # COMMITTED STUDY
 def test_committed_range_follows_from_its_gains():
     study = json.loads(COMMITTED.read_text())
     least, greatest = trim.worst_case(trim.read_gains(COMMITTED))
     assert [least[0], least[1]] == study["least"]
     assert [greatest[0], greatest[1]] == study["greatest"]
-    chosen = trim.trim_range(study["r0"], least[1], greatest[1], 12.5)
-    assert chosen["base_ratio"] == pytest.approx(study["base_ratio"], rel=1e-5)
-    assert chosen["unit_leg"] == pytest.approx(study["unit_leg"], rel=1e-5)
-    assert chosen["nominal_code"] == study["nominal_code"]
+    needed = trim.trim_range(study["r0"], least[1], greatest[1], 12.5)
+    assert needed["base_ratio"] == pytest.approx(study["needed"]["base_ratio"], rel=1e-5)
+    assert needed["unit_leg"] == pytest.approx(study["needed"]["unit_leg"], rel=1e-5)
+    drawn = trim.ladder(study["m4_um"], study["r0"], least[1], greatest[1], 12.5)
+    assert drawn["base_ratio"] == pytest.approx(study["base_ratio"], rel=1e-5)
+    assert drawn["unit_leg"] == pytest.approx(study["unit_leg"], rel=1e-5)
+    assert drawn["nominal_code"] == study["nominal_code"]
 
 
 def drawn_widths(schematic):
@@ -102,12 +179,13 @@ def drawn_widths(schematic):
 
 
 def test_drawn_legs_equal_the_trim_study():
-    legs = json.loads(COMMITTED.read_text())["legs_um"]
+    study = json.loads(COMMITTED.read_text())
     drawn = drawn_widths(ROOT / "xschem" / "negative_sensor_core.sch")
-    for name in ("M5", "ML0", "ML1", "ML2"):
-        assert drawn[name] == legs[name], f"{name} is drawn at {drawn[name]}, the trim study gives {legs[name]}"
-    assert drawn["ML1"]["w"] == pytest.approx(2 * drawn["ML0"]["w"])
-    assert drawn["ML2"]["w"] == pytest.approx(4 * drawn["ML0"]["w"])
+    for name, leg in study["legs_um"].items():
+        assert drawn[name] == leg, f"{name} is drawn at {drawn[name]}, the trim study gives {leg}"
+    for name in ("M4", "M5") + trim.LEGS:
+        assert drawn[name]["w"] / drawn[name]["nf"] == pytest.approx(study["finger_um"])
+    assert [drawn[leg]["nf"] for leg in trim.LEGS] == [study["fingers"]["unit"] * 2 ** bit for bit in range(3)]
 
 
 # WRITTEN RESULTS

@@ -22,7 +22,7 @@ make         # tables, sizing, trim study, schematics, netlists, nominal curve, 
 make test    # the pytest tests, after the tables, diode B's sweep, the layouts and the extraction that some of them read
 ```
 
-Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml, the tables and diode B's series resistance (build/pad_diodes/rs.json), and writes build/sizing/untrimmed.json and predictions.csv. It sizes the drain resistor RD (the kit's high_po poly between M1's drain and X) and the gate drive of the well's reset switch MR, and predicts the readouts with RD and the nominal series resistance (doc/negative-sensor-build.md). `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, with the pad diodes' nominal series resistance, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration, on the project's extraction at tt, the cell as signoff simulates it. `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of signoff's bench runs (doc/sizing-tool.md).
+Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml, the tables and diode B's series resistance (build/pad_diodes/rs.json), and writes build/sizing/untrimmed.json and predictions.csv. It sizes the drain resistor RD (the kit's high_po poly between M1's drain and X) and the gate drive of the well's reset switch MR, and predicts the readouts with RD and the nominal series resistance (doc/negative-sensor-build.md). `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, with the pad diodes' nominal series resistance, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. It draws M4, M5 and the legs as fingers of one width, in the counts that reach the Monte Carlo's least and greatest gain in the finest step, so each code's mirror ratio is a ratio of finger counts at every corner, and signoff's tlp bench holds the drawn step, range and reach of N(5 A) to those picks (doc/benches.md). Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration, on the project's extraction at tt, the cell as signoff simulates it. `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of signoff's bench runs (doc/sizing-tool.md).
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 

@@ -51,11 +51,11 @@ The island is a deep N-well whose nwell ring reaches 1.1 um inside and 0.6 um ou
 
 The core has three rows, from the bottom:
 
-- the PMOS row (M2A, M2B, D1, M7, M3, M6, MRP). HV nwells on different nets are 2.05 um apart because the rule is 2.0 um. M2B's nwell is at K and D1's at X, the others at VDDIO. Neighbours whose nwells are both at VDDIO (M7, M3, M6 and MRP) abut, so their wells merge and the generators' N+ rings stay 0.66 um apart.
-- the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2, switches MS0 to MS2, and the drain resistor RD at its right end)
+- the PMOS row (M2A, M2B, D1, M7, M3, M6, MRP, and the drain resistor RD at its right end, 2.05 um from MRP's nwell). HV nwells on different nets are 2.05 um apart because the rule is 2.0 um. M2B's nwell is at K and D1's at X, the others at VDDIO. Neighbours whose nwells are both at VDDIO (M7, M3, M6 and MRP) abut, so their wells merge and the generators' N+ rings stay 0.66 um apart.
+- the thin-oxide NMOS row (M4, M5, trim legs ML0 to ML2 and switches MS0 to MS2). M4, M5 and the legs are fingers of one width and length, as the trim study draws them (trim-study.md), so that each code's mirror ratio is a ratio of finger counts at every corner. This row is the widest of the core.
 - the deep N-well island with M1, MB1, MB2, MR, MRN and MRC side by side.
 
-The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes (the gap is 20.0 um). The script adds space if a larger PMOS row ever needs it.
+The NMOS row lies between the PMOS nwells and the deep N-well, so the 4.5 um spacing between deep N-well and nwell costs no extra height with the present sizes (the gap is 18.87 um in the build of the equal mirror fingers). The script adds space if a larger PMOS row ever needs it.
 
 The island is sized from its devices. Each device sits 0.4 um inside its own P+ ring, the rings are 0.7 um apart and centred on the tallest one, and the nwell ring follows 0.8 um outside them. With the provisional sizing the island's nwell ring was 50.70 um by 11.03 um and set the width of the core.
 
@@ -65,9 +65,9 @@ Each row has a routing channel below it for sources, drains, body rings and the 
 
 RD is drawn as `nf` segments of the kit's sky130_fd_pr__res_high_po_0p35, each one call of `sky130::sky130_fd_pr__res_high_po_0p35_draw` with `nx` = 1, no guard ring and its own end contacts (licon, li, mcon and met1 over each 2 um end). The generator draws one segment, RD.gds, and `place.py` places it `nf` times, turned to lie along x and stacked at 0.83 um, the generator's own pitch for `nx` > 1 (poly 0.48 um apart). The rpm layers of neighbouring segments overlap, and one psdm box covers the stack, because separate psdm boxes would be 0.26 um apart against a rule of 0.38 um.
 
-Each segment's far end is joined to the next one's on met1, on alternate sides, so Magic extracts `nf` resistors in series that LVS matches one to one with RD0 to RD{nf-1} of the schematic. X lands on the outer end of the lowest segment and D on the far end of the highest, both on via1 into the channel below the NMOS row. With an even count both ends are on the left, and D then drops at the inner end of its strip to keep clear of X's wire. The segments lie over the substrate outside any well, so Magic gives every segment its body at VSS through the NMOS row's guard rings.
+Each segment's far end is joined to the next one's on met1, on alternate sides, so Magic extracts `nf` resistors in series that LVS matches one to one with RD0 to RD{nf-1} of the schematic. X lands on the outer end of the lowest segment and D on the far end of the highest, both on via1 into the channel below the PMOS row. With an even count both ends are on the left, and D then drops at the inner end of its strip to keep clear of X's wire. The segments lie over the substrate outside any well, so Magic gives every segment its body at VSS through the substrate taps of the NMOS guard rings.
 
-The stack is the segment length plus 4.56 um long and (nf - 1) x 0.83 + 1.27 um tall. With 4 segments of 9.43 um it is 13.99 um by 3.76 um and fits below the height of M5 in the NMOS row.
+The stack is the segment length plus 4.56 um long and (nf - 1) x 0.83 + 1.27 um tall. With 4 segments of 9.43 um it is 13.99 um by 3.76 um and fits below the height of M6 in the PMOS row.
 
 With the first-pass sizes and the finger counts above, the core was 37.49 um by 47.12 um, or 1767 um2, against the 3000 um2 limit. Drawn with one finger each, the same devices gave 39.49 um by 91.12 um (3599 um2), mostly because M1 stood 40 um tall in the island. The stacked load (stacked-load.md) puts two devices of 4 fingers of 4/0.5 um in place of M2, which lengthens the PMOS row, and the core was 47.66 um by 48.73 um (2322 um2). With the tool's sizing and the trim study's legs (M1 of 15 fingers) it was 2312.7 um2 (signoff run, figure negative_sensor_core.area_um2). M1's fifteenth finger came with the fingered diode B, whose larger perimeter lowers its drop in the diode sweep, and with 14 fingers the core was 2308.9 um2.
 

@@ -13,7 +13,7 @@ We build the circuit that the architecture study chose (drain_33k_reset in archi
 | MRN | nfet_g5v0d10v5, in PW | RST, RESET_N, VSS, PW | 4/0.5 |
 | MRC | nfet_g5v0d10v5, in PW | RST, VSS, PW, PW | 2/0.5 |
 
-Every other device keeps its size (design/negative_sensor/sizing.json). MR, MRN and MRC sit in the isolated P-well, each inside its own P+ ring, and RD lies over the substrate in the NMOS row (layout.md).
+Every other device keeps its size (design/negative_sensor/sizing.json). MR, MRN and MRC sit in the isolated P-well, each inside its own P+ ring, and RD lies over the substrate at the end of the PMOS row (layout.md).
 
 ## Drain resistor
 
@@ -47,29 +47,38 @@ In the build MRC (gate at VSS, drain RST, source PW) turns on once PAD falls a t
 
 The gate rating is 5.0 V between gate and source or drain in every case run, for every g5v0d10v5 device, and 5.5 V the device's limit.
 
+## Trim ladder
+
+M4, M5 and the trim legs are fingers of 0.83/1 um: M4 has 3, M5 14, and the legs 1, 2 and 4 (trim-study.md). Every code's mirror ratio is therefore a ratio of finger counts, 14/3 at code 0 to 21/3 at code 7, and the drawn step is one finger in 14 (7.14 % of code 0) with a range of 50.0 %. These are the counts with the finest step that cover the trim study's gains of 0.855 to 1.191 with M4 at its sized width, against a needed step of 5.61 % of code 0. The switches MS0 to MS2 are 0.26 um long and nine times as wide as their legs (7.47, 14.95 and 29.9 um).
+
+In signoff's tlp runs (Sign-off below) the drawn step is 7.08 to 7.09 % and the range 49.61 to 49.65 % at 5 A, within 0.009 and 0.055 of a picked step at every corner, and every corner has a code within half a step of N(5 A). tt_cold takes code 0, 3.38 % below N(5 A), where half a step at its gain is 3.45 %.
+
 ## Sign-off
 
-`signoff run signoff/negative_sensor.toml` judges the cell on the project's extraction of the built layout (`.ci/run` on a clean clone of commit 967a626 with an empty HOME on 2 cores, SIGNOFF OPEN with half_capacitor the only open item; a run on 8 cores before that commit gave the same figures), with diode B's nominal series resistance in every pad-diode line and gear integration at reltol 3e-3 for every run (see "Simulator options" below). Every binding row holds at every corner:
+`signoff run signoff/negative_sensor.toml` judges the cell on the project's extraction of the built layout (a run on 8 cores on the build of the commit that draws the mirror in equal fingers, SIGNOFF OPEN with half_capacitor the only open item), with diode B's nominal series resistance in every pad-diode line and gear integration at reltol 3e-3 for every run (see "Simulator options" below). Every binding row holds at every corner:
 
 | Row | tt | ss | ff | tt_cold | tt_hot | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
-| calibrated_error, cal_error_a (A) | 0.00002 | 0.039 | 0.063 | 0.027 | 0.103 | | 0.5 |
-| rise_time, shift_pct (%) | 2.71 | 1.39 | 3.60 | 3.50 | 1.57 | | 10 |
-| droop, droop_pct (%) | | | | | | 0.751 | 10 |
-| normal_swing, ratio | 5.3e-07 | 5.5e-07 | 5.0e-07 | 4.2e-07 | 4.8e-06 | | 1 |
-| standby_current, idd_ua (uA) | 0.0003 | 0.0003 | 0.0004 | 0.0003 | 0.2016 | 0.2015 | 2 |
-| trim code chosen | 3 | 3 | 2 | 0 | 6 | | |
-| raw_error_a, untrimmed (A) | 0.00002 | 0.935 | 1.721 | 3.676 | 3.128 | | 1 (stretch) |
-| predict_dev_pct (%) | 7.98 | 23.13 | 4.48 | 86.87 | 11.57 | | 15 (stretch) |
+| calibrated_error, cal_error_a (A) | 0.00003 | 0.041 | 0.064 | 0.027 | 0.104 | | 0.5 |
+| rise_time, shift_pct (%) | 2.80 | 1.47 | 3.70 | 3.60 | 1.63 | | 10 |
+| droop, droop_pct (%) | | | | | | 0.862 | 10 |
+| normal_swing, ratio | 6.7e-07 | 6.9e-07 | 6.4e-07 | 5.1e-07 | 5.5e-06 | | 1 |
+| standby_current, idd_ua (uA) | 0.0004 | 0.0004 | 0.0004 | 0.0004 | 0.2016 | 0.2015 | 2 |
+| trim code chosen | 3 | 3 | 3 | 0 | 5 | | |
+| trim_step, trim_step_error (step) | 0.0079 | 0.0082 | 0.0078 | 0.0077 | 0.0086 | | 0.1 (goal) |
+| trim_range, trim_range_error (step) | 0.051 | 0.052 | 0.050 | 0.048 | 0.055 | | 0.1 (goal) |
+| trim_reach | 0.001 | 0.097 | 0.870 | 0.980 | 0.915 | | 1 (goal) |
+| raw_error_a, untrimmed (A) | 0.00002 | 0.709 | 1.411 | 3.958 | 3.350 | | 1 (stretch) |
+| predict_dev_pct (%) | 6.58 | 19.95 | 4.57 | 82.63 | 11.70 | | 15 (stretch) |
 
-The core's area is 2592.2 um² (signoff's negative_sensor_core.area_um2) against 3000 um², and DRC, LVS (25 devices in the core, 27 in the top cell) and the extraction pass. The well's lag on the 200 ps edge (risetime bench, well_lag_v) is 0.47 to 0.56 V. N is the tt readout of the same extraction with the same options, so raw_error_a at tt is 0.00002 A. Elsewhere the untrimmed curve misses the stretch row because the pedestal moves with the corner (3.68 A at tt_cold), and the tool's readout prediction misses by up to 86.9 % at tt_cold, where its stored-level model is known to be off at -40 C (plan, "The tool's transient model").
+The core's area is 2875.4 um² (signoff's negative_sensor_core.area_um2) against 3000 um², and DRC, LVS (25 devices in the core, 27 in the top cell) and the extraction pass. The well's lag on the 200 ps edge (risetime bench, well_lag_v) is 0.47 to 0.56 V. N is the tt readout of the same extraction with the same options, so raw_error_a at tt is 0.00002 A. Elsewhere the untrimmed curve misses the stretch row because the pedestal moves with the corner (3.96 A at tt_cold), and the tool's readout prediction misses by up to 82.6 % at tt_cold, where its stored-level model is known to be off at -40 C (plan, "The tool's transient model").
 
 The faults are built again on this cell:
 
 | Fault | Planted as | Verdict |
 |---|---|---|
-| shrunk_m1 | M1 at 0.3 of its width, 18 um in 5 fingers, the mildest factor that `allpin shrink` predicts at twice the row (1.56 A at tt_hot) | caught: cal_error_a 1.559 A at tt_hot and 1.060 A at ff (0.458, 0.205 and 0.320 A at tt, ss and tt_cold); a run with 0.4 (24 um, predicted 0.97 A) gave 0.904 A at tt_hot |
-| half_capacitor | M6 at 4 by 7 um | not caught: droop_pct 1.32 % against 0.751 % clean and the 10 % row, listed in signoff/pending |
+| shrunk_m1 | M1 at 0.3 of its width, 18 um in 5 fingers, the mildest factor that `allpin shrink` predicts at twice the row (1.56 A at tt_hot) | caught: cal_error_a 1.064 A at ff (0.471, 0.216 and 0.336 A at tt, ss and tt_cold; signoff stops the fault's run there); on the cell before the equal fingers a run with 0.4 (24 um, predicted 0.97 A) gave 0.904 A at tt_hot |
+| half_capacitor | M6 at 4 by 7 um | not caught: droop_pct 1.50 % against 0.862 % clean and the 10 % row, listed in signoff/pending |
 | open_d1 | D1's link to C deleted from the GDS | caught by lvs |
 | no_guard_ring | M1's ring deleted from the GDS | caught by the guard-ring check |
 | swapped_worst_case | min and max swapped in the trim's worst case | caught by tests/test_trim.py |

@@ -80,18 +80,18 @@ A missing, garbled or out-of-range input stops the tool with one line that names
 
 `make report` (`allpin report`) runs operating points of the schematic netlist at every corner (5 A and 1 A at VDDIO 3.3 V), with the pad diodes' rs_int taken from the same expression as the project's extraction, reads signoff's risetime and droop runs on the extracted cell, and prints each figure beside its prediction with the deviation in percent. It also lists the spec items of signoff's report.json that did not pass. CI prints the report.
 
-Largest deviation at each corner, from `make report` after signoff's run of the built cell (negative-sensor-build.md):
+Largest deviation at each corner, from `make report` after signoff's run of the built cell with the equal mirror fingers (negative-sensor-build.md):
 
 | Corner | Figure | Predicted | ngspice | Deviation | Run |
 |---|---|---|---|---|---|
-| tt | readout_5a_ua | 84.76 uA | 78.89 uA | +7.4 % | signoff risetime tt |
-| ss | shift_pct | 2.76 % | 1.39 % | +99.3 % | signoff risetime ss |
-| ff | shift_pct | 2.80 % | 3.61 % | -22.3 % | signoff risetime ff |
-| tt_cold | readout_5a_ua | 163.1 uA | 91.6 uA | +78.0 % | signoff risetime tt_cold |
-| tt_hot | shift_pct | 2.61 % | 1.57 % | +66.6 % | signoff risetime tt_hot |
-| ff_hot | droop_pct | 0.015 % | 0.751 % | -97.9 % | signoff droop ff_hot |
+| tt | readout_5a_ua | 84.63 uA | 79.78 uA | +6.1 % | signoff risetime tt |
+| ss | shift_pct | 2.76 % | 1.47 % | +87.4 % | signoff risetime ss |
+| ff | shift_pct | 2.80 % | 3.70 % | -24.4 % | signoff risetime ff |
+| tt_cold | readout_5a_ua | 162.8 uA | 93.5 uA | +74.2 % | signoff risetime tt_cold |
+| tt_hot | shift_pct | 2.61 % | 1.63 % | +60.4 % | signoff risetime tt_hot |
+| ff_hot | droop_pct | 0.015 % | 0.862 % | -98.2 % | signoff droop ff_hot |
 
-The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely: X at 5 A within 1.1 % and M1's current, now set by RD, within 4.9 % (ss) at every corner. The operating points take the kit library's section of each process, whose resistor setting is the typical one, so V_B at ss and ff differs from the prediction by the R_s of the corner's own setting (+17 % at ss, -15 % at ff), while it agrees to 0.1 % at tt, tt_cold and tt_hot. The stored level and the readout at -40 C are the model's known weakness (+78 % at tt_cold), and droop is predicted from the leakage on C alone, while X's recovery coupling into C sets it.
+The readout is predicted at R0, and the report scales it to the drawn ratio at the nominal code 3, at which the benches read. The DC figures agree closely: X at 5 A within 1.1 % and M1's current, now set by RD, within 4.9 % (ss) at every corner. The operating points take the kit library's section of each process, whose resistor setting is the typical one, so V_B at ss and ff differs from the prediction by the R_s of the corner's own setting (+17 % at ss, -15 % at ff), while it agrees to 0.1 % at tt, tt_cold and tt_hot. The stored level and the readout at -40 C are the model's known weakness (+74 % at tt_cold), and droop is predicted from the leakage on C alone, while X's recovery coupling into C sets it.
 
 ## Trim study
 
@@ -99,11 +99,11 @@ The readout is predicted at R0, and the report scales it to the drawn ratio at t
 
 The untrimmed cell has no layout. Its netlist therefore carries the MOS junctions that the kit's xschem symbols give in a simulation netlist, and the X to C wiring estimate of sizing.toml (7.3 fF). Without them the gain at tt_cold was 1.50 against 0.94 for the extracted cell, mostly because D1's source junction was missing (S2 in design_review.rst). With them the gains of ss, ff, tt_cold and tt_hot lie within 0.04 of the extracted cell's (stand-in risetime runs at code 2 before the trim, divided by tt's).
 
-The worst-case function takes the least and the greatest gain over all runs and corners. The base ratio is R0/g_max and the unit leg (R0/g_min - R0/g_max)/7, so code 0 brings the greatest gain to 1 and code 7 the least. The nominal code is the one whose ratio is nearest R0, and the step is the unit leg over R0. A spread that needs a step above step_max_pct (12.5 %) is refused with a message, and a spread of one run has no unit leg and is refused as well. The study writes build/trim/trim.json (every readout and gain, the least and greatest, the base ratio, unit leg, nominal code, step, the drawn legs, each run's code and the gain left after it, the seeds) and build/trim/trim-study.md, copied to doc/trim-study.md. Both are rebuilt in CI and compared with the committed copies by signoff.
+The worst-case function takes the least and the greatest gain over all runs and corners. The spread needs a base ratio of at most R0/g_max and a unit leg of at least (R0/g_min - R0/g_max)/7, so that code 0 brings the greatest gain to 1 and code 7 the least. A spread that needs a step above step_max_pct (12.5 %) is refused with a message, and a spread of one run has no unit leg and is refused as well. The study writes build/trim/trim.json (every readout and gain, the least and greatest, the base ratio, unit leg, nominal code, step, the drawn legs, each run's code and the gain left after it, the seeds) and build/trim/trim-study.md, copied to doc/trim-study.md. Both are rebuilt in CI and compared with the committed copies by signoff.
 
-The legs are drawn in fingers of one width, so ML1 and ML2 are exactly two and four copies of ML0. M5 is the base ratio times M4, on the 0.01 um grid. The switches are a third of their leg's width, at least 0.42 um. tests/test_trim.py compares the legs in the committed schematic with trim.json.
+M4, M5 and the legs are drawn as fingers of one width and length, because legs of narrower fingers than M5's carried less current per um, and less again at -40 C, and a switch in a leg's source took more of it. The study keeps M4's width and tries it in 1 to 5 fingers (as many as the kit's 0.42 um allows). For each count it takes M5 as the most fingers that keep code 0 at or below the needed base ratio, and the unit leg as the fewest that bring code 7 to the least gain, and it picks the count with the finest step, then the fewest fingers. The base ratio and the unit leg that trim.json and sizing.json hold are these drawn ratios, next to the needed ones. The nominal code is the one whose ratio is nearest R0, and the step is the unit leg over R0. Each switch is switch_ratio (9) times its leg's width at 0.26 um, the shortest length at which the generator puts every gate contact on top. tests/test_trim.py compares the committed schematic with trim.json, and signoff's tlp bench measures the drawn step, range and reach at every corner (benches.md).
 
-The study's result is in trim-study.md. With the present sizing the gains span 0.715 (tt_hot) to 1.293 (ff), the step is 8.92 % of R0, and the nominal code is 3. The Monte Carlo runs span 0.935 to 1.064 and need codes 2 to 3. The study took 28 to 32 s on 8 cores and 64 s on 4 (45 runs).
+The study's result is in trim-study.md. With the present sizing the gains span 0.855 (mc17) to 1.191 (tt_cold), which need a step of 4.71 % of R0. M4 is 3 fingers of 0.83 um, M5 14 and the unit leg 1, a drawn step of 5.75 % of R0, and the nominal code is 3. The Monte Carlo runs span 0.855 to 1.086 and need codes 2 to 6. The study took 30 s on 8 cores (45 runs, `make trim` of this change).
 
 The fault swapped_worst_case (tests/faults/swapped_worst_case.patch) swaps min and max in the worst-case function, and signoff's fault check runs tests/test_trim.py on the patched copy, which must print "worst_case returned the wrong least gain".
 

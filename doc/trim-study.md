@@ -4,17 +4,19 @@
 
 The untrimmed netlist has M5 at R0 = 5.8014 and no legs. Each run reads SENSE 250 ns after a 5 A pulse of 200 ps edges and 30 ns width, and its gain is that readout over the readout at tt (79.0049 uA). The Monte Carlo runs use the kit's process and mismatch variation at 27 C, each with its own fixed seed (mc00 has seed 1).
 
-The gains span 0.8554 (mc17) to 1.1913 (tt_cold). The base ratio is 4.8699 and the unit leg 0.2732, a step of 4.71 % of R0, and the nominal code is 3.
+The gains span 0.8554 (mc17) to 1.1913 (tt_cold), which need a base ratio of at most 4.8699 and a unit leg of at least 0.2732, a step of 4.71 % of R0.
+
+M4, M5 and the legs are drawn as fingers of 0.83 um, so each code's ratio is a ratio of finger counts. M4 keeps its width in 3 fingers, M5 has 14 and the unit leg 1. These are the counts with the finest step whose code 0 brings the greatest gain to at most 1 and whose code 7 brings the least to at least 1. The base ratio is 4.6667 and the unit leg 0.3333, a step of 5.75 % of R0 and 7.14 % of code 0, and a range of 50.00 % of code 0. The nominal code is 3. Each leg's switch is 9 times as wide as the leg, so that its on-resistance takes little from the leg's current.
 
 | Run | Gain | Code | Gain left after trim (%) | X at 5 A (V) | M3 overdrive at 5 A (V) |
 |---|---|---|---|---|---|
-| tt | 1.0000 | 3 | -1.93 | 0.966 | 0.679 |
-| ss | 1.0243 | 3 | +0.45 | 0.853 | 0.703 |
-| ff | 0.9730 | 4 | -0.00 | 1.080 | 0.656 |
-| tt_cold | 1.1913 | 0 | +0.00 | 0.794 | 0.633 |
-| tt_hot | 0.8564 | 7 | +0.12 | 1.226 | 0.755 |
-| 40 Monte Carlo runs | 0.8554 to 1.0857 | 2 to 7 | at most 2.30 (mc08) | | |
+| tt | 1.0000 | 3 | -2.32 | 0.966 | 0.679 |
+| ss | 1.0243 | 3 | +0.05 | 0.853 | 0.703 |
+| ff | 0.9730 | 4 | +0.63 | 1.080 | 0.656 |
+| tt_cold | 1.1913 | 1 | +2.67 | 0.794 | 0.633 |
+| tt_hot | 0.8564 | 6 | -1.59 | 1.226 | 0.755 |
+| 40 Monte Carlo runs | 0.8554 to 1.0857 | 2 to 6 | at most 2.91 (mc24) | | |
 
 X at 5 A is its least value during the pulse, and M3's overdrive is the stored level less M3's threshold from the model at readout.
 
-Half a step is 2.35 % of R0. Next to a gain g the codes lie g times the step apart, so a run of gain g is left at most g times half a step.
+Half a step is 2.87 % of R0. Next to a gain g the codes lie g times the step apart, so a run of gain g is left at most g times half a step.
