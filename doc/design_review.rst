@@ -1022,6 +1022,13 @@ review-cases.md.
      - M4, M5 and the legs drawn as equal fingers, switches nine times a
        leg's width.
      - Goals on trim_step, trim_range and trim_reach.
+   * - L2
+     - The README said the cell stores the peak, and named no conditions
+       for the calibration.
+     - low
+     - The README says what is stored, that width and a second event move
+       it, and where the two points hold.
+     - None, a change of the README alone.
 
 R14 in detail
 -------------

@@ -8,7 +8,7 @@ FINDINGS = ([f"R{number}" for number in range(1, 15)] + ["Case 1", "Case 2", "D1
             + [f"R{number}" for number in range(15, 26)] + [f"A{number}" for number in range(1, 9)]
             + [f"R{number}" for number in range(26, 32)] + [f"B{number}" for number in range(1, 7)]
             + [f"C{number}" for number in range(1, 9)] + [f"M{number}" for number in range(1, 10)]
-            + [f"R{number}" for number in range(32, 37)] + [f"E{number}" for number in range(1, 12)] + ["L1"])
+            + [f"R{number}" for number in range(32, 37)] + [f"E{number}" for number in range(1, 12)] + ["L1", "L2"])
 SEVERITIES = {"high", "medium", "low", "none"}
 
 

@@ -1,6 +1,6 @@
 # Allpin-Sizer
 
-Allpin-Sizer sizes, draws and characterises an on-die ESD peak-level sensor for a SKY130 I/O spacer cell. The first block is the negative level sensor of "On-die transient event sensors and system-level ESD testing", Paper III, section 2. It stores the peak voltage across the pad's ESD diode B during a negative event and reads it out later as a current on the shared sense rail.
+Allpin-Sizer sizes, draws and characterises an on-die ESD peak-level sensor for a SKY130 I/O spacer cell. The first block is the negative level sensor of "On-die transient event sensors and system-level ESD testing", Paper III, section 2. It charges a storage node from the voltage across the pad's ESD diode B during a negative event and reads the stored level out later as a current on the shared sense rail. The level depends on the pulse's width, and a second event before a reset adds to it, so RESET_N clears the cell after each reading.
 
 The block is two cells. `negative_sensor_core` holds the sensor, and `negative_sensor` adds the pad's ESD diodes A and B with their guard rings. Each diode is a row of 45 junction stripes under plates and buses sized for a 5 A pulse (doc/layout.md).
 
@@ -22,7 +22,7 @@ make         # tables, sizing, trim study, schematics, netlists, nominal curve, 
 make test    # the pytest tests, after the tables, diode B's sweep, the layouts and the extraction that some of them read
 ```
 
-Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml, the tables and diode B's series resistance (build/pad_diodes/rs.json), and writes build/sizing/untrimmed.json and predictions.csv. It sizes the drain resistor RD (the kit's high_po poly between M1's drain and X) and the gate drive of the well's reset switch MR, and predicts the readouts with RD and the nominal series resistance (doc/negative-sensor-build.md). `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, with the pad diodes' nominal series resistance, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. It draws M4, M5 and the legs as fingers of one width, in the counts that reach the Monte Carlo's least and greatest gain in the finest step, so each code's mirror ratio is a ratio of finger counts at every corner, and signoff's tlp bench holds the drawn step, range and reach of N(5 A) to those picks (doc/benches.md). Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration, on the project's extraction at tt, the cell as signoff simulates it. `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of signoff's bench runs (doc/sizing-tool.md).
+Both install the Python package first. The device sizes come from `allpin size`, which reads the targets in design/negative_sensor/sizing.toml, the tables and diode B's series resistance (build/pad_diodes/rs.json), and writes build/sizing/untrimmed.json and predictions.csv. It sizes the drain resistor RD (the kit's high_po poly between M1's drain and X) and the gate drive of the well's reset switch MR, and predicts the readouts with RD and the nominal series resistance (doc/negative-sensor-build.md). `allpin trim` runs a fixed-seed Monte Carlo of the untrimmed cell, with the pad diodes' nominal series resistance, chooses the trim range and step, and writes build/trim/trim.json, trim-study.md and build/sizing/sizing.json with the trim legs, all three together or none. It draws M4, M5 and the legs as fingers of one width, in the counts that reach the Monte Carlo's least and greatest gain in the finest step, so each code's mirror ratio is a ratio of finger counts at every corner, and signoff's tlp bench holds the drawn step, range and reach of N(5 A) to those picks (doc/benches.md). Every schematic, netlist and layout is built from that sizing.json. `allpin calibrate` simulates the nominal curve N, the firmware table of the two-point calibration, on the project's extraction at tt, the cell as signoff simulates it. The two points of the calibration hold only at the temperature and VDDIO at which they were taken, so a part is calibrated at its operating temperature and supply. Through a 3.3 V calibration the readout moves by about 2.2 A at 1 A for 0.3 V of VDDIO (A5 and C5 in doc/design_review.rst). `allpin benches` writes the bench decks from benches/templates/ with the nominal trim code of sizing.json, the stimulus of design/negative_sensor/benches.toml and, for the tlp bench, N(5 A), which its code search aims at. `allpin shrink` predicts the calibrated error against M1's width for the shrunk_m1 fault. `make report` prints the predictions beside the figures of ngspice runs of the schematic and of signoff's bench runs (doc/sizing-tool.md).
 
 `make` ends with `signoff run signoff/negative_sensor.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
