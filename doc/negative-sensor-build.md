@@ -141,28 +141,28 @@ With the drain resistor, signoff's droop run at ff_hot crawled for over 12 minut
 
 ## Across the band and at the crossings
 
-`make standin` reruns signoff's run folders of the clean cell at the band's low end and top and with the junction alone (R_s = 0), and `make crossings` runs the standby, droop, risetime and tlp benches at the crossings of signoff/crossings.toml through `signoff sim` and reruns them at each crossing's nominal R_s. Both take the temperature terms of the contacts and the well, which signoff's netlist leaves out, and both print every verdict without gating on it (build/standin and build/crossings, 2026-12-23).
+`make standin` reruns signoff's run folders of the clean cell at the band's low end and top and with the junction alone (R_s = 0), and `make crossings` runs the standby, droop, risetime and tlp benches at the crossings of signoff/crossings.toml through `signoff sim` and reruns them at each crossing's nominal R_s. Both take the temperature terms of the contacts and the well, which signoff's netlist leaves out, and both print every verdict without gating on it (build/standin and build/crossings, on the build with the equal mirror fingers).
 
 | Point | calibrated_error (A) | rise_time (%) | droop at ff_hot (%) | normal_swing |
 |---|---|---|---|---|
-| Band's low end | 0.157 (tt_hot) | 4.49 (tt_cold) | 0.754 | 5.1e-06 |
-| Band's top | 0.098 (tt) | 4.92 (ss) | 0.710 | 3.8e-06 |
-| R_s = 0 | 1.89 (tt), misses as expected | 7.16 (ff) | 0.837 | 9.2e-06 |
+| Band's low end | 0.160 (tt_hot) | 4.58 (tt_cold) | 0.865 | 5.9e-06 |
+| Band's top | 0.099 (tt) | 4.88 (ss) | 0.816 | 4.3e-06 |
+| R_s = 0 | 1.87 (tt), misses as expected | 7.29 (ff) | 0.956 | 1.1e-05 |
 
-At the low end the tlp run at ss voided at the pulse edge ("Timestep too small" at a finger's internal node) and the risetime run at ss was stopped after 10 minutes without finishing. A copy of each folder with reltol 2e-3 and gear finished: cal_error_a 0.007 A and shift_pct 2.29 % at ss. The junction alone misses calibrated_error, because without R_s V_B barely moves from 1 A to 5 A (plan, "Pad diodes and their series resistance", step 4).
+At the low end the tlp run at tt_hot voided at the pulse edge ("Timestep too small" at a finger's internal node), and a copy of its folder with reltol 2e-3 and gear finished with cal_error_a 0.160 A. The junction alone misses calibrated_error, because without R_s V_B barely moves from 1 A to 5 A (plan, "Pad diodes and their series resistance", step 4).
 
 | Crossing | cal_error_a (A) | shift_pct (%) | droop_pct (%) |
 |---|---|---|---|
-| tt | 0.001 | 2.73 | 0.54 |
-| ss_cold | 0.047 | 3.23 | 0.40 |
-| ff_hot_3v0 | 0.129 | 2.48 | 0.78 |
-| ff_rc_high | 0.061 | 2.04 | 0.57 |
-| ss_rc_low | 0.331 (reltol 2e-3 and gear) | 3.02 | 0.51 |
-| ss_cold_rc_low | 0.439 | 4.64 | 0.39 |
-| ss_cold_3v0_rc_low | 0.278 | 4.92 | 0.40 |
-| ff_hot_rc_high | 0.034 | 0.90 | 0.80 |
+| tt | 0.001 | 2.82 | 0.61 |
+| ss_cold | 0.047 | 3.34 | 0.46 |
+| ff_hot_3v0 | 0.129 | 2.56 | 0.89 |
+| ff_rc_high | 0.064 | 2.15 | 0.65 |
+| ss_rc_low | 0.340 | 3.08 | 0.58 |
+| ss_cold_rc_low | 0.454 | 4.70 | 0.44 |
+| ss_cold_3v0_rc_low | 0.288 | 4.97 | 0.45 |
+| ff_hot_rc_high | 0.037 | 0.98 | 0.92 |
 
-The tlp run at ss_rc_low voided in `signoff sim` and in the rerun, at the same node as the low end's ss run, and a copy of the rerun's folder finished with reltol 2e-3 and gear. The crossings at RD's least point come closest to the row, because diode B's R_s is low there too and the knee moves towards 1 A, as the study found. The build's review (C2) ran points that no crossing holds, a hot corner with the low setting, and found 0.434 A at tt_hot_rc_low, 0.599 A there at 3.6 V and 1.27 A at ss_hot_rc_low. Those misses stand in signoff/pending.
+The crossings at RD's least point come closest to the row, because diode B's R_s is low there too and the knee moves towards 1 A, as the study found. The build's review (C2) ran points that no crossing holds, a hot corner with the low setting, and found 0.434 A at tt_hot_rc_low, 0.599 A there at 3.6 V and 1.27 A at ss_hot_rc_low. Those misses stand in signoff/pending.
 
 ## Gate stress and headroom of the study's candidate and the first built cell
 
