@@ -43,6 +43,9 @@ runs() {
     echo "well_swing tt tt 27"
     echo "well_swing_mim20 tt tt 27"
     echo "well_swing_mim20_mb1w20 tt tt 27"
+    for c in "${five[@]}"; do echo "trim_ladder $c"; done
+    echo "trim_ladder_ws2p4 tt tt 27"
+    echo "trim_ladder_ws4p8 tt tt 27"
 }
 
 one() {
@@ -58,6 +61,8 @@ one() {
         well_lag_mb2w*) src=well_lag; edits=(-e "s/wb2=20 /wb2=${deck#well_lag_mb2w} /") ;;
         well_swing_mim20) src=well_swing; edits=(-e "s/wmim=14/wmim=20/") ;;
         well_swing_mim20_mb1w20) src=well_swing; edits=(-e "s/wmim=14/wmim=20/" -e "s/wb1=1 /wb1=20 /") ;;
+        trim_ladder_ws2p4) src=trim_ladder; edits=(-e "s/ws=9 ls=0.26/ws=2.4 ls=0.15/") ;;
+        trim_ladder_ws4p8) src=trim_ladder; edits=(-e "s/ws=9 ls=0.26/ws=4.8 ls=0.15/") ;;
     esac
     local dir=$out/${deck}_$corner
     mkdir -p "$dir"

@@ -49,7 +49,7 @@ The gate rating is 5.0 V between gate and source or drain in every case run, for
 
 ## Trim ladder
 
-M4, M5 and the trim legs are fingers of 0.83/1 um: M4 has 3, M5 14, and the legs 1, 2 and 4 (trim-study.md). Every code's mirror ratio is therefore a ratio of finger counts, 14/3 at code 0 to 21/3 at code 7, and the drawn step is one finger in 14 (7.14 % of code 0) with a range of 50.0 %. These are the counts with the finest step that cover the trim study's gains of 0.855 to 1.191 with M4 at its sized width, against a needed step of 5.61 % of code 0. The switches MS0 to MS2 are 0.26 um long and nine times as wide as their legs (7.47, 14.95 and 29.9 um).
+M4, M5 and the trim legs are fingers of 0.83/1 um: M4 has 3, M5 14, and the legs 1, 2 and 4 (trim-study.md). Every code's mirror ratio is therefore a ratio of finger counts, 14/3 at code 0 to 21/3 at code 7, and the drawn step is one finger in 14 (7.14 % of code 0) with a range of 50.0 %. These are the counts with the finest step that cover the trim study's gains of 0.855 to 1.191 with M4 at its sized width, against a needed step of 5.61 % of code 0. The switches MS0 to MS2 are 0.26 um long and nine times as wide as their legs (7.47, 14.95 and 29.9 um). The hand deck trim_ladder.sp (DC, M4 at 14.1 uA, SENSE at 1.0 V) gives a step of 7.08 to 7.09 % and a range of 49.55 to 49.66 % over the five corners. At tt its switches lose 0.8 % of each leg's current, against 0.9 % and 1.9 % for 0.15 um switches 4.8 and 2.4 times a leg's width.
 
 In signoff's tlp runs (Sign-off below) the drawn step is 7.08 to 7.09 % and the range 49.61 to 49.65 % at 5 A, within 0.009 and 0.055 of a picked step at every corner, and every corner has a code within half a step of N(5 A). tt_cold takes code 0, 3.38 % below N(5 A), where half a step at its gain is 3.45 %.
 
